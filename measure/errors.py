@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """Input that cannot give a figure."""

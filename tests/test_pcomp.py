@@ -1,0 +1,150 @@
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from measure import pcomp
+from test_waveform import staircase, write_table
+
+DRIVES = [-20, -10, -5, -2, 0, 2]
+COMPRESSION = [0, 0.1, 0.4, 0.8, 1.4, 2.5]
+GAIN = 12.0
+IPA = [0.010, 0.010, 0.010, 0.010, 0.020, 0.030]
+
+
+def table(tmp_path, name="pcomp.dat", drives=DRIVES, compression=COMPRESSION, **options):
+    gains = [GAIN - value for value in compression]
+    options.setdefault("ipa", IPA[: len(drives)])
+    return write_table(tmp_path / name, staircase(drives, gains, **options))
+
+
+def expected_pae(step):
+    drive = DRIVES[step]
+    pout = 10 ** ((drive + GAIN - COMPRESSION[step]) / 10)
+    pin = 10 ** (drive / 10)
+    pdc = 1.8 * 10 + 3.3 * IPA[step] * 1e3
+    return 100 * (pout - pin) / pdc
+
+
+def test_known_compression_point(tmp_path):
+    figures = pcomp.measure([str(table(tmp_path))])
+
+    # first crossing lies a third of the way from -2 dBm to 0 dBm
+    assert figures["drive_p1db_dbm"] == pytest.approx(-2 + 2 / 3, abs=0.005)
+    assert figures["p1db_dbm"] == pytest.approx(9.2 + 1.4 / 3, abs=0.01)
+    assert figures["gain_ss_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["dc_power_p1db_mw"] == pytest.approx(18 + 3.3 * (10 + 10 / 3), rel=2e-3)
+    pae = expected_pae(3) + (expected_pae(4) - expected_pae(3)) / 3
+    assert figures["pae_pct"] == pytest.approx(pae, rel=3e-3)
+
+
+def test_first_crossing_is_used(tmp_path):
+    compression = [0, 0.5, 1.2, 0.9, 2.0]
+    figures = pcomp.measure([str(table(tmp_path, drives=DRIVES[:5], compression=compression))])
+
+    # between -10 dBm (0.5 dB) and -5 dBm (1.2 dB), not the later crossing
+    assert figures["drive_p1db_dbm"] == pytest.approx(-10 + 5 * 0.5 / 0.7, abs=0.01)
+
+
+def test_step_length_option(tmp_path):
+    figures = pcomp.measure([str(table(tmp_path, cycles=30)), "--cycles", "30"])
+    assert figures["p1db_dbm"] == pytest.approx(9.2 + 1.4 / 3, abs=0.01)
+
+
+def test_start_option(tmp_path):
+    columns = staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
+    columns["time"] = columns["time"] + 5e-9
+    path = write_table(tmp_path / "late.dat", columns)
+    assert pcomp.measure([str(path), "--start", "5e-9"])["p1db_dbm"] == pytest.approx(9.2 + 1.4 / 3, abs=0.01)
+    with pytest.raises(MeasurementError):
+        pcomp.measure([str(path)])
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    table(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pcomp.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == [
+        "p1db_dbm",
+        "pae_pct",
+        "drive_p1db_dbm",
+        "gain_ss_db",
+        "dc_power_p1db_mw",
+    ]
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(9.6667, abs=0.01)
+
+
+def test_main_fails_on_missing_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pcomp.main([]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "pcomp.dat" in captured.err
+
+
+def test_main_fails_without_run_folder(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert pcomp.main([]) != 0
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_unsettled_step(tmp_path):
+    path = table(tmp_path, unsettled=(3, 20, 40, 10 ** (0.1 / 20)))
+    with pytest.raises(MeasurementError, match="step 3 has not settled"):
+        pcomp.measure([str(path)])
+
+
+def test_settling_within_limit(tmp_path):
+    # a large start-up error in the first 20 cycles is allowed, and 0.03 dB later on
+    path = table(tmp_path, unsettled=(2, 0, 20, 2.0))
+    assert pcomp.measure([str(path)])["p1db_dbm"] == pytest.approx(9.6667, abs=0.01)
+    path = table(tmp_path, "small.dat", unsettled=(2, 20, 40, 10 ** (0.03 / 20)))
+    assert pcomp.measure([str(path)])["p1db_dbm"] == pytest.approx(9.6667, abs=0.01)
+
+
+def test_no_compression(tmp_path):
+    with pytest.raises(MeasurementError, match="no step reaches"):
+        pcomp.measure([str(table(tmp_path, compression=[0, 0.1, 0.2, 0.3, 0.5, 0.9]))])
+
+
+def test_single_step(tmp_path):
+    with pytest.raises(MeasurementError, match="at least 2"):
+        pcomp.measure([str(table(tmp_path, drives=[-10], compression=[0]))])
+
+
+def test_too_many_steps(tmp_path):
+    drives = list(range(-18, 0, 2))
+    with pytest.raises(MeasurementError, match="at most 8"):
+        pcomp.measure([str(table(tmp_path, drives=drives, compression=np.linspace(0, 3, 9), ipa=[0.02] * 9, points_per_cycle=40))])
+
+
+def test_drive_not_rising(tmp_path):
+    drives = [-20, -10, -12, -2, 0, 2]
+    with pytest.raises(MeasurementError, match="drive does not rise"):
+        pcomp.measure([str(table(tmp_path, drives=drives))])
+
+
+def test_table_ends_inside_step(tmp_path):
+    columns = staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
+    keep = columns["time"] < (5 * 60 + 30) / 2.45e9
+    path = write_table(tmp_path / "cut.dat", {name: values[keep] for name, values in columns.items()})
+    with pytest.raises(MeasurementError, match="whole number"):
+        pcomp.measure([str(path)])
+
+
+def test_supply_current_sign(tmp_path):
+    with pytest.raises(MeasurementError, match="supplies"):
+        pcomp.measure([str(table(tmp_path, idd=-0.010, ipa=[-0.02] * 6))])
+
+
+def test_input_current_sign(tmp_path):
+    columns = staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
+    columns["iin"] = -columns["iin"]
+    with pytest.raises(MeasurementError, match="rf_in"):
+        pcomp.measure([str(write_table(tmp_path / "iin.dat", columns))])
+
+
+def test_missing_column(tmp_path):
+    columns = staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
+    del columns["idd"]
+    assert pcomp.main([str(write_table(tmp_path / "noidd.dat", columns))]) != 0
