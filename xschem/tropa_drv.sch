@@ -9,10 +9,10 @@ C {devices/ipin.sym} -400 -370 0 0 {name=p2 lab=bias_en_n}
 C {devices/opin.sym} -400 -340 0 0 {name=p3 lab=drv_out}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=55 L=55 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=75 L=75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l6 lab=rf_in}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l7 lab=gate}
-T {Cin 6 pF, 11 ohm at 2.45 GHz} 40 -10 0 0 0.2 0.2 {}
+T {Cin 11 pF, 6 ohm at 2.45 GHz} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M1
 L=0.15
 W=160
@@ -44,14 +44,14 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l14 lab=vss}
 T {RL 130 ohm with its contacts, 4.6 mA} 540 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 150 100 0 0 {name=R2
 W=5.73
-L=2.5
+L=2.0
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 150 70 0 0 {name=l15 lab=drv_out}
 C {devices/lab_pin.sym} 150 130 0 0 {name=l16 lab=gate}
 C {devices/lab_pin.sym} 130 100 0 0 {name=l17 lab=vss}
-T {Rf 215 ohm, real part of the input near 50 ohm} 190 90 0 0 0.2 0.2 {}
+T {Rf 186 ohm, sets the real part of the input} 190 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M2
 L=0.15
 W=60

@@ -11,22 +11,22 @@ C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=high_en_n}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=gate_a}
 C {devices/iopin.sym} -400 -250 0 0 {name=p6 lab=gate_b}
 C {devices/iopin.sym} -400 -220 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=22 L=22 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 lab=drv_out}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l9 lab=gate_a}
-T {Cs 1 pF, series arm of the match} 40 -10 0 0 0.2 0.2 {}
-C {devices/ind.sym} 200 0 0 0 {name=L1 value=9n m=1}
+T {Cs 0.55 pF, steps the driver load up to the gates} 40 -10 0 0 0.2 0.2 {}
+C {devices/ind.sym} 200 0 0 0 {name=L1 value=4.5n m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l10 lab=gate_a}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l11 lab=li_loss}
-T {Li 9 nH, tuned between the two ranges} 240 -10 0 0 0.2 0.2 {}
-C {devices/res.sym} 200 100 0 0 {name=R1 value=13.85 m=1}
+T {Li 4.5 nH, tuned between the two ranges} 240 -10 0 0 0.2 0.2 {}
+C {devices/res.sym} 200 100 0 0 {name=R1 value=6.93 m=1}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l12 lab=li_loss}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l13 lab=vbias_a}
 T {Li loss, Q of 10 at 2.45 GHz} 240 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 W=16 L=16 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 W=14.5 L=14.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l14 lab=gate_a}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l15 lab=gate_b}
-T {Cb 0.55 pF, about twice group B's gate load} 440 -10 0 0 0.2 0.2 {}
+T {Cb 0.46 pF, sets the low-range drop near 5.5 dB} 440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R2
 W=0.35
 L=50

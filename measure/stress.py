@@ -1,0 +1,47 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .errors import MeasurementError
+from .netlist import GROUND, THIN
+from .waveform import F0
+
+
+@dataclass
+class Peak:
+    device: str
+    model: str
+    volts: float
+    what: str
+
+
+def node_voltage(table, node):
+    if node in GROUND:
+        return np.zeros_like(table.time)
+    return table.column(f"v({node})")
+
+
+def device_peaks(table, devices, start, stop):
+    """Peak |Vds| and |Vgd| of each device between start and stop, in seconds."""
+    inside = (table.time >= start) & (table.time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasurementError(f"{table.path}: fewer than ten points between {start:g} and {stop:g} s")
+    peaks = []
+    for device in devices:
+        drain, gate, source = (node_voltage(table, node)[inside] for node in (device.drain, device.gate, device.source))
+        vds = float(np.max(np.abs(drain - source)))
+        vgd = float(np.max(np.abs(gate - drain)))
+        peaks.append(Peak(device.path, device.model, max(vds, vgd), "vds" if vds >= vgd else "vgd"))
+    return peaks
+
+
+def worst(peaks, thin):
+    chosen = [peak for peak in peaks if (peak.model in THIN) == thin]
+    if not chosen:
+        raise MeasurementError(f"no {'thin' if thin else 'thick'}-oxide device among the peaks")
+    return max(chosen, key=lambda peak: peak.volts)
+
+
+def last_cycles(table, cycles, f0=F0):
+    stop = table.time[-1]
+    return stop - cycles / f0, stop
