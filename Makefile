@@ -4,7 +4,7 @@ CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tropa.toml
 
-.PHONY: all netlists ctrl sim check test signoff clean
+.PHONY: all netlists ctrl sim check test signoff clean loadpull
 
 all: netlists ctrl
 
@@ -36,3 +36,7 @@ check: all test signoff
 
 clean:
 	rm -rf build
+
+# outside CI: load-pull of the core at tt and at ss with 3.0 V
+loadpull: build/xschem/tropa_cell.spice build/xschem/tropa_bias.spice
+	python3 benches/loadpull.py --out build/loadpull

@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} 0 30 0 0 {name=l7 lab=gate}
 T {Cin 11 pF, 6 ohm at 2.45 GHz} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=M1
 L=0.15
-W=160
+W=320
 nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -31,31 +31,31 @@ C {devices/lab_pin.sym} 320 170 0 1 {name=l8 lab=drv_out}
 C {devices/lab_pin.sym} 280 200 0 0 {name=l9 lab=gate}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l10 lab=vss}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l11 lab=vss}
-T {gm 40 mS at 4.5 mA, gm/Id near 9} 360 190 0 0 0.2 0.2 {}
+T {gm above 40 mS and linear enough for the ss hot corner} 360 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 0 0 0 {name=R1
 W=5.73
-L=1.0
+L=0.3
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 500 -30 0 0 {name=l12 lab=hdr}
 C {devices/lab_pin.sym} 500 30 0 0 {name=l13 lab=drv_out}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l14 lab=vss}
-T {RL 130 ohm with its contacts, 4.6 mA} 540 -10 0 0 0.2 0.2 {}
+T {RL 90 ohm with its contacts} 540 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 150 100 0 0 {name=R2
 W=5.73
-L=2.0
+L=1.5
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 150 70 0 0 {name=l15 lab=drv_out}
 C {devices/lab_pin.sym} 150 130 0 0 {name=l16 lab=gate}
 C {devices/lab_pin.sym} 130 100 0 0 {name=l17 lab=vss}
-T {Rf 186 ohm, sets the real part of the input} 190 90 0 0 0.2 0.2 {}
+T {Rf 158 ohm, sets the real part of the input} 190 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=M2
 L=0.15
-W=60
-nf=12
+W=120
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,4 +70,4 @@ C {devices/lab_pin.sym} 320 -170 0 1 {name=l18 lab=hdr}
 C {devices/lab_pin.sym} 280 -200 0 0 {name=l19 lab=bias_en_n}
 C {devices/lab_pin.sym} 320 -230 0 1 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l21 lab=vdd}
-T {header, under 50 mV at 4.5 mA} 360 -210 0 0 0.2 0.2 {}
+T {header, under 50 mV at 8 mA} 360 -210 0 0 0.2 0.2 {}

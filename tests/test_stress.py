@@ -1,0 +1,109 @@
+import numpy as np
+import pytest
+
+from measure import MeasurementError
+from measure.netlist import flatten, read_subcircuits
+from measure.stress import device_peaks, worst
+from measure.waveform import F0, Table
+
+CELL = """
+.subckt pair d g vcg vss
+XM2 d cg mid vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=48
++ nf=8
+XM1 mid g vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=32 nf=16
+XR1 cg vcg vss sky130_fd_pr__res_high_po W=0.35 L=20
+.ends
+"""
+
+TOP = """
+* two cells on one drain
+.subckt block out in_a in_b vcg vss
+x0 out in_a vcg vss pair
+x1 out in_b vcg vss pair
+cwire out vss 10f
+.ends block
+"""
+
+
+def devices():
+    return flatten(read_subcircuits([CELL, TOP]), "xdut", ["drain", "ga", "gb", "bias", "0"], "block")
+
+
+def test_flatten_names_nets_as_ngspice_does():
+    found = {device.path: device for device in devices()}
+    assert sorted(found) == ["xdut.x0.xm1", "xdut.x0.xm2", "xdut.x1.xm1", "xdut.x1.xm2"]
+    thick = found["xdut.x1.xm2"]
+    assert (thick.drain, thick.gate, thick.source) == ("drain", "xdut.x1.cg", "xdut.x1.mid")
+    thin = found["xdut.x0.xm1"]
+    assert (thin.drain, thin.gate, thin.source) == ("xdut.x0.mid", "ga", "0")
+    assert thin.model == "sky130_fd_pr__nfet_01v8"
+
+
+def test_flatten_refuses_unknown_cell_and_wrong_ports():
+    with pytest.raises(MeasurementError, match="no netlist defines"):
+        flatten(read_subcircuits([TOP]), "xdut", ["drain", "ga", "gb", "bias", "0"], "block")
+    with pytest.raises(MeasurementError, match="ports"):
+        flatten(read_subcircuits([CELL, TOP]), "xdut", ["drain", "ga", "gb", "0"], "block")
+    with pytest.raises(MeasurementError, match=r"no \.ends"):
+        read_subcircuits([".subckt pair d g\nXM1 d g 0 0 sky130_fd_pr__nfet_01v8\n"])
+
+
+def table(columns):
+    names = list(columns)
+    return Table("synthetic", names, np.column_stack([columns[name] for name in names]))
+
+
+def waveforms(mid_peak=1.5, drain_swing=2.0):
+    time = np.linspace(0, 20 / F0, 2001)
+    phase = 2 * np.pi * F0 * time
+    return {
+        "time": time,
+        "v(drain)": 3.3 + drain_swing * np.sin(phase),
+        "v(ga)": 0.75 - 0.4 * np.sin(phase),
+        "v(gb)": np.zeros_like(time),
+        "v(xdut.x0.cg)": 2.2 + 0.3 * np.sin(phase),
+        "v(xdut.x1.cg)": 2.2 + 0.3 * np.sin(phase),
+        "v(xdut.x0.mid)": 1.0 + (mid_peak - 1.0) * np.sin(phase),
+        "v(xdut.x1.mid)": 1.0 + 0.2 * np.sin(phase),
+    }
+
+
+def test_peaks_have_known_values():
+    peaks = {peak.device: peak for peak in device_peaks(table(waveforms()), devices(), 0, 20 / F0)}
+    # thin device of x0: a 1.5 V mid-node peak over ground beats the 1.15 V gate-drain peak
+    assert peaks["xdut.x0.xm1"].volts == pytest.approx(1.5, abs=2e-3)
+    assert peaks["xdut.x0.xm1"].what == "vds"
+    # thick device of x1: drain 5.3 V against a mid node at 0.8 V at the same instant
+    assert peaks["xdut.x1.xm2"].volts == pytest.approx(5.3 - 1.2, abs=2e-3)
+    assert peaks["xdut.x1.xm2"].what == "vds"
+    # thin device of x1: gate held at 0 below a mid node of 1.2 V
+    assert peaks["xdut.x1.xm1"].volts == pytest.approx(1.2, abs=2e-3)
+
+
+def test_gate_above_drain_counts_by_magnitude():
+    columns = waveforms(mid_peak=1.0)
+    columns["v(ga)"] = np.full_like(columns["time"], 1.6)
+    columns["v(xdut.x0.mid)"] = np.full_like(columns["time"], 0.1)
+    peaks = {peak.device: peak for peak in device_peaks(table(columns), devices(), 0, 20 / F0)}
+    assert peaks["xdut.x0.xm1"].volts == pytest.approx(1.5, abs=1e-6)
+    assert peaks["xdut.x0.xm1"].what == "vgd"
+
+
+@pytest.mark.parametrize("first, second", [(1.7, 1.4), (1.4, 1.7)])
+def test_worst_picks_the_greater_in_either_order(first, second):
+    columns = waveforms()
+    columns["v(xdut.x0.mid)"] = np.full_like(columns["time"], first)
+    columns["v(xdut.x1.mid)"] = np.full_like(columns["time"], second)
+    columns["v(ga)"] = np.zeros_like(columns["time"])
+    chosen = worst(device_peaks(table(columns), devices(), 0, 20 / F0), thin=True)
+    assert chosen.volts == pytest.approx(max(first, second), abs=1e-6)
+    assert chosen.device == ("xdut.x0.xm1" if first > second else "xdut.x1.xm1")
+
+
+def test_missing_node_and_empty_window_fail():
+    columns = waveforms()
+    del columns["v(xdut.x1.cg)"]
+    with pytest.raises(MeasurementError, match="no column"):
+        device_peaks(table(columns), devices(), 0, 20 / F0)
+    with pytest.raises(MeasurementError, match="fewer than ten"):
+        device_peaks(table(waveforms()), devices(), 30 / F0, 40 / F0)
