@@ -55,9 +55,9 @@ so where that bench is not built yet.
      - At 2.5 mA the driver's gm is 13 to 16 mS, which cannot give gain from
        a shunt-feedback stage matched to 50 ohm.
      - serious
-     - Driver at about 4.6 mA with 160 um of nfet_01v8, gm near 40 mS.
+     - Driver of 320 um of nfet_01v8 at 7.8 mA, gm 78 mS at tt.
      - gain_high and s11_high at every corner; a driver bench that prints gm
-       is not built yet
+       at every corner is not built yet
    * - DR6
      - Gate manifolds under the drain manifold couple 9 to 67 fF drain to
        gate, moving the interstage resonance and threatening K above 1.

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {one of sixteen unit cells; group A and group B share this cell} 0 -300 0 0 0.3 0.3 {}
-T {thick cascode: 6 um a finger keeps the mid node above 0.5 V at the 2 mA peak} 380 -60 0 0 0.2 0.2 {}
+T {thick cascode, 48 um: its Vgs at the peak current sets the headroom at the drain trough} 380 -60 0 0 0.2 0.2 {}
 T {thin common source: 16 fingers of 2 um, 25 uA a finger quiescent from the replica} 380 120 0 0 0.2 0.2 {}
-T {Cg 0.42 pF holds the cascode-gate swing near a tenth of the drain swing} -20 180 0 0 0.2 0.2 {}
+T {Cg 0.42 pF sets how far the cascode gate follows the drain} -20 180 0 0 0.2 0.2 {}
 T {Rg isolates the cascode gate from vcg at RF, 20 kohm against 0.42 pF} -20 -140 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=d}
 C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=g}

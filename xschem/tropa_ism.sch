@@ -26,7 +26,7 @@ T {Li loss, Q of 10 at 2.45 GHz} 240 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C2 W=14.5 L=14.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l14 lab=gate_a}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l15 lab=gate_b}
-T {Cb 0.46 pF, sets the low-range drop near 5.5 dB} 440 -10 0 0 0.2 0.2 {}
+T {Cb 0.46 pF sets the low-range drop, 6 to 7 dB} 440 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 0 0 0 {name=R2
 W=0.35
 L=50
@@ -36,7 +36,7 @@ mult=1}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l16 lab=vbias_b}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l17 lab=gate_b}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l18 lab=vss}
-T {Rb 50 kohm, 30 ns with Cb} 640 -10 0 0 0.2 0.2 {}
+T {Rb 53 kohm, 25 ns with Cb} 640 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 100 0 0 {name=M1
 L=0.5
 W=100

@@ -18,4 +18,4 @@ T {Lo loss, Q of 10 at 2.45 GHz} 40 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 0 0 0 {name=C1 W=24 L=24 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l8 lab=rf_out}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l9 lab=drain}
-T {Co 1.2 pF, 50 ohm seen as 110 ohm at the drain} 240 -10 0 0 0.2 0.2 {}
+T {Co 1.2 pF, 50 ohm seen as 112 ohm at the drain} 240 -10 0 0 0.2 0.2 {}
