@@ -12,17 +12,9 @@ TROPA quiescent power after power-up, reset and enable
 
 .param vdd=1.8 vdd_pa=3.3
 
-xdut rf_in rf_out vdd_pa vdd 0 iref clk rst_n en range_lo tropa
+.include top_fixture.spice
 
-vvdd vdd 0 pwl(0 0 50n {vdd})
-vvpa vdd_pa 0 pwl(0 0 50n {vdd_pa})
-iiref vdd iref 50u
-
-* 32 MHz clock; reset released, then enabled in the high range
-vclk clk_drive 0 pulse(0 {vdd} 15.575n 100p 100p 15.525n 31.25n)
-rclk clk_drive clk 50
-vrst rst_drive 0 pwl(0 0 93.7n 0 93.8n {vdd})
-rrst rst_drive rst_n 50
+* enabled in the high range on the rising edge at 203.125 ns
 ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd})
 ren en_drive en 50
 vrange range_drive 0 0

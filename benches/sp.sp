@@ -10,21 +10,7 @@ TROPA small-signal S-parameters in both ranges
 .param vdd=1.8 vdd_pa=3.3
 .param high=1
 
-xdut rf_in rf_out vdd_pa vdd 0 iref bias_en bias_en_n high_en high_en_n tropa_rf
-
-vvdd vdd 0 {vdd}
-vvpa vdd_pa 0 {vdd_pa}
-iiref vdd iref 50u
-
-* control inputs through 1 kohm, range from the parameter high
-vben ben_drive 0 {vdd}
-rben ben_drive bias_en 1k
-vbenn benn_drive 0 0
-rbenn benn_drive bias_en_n 1k
-vhen hen_drive 0 {vdd*high}
-rhen hen_drive high_en 1k
-vhenn henn_drive 0 {vdd*(1-high)}
-rhenn henn_drive high_en_n 1k
+.include rf_fixture.spice
 
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50

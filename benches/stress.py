@@ -10,11 +10,10 @@ sys.path.insert(0, str(ROOT))
 from measure.errors import MeasurementError  # noqa: E402
 from measure.netlist import THICK, THIN, flatten, read_subcircuits  # noqa: E402
 from measure.staircase import compression_point, measure_steps, COLUMNS  # noqa: E402
-from measure.stress import device_peaks, last_cycles, worst  # noqa: E402
+from measure.stress import check_settled, device_peaks, last_cycles, worst  # noqa: E402
 from measure.waveform import read_table  # noqa: E402
 
 LEVELS = ["spice/tropa_core.spice", "spice/tropa_rf.spice"]
-DUT = "xdut rf_in rf_out vdd_pa vdd 0 iref bias_en bias_en_n high_en high_en_n tropa_rf"
 OVERDRIVE_DB = 3.0
 CYCLES = 80
 
@@ -23,18 +22,7 @@ DRIVEN = """TROPA stress run, {label}
 .include {netlist}
 {levels}
 .param f0=2.45e9 high={high} arf={amplitude}
-{dut}
-vvdd vdd 0 {{vdd}}
-vvpa vdd_pa 0 {{vdd_pa}}
-iiref vdd iref 50u
-vben ben_drive 0 {{vdd}}
-rben ben_drive bias_en 1k
-vbenn benn_drive 0 0
-rbenn benn_drive bias_en_n 1k
-vhen hen_drive 0 {{vdd*high}}
-rhen hen_drive high_en 1k
-vhenn henn_drive 0 {{vdd*(1-high)}}
-rhenn henn_drive high_en_n 1k
+.include {root}/benches/rf_fixture.spice
 bsrc src 0 v={{arf}}*sin(2*pi*f0*time)
 rsrc src rf_in 50
 rload rf_out 0 50
@@ -84,8 +72,9 @@ def main():
     print(f"drive_p1db_dbm = {drive - OVERDRIVE_DB:.4f}")
 
     texts = [Path(netlist).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
-    devices = flatten(read_subcircuits(texts), "xdut", DUT.split()[1:-1], "tropa_rf", THIN + THICK)
-    nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {"0"})
+    dut = re.search(r"(?m)^xdut (.*) tropa_rf$", (ROOT / "benches/rf_fixture.spice").read_text())[1].split()
+    devices = flatten(read_subcircuits(texts), "xdut", dut, "tropa_rf", THIN + THICK)
+    nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {"0"} | {"rf_out"})
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     amplitude = (0.4 * 10 ** (drive / 10)) ** 0.5
 
@@ -94,9 +83,10 @@ def main():
         table = f"stress_{label}.dat"
         simulate(folder, f"stress_{label}", DRIVEN.format(
             label=f"{label} range at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high,
-            amplitude=f"{amplitude:.6g}", dut=DUT, saves=" ".join(f"v({node})" for node in nodes),
+            amplitude=f"{amplitude:.6g}", root=ROOT, saves=" ".join(f"v({node})" for node in nodes),
             stop=f"{CYCLES / 2.45e9:.6g}", table=table, columns=" ".join(f"v({node})" for node in nodes)))
         data = read_table(folder / table)
+        check_settled(data, "v(rf_out)")
         found = device_peaks(data, devices, *last_cycles(data, 20))
         for peak in found:
             peak.device = f"{peak.device} ({label} range)"

@@ -17,18 +17,9 @@ TROPA transmit sequence through the control block
 .param trf=1250n drive=-15
 .param arf={sqrt(0.4*pwr(10,drive/10))}
 
-xdut rf_in rf_out vdd_pa vdd 0 iref clk rst_n en range_lo tropa
+.include top_fixture.spice
 
-* supplies ramp up together
-vvdd vdd 0 pwl(0 0 50n {vdd})
-vvpa vdd_pa 0 pwl(0 0 50n {vdd_pa})
-iiref vdd iref 50u
-
-* 32 MHz clock, rising edges at 15.625 ns + k 31.25 ns; pins move on falling edges
-vclk clk_drive 0 pulse(0 {vdd} 15.575n 100p 100p 15.525n 31.25n)
-rclk clk_drive clk 50
-vrst rst_drive 0 pwl(0 0 93.7n 0 93.8n {vdd})
-rrst rst_drive rst_n 50
+* enabled at 203.125 ns, low range from 1328.125 ns, disabled at 1421.875 ns
 ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd} 1406.2n {vdd} 1406.3n 0)
 ren en_drive en 50
 vrange range_drive 0 pwl(0 0 1312.45n 0 1312.55n {vdd})

@@ -142,3 +142,19 @@ parallel, and resonates 0.35 pF at the drain (an AC run of tropa_osm alone
 into 50 ohm at tt). This keeps 13.6 dBm of P1dB at the drain at ss
 with 3.0 V, 2.7 dB above the 10.9 dBm that the budget asks for, and stays on
 the efficiency plateau, because PAE is the tighter of the two rows.
+
+Crossings of the ranges
+-----------------------
+
+The sp, pcomp and low benches were run once outside CI at the fast and hot
+crossing with low supplies (ff, 85 C, vdd 1.62 V, vdd_pa 3.0 V), with
+`signoff sim signoff/tropa.toml sp pcomp low --corner ff_hot --at vdd=1.62
+--at vdd_pa=3.0 --samples 0`. Every row held there: P1dB 11.6 dBm, PAE
+25.9 %, gain 22.2 dB, S11 -12.1 dB in the high range and -13.0 dB in the low
+range, K 8.1, |Delta| 0.88 and a low-range drop of 5.9 dB. The bias bench
+at the same crossing gave vcg 1.97 V, a mid node of 0.92 V, 6.6 mA in the
+sixteen cells and settling in 222 ns, and the control bench counted no
+errors (ctrl_errors 0 at ff_hot with vdd 1.62 V). The slow and cold
+crossing is the locked ss_cold corner. Passives against transistors (typical
+transistors with high or low resistors and capacitors) was not run, because
+the locked corners move the passives with the process.

@@ -45,3 +45,17 @@ def worst(peaks, thin):
 def last_cycles(table, cycles, f0=F0):
     stop = table.time[-1]
     return stop - cycles / f0, stop
+
+
+def check_settled(table, column, cycles=20, f0=F0):
+    """The fundamental of a column over the last cycles against the cycles before them, as the staircases check each step."""
+    from .staircase import SETTLING_LIMIT_DB
+    from .waveform import Window, db_ratio
+
+    stop = table.time[-1]
+    earlier = Window(table, stop - 2 * cycles / f0, cycles, f0)
+    later = Window(table, stop - cycles / f0, cycles, f0)
+    change = db_ratio(abs(earlier.phasor(column)), abs(later.phasor(column)))
+    if abs(change) > SETTLING_LIMIT_DB:
+        raise MeasurementError(f"{table.path}: {column} moves by {change:+.3f} dB between the last two groups of {cycles} cycles")
+    return change

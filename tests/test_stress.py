@@ -107,3 +107,14 @@ def test_missing_node_and_empty_window_fail():
         device_peaks(table(columns), devices(), 0, 20 / F0)
     with pytest.raises(MeasurementError, match="fewer than ten"):
         device_peaks(table(waveforms()), devices(), 30 / F0, 40 / F0)
+
+
+def test_settling_of_a_driven_run():
+    from measure.stress import check_settled
+
+    time = np.linspace(0, 80 / F0, 80 * 64 + 1)
+    steady = 1.2 * np.sin(2 * np.pi * F0 * time)
+    assert abs(check_settled(table({"time": time, "v(rf_out)": steady}), "v(rf_out)")) < 0.01
+    drifting = steady * np.where(time > 60 / F0, 1.02, 1.0)
+    with pytest.raises(MeasurementError, match="moves by"):
+        check_settled(table({"time": time, "v(rf_out)": drifting}), "v(rf_out)")

@@ -60,31 +60,34 @@ block turns the enable and range pins into bias enables.
 Every figure below is from the schematic (kit transistors, res_high_po and
 cap_mim_m3_1, ideal inductors with Q = 10, and estimated manifold loads in
 tropa_core), not from an extracted layout, because the core is not drawn yet.
-Each comes from a `signoff sim signoff/tropa.toml BENCH` run over the five
-locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
-ff_cold at 1.98 V and 3.6 V), or at tt where the row says so. The worst corner
-is named.
+All come from one whole `signoff run signoff/tropa.toml` on a clean clone
+(the CI run), over the five locked corners (tt; ss_cold and ss_hot at
+1.62 V and 3.0 V; ff_hot and ff_cold at 1.98 V and 3.6 V) or at tt where the
+row says so. The worst corner is named.
 
-| Row | Limit | Worst figure | Where | Run |
+| Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| p1db_high | 9 dBm or more | 11.64 dBm | ss_hot | pcomp, five corners |
-| pae_at_p1db | 20 % or more | 26.1 % | ff_hot | pcomp, five corners |
-| pae_at_p1db_stretch | 30 % (stretch) | 30.5 % | tt | pcomp, tt |
-| gain_high | 14 dB or more | 22.4 dB | ss_hot | sp, five corners |
-| s11_high | -8 dB or less | -9.6 dB | ss_hot | sp, five corners |
-| s11_low | -8 dB or less | -9.4 dB | ff_cold | sp, five corners |
-| stability_k | above 1 | 5.1 | ff_cold | sp, five corners |
-| stability_delta | below 1 | 0.92 | ff_cold | sp, five corners |
-| low_range_drop | 4 to 8 dB | 6.1 to 7.1 dB | ss_cold (7.1) | low, five corners |
-| stress_thin_oxide | 1.95 V or less | 1.78 V | ss_hot at 3.6 V | stress, five corners |
-| stress_thick_oxide | 5.5 V or less | 5.14 V | ff_cold at 3.6 V | stress, five corners |
-| quiescent_power | 70 mW or less | 37.4 mW | tt | dc, tt |
-| main_function_typical | 14 dB or more | 24.7 dB | tt | tx, tt |
+| p1db_high | 9 dBm or more | 11.64 dBm | ss_hot | pcomp |
+| p1db_high_mismatch | 9 dBm or more | 13.00 dBm | tt, 8 fixed-seed samples | pcomp |
+| pae_at_p1db | 20 % or more | 26.1 % | ff_hot | pcomp |
+| pae_at_p1db_stretch | 30 % (stretch) | 30.5 % | tt | pcomp |
+| gain_high | 14 dB or more | 22.4 dB | ss_hot | sp |
+| s11_high | -8 dB or less | -9.6 dB | ss_hot | sp |
+| s11_low | -8 dB or less | -9.4 dB | ff_cold | sp |
+| stability_k | above 1 | 5.1 | ff_cold | sp |
+| stability_delta | below 1 | 0.92 | ff_cold | sp |
+| low_range_drop | 4 to 8 dB | 7.1 dB (least 6.1 dB) | ss_cold | low |
+| stress_thin_oxide | 1.95 V or less | 1.78 V | ss_hot at 3.6 V | stress |
+| stress_thick_oxide | 5.5 V or less | 5.14 V | ff_cold at 3.6 V | stress |
+| quiescent_power | 70 mW or less | 37.4 mW | tt | dc |
+| main_function_typical | 14 dB or more | 24.7 dB | tt | tx |
+| main_function | 14 dB or more | 22.3 dB | ss_hot | tx |
 
 The stress rows cover every nfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5 of
 tropa_rf in both ranges. They do not cover the control block's standard
 cells, whose nfet_01v8 devices hold the whole vdd (1.98 V at the fast
-corners) at rest. No RF reaches those cells.
+corners) at rest. No RF reaches those cells, and the kit's standard-cell
+netlists carry no junction areas.
 
 Rows still open are listed in signoff/pending with their reasons: the model,
 the control block's bench and flow, the drawn core and the planted faults are
@@ -104,7 +107,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The build needs xschem, ngspice, Yosys and the sky130A PDK under $PDK_ROOT,
 and Python 3 with numpy, scikit-rf and pytest. CI runs `.ci/run`, which
-installs the Python packages and calls `make check`.
+installs the Python packages and calls `make check`. The whole of it took
+4 minutes 40 seconds on 8 cores, of which the spec check took 269 seconds.
 
 ## Repository
 
