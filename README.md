@@ -107,8 +107,9 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The build needs xschem, ngspice, Yosys and the sky130A PDK under $PDK_ROOT,
 and Python 3 with numpy, scikit-rf and pytest. CI runs `.ci/run`, which
-installs the Python packages and calls `make check`. The whole of it took
-4 minutes 40 seconds on 8 cores, of which the spec check took 269 seconds.
+installs the Python packages and calls `make check`. On a clean clone with 8
+cores the whole of it took 4.7 and 6.2 minutes in two runs, of which the spec
+check took 269 and 353 seconds.
 
 ## Repository
 
