@@ -11,7 +11,7 @@ from measure.errors import MeasurementError  # noqa: E402
 from measure.netlist import THICK, THIN, flatten, read_subcircuits  # noqa: E402
 from measure.staircase import compression_point, measure_steps, COLUMNS  # noqa: E402
 from measure.stress import check_settled, device_peaks, last_cycles, worst  # noqa: E402
-from measure.waveform import read_table  # noqa: E402
+from measure.waveform import F0, Window, read_table  # noqa: E402
 
 LEVELS = ["spice/tropa_core.spice", "spice/tropa_rf.spice"]
 OVERDRIVE_DB = 3.0
@@ -87,6 +87,8 @@ def main():
             stop=f"{CYCLES / 2.45e9:.6g}", table=table, columns=" ".join(f"v({node})" for node in nodes)))
         data = read_table(folder / table)
         check_settled(data, "v(rf_out)")
+        if label == "low":
+            swing = abs(Window(data, data.time[-1] - 20 / F0, 20).phasor("v(xdut.gate_b)"))
         found = device_peaks(data, devices, *last_cycles(data, 20))
         for peak in found:
             peak.device = f"{peak.device} ({label} range)"
@@ -95,6 +97,7 @@ def main():
     thin, thick = worst(peaks, thin=True), worst(peaks, thin=False)
     print(f"worst thin-oxide device {thin.device}, {thin.what} {thin.volts:.3f} V, of {sum(p.model in THIN for p in peaks)} device runs")
     print(f"worst thick-oxide device {thick.device}, {thick.what} {thick.volts:.3f} V, of {sum(p.model in THICK for p in peaks)} device runs")
+    print(f"low_gate_b_swing_v = {swing:.4f}")
     print(f"lv_peak_v = {thin.volts:.4f}")
     print(f"hv_peak_v = {thick.volts:.4f}")
 

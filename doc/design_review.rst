@@ -41,7 +41,9 @@ so where that bench is not built yet.
      - A thick shunt switch holds gate_b at vss for RF in the low range, and
        the interstage is tuned between both switch states; the stress bench
        runs both ranges at the same drive.
-     - stress rows (worst of both ranges); s11_low; low_range_drop
+     - stress rows (worst of both ranges); s11_low; low_range_drop; the
+       stress command prints low_gate_b_swing_v, the fundamental on gate_b
+       in its low-range run (0.064 to 0.144 V at ff_cold, tt and ss_hot)
    * - DR4
      - An on nfet_01v8 enable switch with its gate at 1.98 V and its drain
        near vss holds 1.98 V gate to drain.
@@ -73,6 +75,11 @@ so where that bench is not built yet.
      - moderate
      - Rb is 53 kohm of res_high_po, so it does not load gate_a, and the
        long time constant is allowed because a gate draws no DC current.
+       Cb is 0.46 pF, about group B's own gate load rather than ten times
+       it, because the shunt puts all of Cb across gate_a in the low range
+       and a larger Cb detunes the interstage there (see the design notes).
+       Group B then gets 47 % of gate_a's swing at tt, and the gain and
+       compression rows hold with that.
      - the settling check of pcomp and low (cycles 21 to 40 against 41 to
        60 within 0.05 dB)
    * - DR8
