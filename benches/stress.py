@@ -84,7 +84,7 @@ def main():
         simulate(folder, f"stress_{label}", DRIVEN.format(
             label=f"{label} range at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high,
             amplitude=f"{amplitude:.6g}", root=ROOT, saves=" ".join(f"v({node})" for node in nodes),
-            stop=f"{CYCLES / 2.45e9:.6g}", table=table, columns=" ".join(f"v({node})" for node in nodes)))
+            stop=f"{CYCLES / F0:.6g}", table=table, columns=" ".join(f"v({node})" for node in nodes)))
         data = read_table(folder / table)
         check_settled(data, "v(rf_out)")
         if label == "low":

@@ -4,7 +4,8 @@ import numpy as np
 
 from .errors import MeasurementError
 from .netlist import GROUND, THIN
-from .waveform import F0
+from .staircase import SETTLING_LIMIT_DB
+from .waveform import F0, Window, db_ratio
 
 
 @dataclass
@@ -49,9 +50,6 @@ def last_cycles(table, cycles, f0=F0):
 
 def check_settled(table, column, cycles=20, f0=F0):
     """The fundamental of a column over the last cycles against the cycles before them, as the staircases check each step."""
-    from .staircase import SETTLING_LIMIT_DB
-    from .waveform import Window, db_ratio
-
     stop = table.time[-1]
     earlier = Window(table, stop - 2 * cycles / f0, cycles, f0)
     later = Window(table, stop - cycles / f0, cycles, f0)
