@@ -1,6 +1,6 @@
 TROPA control block: reset, both ranges, disable and asynchronous reset
-.include build/rtl/tropa_ctrl.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/rtl/tropa_ctrl.spice
+.include ../build/kit/sky130_fd_sc_hd.spice
 
 .param vdd=1.8
 

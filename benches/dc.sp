@@ -7,7 +7,7 @@ TROPA quiescent power after power-up, reset and enable
 .include ../spice/tropa_core.spice
 .include ../spice/tropa_rf.spice
 .include ../build/rtl/tropa_ctrl.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/tropa.spice
 
 .param vdd=1.8 vdd_pa=3.3
@@ -25,7 +25,7 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 
 .save v(vdd) i(vvdd) v(vdd_pa) i(vvpa)
-.tran 100p 1400n
+.tran 1n 1400n
 .meas tran pdd_mw avg par('-v(vdd)*i(vvdd)*1000') from=1300n to=1400n
 .meas tran ppa_mw avg par('-v(vdd_pa)*i(vvpa)*1000') from=1300n to=1400n
 .meas tran pdc_mw param='pdd_mw+ppa_mw'

@@ -8,14 +8,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
-from measure.netlist import THICK, THIN, flatten, read_subcircuits  # noqa: E402
-from measure.staircase import compression_point, measure_steps, COLUMNS  # noqa: E402
-from measure.stress import check_settled, device_peaks, last_cycles, worst  # noqa: E402
-from measure.waveform import F0, Window, read_table  # noqa: E402
+from measure.netlist import THICK, THIN, flatten, parameter_sources, read_subcircuits  # noqa: E402
+from measure.staircase import COLUMNS, bracket, compression_point, measure_steps  # noqa: E402
+from measure.stress import check_settled, check_supplies, device_peaks, fundamental, last_cycles, swing_ratio, worst  # noqa: E402
+from measure.waveform import F0, read_table  # noqa: E402
 
 LEVELS = ["spice/tropa_core.spice", "spice/tropa_rf.spice"]
 OVERDRIVE_DB = 3.0
 CYCLES = 80
+SUPPLIES = {"vdd": "SIGNOFF_VDD", "vdd_pa": "SIGNOFF_VDD_PA"}
+
+# cascode of the first cell of each group, whose gate swing against the drain shows the coupling through Cg
+COUPLING_CELLS = {"a": "xdut.xcore.x0", "b": "xdut.xcore.x8"}
 
 DRIVEN = """TROPA stress run, {label}
 .include {header}
@@ -28,6 +32,7 @@ rsrc src rf_in 50
 rload rf_out 0 50
 .save {saves}
 .control
+set num_threads=1
 tran 6.4p {stop}
 set wr_singlescale
 set wr_vecnames
@@ -49,7 +54,7 @@ def simulate(folder, name, text):
 
 
 def staircase_deck(header, netlist):
-    """The compression bench's own staircase, with the cells and models that this run is given."""
+    """The compression bench's staircase with the cells, models and supplies that this run is given."""
     lines = []
     for line in (ROOT / "benches/pcomp.sp").read_text().split("\n"):
         match = re.match(r"\.include\s+(\S+)", line)
@@ -57,38 +62,92 @@ def staircase_deck(header, netlist):
             continue
         if match:
             line = f".include {(ROOT / 'benches' / match[1]).resolve()}"
+
+        # the deck's own supplies would follow the header and win over the corner's
+        if re.match(r"\.param\b", line, re.I):
+            line = re.sub(r"\s(vdd|vdd_pa)\s*=\s*\S+", "", line, flags=re.I)
+            if not line[len(".param"):].strip():
+                continue
         lines.append(line)
+        if line.strip().lower() == ".control":
+            lines.append("set num_threads=1")
     lines.insert(1, f".include {header}\n.include {netlist}")
     return "\n".join(lines)
+
+
+def check_corner_supplies(text, origin, header):
+    """Refuse a deck in which any supply parameter is set last somewhere other than the corner header."""
+    folders = [ROOT, Path(origin).resolve().parent]
+
+    # the kit's model files, which the header includes, are not read
+    def follow(path):
+        return any(path.is_relative_to(folder) for folder in folders)
+
+    sources = parameter_sources(text, origin, follow)
+    for name in SUPPLIES:
+        source = sources.get(name)
+        if source is None or Path(source) != Path(header).resolve():
+            raise MeasurementError(f"{origin}: {name} is set last in {source}, not in the corner header {header}")
+
+
+def expected_supplies():
+    return {name: float(os.environ[variable]) for name, variable in SUPPLIES.items()}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    supplies = expected_supplies()
 
-    simulate(folder, "staircase", staircase_deck(header, netlist))
-    steps = measure_steps(read_table(folder / "pcomp.dat", COLUMNS))
-    drive = compression_point(steps, "staircase") + OVERDRIVE_DB
-    print(f"drive_p1db_dbm = {drive - OVERDRIVE_DB:.4f}")
+    # staircase at the corner's supplies
+    deck = staircase_deck(header, netlist)
+    check_corner_supplies(deck, folder / "staircase.sp", header)
+    simulate(folder, "staircase", deck)
+    table = read_table(folder / "pcomp.dat", COLUMNS)
+    measured = check_supplies(table, {"vdd": supplies["vdd"], "vpa": supplies["vdd_pa"]})
+    steps = measure_steps(table)
+    lower, upper = bracket(steps, "staircase")
+    p1db_drive = compression_point(steps, "staircase")
+    drive = p1db_drive + OVERDRIVE_DB
+    print(
+        f"staircase at vdd {measured['vdd']:.3f} V, vdd_pa {measured['vpa']:.3f} V, {os.environ['SIGNOFF_TEMP']} C; "
+        f"1 dB compression between {steps.drive_dbm[lower]:.2f} and {steps.drive_dbm[upper]:.2f} dBm"
+    )
+    print(f"staircase_vdd_v = {measured['vdd']:.4f}")
+    print(f"staircase_vdd_pa_v = {measured['vpa']:.4f}")
+    print(f"drive_p1db_dbm = {p1db_drive:.4f}")
+    print(f"drive_dbm = {drive:.4f}")
 
     texts = [Path(netlist).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
     dut = re.search(r"(?m)^xdut (.*) tropa_rf$", (ROOT / "benches/rf_fixture.spice").read_text())[1].split()
     devices = flatten(read_subcircuits(texts), "xdut", dut, "tropa_rf", THIN + THICK)
-    nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {"0"} | {"rf_out"})
+    cascodes = {}
+    for group, cell in COUPLING_CELLS.items():
+        found = [device for device in devices if device.model in THICK and device.path.startswith(f"{cell}.")]
+        if len(found) != 1:
+            raise MeasurementError(f"{cell} holds {len(found)} thick-oxide devices, one cascode is expected")
+        cascodes[group] = found[0]
+    nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {"0"} | {"rf_out", "vdd", "vdd_pa"})
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     amplitude = (0.4 * 10 ** (drive / 10)) ** 0.5
 
     peaks = []
     for label, high in (("high", 1), ("low", 0)):
-        table = f"stress_{label}.dat"
-        simulate(folder, f"stress_{label}", DRIVEN.format(
+        name = f"stress_{label}.dat"
+        deck = DRIVEN.format(
             label=f"{label} range at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high,
             amplitude=f"{amplitude:.6g}", root=ROOT, saves=" ".join(f"v({node})" for node in nodes),
-            stop=f"{CYCLES / F0:.6g}", table=table, columns=" ".join(f"v({node})" for node in nodes)))
-        data = read_table(folder / table)
+            stop=f"{CYCLES / F0:.6g}", table=name, columns=" ".join(f"v({node})" for node in nodes))
+        check_corner_supplies(deck, folder / f"stress_{label}.sp", header)
+        simulate(folder, f"stress_{label}", deck)
+        data = read_table(folder / name)
+        check_supplies(data, {"v(vdd)": supplies["vdd"], "v(vdd_pa)": supplies["vdd_pa"]})
         check_settled(data, "v(rf_out)")
         if label == "low":
-            swing = abs(Window(data, data.time[-1] - 20 / F0, 20).phasor("v(xdut.gate_b)"))
+            swing = fundamental(data, "v(xdut.gate_b)")
+        for group, device in cascodes.items():
+            ratio = swing_ratio(data, f"v({device.gate})", f"v({device.drain})")
+            print(f"{label}_coupling_{group} = {ratio:.4f}")
         found = device_peaks(data, devices, *last_cycles(data, 20))
         for peak in found:
             peak.device = f"{peak.device} ({label} range)"
@@ -105,6 +164,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (MeasurementError, KeyError) as problem:
+    except (MeasurementError, KeyError, ValueError) as problem:
         print(f"stress: {problem}", file=sys.stderr)
         sys.exit(1)

@@ -7,37 +7,41 @@ TROPA transmit sequence through the control block
 .include ../spice/tropa_core.spice
 .include ../spice/tropa_rf.spice
 .include ../build/rtl/tropa_ctrl.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/kit/sky130_fd_sc_hd.spice
 .include ../spice/tropa.spice
 
 .param vdd=1.8 vdd_pa=3.3
 .param f0=2.45e9
 
-* RF from 1250 ns at -15 dBm available, after the bias has settled without RF
-.param trf=1250n drive=-15
-.param arf={sqrt(0.4*pwr(10,drive/10))}
-
 .include top_fixture.spice
 
-* enabled at 203.125 ns, low range from 1328.125 ns, disabled at 1421.875 ns
-ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd} 1406.2n {vdd} 1406.3n 0)
+* pins move on falling clock edges and act on the next rising edge
+* enabled at 203.125 ns, low range at 1296.875 ns, high range at 1421.875 ns, disabled at 1546.875 ns
+* the supplies are measured off from 500 ns after the disable, because the bias discharges slowly
+ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd} 1531.2n {vdd} 1531.3n 0)
 ren en_drive en 50
-vrange range_drive 0 pwl(0 0 1312.45n 0 1312.55n {vdd})
+vrange range_drive 0 pwl(0 0 1281.2n 0 1281.3n {vdd} 1406.2n {vdd} 1406.3n 0)
 rrange range_drive range_lo 50
 
-* 50 ohm source and load
-vamp envelope 0 pwl(0 0 {trf} 0 {trf+10p} {arf})
-bsrc src 0 v=v(envelope)*sin(2*pi*f0*(time-trf))
-rsrc src rf_in_s 50
-vsense rf_in_s rf_in 0
+* RF bursts of 60 cycles at -15 dBm available, the last 40 cycles of each measured
+* the first starts once the bias has settled without RF, the others end their 20 start-up cycles 62.5 ns after a range change
+.param drive=-15 tcycle={1/f0}
+.param t1=1250n t2={1359.375n-20*tcycle} t3={1484.375n-20*tcycle} tb={60*tcycle} te=10p
+.param arf={sqrt(0.4*pwr(10,drive/10))}
+vamp envelope 0 pwl(0 0 {t1} 0 {t1+te} {arf} {t1+tb} {arf} {t1+tb+te} 0
++ {t2} 0 {t2+te} {arf} {t2+tb} {arf} {t2+tb+te} 0 {t3} 0 {t3+te} {arf} {t3+tb} {arf} {t3+tb+te} 0)
+bsrc src 0 v=v(envelope)*sin(2*pi*f0*time)
+rsrc src rf_in 50
 rload rf_out 0 50
 
-.save v(src) v(rf_in) i(vsense) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa)
+* tran's maximum step would hold for the whole run, so the truncation error sets the step instead.
+* at this trtol the bursts read within 0.03 dB of a fixed 6.4 ps step, and the stretches without RF take 1 ns steps.
+.option trtol=1
+
+.save v(src) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa)
 .control
-tran 6.4p 1450n 1240n
+tran 1n 2172n 1240n
 let vsrc = v(src)
-let vin = v(rf_in)
-let iin = i(vsense)
 let vout = v(rf_out)
 let vdd = v(vdd)
 let idd = -i(vvdd)
@@ -45,6 +49,6 @@ let vpa = v(vdd_pa)
 let ipa = -i(vvpa)
 set wr_singlescale
 set wr_vecnames
-wrdata tx.dat vsrc vin iin vout vdd idd vpa ipa
+wrdata tx.dat vsrc vout vdd idd vpa ipa
 .endc
 .end

@@ -1,5 +1,6 @@
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from .errors import MeasurementError
 
@@ -92,3 +93,30 @@ def flatten(subcircuits, instance, nodes, model, kinds=THIN + THICK):
     mapping = dict(zip(top.ports, [node.lower() for node in nodes]))
     walk(instance.lower(), top, lambda pin: mapping.get(pin, f"{instance.lower()}.{pin}"))
     return devices
+
+
+def parameter_sources(text, origin, follow=lambda path: True):
+    """Where each .param name is assigned last, reading the .include files that follow accepts in deck order."""
+    found = {}
+
+    def walk(text, origin):
+        folder = Path(origin).parent
+        for line in logical_lines(text):
+            words = line.split(None, 1)
+            keyword = words[0].lower()
+            if keyword in (".include", ".inc"):
+                if len(words) < 2:
+                    raise MeasurementError(f"{origin}: .include names no file")
+                path = Path(words[1].strip().strip("\"'"))
+                path = (path if path.is_absolute() else folder / path).resolve()
+                if not follow(path):
+                    continue
+                if not path.is_file():
+                    raise MeasurementError(f"{origin}: included file {path} does not exist")
+                walk(path.read_text(), str(path))
+            elif keyword == ".param" and len(words) > 1:
+                for name in re.findall(r"(\w+)\s*=", words[1]):
+                    found[name.lower()] = origin
+
+    walk(text, str(Path(origin).resolve()))
+    return found

@@ -2,7 +2,7 @@ import argparse
 import sys
 
 from .cli import run, run_dir_file
-from .staircase import CYCLES_PER_STEP, COLUMNS, at_drive, compression_point, measure_steps
+from .staircase import CYCLES_PER_STEP, COLUMNS, at_drive, bracket, compression_point, measure_steps
 from .waveform import F0, read_table
 
 
@@ -21,12 +21,15 @@ def measure(argv=None):
     table = read_table(path, COLUMNS)
     steps = measure_steps(table, options.f0, options.cycles, options.start)
     drive = compression_point(steps, path)
+    lower, upper = bracket(steps, path)
     return {
         "p1db_dbm": at_drive(steps, steps.pout_dbm, drive, path),
         "pae_pct": at_drive(steps, steps.pae_pct, drive, path),
         "drive_p1db_dbm": drive,
         "gain_ss_db": float(steps.gain_db[0]),
         "dc_power_p1db_mw": at_drive(steps, steps.pdc_mw, drive, path),
+        "bracket_lower_dbm": float(steps.drive_dbm[lower]),
+        "bracket_upper_dbm": float(steps.drive_dbm[upper]),
     }
 
 

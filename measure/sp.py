@@ -56,13 +56,10 @@ def stability(network, path):
             f"{path}: sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz"
         )
     keep = (frequency >= low * (1 - EDGE_TOLERANCE)) & (frequency <= high * (1 + EDGE_TOLERANCE))
-    s11, s12, s21, s22 = (network.s[keep, row, column] for row, column in ((0, 0), (0, 1), (1, 0), (1, 1)))
 
-    delta = np.abs(s11 * s22 - s12 * s21)
-    loop = 2 * np.abs(s12 * s21)
-    numerator = 1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + delta**2
-    with np.errstate(divide="ignore", invalid="ignore"):
-        rollett = np.where(loop > 0, numerator / loop, np.inf)
+    # scikit-rf gives K as inf where S12 S21 is zero
+    rollett = network.stability[keep]
+    delta = np.abs(np.linalg.det(network.s[keep]))
     return rollett, delta
 
 

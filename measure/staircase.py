@@ -9,6 +9,10 @@ CYCLES_PER_STEP = 60
 MAX_STEPS = 8
 SETTLING_LIMIT_DB = 0.05
 COMPRESSION_DB = 1.0
+BRACKET_DB = 1.0
+
+# the decks space their steps exactly 1 dB apart, and the phasors read that to within 1e-4 dB
+BRACKET_SLACK_DB = 1e-3
 
 # the table may run past its last step by up to one cycle, because decks round their stop time up
 TAIL_CYCLES = 1.0
@@ -83,8 +87,8 @@ def measure_steps(table, f0=F0, cycles=CYCLES_PER_STEP, start=0.0):
     return Steps(drive, pout, pout - drive, pin, pdc, pae)
 
 
-def compression_point(steps, path=""):
-    """Drive (dBm) at 1 dB compression, between the first step past it and the step before."""
+def bracket(steps, path=""):
+    """Indices of the two steps around 1 dB compression: the first step past it and the step before."""
     compression = steps.compression_db
     beyond = np.nonzero(compression >= COMPRESSION_DB)[0]
     if beyond.size == 0:
@@ -93,6 +97,24 @@ def compression_point(steps, path=""):
         )
     upper = int(beyond[0])
     lower = upper - 1
+    if lower == 0:
+        raise MeasurementError(
+            f"{path}: step 1 ({steps.drive_dbm[1]:.2f} dBm) is already {compression[1]:.3f} dB compressed, "
+            f"so 1 dB compression would be read from the small-signal step"
+        )
+    gap = steps.drive_dbm[upper] - steps.drive_dbm[lower]
+    if gap > BRACKET_DB + BRACKET_SLACK_DB:
+        raise MeasurementError(
+            f"{path}: steps {lower} and {upper} bracket 1 dB compression {gap:.3f} dB of drive apart "
+            f"({steps.drive_dbm[lower]:.2f} and {steps.drive_dbm[upper]:.2f} dBm), at most {BRACKET_DB} dB is allowed"
+        )
+    return lower, upper
+
+
+def compression_point(steps, path=""):
+    """Drive (dBm) at 1 dB compression, between the bracketing steps."""
+    compression = steps.compression_db
+    lower, upper = bracket(steps, path)
     fraction = (COMPRESSION_DB - compression[lower]) / (compression[upper] - compression[lower])
     drive = steps.drive_dbm[lower] + fraction * (steps.drive_dbm[upper] - steps.drive_dbm[lower])
     return float(drive)

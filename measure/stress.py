@@ -57,3 +57,26 @@ def check_settled(table, column, cycles=20, f0=F0):
     if abs(change) > SETTLING_LIMIT_DB:
         raise MeasurementError(f"{table.path}: {column} moves by {change:+.3f} dB between the last two groups of {cycles} cycles")
     return change
+
+
+def fundamental(table, column, cycles=20, f0=F0):
+    """Peak amplitude of a column at f0 over the last cycles of the table."""
+    return abs(Window(table, table.time[-1] - cycles / f0, cycles, f0).phasor(column))
+
+
+def swing_ratio(table, column, reference, cycles=20, f0=F0):
+    """Fundamental swing of one column as a fraction of another's, over the last cycles."""
+    swing = fundamental(table, reference, cycles, f0)
+    if not swing > 0:
+        raise MeasurementError(f"{table.path}: {reference} has no swing at {f0:g} Hz")
+    return fundamental(table, column, cycles, f0) / swing
+
+
+def check_supplies(table, expected, tolerance=1e-3):
+    """Mean of each supply column against the corner's value; the means, or a refusal."""
+    found = {}
+    for column, volts in expected.items():
+        found[column] = float(np.mean(table.column(column)))
+        if abs(found[column] - volts) > tolerance:
+            raise MeasurementError(f"{table.path}: {column} averages {found[column]:.4f} V, the corner sets {volts:.4f} V")
+    return found

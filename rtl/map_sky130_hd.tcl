@@ -1,9 +1,7 @@
-if {[info exists ::env(PDK_ROOT)]} {
-    set pdk_root $::env(PDK_ROOT)
-} else {
-    set pdk_root /opt/pdk
+if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+    error "PDK_ROOT is not set; it must name the folder that holds sky130A"
 }
-set kit $pdk_root/sky130A/libs.ref/sky130_fd_sc_hd
+set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 set liberty $kit/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # abc otherwise takes lpflow_isobufsrc_1, an isolation cell, for the range decode

@@ -4,7 +4,7 @@ from measure import MeasurementError
 from measure import low
 from test_waveform import staircase, write_table
 
-DRIVES = [-20, -10, -5, -2, 0, 2]
+DRIVES = [-25, -4, -3, -2, -1, 0]
 HIGH_GAINS = [12.0, 11.9, 11.6, 11.2, 10.6, 9.5]
 LOW_GAINS = [6.0, 6.0, 6.0, 5.9, 5.7, 5.5]
 
@@ -18,9 +18,9 @@ def tables(tmp_path, high_gains=HIGH_GAINS, low_gains=LOW_GAINS, low_options=Non
 def test_known_drop(tmp_path):
     figures = low.measure(list(tables(tmp_path)))
 
-    # high P1dB at -4/3 dBm, low range there interpolated between 5.9 dB and 5.7 dB of gain
-    drive = -2 + 2 / 3
-    high_pout = 9.2 + 1.4 / 3
+    # high P1dB at -5/3 dBm, low range there interpolated between 5.9 dB and 5.7 dB of gain
+    drive = -2 + 1 / 3
+    high_pout = 9.2 + 0.4 / 3
     low_pout = drive + 5.9 - 0.2 / 3
     assert figures["p1db_dbm"] == pytest.approx(high_pout, abs=0.01)
     assert figures["drop_db"] == pytest.approx(high_pout - low_pout, abs=0.01)

@@ -5,9 +5,10 @@ from measure import MeasurementError
 from measure import pcomp
 from test_waveform import staircase, write_table
 
-DRIVES = [-20, -10, -5, -2, 0, 2]
+DRIVES = [-25, -4, -3, -2, -1, 0]
 COMPRESSION = [0, 0.1, 0.4, 0.8, 1.4, 2.5]
 GAIN = 12.0
+P1DB = -2 + 1 / 3 + GAIN - 1
 IPA = [0.010, 0.010, 0.010, 0.010, 0.020, 0.030]
 
 
@@ -28,11 +29,12 @@ def expected_pae(step):
 def test_known_compression_point(tmp_path):
     figures = pcomp.measure([str(table(tmp_path))])
 
-    # first crossing lies a third of the way from -2 dBm to 0 dBm
-    assert figures["drive_p1db_dbm"] == pytest.approx(-2 + 2 / 3, abs=0.005)
-    assert figures["p1db_dbm"] == pytest.approx(9.2 + 1.4 / 3, abs=0.01)
+    # first crossing lies a third of the way from -2 dBm to -1 dBm
+    assert figures["drive_p1db_dbm"] == pytest.approx(-2 + 1 / 3, abs=0.01)
+    assert figures["p1db_dbm"] == pytest.approx(9.2 + 0.4 / 3, abs=0.01)
     assert figures["gain_ss_db"] == pytest.approx(12.0, abs=0.01)
     assert figures["dc_power_p1db_mw"] == pytest.approx(18 + 3.3 * (10 + 10 / 3), rel=2e-3)
+    assert (figures["bracket_lower_dbm"], figures["bracket_upper_dbm"]) == pytest.approx((-2, -1), abs=0.01)
     pae = expected_pae(3) + (expected_pae(4) - expected_pae(3)) / 3
     assert figures["pae_pct"] == pytest.approx(pae, rel=3e-3)
 
@@ -41,20 +43,20 @@ def test_first_crossing_is_used(tmp_path):
     compression = [0, 0.5, 1.2, 0.9, 2.0]
     figures = pcomp.measure([str(table(tmp_path, drives=DRIVES[:5], compression=compression))])
 
-    # between -10 dBm (0.5 dB) and -5 dBm (1.2 dB), not the later crossing
-    assert figures["drive_p1db_dbm"] == pytest.approx(-10 + 5 * 0.5 / 0.7, abs=0.01)
+    # between -4 dBm (0.5 dB) and -3 dBm (1.2 dB), not the later crossing
+    assert figures["drive_p1db_dbm"] == pytest.approx(-4 + 0.5 / 0.7, abs=0.01)
 
 
 def test_step_length_option(tmp_path):
     figures = pcomp.measure([str(table(tmp_path, cycles=30)), "--cycles", "30"])
-    assert figures["p1db_dbm"] == pytest.approx(9.2 + 1.4 / 3, abs=0.01)
+    assert figures["p1db_dbm"] == pytest.approx(P1DB, abs=0.01)
 
 
 def test_start_option(tmp_path):
     columns = staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
     columns["time"] = columns["time"] + 5e-9
     path = write_table(tmp_path / "late.dat", columns)
-    assert pcomp.measure([str(path), "--start", "5e-9"])["p1db_dbm"] == pytest.approx(9.2 + 1.4 / 3, abs=0.01)
+    assert pcomp.measure([str(path), "--start", "5e-9"])["p1db_dbm"] == pytest.approx(P1DB, abs=0.01)
     with pytest.raises(MeasurementError):
         pcomp.measure([str(path)])
 
@@ -70,8 +72,10 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
         "drive_p1db_dbm",
         "gain_ss_db",
         "dc_power_p1db_mw",
+        "bracket_lower_dbm",
+        "bracket_upper_dbm",
     ]
-    assert float(lines[0].split(" = ")[1]) == pytest.approx(9.6667, abs=0.01)
+    assert float(lines[0].split(" = ")[1]) == pytest.approx(P1DB, abs=0.01)
 
 
 def test_main_fails_on_missing_table(tmp_path, monkeypatch, capsys):
@@ -97,9 +101,30 @@ def test_unsettled_step(tmp_path):
 def test_settling_within_limit(tmp_path):
     # a large start-up error in the first 20 cycles is allowed, and 0.03 dB later on
     path = table(tmp_path, unsettled=(2, 0, 20, 2.0))
-    assert pcomp.measure([str(path)])["p1db_dbm"] == pytest.approx(9.6667, abs=0.01)
+    assert pcomp.measure([str(path)])["p1db_dbm"] == pytest.approx(P1DB, abs=0.01)
     path = table(tmp_path, "small.dat", unsettled=(2, 20, 40, 10 ** (0.03 / 20)))
-    assert pcomp.measure([str(path)])["p1db_dbm"] == pytest.approx(9.6667, abs=0.01)
+    assert pcomp.measure([str(path)])["p1db_dbm"] == pytest.approx(P1DB, abs=0.01)
+
+
+def test_small_signal_step_below_crossing(tmp_path):
+    # step 1 is already 1.2 dB compressed, so the crossing would lie between it and the reference
+    compression = [0, 1.2, 1.6, 2.0, 2.5, 3.0]
+    with pytest.raises(MeasurementError, match="small-signal"):
+        pcomp.measure([str(table(tmp_path, compression=compression))])
+
+
+@pytest.mark.parametrize("gap", [1.2, 2.0])
+def test_bracketing_steps_too_far_apart(tmp_path, gap):
+    drives = [-25, -4, -3, -2, -2 + gap, -1 + gap]
+    with pytest.raises(MeasurementError, match=f"{gap:.3f} dB of drive apart"):
+        pcomp.measure([str(table(tmp_path, drives=drives))])
+
+
+def test_wide_steps_away_from_crossing(tmp_path):
+    # 3 dB between the lower steps is fine while the crossing lies between 1 dB steps
+    drives = [-25, -9, -6, -3, -2, -1]
+    figures = pcomp.measure([str(table(tmp_path, drives=drives))])
+    assert figures["drive_p1db_dbm"] == pytest.approx(-3 + 1 / 3, abs=0.01)
 
 
 def test_no_compression(tmp_path):

@@ -118,3 +118,80 @@ def test_settling_of_a_driven_run():
     drifting = steady * np.where(time > 60 / F0, 1.02, 1.0)
     with pytest.raises(MeasurementError, match="moves by"):
         check_settled(table({"time": time, "v(rf_out)": drifting}), "v(rf_out)")
+
+
+def bench_module():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent.parent / "benches" / "stress.py"
+    spec = importlib.util.spec_from_file_location("stress_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def corner_files(tmp_path):
+    header = tmp_path / "header.spice"
+    # the kit's model files lie outside the project and the run folder, and are not read
+    header.write_text(".include /nokit/models.spice\n.temp -40\n.param vdd=1.62\n.param vdd_pa=3.6\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt tropa_cell d g vcg vss\n.ends\n")
+    return header, netlist
+
+
+def test_staircase_deck_runs_at_the_corner_supplies(tmp_path):
+    from measure.netlist import parameter_sources
+
+    stress = bench_module()
+    header, netlist = corner_files(tmp_path)
+    deck = stress.staircase_deck(str(header), str(netlist))
+    sources = parameter_sources(deck, tmp_path / "staircase.sp", lambda path: path.parts[1] != "nokit")
+    assert sources["vdd"] == str(header.resolve())
+    assert sources["vdd_pa"] == str(header.resolve())
+    assert sources["f0"] == str((tmp_path / "staircase.sp").resolve())
+    stress.check_corner_supplies(deck, tmp_path / "staircase.sp", str(header))
+
+
+@pytest.mark.parametrize("where", ["deck", "include"])
+def test_supply_after_the_header_is_refused(tmp_path, where):
+    stress = bench_module()
+    header, netlist = corner_files(tmp_path)
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text("vvpa vdd_pa 0 {vdd_pa}\n" + (".param vdd_pa=3.3\n" if where == "include" else ""))
+    deck = f"title\n.include {header}\n.include {netlist}\n" + (".param f0=2.45e9 vdd_pa=3.3\n" if where == "deck" else "")
+    deck += f".include {fixture}\n.end\n"
+    with pytest.raises(MeasurementError, match="vdd_pa is set last"):
+        stress.check_corner_supplies(deck, tmp_path / "stress.sp", str(header))
+
+
+def test_missing_include_is_refused(tmp_path):
+    from measure.netlist import parameter_sources
+
+    with pytest.raises(MeasurementError, match="does not exist"):
+        parameter_sources(f"title\n.include {tmp_path / 'absent.spice'}\n", tmp_path / "deck.sp")
+
+
+def test_supplies_against_the_corner():
+    from measure.stress import check_supplies
+
+    time = np.linspace(0, 1e-9, 11)
+    columns = table({"time": time, "vdd": np.full_like(time, 1.62), "vpa": np.full_like(time, 3.6)})
+    assert check_supplies(columns, {"vdd": 1.62, "vpa": 3.6}) == pytest.approx({"vdd": 1.62, "vpa": 3.6})
+    with pytest.raises(MeasurementError, match="vpa averages 3.6000 V, the corner sets 3.3000 V"):
+        check_supplies(columns, {"vdd": 1.62, "vpa": 3.3})
+    with pytest.raises(MeasurementError, match="no column"):
+        check_supplies(columns, {"v(vdd)": 1.62})
+
+
+def test_cascode_gate_swing_against_drain():
+    from measure.stress import swing_ratio
+
+    columns = table(waveforms())
+    # cascode gate 0.3 V against a 2.0 V drain swing, and the other way round
+    assert swing_ratio(columns, "v(xdut.x0.cg)", "v(drain)") == pytest.approx(0.15, rel=1e-3)
+    assert swing_ratio(columns, "v(drain)", "v(xdut.x0.cg)") == pytest.approx(2.0 / 0.3, rel=1e-3)
+    with pytest.raises(MeasurementError, match="no swing"):
+        swing_ratio(columns, "v(drain)", "v(gb)")
+    with pytest.raises(MeasurementError, match="no column"):
+        swing_ratio(columns, "v(xdut.x2.cg)", "v(drain)")
