@@ -27,7 +27,7 @@ DECK = """tropa_core load-pull point, {corner}, {resistance} ohm, {susceptance} 
 .include {root}/spice/tropa_core.spice
 .param f0=2.45e9 ts={{60/f0}} te=10p
 xcore gate gate drain vcg 0 tropa_core
-xbias iref vdd vdd_pa 0 on off on off vbias_a vbias_b vcg tropa_bias
+xbias iref vdd vdd_pa 0 on off on off vbias_a vbias_b vcg vdd tropa_bias
 vsupply vdd 0 {vdd}
 von on 0 {vdd}
 voff off 0 0

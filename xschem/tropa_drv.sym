@@ -15,8 +15,11 @@ L 4 -90 -30 -70 -30 {}
 B 5 -92.5 -32.5 -87.5 -27.5 {name=rf_in dir=in}
 T {rf_in} -65 -34 0 0 0.2 0.2 {}
 L 4 -90 -10 -70 -10 {}
-B 5 -92.5 -12.5 -87.5 -7.5 {name=bias_en_n dir=in}
-T {bias_en_n} -65 -14 0 0 0.2 0.2 {}
+B 5 -92.5 -12.5 -87.5 -7.5 {name=bias_en dir=in}
+T {bias_en} -65 -14 0 0 0.2 0.2 {}
+L 4 -90 10 -70 10 {}
+B 5 -92.5 7.5 -87.5 12.5 {name=idrv dir=in}
+T {idrv} -65 6 0 0 0.2 0.2 {}
 L 4 70 -30 90 -30 {}
 B 5 87.5 -32.5 92.5 -27.5 {name=drv_out dir=out}
 T {drv_out} 65 -34 0 1 0.2 0.2 {}
