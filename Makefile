@@ -1,27 +1,55 @@
-PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tropa.toml
 
-.PHONY: all netlists ctrl sim check test signoff clean loadpull
+.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull
 
-all: netlists ctrl
+all: netlists ctrl kit layout
 
 netlists: $(NETLISTS)
 
 # xschem comments out the top cell's .subckt lines; they are restored so that plain ngspice runs see the cell
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	$(KIT_CHECK)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.raw.spice $<
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	@rm -f build/xschem/$*.raw.spice
+
+# the kit is found through PDK_ROOT alone, and the decks include the standard cells through this file
+KIT_CHECK = @test -d "$(PDK_ROOT)/sky130A" || { echo "PDK_ROOT must name the folder that holds sky130A"; exit 1; }
+
+kit:
+	$(KIT_CHECK)
+	@mkdir -p build/kit
+	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > build/kit/sky130_fd_sc_hd.spice
 
 ctrl: build/rtl/tropa_ctrl.spice
 
 build/rtl/tropa_ctrl.spice: rtl/tropa_ctrl.sv rtl/synth.ys rtl/map_sky130_hd.tcl
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
+
+layout: build/layout/tropa_core.gds build/layout/tropa_core.spice
+
+# magic does not fail on a script error, so the GDS written on the script's last line is the proof of a good run
+build/layout/tropa_core.gds: layout/tropa_core.tcl
+	$(KIT_CHECK)
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/tropa_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s $@ || { cat build/layout/magic.log; exit 1; }
+
+# LVS schematic: the array with its unit cell
+build/layout/tropa_core.spice: build/xschem/tropa_cell.spice spice/tropa_core.spice
+	@mkdir -p build/layout
+	cat $^ > $@
+
+# committed picture of the drawn core
+picture: build/layout/tropa_core.gds
+	$(KIT_CHECK)
+	$${PYTHON_EXE:-python3} layout/snapshot.py $< doc/tropa_core.png
 
 sim: all
 	signoff sim $(CONFIG) pcomp sp --corner tt
