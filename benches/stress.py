@@ -121,12 +121,13 @@ def main():
     texts = [Path(netlist).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
     dut = re.search(r"(?m)^xdut (.*) tropa_rf$", (ROOT / "benches/rf_fixture.spice").read_text())[1].split()
     devices = flatten(read_subcircuits(texts), "xdut", dut, "tropa_rf", THIN + THICK)
-    cascodes = {}
+    # the extraction is flat and names a cell's nets x0_cg where the schematic has x0.cg
+    cascode_gates = {}
     for group, cell in COUPLING_CELLS.items():
-        found = [device for device in devices if device.model in THICK and device.path.startswith(f"{cell}.")]
+        found = {device.gate for device in devices if device.model in THICK and device.gate in (f"{cell}.cg", f"{cell}_cg")}
         if len(found) != 1:
-            raise MeasurementError(f"{cell} holds {len(found)} thick-oxide devices, one cascode is expected")
-        cascodes[group] = found[0]
+            raise MeasurementError(f"no single cascode gate for {cell} among the thick-oxide devices ({sorted(found)})")
+        cascode_gates[group] = found.pop()
     nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {"0"} | {"rf_out", "vdd", "vdd_pa"})
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     amplitude = (0.4 * 10 ** (drive / 10)) ** 0.5
@@ -145,8 +146,8 @@ def main():
         check_settled(data, "v(rf_out)")
         if label == "low":
             swing = fundamental(data, "v(xdut.gate_b)")
-        for group, device in cascodes.items():
-            ratio = swing_ratio(data, f"v({device.gate})", f"v({device.drain})")
+        for group, gate in cascode_gates.items():
+            ratio = swing_ratio(data, f"v({gate})", "v(xdut.drain)")
             print(f"{label}_coupling_{group} = {ratio:.4f}")
         found = device_peaks(data, devices, *last_cycles(data, 20))
         for peak in found:

@@ -5,10 +5,14 @@ set m1_nf 16
 set m2_w 48
 set m2_l 0.5
 set m2_nf 8
-set cg_w 14
-set cg_l 14
+set cg_w 10
+set cg_l 10
 set rg_w 0.35
 set rg_l 20
+set stopper_w 5.73
+# Magic checks P+ poly.1a on the shorter side of the resistor body, which is l
+# less 0.16 um, so the stopper is 0.51 um long and not the generator's 0.5 um least
+set stopper_l 0.51
 
 # wiring (um)
 set drain_width 3.0
@@ -17,8 +21,9 @@ set gate_space 2.0
 set vcg_width 1.0
 set vss_width 2.0
 set m1_strap 0.6
-set m2_strap 1.0
+set m2_strap 0.8
 set mid_width 1.0
+set strap_gap 1.0
 set spine_width 1.0
 
 set out_dir build/layout
@@ -70,6 +75,10 @@ proc device {name generator args} {
     magic::gencell sky130::$generator $name {*}$args
 }
 
+proc poly_resistor {width} {
+    return sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+}
+
 # the generated cells are symmetric, so the middle of the bounding box is the device's origin
 proc centre {name x y} {
     select cell $name
@@ -100,7 +109,6 @@ set m2_pitch [expr {$m2_l + $hv_pitch_extra}]
 set m2_outer [expr {$m2_nf / 2.0 * $m2_pitch}]
 set m2_half_x [expr {$m2_outer + $hv_marker_x}]
 set m2_half_y [expr {$m2_finger / 2.0 + $hv_marker_y}]
-set rg_generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rg_w]]
 
 # unit cell
 cellname create tropa_cell
@@ -108,23 +116,25 @@ load tropa_cell
 
 device c1 sky130_fd_pr__cap_mim_m3_1 w $cg_w l $cg_l
 lassign [size c1] cap_width cap_height
-device r1 $rg_generator w $rg_w l $rg_l guard 0
+device r1 [poly_resistor $rg_w] w $rg_w l $rg_l guard 0
+device r2 [poly_resistor $stopper_w] w $stopper_w l $stopper_l guard 0
 select cell r1
 clockwise 90
 select clear
 lassign [size r1] res_length
+lassign [size r2] stopper_width stopper_height
 device m1 sky130_fd_pr__nfet_01v8 w $m1_finger l $m1_l nf $m1_nf guard 1
 device m2 sky130_fd_pr__nfet_g5v0d10v5 w $m2_finger l $m2_l nf $m2_nf guard 1
 
-# columns: Cg, its contact, the two devices, vss spine
+# columns: Cg with the gate stopper above it, the two devices, vss spine
 set cap_x0 0.6
 set cap_x1 [expr {$cap_x0 + $cap_width}]
-set cg_x [expr {$cap_x1 + 0.8}]
+set stopper_x [expr {$cap_x1 - $stopper_width / 2.0}]
 set half_device [expr {max($m1_half_x, $m2_half_x)}]
-set device_x [expr {$cg_x + 0.8 + $half_device}]
-set spine_x0 [expr {$device_x + $half_device + 0.6}]
-set spine_x1 [expr {$spine_x0 + $spine_width}]
-set cell_width [expr {max($spine_x1 + 0.6, $res_length + 2.0)}]
+set cell_width [expr {max($cap_x1 + 0.8 + 2 * $half_device + 1.2 + $spine_width + 0.6, $res_length + 2.0)}]
+set spine_x1 [expr {$cell_width - 0.6}]
+set spine_x0 [expr {$spine_x1 - $spine_width}]
+set device_x [expr {$spine_x0 - 0.6 - $half_device}]
 
 # rows from the gate side: vcg band, Rg, lower device, cascode, vss band
 set vcg_y0 0.5
@@ -133,37 +143,43 @@ set res_y [expr {$vcg_y1 + 1.2}]
 set m1_y [expr {$res_y + 1.2 + $m1_half_y}]
 set m2_y [expr {$m1_y + $m1_half_y + 1.0 + $m2_half_y}]
 set cap_y0 [expr {$m1_y - $m1_half_y}]
-if {$cap_y0 + $cap_height < $m2_y + 1.0} {
-    set cap_y0 [expr {$m2_y + 1.0 - $cap_height}]
-}
 set cap_y1 [expr {$cap_y0 + $cap_height}]
-set vss_y0 [expr {max($cap_y1, $m2_y + $m2_half_y) + 1.6}]
+set stopper_y [expr {$cap_y1 + 0.1 + $stopper_height / 2.0}]
+set vss_y0 [expr {max($stopper_y + $stopper_height / 2.0 + 0.3, $m2_y + $m2_half_y + 1.6)}]
 set vss_y1 [expr {$vss_y0 + $vss_width}]
 set cell_height [expr {$vss_y1 + 0.5}]
 
 centre c1 [expr {($cap_x0 + $cap_x1) / 2.0}] [expr {($cap_y0 + $cap_y1) / 2.0}]
 centre r1 [expr {$cell_width / 2.0}] $res_y
+centre r2 $stopper_x $stopper_y
 centre m1 $device_x $m1_y
 centre m2 $device_x $m2_y
 
 # source and drain straps: the outer stripes of each device are its source
-set m1_source_y [expr {$m1_y - $m1_finger / 4.0}]
-set m1_drain_y [expr {$m1_y + $m1_finger / 4.0}]
-set m2_source_y [expr {$m2_y - $m2_finger / 4.0}]
-set m2_drain_y [expr {$m2_y + $m2_finger / 4.0}]
-foreach {nf pitch outer source_y drain_y strap} [list \
-        $m1_nf $m1_pitch $m1_outer $m1_source_y $m1_drain_y $m1_strap \
-        $m2_nf $m2_pitch $m2_outer $m2_source_y $m2_drain_y $m2_strap] {
+# Each strap lies beyond a gate row and reaches its own stripes through stubs.
+# A strap across the fingers would pass over every stripe of the other net, and
+# on the cascode that crossing was most of the drain-to-mid coupling of the wiring.
+proc straps {centre_y nf pitch outer finger strap} {
+    global device_x pad_high strap_gap
+    set end [expr {$finger / 2.0}]
+    set reach [expr {$end + $pad_high + $strap_gap + $strap / 2.0}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x [expr {$device_x + ($k - $nf / 2.0) * $pitch}]
-        set y [expr {$k % 2 ? $drain_y : $source_y}]
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        set side [expr {$k % 2 ? 1 : -1}]
+        set pad_y [expr {$centre_y + $side * ($end - 0.19)}]
+        rect metal1 [expr {$x - 0.13}] [expr {$pad_y - 0.19}] [expr {$x + 0.13}] [expr {$pad_y + 0.19}]
+        rect via1 [expr {$x - 0.13}] [expr {$pad_y - 0.13}] [expr {$x + 0.13}] [expr {$pad_y + 0.13}]
+        rect metal2 [expr {$x - 0.13}] [expr {$pad_y - $side * 0.19}] [expr {$x + 0.13}] [expr {$centre_y + $side * $reach}]
     }
+    set source_y [expr {$centre_y - $reach}]
+    set drain_y [expr {$centre_y + $reach}]
     set half [expr {$strap / 2.0}]
-    rect metal2 [expr {$device_x - $outer - 0.2}] [expr {$source_y - $half}] [expr {$device_x + $outer + 0.2}] [expr {$source_y + $half}]
-    rect metal2 [expr {$device_x - $outer + $pitch - 0.2}] [expr {$drain_y - $half}] [expr {$device_x + $outer - $pitch + 0.2}] [expr {$drain_y + $half}]
+    rect metal2 [expr {$device_x - $outer - 0.13}] [expr {$source_y - $half}] [expr {$device_x + $outer + 0.13}] [expr {$source_y + $half}]
+    rect metal2 [expr {$device_x - $outer + $pitch - 0.13}] [expr {$drain_y - $half}] [expr {$device_x + $outer - $pitch + 0.13}] [expr {$drain_y + $half}]
+    return [list $source_y $drain_y]
 }
+lassign [straps $m1_y $m1_nf $m1_pitch $m1_outer $m1_finger $m1_strap] m1_source_y m1_drain_y
+lassign [straps $m2_y $m2_nf $m2_pitch $m2_outer $m2_finger $m2_strap] m2_source_y m2_drain_y
 
 # mid node
 rect metal2 [expr {$device_x - $mid_width / 2.0}] $m1_drain_y [expr {$device_x + $mid_width / 2.0}] $m2_source_y
@@ -182,10 +198,15 @@ set gate_x1 [expr {$device_x - $m1_outer - 0.315}]
 set gate_x0 [expr {$gate_x1 - 0.3}]
 rect metal1 $gate_x0 0 $gate_x1 $m1_y
 
-# cascode gate: Cg bottom plate to the cascode's gate bars and to Rg
-stack 1 3 $cg_x $m2_y
-rect metal3 [expr {$cap_x1 - 0.5}] [expr {$m2_y - 0.28}] $cg_x [expr {$m2_y + 0.28}]
-rect metal1 $cg_x [expr {$m2_y - 0.2}] [expr {$device_x - $m2_outer - 0.315}] [expr {$m2_y + 0.2}]
+# Cg bottom plate up to the stopper's far end, and its near end across to the cascode's gate bars
+set cap_contact_y [expr {$stopper_y + $stopper_height / 4.0}]
+stack 1 3 $stopper_x $cap_contact_y
+rect metal3 [expr {$stopper_x - 0.28}] [expr {$cap_y1 - 0.5}] [expr {$stopper_x + 0.28}] $cap_contact_y
+set cg_y [expr {$stopper_y - $stopper_height / 4.0}]
+set cg_x [expr {($cap_x1 + $device_x - $m2_outer) / 2.0}]
+set join_x1 [expr {$device_x - $m2_outer - 0.315}]
+rect metal1 $stopper_x [expr {$cg_y - 0.2}] $join_x1 [expr {$cg_y + 0.2}]
+rect metal1 [expr {$join_x1 - 0.3}] $m2_y $join_x1 [expr {$cg_y + 0.2}]
 set res_left [expr {$cell_width / 2.0 - $rg_l / 2.0 - 1.0}]
 set res_right [expr {$cell_width / 2.0 + $rg_l / 2.0 + 1.0}]
 set plate_x [expr {($cap_x0 + $cap_x1) / 2.0}]
@@ -199,7 +220,7 @@ rect metal1 [expr {$res_right - 0.28}] $vcg_y0 [expr {$res_right + 0.28}] [expr 
 stack 1 2 $res_right [expr {($vcg_y0 + $vcg_y1) / 2.0}]
 
 # vss: spine, guard rings, lower source strap, Cg top plate, band
-rect metal2 $spine_x0 [expr {$m1_y - $m1_half_y}] $spine_x1 $vss_y1
+rect metal2 $spine_x0 [expr {$m1_source_y - $m1_strap / 2.0}] $spine_x1 $vss_y1
 rect metal2 $device_x [expr {$m1_source_y - $m1_strap / 2.0}] $spine_x1 [expr {$m1_source_y + $m1_strap / 2.0}]
 foreach {centre_y ring_x ring_span} [list \
         $m1_y [expr {$device_x + $m1_outer + $lv_ring_x}] [expr {$m1_finger / 2.0 + $lv_ring_y - 0.4}] \
@@ -211,13 +232,13 @@ foreach {centre_y ring_x ring_span} [list \
 rect metal3 0 $vss_y0 $cell_width $vss_y1
 cut via2 metal2 metal3 [expr {$spine_x0 + 0.1}] [expr {$vss_y0 + 0.2}] [expr {$spine_x1 - 0.1}] [expr {$vss_y1 - 0.2}]
 set plate_x0 [expr {$cap_x0 + 1.0}]
-set plate_x1 [expr {$cap_x1 - 3.0}]
+set plate_x1 [expr {$cap_x1 - $stopper_width - 0.8}]
 rect metal4 $plate_x0 [expr {$cap_y1 - 1.5}] $plate_x1 $vss_y1
 cut via3 metal3 metal4 [expr {$plate_x0 + 0.3}] [expr {$vss_y0 + 0.3}] [expr {$plate_x1 - 0.3}] [expr {$vss_y1 - 0.3}]
 
 # drain up to the cell edge
-cut via2 metal2 metal3 [expr {$device_x - 0.7}] [expr {$m2_drain_y - 0.3}] [expr {$device_x + 0.7}] [expr {$m2_drain_y + 0.3}]
-cut via3 metal3 metal4 [expr {$device_x - 0.7}] [expr {$m2_drain_y - 0.3}] [expr {$device_x + 0.7}] [expr {$m2_drain_y + 0.3}]
+cut via2 metal2 metal3 [expr {$device_x - 0.7}] [expr {$m2_drain_y - 0.25}] [expr {$device_x + 0.7}] [expr {$m2_drain_y + 0.25}]
+cut via3 metal3 metal4 [expr {$device_x - 0.7}] [expr {$m2_drain_y - 0.25}] [expr {$device_x + 0.7}] [expr {$m2_drain_y + 0.25}]
 rect metal4 [expr {$device_x - 0.8}] $m2_drain_y [expr {$device_x + 0.8}] $cell_height
 
 # core: two rows of eight mirrored about the drain manifold, gates on the outer edges
@@ -286,13 +307,14 @@ for {set row 0} {$row < 2} {incr row} {
 
         # inner nets, labelled here so that benches can probe them after extraction
         set mid_y [expr {$base + $flip * ($m1_drain_y + $m2_source_y) / 2.0}]
-        set cg_y [expr {$base + $flip * $m2_y}]
-        rect metal2 [expr {$x + $device_x - 0.25}] [expr {$mid_y - 0.25}] [expr {$x + $device_x + 0.25}] [expr {$mid_y + 0.25}]
-        rect metal3 [expr {$x + $cg_x - 0.28}] [expr {$cg_y - 0.28}] [expr {$x + $cg_x + 0.28}] [expr {$cg_y + 0.28}]
-        box values [u [expr {$x + $device_x}]] [u $mid_y] [u [expr {$x + $device_x}]] [u $mid_y]
-        label x${index}_mid c metal2
-        box values [u [expr {$x + $cg_x}]] [u $cg_y] [u [expr {$x + $cg_x}]] [u $cg_y]
-        label x${index}_cg c metal3
+        set cg_label_y [expr {$base + $flip * $cg_y}]
+        set cap_label_y [expr {$base + $flip * $cap_contact_y}]
+        foreach {net layer net_x net_y} [list mid metal2 $device_x $mid_y cg metal1 $cg_x $cg_label_y cg_cap metal3 $stopper_x $cap_label_y] {
+            set label_x [expr {$x + $net_x}]
+            rect $layer [expr {$label_x - 0.2}] [expr {$net_y - 0.2}] [expr {$label_x + 0.2}] [expr {$net_y + 0.2}]
+            box values [u $label_x] [u $net_y] [u $label_x] [u $net_y]
+            label x${index}_$net c $layer
+        }
     }
 }
 

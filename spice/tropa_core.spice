@@ -22,15 +22,4 @@ x13 drain gate_b vcg vss tropa_cell
 x14 drain gate_b vcg vss tropa_cell
 x15 drain gate_b vcg vss tropa_cell
 
-* estimated manifold loads until the core is drawn
-* drain: metal 4 over the two rows of eight, about 400 um by 4 um above a vss strip
-cdrain drain vss 40f
-* gates: metal 3 combs, about 250 um each on the thin-device side
-cgate_a gate_a vss 15f
-cgate_b gate_b vss 15f
-cvcg vcg vss 10f
-* drain-to-gate coupling across the vss strip, 2 fF in all
-cdga drain gate_a 1f
-cdgb drain gate_b 1f
-
 .ends tropa_core
