@@ -3,7 +3,7 @@ CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tropa.toml
 
-.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull
+.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch
 
 all: netlists ctrl kit layout
 
@@ -57,7 +57,10 @@ sim: all
 test:
 	python3 -m pytest -q tests
 
+# the core first: it is the shortest, and every amplifier row rests on its extraction
 signoff: all
+	signoff run signoff/core.toml
+	signoff run signoff/crossings.toml
 	signoff run $(CONFIG)
 
 check: all test signoff
@@ -68,3 +71,16 @@ clean:
 # outside CI: load-pull of the core at tt and at ss with 3.0 V
 loadpull: build/xschem/tropa_cell.spice build/xschem/tropa_bias.spice
 	python3 benches/loadpull.py --out build/loadpull
+
+# outside CI: Cg of the unit cell against P1dB, PAE, both stress peaks and the cascode-gate coupling
+cgsweep: all
+	python3 benches/cgsweep.py --out build/cgsweep
+
+# outside CI: each block's shortest bench at the crossings of the specification's ranges
+CROSSINGS := ss_hot_rclow,ss_cold_rclow,ff_hot_rchigh,ff_cold_rchigh,tt_rchigh,tt_rclow,ff_hot_lowsupply
+crossings: all
+	signoff sim signoff/crossings.toml drv bias sp pcomp low dc --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# outside CI: eight fixed-seed mismatch samples of the bias and small-signal benches at tt
+mismatch: all
+	signoff sim $(CONFIG) bias sp --corner tt --samples 8 --out build/mismatch

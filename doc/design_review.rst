@@ -2,10 +2,16 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the
-specification, the architecture and the locked limits. Each finding below
-was worked through with the kit's model cards and built into the first
-circuit. The last column names the bench or run that now covers it, and says
-so where that bench is not built yet.
+specification, the architecture and the locked limits, and a second reading
+of the plan added one case (DR11). The first circuit was then reviewed at
+its landing by reading its netlists and rerunning its benches (R1 to R13).
+Each finding below names the bench, row or run that now covers it. Rows of
+signoff/tropa.toml run at the five locked corners on the extracted core;
+rows of signoff/crossings.toml run at the crossings of the passives with the
+transistors.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -22,77 +28,70 @@ so where that bench is not built yet.
        at ss with 3.0 V the cascode gate falls to 1.25 V at the trough.
      - serious
      - vcg is generated on vdd_pa by a diode-connected nfet_g5v0d10v5
-       replica fed from a mirrored copy of iref, with its source at the
-       target mid-node voltage (tropa_bias).
+       replica at the cells' finger density, with its source on a
+       mid-node target set by a thin diode (tropa_bias).
      - stress rows at every corner; p1db_high at ss_cold and ss_hot; the
-       bias bench prints vcg and the mid node at any corner
+       bias bench prints vcg and the mid node at every corner
    * - DR2
      - Stress window on the limits, with up to 0.4 V of second harmonic on
        the drain and a falling thick threshold from ff cold to ff hot.
      - serious
-     - Mid node held between 1.4 and 1.6 V at the drain peak, lower gate at
-       -0.15 V or higher, drain peak budget 7.0 V; the fifth corner ff_hot
-       at 1.98 V, 3.6 V and 85 C is in the locked corners.
-     - stress rows at all five corners
+     - Mid-node target and Cg chosen from a sweep so that the thin and
+       thick margins are near equal at their worst corners; the fifth
+       corner ff_hot at 1.98 V, 3.6 V and 85 C is in the locked corners.
+     - stress rows at all five corners; ``make cgsweep``
    * - DR3
      - In the low range gate_b keeps 91 to 100 % of gate_a's swing through
        Cb, so cells 8 to 15 conduct on the peaks under a biased cascode.
      - serious
-     - A thick shunt switch holds gate_b at vss for RF in the low range, and
-       the interstage is tuned between both switch states; the stress bench
-       runs both ranges at the same drive.
+     - A 150 um thick shunt holds gate_b at vss for RF in the low range,
+       and the interstage is tuned between both switch states.
      - stress rows (worst of both ranges); s11_low; low_range_drop; the
-       stress command prints low_gate_b_swing_v, the fundamental on gate_b
-       in its low-range run (0.064 to 0.144 V at ff_cold, tt and ss_hot)
+       stress command prints low_gate_b_swing_v
    * - DR4
      - An on nfet_01v8 enable switch with its gate at 1.98 V and its drain
        near vss holds 1.98 V gate to drain.
      - serious
-     - The driver header is a pfet_01v8, the low-range shunt is an
-       nfet_g5v0d10v5, and the control block supplies both polarities so
-       tropa_rf has no logic gate.
+     - The driver is turned off at its pfet_01v8 current source, every
+       other switch of tropa_rf is an nfet_g5v0d10v5, and the control block
+       supplies both polarities so tropa_rf has no logic gate.
      - stress_thin_oxide over every nfet_01v8 of tropa_rf; the stress log
        names the worst device
    * - DR5
      - At 2.5 mA the driver's gm is 13 to 16 mS, which cannot give gain from
        a shunt-feedback stage matched to 50 ohm.
      - serious
-     - Driver of 320 um of nfet_01v8 at 7.8 mA, gm 78 mS at tt.
-     - gain_high and s11_high at every corner; a driver bench that prints gm
-       at every corner is not built yet
+     - Driver of 320 um of nfet_01v8 at 7 mA, set from the reference.
+     - driver_gm (drv bench) at every corner; gain_high and s11_high
    * - DR6
      - Gate manifolds under the drain manifold couple 9 to 67 fF drain to
        gate, moving the interstage resonance and threatening K above 1.
      - serious
      - Gates enter on the thin-device side and the drain leaves on the
-       thick side with a vss strip between; the schematic carries 1 fF of
-       drain-to-gate coupling on each gate net.
-     - gain_high, stability_k and low_range_drop on the schematic with the
-       estimate; the extracted-core row waits for the drawn core
+       thick side with a vss strip between.
+     - drain_to_gate_a and drain_to_gate_b in signoff/core.toml; gain_high,
+       stability_k and low_range_drop on the extracted core
    * - DR7
      - Rb sized for a 4 ns time constant loads gate_a and starves group B of
        drive.
      - moderate
-     - Rb is 53 kohm of res_high_po, so it does not load gate_a, and the
-       long time constant is allowed because a gate draws no DC current.
-       Cb is 0.46 pF, about group B's own gate load rather than ten times
-       it, because the shunt puts all of Cb across gate_a in the low range
-       and a larger Cb detunes the interstage there (see the design notes).
-       Group B then gets 47 % of gate_a's swing at tt, and the gain and
-       compression rows hold with that.
-     - the settling check of pcomp and low (cycles 21 to 40 against 41 to
-       60 within 0.05 dB)
+     - Rb is 5.7 kohm, far above gate_b's load, and Cb is about group B's
+       own gate load rather than ten times it, because a larger Cb detunes
+       the interstage in the low range (DR11, R3).
+     - the settling check of pcomp, low and tx
    * - DR8
      - Lo of 4.5 nH at Q 10 with 0.35 pF on the drain costs 1.04 dB and
        leaves 0.16 dB of P1dB margin at ss and 3.0 V.
      - moderate
-     - Load line and output match taken from the load-pull of tropa_core.
-     - p1db_high at ss_cold and ss_hot; the load-pull run in the design
-       notes
+     - Output match retuned to the extracted drain capacitance (0.43 pF);
+       the extracted core misses the 0.30 pF drain budget, and P1dB holds
+       3 dB above the limit at ss_hot.
+     - p1db_high at ss_cold and ss_hot; drain_capacitance in
+       signoff/core.toml
    * - DR9
      - tx with RF from power-up costs about 20 extra pcomp runs.
      - moderate
-     - tx settles the bias without RF and runs RF for 200 ns only.
+     - tx settles the bias without RF and runs three bursts of 60 cycles.
      - CI time recorded in the README
    * - DR10
      - Every kit logic gate's nfet_01v8 holds the whole vdd at rest, 1.98 V
@@ -101,3 +100,128 @@ so where that bench is not built yet.
      - The stress rows cover tropa_rf only; the kit's standard-cell netlists
        also carry no junction areas.
      - stated in the README; the datasheet is not written yet
+   * - DR11
+     - A gate_b path loss budget of 0.3 dB needs Cb of about 14 times group
+       B's gate load. The shunt switch then puts all of Cb across gate_a in
+       the low range, the interstage falls off resonance and the low-range
+       drop passes 8 dB.
+     - serious
+     - Worked through with R3: Cb is about group B's gate load, and the
+       interstage is tuned in both switch states.
+     - low_range_drop at every corner and crossing; the interstage runs in
+       the design notes
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R1
+     - The stress command found its P1dB drive with the compression deck's
+       own 1.8 V and 3.3 V after the corner header, so the overdrive at
+       3.6 V was 0.9 dB short at tt.
+     - serious
+     - The command drops the deck's supply parameters, checks the simulated
+       supplies against the corner's and prints the supplies and drives.
+     - tests/test_stress.py; both stress rows at every corner
+   * - R2
+     - Cell 0's cascode gate followed 5 % of the drain swing, because Cg was
+       about six times the thick device's gate capacitance.
+     - serious
+     - Cg swept at tt, ss_hot and ff_cold; 0.2 pF chosen (about 10 % of
+       the drain swing), with the mid-node targets raised to 1.2 V in the
+       high range and lowered to 0.7 V in the low range to balance the
+       margins.
+     - the stress command prints the coupling of each group; ``make
+       cgsweep`` and its table in the design notes
+   * - R3
+     - Group B's gate takes about 45 % of gate_a's swing, because Cb is
+       about group B's gate load.
+     - moderate
+     - Kept by design after runs: a Cb of twice the gate load, a switched
+       compensation capacitor at gate_a and a series switch to gate_b were
+       each built and run, and each cost P1dB and PAE or pushed the
+       low-range drop past 8 dB (design notes). The interstage is retuned
+       in both switch states on the extracted core.
+     - gain_high, low_range_drop, p1db_high and pae_at_p1db at every corner
+       and crossing
+   * - R4
+     - The driver's current was set by the supply, so the vdd rail ran
+       from 8.6 to 21.5 mW over the corners.
+     - moderate
+     - A pfet_01v8 current source mirrored from the reference feeds the
+       driver through RL; the vdd rail now runs from 10.1 to 16.3 mW.
+     - the drv bench at every corner (driver_gm); the dc bench
+   * - R5
+     - The bias loop and its start-up were never run in CI.
+     - moderate
+     - Rows bias_loop_stability and bias_startup from the locked limits.
+     - those rows at every corner
+   * - R6
+     - dc.sp and tx.sp included the standard cells by an absolute kit path.
+     - moderate
+     - The build writes a one-line include from PDK_ROOT, and the mapping
+       script stops when PDK_ROOT is unset.
+     - the build on a clean clone
+   * - R7
+     - tx cost about 15 CPU minutes a corner.
+     - moderate
+     - RF runs in three bursts and the time step follows the truncation
+       error, so tx costs about two pcomp runs.
+     - the clean-clone CI time in the README
+   * - R8
+     - Rollett K and Delta were computed by hand beside scikit-rf.
+     - minor
+     - K from scikit-rf's Network.stability, Delta from the S-matrix
+       determinant.
+     - tests/test_sp.py
+   * - R9
+     - At ss_hot with resistors and capacitors low, P1dB fell to 9.73 dBm
+       and PAE to 20.1 %, because the mid-node target was iref times a
+       res_high_po.
+     - serious
+     - The mid-node target is a thin diode at a set density, so no
+       resistor corner reaches it; the matches are retuned on the extracted
+       core and checked at both capacitor edges.
+     - p1db_crossing and pae_crossing in signoff/crossings.toml; ``make
+       crossings``
+   * - R10
+     - The staircase jumped from -25 to -13 dBm, so P1dB could be
+       interpolated across a 12 dB gap.
+     - serious
+     - Steps 1 dB apart from -11.5 to -5.5 dBm; the measurement fails when
+       the lower bracketing step is the small-signal one or the two are
+       more than 1 dB apart.
+     - tests/test_pcomp.py; pcomp, low and stress print the bracketing
+       steps
+   * - R11
+     - RL was under the generator's 0.5 um length and Cin over its 30 um
+       side.
+     - moderate
+     - Parallel resistors and MIM arrays within the generator ranges in
+       every leaf cell.
+     - the rows that moved, rerun at every corner
+   * - R12
+     - The drain manifold estimate of 40 fF was metal 4 over field.
+     - moderate
+     - The estimates are gone: every row now runs on the extracted core
+       (0.43 pF at the drain), and the output match is retuned to it.
+     - drain_capacitance in signoff/core.toml; the amplifier rows on the
+       extraction
+   * - R13
+     - After a range change the bias took more than 100 ns to settle, and
+       tx measured the low range while its gain still rose.
+     - moderate
+     - Separate output followers and a 300 uA vcg generator in the bias,
+       vbias_b kept up in the low range, Rb cut to 5.7 kohm and Rg times Cg
+       to 4 ns; range changes settle within 60 ns at every corner. tx
+       checks each window's halves and compares the return to high with the
+       first high window.
+     - tx at every corner; range_settle_ns of the bias bench

@@ -231,8 +231,8 @@ C {devices/lab_pin.sym} 840 -240 0 1 {name=l44 lab=vss}
 T {6 of the cell's 6 um cascode fingers at 50 uA each: vcg is mid_ref plus the cascode's own Vgs with its body effect} 910 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 -100 0 0 {name=M22
 L=2
-W=24
-nf=6
+W=14
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -247,11 +247,11 @@ C {devices/lab_pin.sym} 840 -130 0 1 {name=l45 lab=mid_ref}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l46 lab=mid_ref}
 C {devices/lab_pin.sym} 840 -70 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 840 -100 0 1 {name=l48 lab=vss}
-T {high-range mid-node target, 1.0 V: a diode near its zero-temperature-coefficient density, so no resistor corner and little temperature reach it} 910 -110 0 0 0.2 0.2 {}
+T {high-range mid-node target, 1.2 V: a thin diode at a set density, so no resistor corner reaches it; 0.2 V above the first cut to take stress off the thick device} 910 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 40 0 0 {name=M23
 L=1
-W=120
-nf=30
+W=300
+nf=75
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -266,11 +266,11 @@ C {devices/lab_pin.sym} 840 10 0 1 {name=l49 lab=mid_ref}
 C {devices/lab_pin.sym} 800 40 0 0 {name=l50 lab=mid_ref}
 C {devices/lab_pin.sym} 840 70 0 1 {name=l51 lab=mid_low}
 C {devices/lab_pin.sym} 840 40 0 1 {name=l52 lab=vss}
-T {low-range target, 0.8 V: a wide diode in parallel} 910 30 0 0 0.2 0.2 {}
+T {low-range target, 0.7 V: a wide diode in parallel, sized so that the idle cells' thin devices keep the same margin as the thick ones} 910 30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 820 180 0 0 {name=M24
 L=0.5
-W=12
-nf=3
+W=36
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

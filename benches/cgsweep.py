@@ -1,0 +1,105 @@
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Cg side in um for each point; the last point stands for an AC-grounded cascode gate and is
+# past the generator's 30 um side, so it runs on the schematic alone
+POINTS = {"0.1pF": 7, "0.2pF": 10, "0.42pF": 14, "2pF": 31.6}
+SCHEMATIC_ONLY = {"2pF"}
+CORNERS = "tt,ss_hot,ff_cold"
+FIGURES = {
+    "pcomp": ("p1db_dbm", "pae_pct"),
+    "stress": ("lv_peak_v", "hv_peak_v", "high_coupling_a", "high_coupling_b", "low_coupling_a", "low_coupling_b"),
+}
+
+
+def replace_once(text, pattern, value, what):
+    changed, count = re.subn(pattern, value, text, flags=re.M)
+    if count != 1:
+        raise SystemExit(f"cgsweep: {what}: expected one match of {pattern!r}, found {count}")
+    return changed
+
+
+def prepare(name, side, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    cell = (ROOT / "build/xschem/tropa_cell.spice").read_text()
+    cell = replace_once(cell, r"^(XC1 vss cg_cap sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", rf"\1 W={side} L={side}", "tropa_cell")
+    (folder / "tropa_cell.spice").write_text(cell)
+    (folder / "tropa_core.spice").write_text(cell + (ROOT / "spice/tropa_core.spice").read_text())
+
+    setup = (ROOT / "signoff/tropa.setup.toml").read_text()
+    setup = replace_once(setup, r'^layout = "build/layout/tropa_core.gds"', f'layout = "{folder}/tropa_core.gds"', "setup")
+    setup = replace_once(setup, r'^schematic = "build/layout/tropa_core.spice"', f'schematic = "{folder}/tropa_core.spice"', "setup")
+    setup += f'\n[[cell]]\nname = "tropa_cell"\nschematic = "{folder}/tropa_cell.spice"\n'
+    (folder / "setup.toml").write_text(setup)
+    (folder / "sweep.toml").write_text(f'include = ["signoff/tropa.limits.toml", "{folder}/setup.toml"]\n')
+
+    if name in SCHEMATIC_ONLY:
+        return
+    script = (ROOT / "layout/tropa_core.tcl").read_text()
+    script = replace_once(script, r"^set cg_w .*$", f"set cg_w {side}", "layout")
+    script = replace_once(script, r"^set cg_l .*$", f"set cg_l {side}", "layout")
+    script = replace_once(script, r"^set out_dir .*$", f"set out_dir {folder}", "layout")
+    (folder / "tropa_core.tcl").write_text(script)
+    rcfile = Path(subprocess.os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    with open(folder / "magic.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(folder / "tropa_core.tcl")],
+                       cwd=ROOT, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+    if not (folder / "tropa_core.gds").is_file():
+        raise SystemExit(f"cgsweep: magic wrote no layout for {name}, see {folder / 'magic.log'}")
+
+
+def figures(log):
+    found = {}
+    for line in Path(log).read_text().split("\n"):
+        match = re.match(r"\s*(\w+) = ([-+0-9.eE]+)\s*$", line)
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Cg sweep of the core at the corners that limit the stress rows")
+    parser.add_argument("--out", default="build/cgsweep")
+    parser.add_argument("-j", "--jobs", default="6")
+    options = parser.parse_args()
+    out = ROOT / options.out
+    if out.exists():
+        shutil.rmtree(out)
+
+    rows = []
+    for name, side in POINTS.items():
+        folder = out / name
+        prepare(name, side, folder.relative_to(ROOT))
+        command = ["signoff", "sim", str(folder.relative_to(ROOT) / "sweep.toml"), "pcomp", "stress", "--corner", CORNERS,
+                   "--samples", "0", "-j", options.jobs, "--out", str(folder.relative_to(ROOT) / "sim")]
+        if name in SCHEMATIC_ONLY:
+            command.append("--schematic")
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (folder / "sim.log").write_text(done.stdout + done.stderr)
+        for corner in CORNERS.split(","):
+            row = {"cg": name, "corner": corner}
+            for bench, names in FIGURES.items():
+                log = folder / "sim/spec" / bench / corner / ("post.log" if bench == "pcomp" else "command.log")
+                if not log.is_file():
+                    raise SystemExit(f"cgsweep: {bench} at {corner} for {name} left no log, see {folder / 'sim.log'}")
+                values = figures(log)
+                for figure in names:
+                    if figure not in values:
+                        raise SystemExit(f"cgsweep: {bench} at {corner} for {name} printed no {figure}, see {log}")
+                    row[figure] = values[figure]
+            rows.append(row)
+
+    columns = ["cg", "corner"] + [figure for names in FIGURES.values() for figure in names]
+    table = "\n".join([",".join(columns)] + [",".join(str(row[column]) for column in columns) for row in rows])
+    (out / "cgsweep.csv").write_text(table + "\n")
+    print(table)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
