@@ -68,8 +68,9 @@ check: all test signoff
 clean:
 	rm -rf build
 
-# outside CI: load-pull of the core at tt and at ss with 3.0 V
-loadpull: build/xschem/tropa_cell.spice build/xschem/tropa_bias.spice
+# outside CI: load-pull of the extracted core at tt and at ss with 3.0 V
+loadpull: all
+	signoff extract signoff/core.toml tropa_core --out build/signoff/extract
 	python3 benches/loadpull.py --out build/loadpull
 
 # outside CI: Cg of the unit cell against P1dB, PAE, both stress peaks and the cascode-gate coupling

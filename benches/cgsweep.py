@@ -7,10 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Cg side in um for each point; the last point stands for an AC-grounded cascode gate and is
-# past the generator's 30 um side, so it runs on the schematic alone
-POINTS = {"0.1pF": 7, "0.2pF": 10, "0.42pF": 14, "2pF": 31.6}
-SCHEMATIC_ONLY = {"2pF"}
+# Cg side in um for each point; the last stands for a nearly AC-grounded cascode gate, at the
+# largest Cg that the core's floorplan takes (24 um: at 30 um the cells' tracks short)
+POINTS = {"0.1pF": 7, "0.2pF": 10, "0.42pF": 14, "1.2pF": 24}
 CORNERS = "tt,ss_hot,ff_cold"
 FIGURES = {
     "pcomp": ("p1db_dbm", "pae_pct"),
@@ -39,8 +38,6 @@ def prepare(name, side, folder):
     (folder / "setup.toml").write_text(setup)
     (folder / "sweep.toml").write_text(f'include = ["signoff/tropa.limits.toml", "{folder}/setup.toml"]\n')
 
-    if name in SCHEMATIC_ONLY:
-        return
     script = (ROOT / "layout/tropa_core.tcl").read_text()
     script = replace_once(script, r"^set cg_w .*$", f"set cg_w {side}", "layout")
     script = replace_once(script, r"^set cg_l .*$", f"set cg_l {side}", "layout")
@@ -72,33 +69,40 @@ def main():
     if out.exists():
         shutil.rmtree(out)
 
-    rows = []
+    rows, refused = [], []
     for name, side in POINTS.items():
         folder = out / name
         prepare(name, side, folder.relative_to(ROOT))
         command = ["signoff", "sim", str(folder.relative_to(ROOT) / "sweep.toml"), "pcomp", "stress", "--corner", CORNERS,
                    "--samples", "0", "-j", options.jobs, "--out", str(folder.relative_to(ROOT) / "sim")]
-        if name in SCHEMATIC_ONLY:
-            command.append("--schematic")
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         (folder / "sim.log").write_text(done.stdout + done.stderr)
         for corner in CORNERS.split(","):
             row = {"cg": name, "corner": corner}
             for bench, names in FIGURES.items():
-                log = folder / "sim/spec" / bench / corner / ("post.log" if bench == "pcomp" else "command.log")
+                # a row's conditions join the corner in the run folder's name (tt_vdd_pa_3.6)
+                runs = [run for run in (folder / "sim/spec" / bench).glob(f"{corner}*")
+                        if run.name == corner or run.name.startswith(f"{corner}_vdd_pa")]
+                if len(runs) != 1:
+                    raise SystemExit(f"cgsweep: {bench} at {corner} for {name} has {len(runs)} run folders, see {folder / 'sim.log'}")
+                log = runs[0] / ("post.log" if bench == "pcomp" else "command.log")
                 if not log.is_file():
                     raise SystemExit(f"cgsweep: {bench} at {corner} for {name} left no log, see {folder / 'sim.log'}")
                 values = figures(log)
                 for figure in names:
-                    if figure not in values:
-                        raise SystemExit(f"cgsweep: {bench} at {corner} for {name} printed no {figure}, see {log}")
-                    row[figure] = values[figure]
+                    row[figure] = values.get(figure, "refused")
+                if any(figure not in values for figure in names):
+                    # the measurement refused this point (for example P1dB outside the staircase); it stays in the table
+                    refused.append(f"{bench} at {corner} for {name}: {log.read_text().strip().splitlines()[-1]}")
             rows.append(row)
 
     columns = ["cg", "corner"] + [figure for names in FIGURES.values() for figure in names]
     table = "\n".join([",".join(columns)] + [",".join(str(row[column]) for column in columns) for row in rows])
     (out / "cgsweep.csv").write_text(table + "\n")
     print(table)
+    for line in refused:
+        print(f"refused: {line}")
+    return 1 if refused else 0
 
 
 if __name__ == "__main__":

@@ -16,15 +16,14 @@ from measure.waveform import read_table  # noqa: E402
 CORNERS = {"tt": (1.8, 3.3, 27), "ss": (1.62, 3.0, 27)}
 F0 = 2.45e9
 
-# gate swing of each 60-cycle step, volts peak
-SWINGS = [0.02, 0.2, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9]
+# gate swing of each 60-cycle step, volts peak: a small-signal step, then steps 1 dB apart
+SWINGS = [0.02] + [round(0.32 * 10 ** (step / 20), 4) for step in range(7)]
 
 DECK = """tropa_core load-pull point, {corner}, {resistance} ohm, {susceptance} mS
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {corner}
 .temp {temp}
-.include {root}/build/xschem/tropa_cell.spice
 .include {root}/build/xschem/tropa_bias.spice
-.include {root}/spice/tropa_core.spice
+.include {root}/build/extracted/tropa_core.spice
 .param f0=2.45e9 ts={{60/f0}} te=10p
 xcore gate gate drain vcg 0 tropa_core
 xbias iref vdd vdd_pa 0 on off on off vbias_a vbias_b vcg vdd tropa_bias
@@ -75,7 +74,7 @@ def point(folder, corner, resistance, susceptance, args):
     where.mkdir(parents=True, exist_ok=True)
     (where / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (where / "point.sp").write_text(DECK.format(
-        corner=corner, resistance=resistance, susceptance=susceptance, pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), temp=temp,
+        corner=corner, resistance=resistance, susceptance=susceptance, pdk=os.environ["PDK_ROOT"], temp=temp,
         root=ROOT, cdrain=args.cdrain, vdd=vdd, vdd_pa=vdd_pa, inductance=f"{inductance:.5g}",
         envelope=envelope(), stop=f"{(len(SWINGS) * 60 + 0.5) / F0:.6g}"))
     done = subprocess.run(["ngspice", "-b", "point.sp"], cwd=where, capture_output=True, text=True)
@@ -93,7 +92,7 @@ def point(folder, corner, resistance, susceptance, args):
 def main():
     parser = argparse.ArgumentParser(description="load-pull of tropa_core at 2.45 GHz")
     parser.add_argument("--out", default="build/loadpull")
-    parser.add_argument("--cdrain", type=float, default=0.30, help="drain capacitance that the tuner resonates, pF")
+    parser.add_argument("--cdrain", type=float, default=0.43, help="drain capacitance that the tuner resonates, pF")
     parser.add_argument("--jobs", type=int, default=3)
     args = parser.parse_args()
     folder = ROOT / args.out

@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Design failures met while building the first circuit, each with its cause
-and its fix, and the runs behind the choices that the benches do not show.
-Figures are from the schematic.
+Design failures met while building TROPA, each with its cause and its fix,
+and the runs behind the choices that the benches do not show. Each section
+says whether its figures come from the schematic or from the extracted core.
+The sections up to the load-pull are from the first circuit, on the
+schematic with estimated wire loads.
 
 Driver current came out at 2.9 mA
 ---------------------------------
@@ -83,11 +85,13 @@ into 50 ohm at tt).
 Replica width
 -------------
 
-ngspice selects the SKY130 model bin by the total width of a device, not by
-the width of a finger. A replica of 4 um in two fingers gave 45 % less
-current a finger than the 32 um cell at the same gate voltage, because it
-falls in another bin. The replica is therefore 8 um in four fingers at
-100 uA, a 1:4 copy of one cell, which shares the cell's bin.
+The first circuit made the replica a 1:4 copy of one cell (8 um in four
+fingers at 100 uA), on the belief that ngspice picks the SKY130 model bin by
+the total width of a device. That belief was wrong: in the compatibility
+mode that these runs use (hsa) ngspice bins by the width of a finger. The
+replica is now the 1:8 copy that the architecture asks for, 4 um in two of
+the cell's 2 um fingers at 50 uA, and gives the same vbias at tt (0.7805 V,
+bias bench on the schematic) as the 1:4 copy did.
 
 Load-pull
 ---------
@@ -143,18 +147,254 @@ into 50 ohm at tt). This keeps 13.6 dBm of P1dB at the drain at ss
 with 3.0 V, 2.7 dB above the 10.9 dBm that the budget asks for, and stays on
 the efficiency plateau, because PAE is the tighter of the two rows.
 
-Crossings of the ranges
------------------------
 
-The sp, pcomp and low benches were run once outside CI at the fast and hot
-crossing with low supplies (ff, 85 C, vdd 1.62 V, vdd_pa 3.0 V), with
-`signoff sim signoff/tropa.toml sp pcomp low --corner ff_hot --at vdd=1.62
---at vdd_pa=3.0 --samples 0`. Every row held there: P1dB 11.6 dBm, PAE
-25.9 %, gain 22.2 dB, S11 -12.1 dB in the high range and -13.0 dB in the low
-range, K 8.1, |Delta| 0.88 and a low-range drop of 5.9 dB. The bias bench
-at the same crossing gave vcg 1.97 V, a mid node of 0.92 V, 6.6 mA in the
-sixteen cells and settling in 222 ns, and the control bench counted no
-errors (ctrl_errors 0 at ff_hot with vdd 1.62 V). The slow and cold
-crossing is the locked ss_cold corner. Passives against transistors (typical
-transistors with high or low resistors and capacitors) was not run, because
-the locked corners move the passives with the process.
+The figures above are the first circuit's, on the schematic core. `make
+loadpull` now drives the extracted core, resonates its 0.43 pF and steps
+the gate swing 1 dB apart, because the compression measurement refuses
+wider brackets.
+
+Driver current from the reference
+---------------------------------
+
+The driver is now fed by a pfet_01v8 current source, 170 times a 50 uA copy
+of iref, into a node held to vss by six 30 um MIMs, with RL from that node
+to the drain. A current-source load lets the drain rise only by about the
+current times RL in parallel with the interstage's input, so the driver
+still sets the compression point. Hand runs on the schematic with a 1 dB
+staircase gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Driver current at tt
+     - P1dB and PAE at tt
+     - P1dB and PAE at ss_hot
+     - P1dB and PAE at ss_hot, passives low
+   * - 4.9 mA
+     - 10.94 dBm, 22.4 %
+     - not run
+     - not run
+   * - 5.8 mA
+     - not run
+     - 11.09 dBm, 23.7 %
+     - 9.61 dBm, 19.4 %
+   * - 7 mA
+     - 13.31 dBm, 30.0 %
+     - 11.77 dBm, 25.7 %
+     - 10.67 dBm, 22.3 %
+
+The budget's 4.5 mA could not hold the compression rows, so the driver runs
+at 7 mA. Its current now moves from 5.96 mA (ss_cold) to 7.98 mA (ff_hot)
+where the self-biased first circuit ran from 5.2 to 10.8 mA, and the vdd
+rail's quiescent power from 10.1 to 16.3 mW (dc bench at the five corners,
+extracted core).
+
+Bias settling after a range change
+----------------------------------
+
+After a change from the low range back to the high range the tx bench read
+the return window 2.1 dB below the first high window and still rising, at
+every corner run. Three causes were found and fixed:
+
+- vbias_b was pulled to vss in the low range and recharged through 50 kohm
+  into 1.25 pF, and gate_b recharged through the interstage's 47 kohm Rb.
+  vbias_b now stays up in the low range, each bias output is a copy of the
+  loop's follower, and Rb is 5.7 kohm.
+- vbias_a recovered through 5 kohm into 10 pF. Cutting that resistor to
+  500 ohm made the replica loop ring with 22 % overshoot, past its row, so
+  the outputs were given their own followers instead (0.3 to 0.4 %
+  overshoot).
+- The mid-node diode has little gm at 100 uA, so vcg took 73 to 104 ns. The
+  vcg generator now runs at 300 uA.
+
+The bias bench now reads range_settle_ns of 33 to 59 ns over the five
+corners on the extracted core, and tx reads the return window within
+0.03 dB of the first high window at every corner.
+
+Interstage in both switch states
+--------------------------------
+
+Group B's gate takes about 45 % of gate_a's swing, because Cb is about group
+B's own gate load. The architecture budgets about 1.5 dB of gate_b path
+loss, which needs Cb of about twice the gate load. Hand runs of tropa_rf at
+tt showed why the interstage keeps the smaller Cb. They used the first
+cell (Cg 0.42 pF), the schematic core with the drawn core's wiring entered
+as 105 fF on each gate and 110 fF on the drain, the driver and bias as they
+are now, and a staircase 2 dB apart:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Interstage
+     - gate_b over gate_a
+     - P1dB, PAE
+     - Low-range drop
+   * - Cb 0.45 pF, Li 4.2 to 4.6 nH, Cs 0.41 to 0.53 pF, around the built 0.41 pF, 4.4 nH and 0.47 pF
+     - 0.45
+     - 12.8 to 13.3 dBm, 27.5 to 29.7 %
+     - 6.4 to 7.2 dB
+   * - Cb 0.75 pF, Li 4.0 to 4.4 nH, tuned for the high range
+     - about 0.58
+     - 13.1 to 13.2 dBm, 28.7 to 29.4 %
+     - 9.6 to 9.8 dB
+   * - Cb 0.9 pF, and 0.53 pF switched onto gate_a in the high range only
+       by a thick switch with its gate at vdd_pa
+     - about 0.62
+     - 11.2 to 11.9 dBm, 21.5 to 24.5 %
+     - 5.7 to 6.5 dB
+   * - a 200 um thick series switch from gate_a to gate_b, its gate at
+       vdd_pa, with 0.65 to 1.0 pF of Cb across it
+     - 0.97
+     - 11.4 to 12.4 dBm, 22.6 to 26.5 %
+     - 5.6 to 8.5 dB
+
+A larger Cb lands across gate_a in the low range, where the shunt grounds
+its far end, and takes the interstage off resonance. Every way of holding
+gate_a's load in both states adds capacitance at gate_a, and the driver,
+whose current limits the compression point, then gives less gate swing. The
+interstage therefore keeps Cb near group B's gate load (0.41 pF), with Li
+(4.4 nH) and Cs (0.47 pF) retuned on the extracted core, and a 150 um shunt
+that holds gate_b within 0.11 V of vss in the low range.
+
+Negative resistance at the drain of the extracted core
+------------------------------------------------------
+
+The first sp run on the extracted core read Rollett K of -16 at 10 GHz at tt,
+with |S22| of 1.02 (`signoff sim signoff/tropa.toml sp --corner tt`). Hand
+runs on copies of the extraction traced it to the drawn drain-to-mid
+coupling, about 5.7 fF a cell, most of it inside the generated cascode
+device: with those capacitors removed K returned to 10.8. The cascode's gate
+held by Cg and its source held by the mid node form a Colpitts-like loop,
+which the extra coupling closes above 7 GHz. A 100 ohm res_high_po in series
+with each cascode gate (the gate stopper) brings K to 5.4 or more up to
+12 GHz at tt, ff_hot, ff_cold and ss_cold, and the layout's wiring share of
+the coupling was also cut from 1.21 to 0.12 fF a cell.
+
+The gate stopper is 0.51 um long rather than 0.5 um, because Magic draws
+res_high_po's body 0.16 um shorter than its length, and 0.5 um breaks the
+0.35 um minimum body rule in Magic's full checks.
+
+Drawn core against its estimates
+--------------------------------
+
+The extraction of the drawn core carries about 105 fF on each gate
+manifold, where the schematic estimated 15 fF, and 432 fF at the drain
+(corecap bench at tt), where the estimate was 40 fF of wiring on 0.35 pF of
+devices. The gate tracks are long because the cell is 29.5 um wide, set by
+Cg and Rg. The interstage and the output match were retuned on the
+extraction: Lo is now 3.8 nH and Co 1.1 pF, which resonate the extracted
+drain, and the architecture's 0.30 pF drain budget is missed by the cells
+alone (316 fF). P1dB still holds 3 dB above its limit at ss_hot.
+
+Staircase
+---------
+
+The drive staircase is -25 dBm, then -11.5 to -5.5 dBm in 1 dB steps. The
+first cut of this staircase (-13 to -7 dBm) missed ff_hot, whose P1dB drive
+moved to -6.6 dBm once the core was extracted. The P1dB drives now run from
+-10.1 dBm (ff_cold) to -6.6 dBm (ff_hot), and at the crossings from -9.8
+to -6.6 dBm, so the staircase keeps 1.4 dB of margin below and 1.1 dB above.
+A design change that moves them further will make the measurement refuse
+the run, which is the intended failure.
+
+Crossings
+---------
+
+`make crossings` runs the drv, bias, sp, pcomp, low and dc benches on the
+extracted core at the crossings of signoff/crossings.toml. The slow and cold
+crossing is the locked ss_cold corner and runs in CI. Every row held:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - P1dB
+     - PAE
+     - Gain
+     - S11 high, low
+     - Drop
+     - K
+     - Quiescent power
+   * - ss_hot, passives low
+     - 11.11 dBm
+     - 23.9 %
+     - 19.7 dB
+     - -13.2, -14.1 dB
+     - 5.66 dB
+     - 8.97
+     - 32.1 mW
+   * - ss_cold, passives low
+     - 12.28 dBm
+     - 30.0 %
+     - 22.6 dB
+     - -12.7, -13.1 dB
+     - 5.03 dB
+     - 6.23
+     - 30.4 mW
+   * - ff_hot, passives high
+     - 14.29 dBm
+     - 29.7 %
+     - 21.5 dB
+     - -11.0, -13.0 dB
+     - 7.38 dB
+     - 6.20
+     - 44.6 mW
+   * - ff_cold, passives high
+     - 15.09 dBm
+     - 34.7 %
+     - 25.6 dB
+     - -10.8, -12.1 dB
+     - 6.66 dB
+     - 3.91
+     - 43.0 mW
+   * - tt, passives high
+     - 13.77 dBm
+     - 31.1 %
+     - 22.4 dB
+     - -11.3, -13.5 dB
+     - 6.90 dB
+     - 5.64
+     - 37.1 mW
+   * - tt, passives low
+     - 12.86 dBm
+     - 28.5 %
+     - 21.7 dB
+     - -12.7, -13.3 dB
+     - 5.59 dB
+     - 6.84
+     - 37.7 mW
+   * - ff_hot at 1.62 V and 3.0 V
+     - 11.61 dBm
+     - 25.1 %
+     - 19.9 dB
+     - -12.6, -13.3 dB
+     - 5.55 dB
+     - 8.17
+     - 34.8 mW
+
+The bias held vcg and the mid node at each crossing to the values of its
+transistor corner (at ss_hot, 2.470 V and 1.231 V with passives high or
+low), because no resistor sets them any more. The driver's gm ran from
+65.7 mS (ss_hot, passives low) to 102.4 mS (ff_cold, passives high). The
+crossings that the slow transistors with low passives threaten, P1dB and PAE
+at ss_hot and ss_cold with passives low, and the largest drop, at ff_hot
+with passives high, are rows of signoff/crossings.toml, which CI runs.
+
+Mismatch
+--------
+
+`make mismatch` runs the bias and sp benches at tt with eight fixed-seed
+mismatch samples on the extracted core. The sixteen cells' quiescent current
+spans 6.09 to 8.26 mA (sigma 0.80 mA against 6.95 mA nominal), set mostly by
+the small replica and the output followers. The spread reaches the gain by
+only 21.96 to 22.81 dB, S11 by -12.13 to -11.93 dB (high range) and -13.41
+to -13.30 dB (low range), and K stays above 5.55. None of these threatens a
+row, so no samples were added to the sp rows. P1dB and PAE, which the cell
+current moves most, keep their eight samples in p1db_high_mismatch.
+
+Off power after a disable
+-------------------------
+
+The supplies' current falls slowly after the amplifier is disabled (0.42 dB
+between the halves of a window 125 ns after the disable, 0.12 dB at
+250 ns), so tx measures the off power from 500 ns after the disable.
