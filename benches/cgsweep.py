@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Cg side in um for each point; the last stands for a nearly AC-grounded cascode gate, at the
 # largest Cg that the core's floorplan takes (24 um: at 30 um the cells' tracks short)
-POINTS = {"0.1pF": 7, "0.2pF": 10, "0.42pF": 14, "1.2pF": 24}
+POINTS = {"0.1pF": 7, "0.15pF": 8.5, "0.2pF": 10, "0.42pF": 14, "1.2pF": 24}
 CORNERS = "tt,ss_hot,ff_cold"
 FIGURES = {
     "pcomp": ("p1db_dbm", "pae_pct"),
@@ -27,7 +27,7 @@ def replace_once(text, pattern, value, what):
 def prepare(name, side, folder):
     folder.mkdir(parents=True, exist_ok=True)
     cell = (ROOT / "build/xschem/tropa_cell.spice").read_text()
-    cell = replace_once(cell, r"^(XC1 vss cg_cap sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", rf"\1 W={side} L={side}", "tropa_cell")
+    cell = replace_once(cell, r"^(XC1 vss cg_cap sky130_fd_pr__cap_mim_m3_1) W=\S+ L=\S+", rf"\g<1> W={side} L={side}", "tropa_cell")
     (folder / "tropa_cell.spice").write_text(cell)
     (folder / "tropa_core.spice").write_text(cell + (ROOT / "spice/tropa_core.spice").read_text())
 

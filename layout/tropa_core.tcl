@@ -5,8 +5,8 @@ set m1_nf 16
 set m2_w 48
 set m2_l 0.5
 set m2_nf 8
-set cg_w 10
-set cg_l 10
+set cg_w 8.5
+set cg_l 8.5
 set rg_w 0.35
 set rg_l 20
 set stopper_w 5.73

@@ -7,8 +7,8 @@ E {}
 T {one of sixteen unit cells; group A and group B share this cell} 0 -300 0 0 0.3 0.3 {}
 T {thick cascode, 48 um: its Vgs at the peak current sets the headroom at the drain trough} 380 -60 0 0 0.2 0.2 {}
 T {thin common source: 16 fingers of 2 um, 25 uA a finger quiescent from the replica} 380 120 0 0 0.2 0.2 {}
-T {Cg 0.2 pF: the cascode gate follows about 10 % of the drain swing, which balances the thin and thick stress margins} -20 180 0 0 0.2 0.2 {}
-T {Rg isolates the cascode gate from vcg at RF, 20 kohm against 0.2 pF, and settles in 4 ns} -20 -140 0 0 0.2 0.2 {}
+T {Cg 0.15 pF: the cascode gate follows about 13 % of the drain swing, which balances the thin and thick stress margins} -20 180 0 0 0.2 0.2 {}
+T {Rg isolates the cascode gate from vcg at RF, 20 kohm against 0.15 pF, and settles in 3 ns} -20 -140 0 0 0.2 0.2 {}
 T {gate stopper, 100 ohm at 0.51 um, the shortest body that Magic's rules pass: without it the drawn drain-to-mid coupling gives the drain a negative resistance above 7 GHz} 380 -170 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -200 -240 0 0 {name=p1 lab=d}
 C {devices/ipin.sym} -200 -200 0 0 {name=p2 lab=g}
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 360 130 0 1 {name=l5 lab=mid}
 C {devices/lab_pin.sym} 320 160 0 0 {name=l6 lab=g}
 C {devices/lab_pin.sym} 360 190 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 360 160 0 1 {name=l8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 100 0 0 {name=C1 W=8.5 L=8.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 70 0 0 {name=l9 lab=vss}
 C {devices/lab_pin.sym} 100 130 0 0 {name=l10 lab=cg_cap}
 C {sky130_fd_pr/res_high_po.sym} 100 -60 0 0 {name=R1
