@@ -85,7 +85,7 @@ Review of the plan
      - moderate
      - Output match retuned to the extracted drain capacitance (0.43 pF);
        the extracted core misses the 0.30 pF drain budget, and P1dB holds
-       3 dB above the limit at ss_hot.
+       about 3 dB above the limit at ss_hot.
      - p1db_high at ss_cold and ss_hot; drain_capacitance in
        signoff/core.toml
    * - DR9
@@ -135,10 +135,11 @@ Review of the first circuit
      - Cell 0's cascode gate followed 5 % of the drain swing, because Cg was
        about six times the thick device's gate capacitance.
      - serious
-     - Cg swept at tt, ss_hot and ff_cold; 0.2 pF chosen (about 10 % of
+     - Cg swept at tt, ss_hot and ff_cold; 0.15 pF chosen (12 to 15 % of
        the drain swing), with the mid-node targets raised to 1.2 V in the
-       high range and lowered to 0.7 V in the low range to balance the
-       margins.
+       high range and lowered to 0.7 V in the low range, so that the worst
+       thin and thick peaks (1.75 V at ff_hot, 4.86 V at ff_cold) keep
+       margins of 10 and 12 %.
      - the stress command prints the coupling of each group; ``make
        cgsweep`` and its table in the design notes
    * - R3
@@ -196,7 +197,7 @@ Review of the first circuit
      - The staircase jumped from -25 to -13 dBm, so P1dB could be
        interpolated across a 12 dB gap.
      - serious
-     - Steps 1 dB apart from -11.5 to -5.5 dBm; the measurement fails when
+     - Steps 1 dB apart from -11 to -5 dBm; the measurement fails when
        the lower bracketing step is the small-signal one or the two are
        more than 1 dB apart.
      - tests/test_pcomp.py; pcomp, low and stress print the bracketing
@@ -221,7 +222,7 @@ Review of the first circuit
      - moderate
      - Separate output followers and a 300 uA vcg generator in the bias,
        vbias_b kept up in the low range, Rb cut to 5.7 kohm and Rg times Cg
-       to 4 ns; range changes settle within 60 ns at every corner. tx
+       to 3 ns; range changes settle within 50 ns at every corner. tx
        checks each window's halves and compares the return to high with the
        first high window.
      - tx at every corner; range_settle_ns of the bias bench

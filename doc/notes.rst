@@ -150,8 +150,13 @@ the efficiency plateau, because PAE is the tighter of the two rows.
 
 The figures above are the first circuit's, on the schematic core. `make
 loadpull` now drives the extracted core, resonates its 0.43 pF and steps
-the gate swing 1 dB apart, because the compression measurement refuses
-wider brackets.
+the gate swing 1 dB apart from 0.32 V, because the compression measurement
+refuses wider brackets. Its run with the 0.2 pF cell (build/loadpull,
+loadpull.csv) put the highest P1dB at the drain at 70 ohm (15.99 dBm at tt,
+15.40 dBm at ss with 3.0 V) and the drain efficiency near 52 to 54 % from
+90 to 130 ohm. Loads above 110 ohm compress below the first step and were
+refused, so the load-pull's staircase must start lower before contours can
+be drawn over the whole grid.
 
 Driver current from the reference
 ---------------------------------
@@ -207,9 +212,9 @@ every corner run. Three causes were found and fixed:
 - The mid-node diode has little gm at 100 uA, so vcg took 73 to 104 ns. The
   vcg generator now runs at 300 uA.
 
-The bias bench now reads range_settle_ns of 33 to 59 ns over the five
-corners on the extracted core, and tx reads the return window within
-0.03 dB of the first high window at every corner.
+The bias bench now reads range_settle_ns of 28 to 50 ns over the five
+corners, and tx reads the return window within 0.03 dB of the first high
+window at every corner (CI run, extracted core).
 
 Interstage in both switch states
 --------------------------------
@@ -277,32 +282,33 @@ res_high_po's body 0.16 um shorter than its length, and 0.5 um breaks the
 Drawn core against its estimates
 --------------------------------
 
-The extraction of the drawn core carries about 105 fF on each gate
-manifold, where the schematic estimated 15 fF, and 432 fF at the drain
-(corecap bench at tt), where the estimate was 40 fF of wiring on 0.35 pF of
-devices. The gate tracks are long because the cell is 29.5 um wide, set by
-Cg and Rg. The interstage and the output match were retuned on the
-extraction: Lo is now 3.8 nH and Co 1.1 pF, which resonate the extracted
-drain, and the architecture's 0.30 pF drain budget is missed by the cells
-alone (316 fF). P1dB still holds 3 dB above its limit at ss_hot.
+The first extraction of the drawn core carried about 105 fF on each gate
+manifold, where the schematic estimated 15 fF, and the drain now carries
+432 fF (corecap bench at tt in the CI run), where the estimate was 40 fF of
+wiring on 0.35 pF of devices. Of the 432 fF the cells alone give 320 fF and
+the drawn core 112 fF. The interstage and the output match were retuned on
+the extraction: Lo is now 3.8 nH and Co 1.1 pF, which resonate the
+extracted drain, so the architecture's 0.30 pF drain budget is missed by the
+cells alone. P1dB still holds about 3 dB above its limit at ss_hot.
 
 Staircase
 ---------
 
-The drive staircase is -25 dBm, then -11.5 to -5.5 dBm in 1 dB steps. The
-first cut of this staircase (-13 to -7 dBm) missed ff_hot, whose P1dB drive
-moved to -6.6 dBm once the core was extracted. The P1dB drives now run from
--10.1 dBm (ff_cold) to -6.6 dBm (ff_hot), and at the crossings from -9.8
-to -6.6 dBm, so the staircase keeps 1.4 dB of margin below and 1.1 dB above.
-A design change that moves them further will make the measurement refuse
-the run, which is the intended failure.
+The drive staircase is -25 dBm, then -11 to -5 dBm in 1 dB steps. The first
+cut of this staircase (-13 to -7 dBm) missed ff_hot, whose P1dB drive moved
+above -7 dBm once the core was extracted, and the smaller Cg moved it
+further. The P1dB drives now run from -9.44 dBm (ff_cold) to -6.21 dBm
+(ff_hot) at the locked corners and from -9.51 to -6.46 dBm at the crossings,
+so the staircase keeps 1.5 dB of margin below and 1.2 dB above. A design
+change that moves them further makes the measurement refuse the run, which
+is the intended failure.
 
 Crossings
 ---------
 
-`make crossings` runs the drv, bias, sp, pcomp, low and dc benches on the
-extracted core at the crossings of signoff/crossings.toml. The slow and cold
-crossing is the locked ss_cold corner and runs in CI. Every row held:
+`make crossings` runs the drv, bias, sp, pcomp, low and dc benches, with the
+extracted core, at the crossings of signoff/crossings.toml. The slow and
+cold crossing is the locked ss_cold corner and runs in CI. Every row held:
 
 .. list-table::
    :header-rows: 1
@@ -316,81 +322,85 @@ crossing is the locked ss_cold corner and runs in CI. Every row held:
      - K
      - Quiescent power
    * - ss_hot, passives low
-     - 11.11 dBm
-     - 23.9 %
-     - 19.7 dB
-     - -13.2, -14.1 dB
-     - 5.66 dB
-     - 8.97
+     - 11.07 dBm
+     - 23.6 %
+     - 19.2 dB
+     - -13.4, -14.1 dB
+     - 5.68 dB
+     - 8.88
      - 32.1 mW
    * - ss_cold, passives low
-     - 12.28 dBm
+     - 12.33 dBm
      - 30.0 %
-     - 22.6 dB
-     - -12.7, -13.1 dB
-     - 5.03 dB
-     - 6.23
+     - 22.0 dB
+     - -12.8, -13.1 dB
+     - 4.94 dB
+     - 5.98
      - 30.4 mW
    * - ff_hot, passives high
-     - 14.29 dBm
-     - 29.7 %
-     - 21.5 dB
-     - -11.0, -13.0 dB
-     - 7.38 dB
-     - 6.20
+     - 14.04 dBm
+     - 28.5 %
+     - 21.1 dB
+     - -11.2, -13.0 dB
+     - 7.34 dB
+     - 6.09
      - 44.6 mW
    * - ff_cold, passives high
-     - 15.09 dBm
-     - 34.7 %
-     - 25.6 dB
-     - -10.8, -12.1 dB
-     - 6.66 dB
-     - 3.91
+     - 14.93 dBm
+     - 33.7 %
+     - 25.1 dB
+     - -10.9, -12.1 dB
+     - 6.56 dB
+     - 3.76
      - 43.0 mW
    * - tt, passives high
-     - 13.77 dBm
-     - 31.1 %
-     - 22.4 dB
-     - -11.3, -13.5 dB
-     - 6.90 dB
-     - 5.64
+     - 13.64 dBm
+     - 30.4 %
+     - 22.1 dB
+     - -11.4, -13.6 dB
+     - 6.85 dB
+     - 5.49
      - 37.1 mW
    * - tt, passives low
-     - 12.86 dBm
-     - 28.5 %
-     - 21.7 dB
-     - -12.7, -13.3 dB
-     - 5.59 dB
-     - 6.84
+     - 12.79 dBm
+     - 28.0 %
+     - 21.1 dB
+     - -12.8, -13.3 dB
+     - 5.61 dB
+     - 6.67
      - 37.7 mW
    * - ff_hot at 1.62 V and 3.0 V
-     - 11.61 dBm
-     - 25.1 %
-     - 19.9 dB
-     - -12.6, -13.3 dB
-     - 5.55 dB
-     - 8.17
+     - 11.56 dBm
+     - 24.8 %
+     - 19.3 dB
+     - -12.7, -13.4 dB
+     - 5.60 dB
+     - 8.02
      - 34.8 mW
 
 The bias held vcg and the mid node at each crossing to the values of its
 transistor corner (at ss_hot, 2.470 V and 1.231 V with passives high or
 low), because no resistor sets them any more. The driver's gm ran from
 65.7 mS (ss_hot, passives low) to 102.4 mS (ff_cold, passives high). The
-crossings that the slow transistors with low passives threaten, P1dB and PAE
-at ss_hot and ss_cold with passives low, and the largest drop, at ff_hot
-with passives high, are rows of signoff/crossings.toml, which CI runs.
+crossings that threaten a row, P1dB and PAE at ss_hot and ss_cold with
+passives low and the largest drop at ff_hot with passives high, are rows of
+signoff/crossings.toml, which CI runs. With the capacitors high the tt
+corner gains 0.9 dB of P1dB and 2.4 points of PAE over the capacitors low,
+mostly through RL and the driver's gain, which move with the resistor
+corner.
 
 Mismatch
 --------
 
 `make mismatch` runs the bias and sp benches at tt with eight fixed-seed
-mismatch samples on the extracted core. The sixteen cells' quiescent current
-spans 6.09 to 8.26 mA (sigma 0.80 mA against 6.95 mA nominal), set mostly by
-the small replica and the output followers. The spread reaches the gain by
-only 21.96 to 22.81 dB, S11 by -12.13 to -11.93 dB (high range) and -13.41
-to -13.30 dB (low range), and K stays above 5.55. None of these threatens a
-row, so no samples were added to the sp rows. P1dB and PAE, which the cell
-current moves most, keep their eight samples in p1db_high_mismatch.
+mismatch samples, with the extracted core. The sixteen cells' quiescent
+current spans 6.04 to 8.20 mA (sigma 0.83 mA against 6.95 mA nominal), set
+mostly by the small replica and the output followers. The spread reaches
+the gain by only 21.52 to 22.30 dB, S11 by -12.29 to -12.10 dB (high range)
+and -13.47 to -13.36 dB (low range), and K stays above 5.49. None of these
+threatens a row, so no samples were added to the sp rows. P1dB and PAE,
+which the cell current moves most, keep their eight samples in
+p1db_high_mismatch (13.00 dBm at worst in the CI run).
 
 Off power after a disable
 -------------------------
@@ -398,3 +408,155 @@ Off power after a disable
 The supplies' current falls slowly after the amplifier is disabled (0.42 dB
 between the halves of a window 125 ns after the disable, 0.12 dB at
 250 ns), so tx measures the off power from 500 ns after the disable.
+
+Cg sweep
+--------
+
+`make cgsweep` redraws and extracts the core with each Cg and runs pcomp and
+the stress command at tt, ss_hot and ff_cold, the corners that limit the
+stress rows (stress at 3.6 V). Its table (build/cgsweep/cgsweep.csv) for
+the final design:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cg
+     - Corner
+     - P1dB
+     - PAE
+     - Thin peak
+     - Thick peak
+     - Coupling, group A
+   * - 0.1 pF
+     - tt
+     - 13.07 dBm
+     - 28.3 %
+     - 1.708 V
+     - 4.256 V
+     - 17.2 %
+   * - 0.1 pF
+     - ss_hot
+     - 11.72 dBm
+     - 25.1 %
+     - 1.725 V
+     - 3.840 V
+     - 16.7 %
+   * - 0.1 pF
+     - ff_cold
+     - 14.00 dBm
+     - 30.4 %
+     - 1.708 V
+     - 4.681 V
+     - 18.0 %
+   * - 0.15 pF
+     - tt
+     - 13.35 dBm
+     - 29.8 %
+     - 1.649 V
+     - 4.416 V
+     - 13.4 %
+   * - 0.15 pF
+     - ss_hot
+     - 11.94 dBm
+     - 26.1 %
+     - 1.696 V
+     - 3.972 V
+     - 12.9 %
+   * - 0.15 pF
+     - ff_cold
+     - 14.28 dBm
+     - 32.0 %
+     - 1.636 V
+     - 4.859 V
+     - 14.1 %
+   * - 0.2 pF
+     - tt
+     - 13.49 dBm
+     - 30.5 %
+     - 1.621 V
+     - 4.521 V
+     - 10.8 %
+   * - 0.2 pF
+     - ss_hot
+     - 12.06 dBm
+     - 26.7 %
+     - 1.694 V
+     - 4.061 V
+     - 10.4 %
+   * - 0.2 pF
+     - ff_cold
+     - 14.38 dBm
+     - 32.8 %
+     - 1.581 V
+     - 4.967 V
+     - 11.3 %
+   * - 0.42 pF
+     - tt
+     - 13.49 dBm
+     - 30.8 %
+     - 1.612 V
+     - 4.651 V
+     - 7.0 %
+   * - 0.42 pF
+     - ss_hot
+     - 12.12 dBm
+     - 27.1 %
+     - 1.689 V
+     - 4.175 V
+     - 7.1 %
+   * - 0.42 pF
+     - ff_cold
+     - refused
+     - refused
+     - refused
+     - refused
+     - refused
+   * - 1.2 pF
+     - tt
+     - 13.34 dBm
+     - 30.2 %
+     - 1.600 V
+     - 4.699 V
+     - 4.8 %
+   * - 1.2 pF
+     - ss_hot
+     - 12.00 dBm
+     - 26.7 %
+     - 1.683 V
+     - 4.227 V
+     - 5.4 %
+   * - 1.2 pF
+     - ff_cold
+     - refused
+     - refused
+     - refused
+     - refused
+     - refused
+
+Coupling is the cascode-gate swing of cell 0 over the drain swing in the
+high range. At ff_cold the two largest Cg raise the gain so far that the
+P1dB drive falls below the staircase, and the measurement refuses them; the
+same command with the staircase 0.5 dB lower read a 5.07 V thick peak for
+0.42 pF there. The 1.2 pF point stands for a nearly AC-grounded cascode
+gate, at the largest Cg that the core's floorplan takes (at 30 um the
+cells' tracks short).
+
+The thick peak falls by 0.1 to 0.2 V for each step down in Cg and the thin
+peak rises more slowly, because the cascode gate then follows more of the
+drain. PAE falls with Cg too, by 2.5 points at tt from 0.42 to 0.1 pF,
+since the cascode's gate swing also narrows its overdrive at the current
+peak. Cg = 0.15 pF balances the margins at their worst corners: 1.754 V on
+a thin device at ff_hot (10 % below 1.95 V) and 4.859 V on a thick device
+at ff_cold (12 % below 5.5 V) in the CI run, with the mid-node targets at
+1.2 V in the high range and 0.7 V in the low range. At 0.2 pF the thick
+margin falls to 10 % and the thin one rises to 13 %, and at 0.1 pF PAE at
+ss_hot falls to 25.1 %. The stretch row for PAE at tt (30 %) reads 29.8 % at
+0.15 pF, which it would meet at 0.2 pF; it gates nothing, and the stress
+balance was preferred.
+
+The mid-node targets were set with ideal cascode-gate levels in hand runs
+first: raising vcg by 0.1 V in the high range moved the thick peak at
+ff_cold from 5.06 to 5.02 V, and lowering it by 0.1 V in the low range moved
+the idle cells' thin peak at ss_hot from 1.79 to 1.71 V while the drop rose
+by 0.3 dB. The bias then took 1.2 V (a 14 um thin diode at 300 uA) and
+0.7 V (a 300 um diode switched in parallel).

@@ -4,20 +4,23 @@ TROPA is a two-range 2.4 GHz power amplifier for the radio of a wireless
 microcontroller, built on SKY130. It delivers at least +9 dBm at 1 dB
 compression into 50 ohm in the high range and a low range 4 to 8 dB lower for
 short links. A common-source driver with resistive feedback runs from the
-1.8 V rail and feeds sixteen capacitively coupled cascode cells on the 3.3 V
-rail. Each cell is an nfet_01v8 under an nfet_g5v0d10v5 whose gate sits on a
-series capacitor to ground, so the cascode gate follows the drain swing and
+1.8 V rail at a current set from the reference, and feeds sixteen
+capacitively coupled cascode cells on the 3.3 V rail. Each cell is an
+nfet_01v8 under an nfet_g5v0d10v5 whose gate sits on a 0.15 pF capacitor to
+ground, so the cascode gate follows about 13 % of the drain swing and
 spreads the voltage across both devices. Series-C, shunt-L networks match
 the driver to the cells and the cells to 50 ohm, a replica-mirror bias sets
 the cell current from a 50 uA reference, and a small registered control
-block turns the enable and range pins into bias enables.
+block turns the enable and range pins into bias enables. The output cell
+array, tropa_core, is drawn in Magic and every amplifier figure is
+simulated on its extraction.
 
 ## Block diagram
 
 ```
                  vdd                                    vdd_pa
                   |                                        |
-               header (pfet)                              Lo (Q 10)
+          current source (pfet)                           Lo (Q 10)
                  RL                                        |
  rf_in --Cin--+--[M1]--+--Cs--+-- gate_a --[cells 0-7 ]--+-- drain --Co-- rf_out
               |   Rf   |      |                          |
@@ -33,7 +36,7 @@ block turns the enable and range pins into bias enables.
 | Driver | tropa_drv | xschem/tropa_drv.sch |
 | Interstage | tropa_ism | xschem/tropa_ism.sch |
 | Unit cell | tropa_cell | xschem/tropa_cell.sch |
-| Output cell array | tropa_core | spice/tropa_core.spice |
+| Output cell array | tropa_core | spice/tropa_core.spice, drawn by layout/tropa_core.tcl |
 | Output match | tropa_osm | xschem/tropa_osm.sch |
 | Bias | tropa_bias | xschem/tropa_bias.sch |
 | Control | tropa_ctrl | rtl/tropa_ctrl.sv, mapped to sky130_fd_sc_hd |
@@ -57,31 +60,54 @@ block turns the enable and range pins into bias enables.
 
 ## Results
 
-Every figure below is from the schematic (kit transistors, res_high_po and
-cap_mim_m3_1, ideal inductors with Q = 10, and estimated manifold loads in
-tropa_core), not from an extracted layout, because the core is not drawn yet.
-All come from one whole `signoff run signoff/tropa.toml` on a clean clone
-(the CI run), over the five locked corners (tt; ss_cold and ss_hot at
-1.62 V and 3.0 V; ff_hot and ff_cold at 1.98 V and 3.6 V) or at tt where the
-row says so. The worst corner is named.
+Every figure below comes from the clean-clone CI run of `.ci/run` on the
+commit that fixed the design (646 s on 8 cores), over the five locked corners
+(tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and ff_cold at 1.98 V
+and 3.6 V) or at tt where the row says so. tropa_core is simulated from its
+extraction (capacitance only, Magic), and the driver, interstage, output
+match, bias and control block from their schematics (kit transistors,
+res_high_po and cap_mim_m3_1, ideal inductors with a Q of 10). signoff labels
+these runs "schematic" because most of their cells are. The worst corner is
+named.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| p1db_high | 9 dBm or more | 11.64 dBm | ss_hot | pcomp |
+| p1db_high | 9 dBm or more | 11.94 dBm | ss_hot | pcomp |
 | p1db_high_mismatch | 9 dBm or more | 13.00 dBm | tt, 8 fixed-seed samples | pcomp |
-| pae_at_p1db | 20 % or more | 26.1 % | ff_hot | pcomp |
-| pae_at_p1db_stretch | 30 % (stretch) | 30.5 % | tt | pcomp |
-| gain_high | 14 dB or more | 22.4 dB | ss_hot | sp |
-| s11_high | -8 dB or less | -9.6 dB | ss_hot | sp |
-| s11_low | -8 dB or less | -9.4 dB | ff_cold | sp |
-| stability_k | above 1 | 5.1 | ff_cold | sp |
-| stability_delta | below 1 | 0.92 | ff_cold | sp |
-| low_range_drop | 4 to 8 dB | 7.1 dB (least 6.1 dB) | ss_cold | low |
-| stress_thin_oxide | 1.95 V or less | 1.78 V | ss_hot at 3.6 V | stress |
-| stress_thick_oxide | 5.5 V or less | 5.14 V | ff_cold at 3.6 V | stress |
+| pae_at_p1db | 20 % or more | 26.1 % | ss_hot | pcomp |
+| pae_at_p1db_stretch | 30 % (stretch) | 29.8 %, missed | tt | pcomp |
+| gain_high | 14 dB or more | 20.16 dB | ff_hot | sp |
+| s11_high | -8 dB or less | -11.1 dB | ff_cold | sp |
+| s11_low | -8 dB or less | -11.2 dB | ff_cold | sp |
+| stability_k | above 1 | 4.27 | ff_cold | sp |
+| stability_delta | below 1 | 0.918 | ff_cold | sp |
+| low_range_drop | 4 to 8 dB | 5.34 to 6.97 dB | ff_cold, ss_hot | low |
+| stress_thin_oxide | 1.95 V or less | 1.754 V | ff_hot at 3.6 V | stress |
+| stress_thick_oxide | 5.5 V or less | 4.859 V | ff_cold at 3.6 V | stress |
 | quiescent_power | 70 mW or less | 37.4 mW | tt | dc |
-| main_function_typical | 14 dB or more | 24.7 dB | tt | tx |
-| main_function | 14 dB or more | 22.3 dB | ss_hot | tx |
+| bias_loop_stability | 20 % or less | 0.44 % | ff_hot | bias |
+| bias_startup | 1000 ns or less | 101 ns | ss_hot | bias |
+| main_function_typical | 14 dB or more | 22.0 dB | tt | tx |
+| main_function | 14 dB or more | 20.4 dB | ss_hot | tx |
+| driver_gm (own row) | 40 mS or more | 62.2 mS | ss_hot | drv |
+
+The project's own configurations hold rows of their own, also met in that
+run:
+
+| Configuration | Row | Limit | Figure |
+|---|---|---|---|
+| crossings | p1db_crossing | 9 dBm or more | 11.07 dBm (ss_hot, passives low) |
+| crossings | pae_crossing | 20 % or more | 23.6 % (ss_hot, passives low) |
+| crossings | low_range_drop_crossing | 4 to 8 dB | 7.34 dB (ff_hot, passives high) |
+| core | drain_capacitance | 390 to 475 fF | 421 to 443 fF (extracted) |
+| core | drain_to_gate_a, drain_to_gate_b | 2 fF or less | 1.71 fF (extracted, ss_hot) |
+
+The drawn core is 12,724 um2 (signoff's LVS figure tropa_core.area_um2),
+clean in DRC and matched in LVS. The planted faults, a dropped digit in the
+output match's capacitor and a drain strap left off the manifold, are both
+caught. A range change settles within 50 ns at every corner (the bias
+bench's range_settle_ns, 28 to 50 ns), and the tx bench checks each of its
+windows for settling.
 
 The stress rows cover every nfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5 of
 tropa_rf in both ranges. They do not cover the control block's standard
@@ -89,9 +115,10 @@ cells, whose nfet_01v8 devices hold the whole vdd (1.98 V at the fast
 corners) at rest. No RF reaches those cells, and the kit's standard-cell
 netlists carry no junction areas.
 
-Rows still open are listed in signoff/pending with their reasons: the model,
-the control block's bench and flow, the drawn core and the planted faults are
-not built yet.
+Rows and parts still open are listed in signoff/pending with their reasons:
+the model, the control block's bench and flow, two of the planted faults
+and the datasheet are not built yet. The stretch row, which gates nothing,
+is listed there too.
 
 ## Commands
 
@@ -101,25 +128,30 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the netlists and runs the main job at tt: the compression (pcomp) and S-parameter (sp) benches |
-| `make check` | builds everything from source, runs the Python tests and then `signoff run signoff/tropa.toml` over every row and corner |
-| `make loadpull` | load-pull of tropa_core at tt and at ss with 3.0 V, outside CI |
+| `make sim` | builds everything and runs the compression (pcomp) and S-parameter (sp) benches at tt |
+| `make check` | builds everything from source, runs the Python tests and then `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tropa.toml |
+| `make picture` | redraws doc/tropa_core.png from the built layout |
+| `make cgsweep` | Cg of the unit cell against P1dB, PAE, both stress peaks and the cascode-gate coupling, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
+| `make mismatch` | eight fixed-seed mismatch samples of the bias and sp benches at tt, outside CI |
+| `make loadpull` | load-pull of the extracted core at tt and at ss with 3.0 V, outside CI |
 
-The build needs xschem, ngspice, Yosys and the sky130A PDK under $PDK_ROOT,
-and Python 3 with numpy, scikit-rf and pytest. CI runs `.ci/run`, which
-installs the Python packages and calls `make check`. On a clean clone with 8
-cores the whole of it took 4.7 and 6.2 minutes in two runs, of which the spec
-check took 269 and 353 seconds.
+The build needs xschem, ngspice, Yosys, Magic, Netgen, KLayout and the
+sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scikit-rf and pytest.
+CI runs `.ci/run`, which installs the Python packages and calls `make
+check`. On a clean clone with an empty HOME and 8 cores the whole of it took
+646 seconds, of which the amplifier's configuration took about 450.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf schematics and symbols |
+| layout/ | the Magic script of tropa_core and the script of its picture |
 | spice/ | tropa_core, tropa_rf and tropa |
 | rtl/ | control logic and its Yosys mapping |
-| benches/ | ngspice decks, the stress command and the load-pull script |
+| benches/ | ngspice decks, the stress command, the Cg sweep and the load-pull script |
 | measure/ | the Python measurement package used by the benches |
-| tests/ | tests of the measurement package |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| tests/ | tests of the measurement package, and the planted faults in tests/faults/ |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| doc/ | design review, design notes and the picture of the core |
