@@ -1,4 +1,5 @@
 import argparse
+import os
 import re
 import shutil
 import subprocess
@@ -43,7 +44,7 @@ def prepare(name, side, folder):
     script = replace_once(script, r"^set cg_l .*$", f"set cg_l {side}", "layout")
     script = replace_once(script, r"^set out_dir .*$", f"set out_dir {folder}", "layout")
     (folder / "tropa_core.tcl").write_text(script)
-    rcfile = Path(subprocess.os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     with open(folder / "magic.log", "w") as log:
         subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(folder / "tropa_core.tcl")],
                        cwd=ROOT, stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
