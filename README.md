@@ -61,7 +61,8 @@ simulated on its extraction.
 ## Results
 
 Every figure below comes from the clean-clone CI run of `.ci/run` on the
-commit that fixed the design (646 s on 8 cores), over the five locked corners
+commit that fixed the design (646 s on 8 cores; a second clean-clone run on the
+final documentation commit gave the same figures in 604 s), over the five locked corners
 (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and ff_cold at 1.98 V
 and 3.6 V) or at tt where the row says so. tropa_core is simulated from its
 extraction (capacitance only, Magic), and the driver, interstage, output
@@ -140,7 +141,8 @@ The build needs xschem, ngspice, Yosys, Magic, Netgen, KLayout and the
 sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scikit-rf and pytest.
 CI runs `.ci/run`, which installs the Python packages and calls `make
 check`. On a clean clone with an empty HOME and 8 cores the whole of it took
-646 seconds, of which the amplifier's configuration took about 450.
+646 and 604 seconds in two runs, of which the amplifier's configuration took about
+450.
 
 ## Repository
 
