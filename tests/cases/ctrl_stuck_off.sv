@@ -1,0 +1,17 @@
+module tropa_ctrl (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic range_lo,
+    output logic bias_en,
+    output logic bias_en_n,
+    output logic high_en,
+    output logic high_en_n
+);
+
+    assign bias_en = 1'b0;
+    assign bias_en_n = 1'b1;
+    assign high_en = 1'b0;
+    assign high_en_n = 1'b1;
+
+endmodule
