@@ -3,7 +3,7 @@ CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tropa.toml
 
-.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch
+.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record
 
 all: netlists ctrl kit layout
 
@@ -85,3 +85,19 @@ crossings: all
 # outside CI: eight fixed-seed mismatch samples of the bias and small-signal benches at tt
 mismatch: all
 	signoff sim $(CONFIG) bias sp --corner tt --samples 8 --out build/mismatch
+
+# outside CI: the datasheet's plots from their own runs; the Cg sweep is plotted from the last make cgsweep, which takes about 25 minutes
+plots: all
+	python3 doc/plots/cgsweep.py build/cgsweep/cgsweep.csv --out doc/plot_cgsweep.png
+	signoff sim $(CONFIG) pcomp low --corner tt,ss_hot --samples 0 -j 2 --out build/plots/drive
+	python3 doc/plots/drive.py build/plots/drive --corners tt,ss_hot --out doc/plot_drive.png
+	signoff sim $(CONFIG) sp --corner tt,ff_cold --samples 0 -j 2 --out build/plots/sparameters
+	python3 doc/plots/sparameters.py build/plots/sparameters --corners tt,ff_cold --out doc/plot_sparameters.png
+
+# the control block through the stock OpenROAD flow, then its bench on the routed netlist
+flow:
+	signoff sim $(CONFIG) flow --out build/flow
+
+# outside CI: the model's long record at tt and ss_hot, with parameters from the model bench, and its datasheet curves
+model-record: all
+	python3 benches/model_record.py --out build/model/record --corners tt,ss_hot --picture doc/plot_model.png
