@@ -239,7 +239,7 @@ def run_model(folder, parameters, drive):
 
 
 def compile_and_run(folder, name, options, sources):
-    binary = folder / f"{name}.vvp"
+    binary = (folder / f"{name}.vvp").resolve()
     done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "model_tb", *options, *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode or not binary.is_file():
