@@ -99,7 +99,8 @@ Review of the plan
      - no fix possible in kit cells
      - The stress rows cover tropa_rf only; the kit's standard-cell netlists
        also carry no junction areas.
-     - stated in the README; the datasheet is not written yet
+     - stated in the README and in the datasheet's limits of what was
+       checked
    * - DR11
      - A gate_b path loss budget of 0.3 dB needs Cb of about 14 times group
        B's gate load. The shunt switch then puts all of Cb across gate_a in

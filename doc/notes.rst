@@ -560,3 +560,39 @@ ff_cold from 5.06 to 5.02 V, and lowering it by 0.1 V in the low range moved
 the idle cells' thin peak at ss_hot from 1.79 to 1.71 V while the drop rose
 by 0.3 dB. The bias then took 1.2 V (a 14 um thin diode at 300 uA) and
 0.7 V (a 300 um diode switched in parallel).
+
+Model: block cascade and rail-current law
+-----------------------------------------
+
+The model bench splits the amplifier at the driver's drain. The driver's
+output impedance there is 27.5 - j0.9 ohm at tt and the input impedance of
+the interstage, core and output match is 116 + j41 ohm in the high range and
+223 + j2 ohm in the low range, so the driver is close to a voltage source
+and the split costs little. In the first model run at tt the cascade of the
+two block staircases lay within 0.07 dB of the whole amplifier's staircase
+at every step, and the Rapp fit within 0.025 dB of the cascade.
+
+A rail current of the form I_q + K v_out missed the cells' vdd_pa current by
+up to 0.7 mA (4 % of its value at P1dB) in that run, because the class-AB
+current rises faster than the output amplitude once the lower devices cut
+off on part of the cycle, and then keeps rising into compression. A power
+law I_q + K v_out^N with N fitted for each rail and range (1.58 for vdd_pa
+at tt) brought the misfit to 0.06 mA. The driver's current hardly moves
+with drive (7.24 to 7.33 mA), so its exponent runs to the fit's bound of 3
+and means nothing; its growth term is below 0.1 mA over the staircase.
+
+Control block: hold at the pins
+-------------------------------
+
+With the pins' minimum input delay at 0 ns (a pin may move just after the
+clock edge that the radio's own logic launches it on), the routed control
+block missed hold by about 1 ns at the slow corner before repair. The flow
+now repairs hold with HOLD_SLACK_MARGIN of 0.1 ns, which adds five
+dlygate4sd3_1 cells ahead of the registers, and the worst hold slack over the
+slow and fast corners with the 5 % derate is 0.135 ns (``make flow``). The
+gate-level run of the control bench passes with those cells in place.
+
+The first reset test drove rst_n low from time zero, so no falling edge ever
+reached the registers' asynchronous reset before the first clock and every
+output read x. The testbench now brings the supplies up and then asserts
+rst_n 1 ns later, as a power-on reset would.

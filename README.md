@@ -91,6 +91,13 @@ named.
 | main_function_typical | 14 dB or more | 22.0 dB | tt | tx |
 | main_function | 14 dB or more | 20.4 dB | ss_hot | tx |
 | driver_gm (own row) | 40 mS or more | 62.2 mS | ss_hot | drv |
+| model_agreement | 0.5 dB or less | 0.040 dB | ss_hot | model |
+| logic_bench | no failure | 0 of 413 checks | | logic |
+| logic_reset | no unknown output | 0 | | logic |
+| logic_setup_slack | 0 ns or more | 22.07 ns | slow corner, 5 % derate | flow |
+| logic_hold_slack | 0 ns or more | 0.135 ns | fast corner, 5 % derate | flow |
+| logic_violations | none | 0 | | flow |
+| logic_gate_bench (own row) | no failure | 0 of 413 checks | routed netlist | flow |
 
 The project's own configurations hold rows of their own, also met in that
 run:
@@ -116,10 +123,11 @@ cells, whose nfet_01v8 devices hold the whole vdd (1.98 V at the fast
 corners) at rest. No RF reaches those cells, and the kit's standard-cell
 netlists carry no junction areas.
 
-Rows and parts still open are listed in signoff/pending with their reasons:
-the model, the control block's bench and flow, two of the planted faults
-and the datasheet are not built yet. The stretch row, which gates nothing,
-is listed there too.
+The datasheet, doc/datasheet.rst, gives every figure at each of the five
+corners, both ranges, the quiescent power, the stress margins, the area, the
+model and the control block's flow, with the run behind each figure.
+
+Only the stretch row stays open in signoff/pending, with its reason.
 
 ## Commands
 
@@ -136,9 +144,14 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make mismatch` | eight fixed-seed mismatch samples of the bias and sp benches at tt, outside CI |
 | `make loadpull` | load-pull of the extracted core at tt and at ss with 3.0 V, outside CI |
+| `make flow` | the control block through the stock OpenROAD flow, with its bench on the routed netlist |
+| `make plots` | the datasheet's drive, S-parameter and Cg sweep plots from fresh runs (the Cg table from `make cgsweep`) |
+| `make model-record` | the model's long record at tt and ss_hot with parameters from the model bench, and its datasheet plot |
 
-The build needs xschem, ngspice, Yosys, Magic, Netgen, KLayout and the
-sky130A PDK under $PDK_ROOT, and Python 3 with numpy, scikit-rf and pytest.
+The build needs xschem, ngspice, Yosys, Magic, Netgen, KLayout, Icarus
+Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A
+PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
+(matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
 check`. On a clean clone with an empty HOME and 8 cores the whole of it took
 646 and 604 seconds in two runs, of which the amplifier's configuration took about
@@ -152,8 +165,10 @@ check`. On a clean clone with an empty HOME and 8 cores the whole of it took
 | layout/ | the Magic script of tropa_core and the script of its picture |
 | spice/ | tropa_core, tropa_rf and tropa |
 | rtl/ | control logic and its Yosys mapping |
-| benches/ | ngspice decks, the stress command, the Cg sweep and the load-pull script |
+| model/ | the real-number SystemVerilog model |
+| flow/ | the OpenROAD flow set-up of the control block |
+| benches/ | ngspice decks, the stress, model, logic and flow commands, their SystemVerilog testbenches, the Cg sweep and the load-pull script |
 | measure/ | the Python measurement package used by the benches |
 | tests/ | tests of the measurement package, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
-| doc/ | design review, design notes and the picture of the core |
+| doc/ | datasheet, design review, design notes, the plots and their scripts (doc/plots/) |
