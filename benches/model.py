@@ -92,7 +92,6 @@ wrdata {table} {columns}
 """
 
 RANGES = {"high": 1, "low": 0}
-MODEL_SOURCES = [ROOT / "benches/model_tb.sv", ROOT / "model/tropa_model.sv", ROOT / "rtl/tropa_ctrl.sv"]
 
 
 def model_parameters():
@@ -230,17 +229,21 @@ def blocks_at_drive(folder, header, netlist):
 
 def run_model(folder, parameters, drive):
     """Model outputs at one drive in each state, from Icarus."""
-    options = [f"-Pmodel_tb.{name}={value:.9g}" for name, value in parameters.items()]
-    options += [f"-Pmodel_tb.DRIVE_DBM={drive:.9g}", f"-Pmodel_tb.VDD={float(os.environ['SIGNOFF_VDD']):.6g}",
-                f"-Pmodel_tb.VDD_PA={float(os.environ['SIGNOFF_VDD_PA']):.6g}"]
-    compile_and_run(folder, "model_tb", options, MODEL_SOURCES)
+    options = [f"-Pmodel_tb.DRIVE_DBM={drive:.9g}", f"-Pmodel_tb.VDD={float(os.environ['SIGNOFF_VDD']):.6g}",
+               f"-Pmodel_tb.VDD_PA={float(os.environ['SIGNOFF_VDD_PA']):.6g}"]
+    compile_and_run(folder, "model_tb", options, parameters)
     needed = [f"{state}_{figure}" for state in ("off", "high", "low") for figure in ("pout_dbm", "phase_deg", "i_vdd_ma", "i_vdd_pa_ma")]
     return read_printed((folder / "model_tb.log").read_text(), needed)
 
 
-def compile_and_run(folder, name, options, sources):
+def compile_and_run(folder, name, options, parameters):
+    """The model's testbench in Icarus, with the fitted parameters set on the model by defparam."""
+    fitted = folder / f"{name}_fit.sv"
+    lines = [f"    defparam model_tb.dut.{key} = {value:.9g};" for key, value in parameters.items()]
+    fitted.write_text("module model_fit;\n" + "\n".join(lines) + "\nendmodule\n")
     binary = (folder / f"{name}.vvp").resolve()
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "model_tb", *options, *map(str, sources)],
+    sources = [ROOT / "benches/model_tb.sv", ROOT / "model/tropa_model.sv", ROOT / "rtl/tropa_ctrl.sv", fitted]
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "model_tb", "-s", "model_fit", *options, *map(str, sources)],
                           capture_output=True, text=True)
     if done.returncode or not binary.is_file():
         raise MeasurementError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:400]}")

@@ -26,9 +26,8 @@ def fitted(folder):
 
 
 def record(folder, parameters, vdd, vdd_pa):
-    options = [f"-Pmodel_tb.{name}={value:.9g}" for name, value in parameters.items()]
-    options += ["-Pmodel_tb.RECORD=1", f"-Pmodel_tb.VDD={vdd:.6g}", f"-Pmodel_tb.VDD_PA={vdd_pa:.6g}"]
-    bench.compile_and_run(folder, "model_record", options, bench.MODEL_SOURCES)
+    options = ["-Pmodel_tb.RECORD=1", f"-Pmodel_tb.VDD={vdd:.6g}", f"-Pmodel_tb.VDD_PA={vdd_pa:.6g}"]
+    bench.compile_and_run(folder, "model_record", options, parameters)
     rows = []
     for line in (folder / "model_record.log").read_text().split("\n"):
         if not line.startswith("record "):

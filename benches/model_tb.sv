@@ -7,30 +7,7 @@ module model_tb #(
     parameter real RECORD_TO_DBM = 5.0,
     parameter real RECORD_STEP_DB = 0.25,
     parameter real VDD = 1.8,
-    parameter real VDD_PA = 3.3,
-    parameter real GAIN_HIGH_DB = 22.0918,
-    parameter real PSAT_HIGH_DBM = 14.6988,
-    parameter real SMOOTH_HIGH = 2.54415,
-    parameter real PHASE_HIGH_DEG = 12.3933,
-    parameter real GAIN_LOW_DB = 16.0269,
-    parameter real PSAT_LOW_DBM = 8.81704,
-    parameter real SMOOTH_LOW = 2.00338,
-    parameter real PHASE_LOW_DEG = 8.99081,
-    parameter real IQ_VDD_HIGH = 0.00724036,
-    parameter real K_VDD_HIGH = 1.68063e-5,
-    parameter real N_VDD_HIGH = 3.0,
-    parameter real IQ_VDD_PA_HIGH = 0.0071495,
-    parameter real K_VDD_PA_HIGH = 0.00582926,
-    parameter real N_VDD_PA_HIGH = 1.5763,
-    parameter real IQ_VDD_LOW = 0.00724144,
-    parameter real K_VDD_LOW = 0.00013023,
-    parameter real N_VDD_LOW = 3.0,
-    parameter real IQ_VDD_PA_LOW = 0.00365586,
-    parameter real K_VDD_PA_LOW = 0.00838067,
-    parameter real N_VDD_PA_LOW = 1.58631,
-    parameter real ISOLATION_DB = -45.5235,
-    parameter real IOFF_VDD = 4.66485e-11,
-    parameter real IOFF_VDD_PA = 7.5194e-10
+    parameter real VDD_PA = 3.3
 );
 
     localparam real HALF_PERIOD_NS = 15.625;
@@ -42,13 +19,7 @@ module model_tb #(
     logic en = 1'b0;
     logic range_lo = 1'b0;
 
-    tropa_model #(
-        .GAIN_HIGH_DB(GAIN_HIGH_DB), .PSAT_HIGH_DBM(PSAT_HIGH_DBM), .SMOOTH_HIGH(SMOOTH_HIGH), .PHASE_HIGH_DEG(PHASE_HIGH_DEG),
-        .GAIN_LOW_DB(GAIN_LOW_DB), .PSAT_LOW_DBM(PSAT_LOW_DBM), .SMOOTH_LOW(SMOOTH_LOW), .PHASE_LOW_DEG(PHASE_LOW_DEG),
-        .IQ_VDD_HIGH(IQ_VDD_HIGH), .K_VDD_HIGH(K_VDD_HIGH), .N_VDD_HIGH(N_VDD_HIGH), .IQ_VDD_PA_HIGH(IQ_VDD_PA_HIGH), .K_VDD_PA_HIGH(K_VDD_PA_HIGH), .N_VDD_PA_HIGH(N_VDD_PA_HIGH),
-        .IQ_VDD_LOW(IQ_VDD_LOW), .K_VDD_LOW(K_VDD_LOW), .N_VDD_LOW(N_VDD_LOW), .IQ_VDD_PA_LOW(IQ_VDD_PA_LOW), .K_VDD_PA_LOW(K_VDD_PA_LOW), .N_VDD_PA_LOW(N_VDD_PA_LOW),
-        .ISOLATION_DB(ISOLATION_DB), .IOFF_VDD(IOFF_VDD), .IOFF_VDD_PA(IOFF_VDD_PA)
-    ) dut (
+    tropa_model dut (
         .rf_in(rf_in), .rf_out(rf_out), .rf_out_phase(rf_out_phase), .vdd_pa(VDD_PA), .vdd(VDD), .iref(50.0e-6),
         .clk(clk), .rst_n(rst_n), .en(en), .range_lo(range_lo), .i_vdd(i_vdd), .i_vdd_pa(i_vdd_pa)
     );
