@@ -2,6 +2,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,14 +11,18 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
-from measure.model import fit_current, fit_phase, fit_rapp, read_printed, series_element, thevenin  # noqa: E402
+from measure.model import fit_current, fit_phase, fit_rapp, rapp_compression_drive, read_printed, series_element, thevenin  # noqa: E402
 from measure.staircase import COLUMNS, at_drive, compression_point, measure_steps  # noqa: E402
 from measure.stress import check_supplies  # noqa: E402
-from measure.waveform import F0, Z0, Window, dbm, read_table  # noqa: E402
+from measure.waveform import F0, Z0, Window, db_ratio, dbm, read_table  # noqa: E402
 from stress import check_corner_supplies, expected_supplies, simulate, staircase_deck  # noqa: E402
 
-CYCLES = 60
-THIRD = CYCLES // 3
+# the driver runs the compression staircase's own 60-cycle steps; the back chain settles within
+# 0.01 dB in 20 cycles, so its steps are 40 cycles with the last 20 measured
+STAIRCASE_CYCLES = 60
+BACK_CYCLES = 40
+MEASURED_CYCLES = 20
+SETTLING_LIMIT_DB = 0.05
 
 CONTROLS = """vben{s} ben{s}_drive 0 {{vdd*{on}}}
 rben{s} ben{s}_drive bias_en{s} 1k
@@ -103,7 +108,7 @@ def model_parameters():
     return names
 
 
-def pwl(amplitudes, cycles=CYCLES, edge=10e-12):
+def pwl(amplitudes, cycles=BACK_CYCLES, edge=10e-12):
     """Envelope that holds each amplitude for a step of whole cycles."""
     step = cycles / F0
     points = [(0.0, amplitudes[0])]
@@ -142,30 +147,27 @@ def front(folder, header, netlist, loads):
     for name in RANGES:
         columns[f"vdrv_{name}"] = f"v(drv_out_{name})"
         columns[f"idd_{name}"] = f"-i(vvdd_{name})"
-    return transient(folder, header, netlist, "front", blocks, columns, steps(ROOT / "benches/staircase.spice"))
+    return transient(folder, header, netlist, "front", blocks, columns, steps(ROOT / "benches/staircase.spice"), STAIRCASE_CYCLES)
 
 
-def back(folder, header, netlist, zout, amplitudes):
-    """The interstage, core and output match of each range, driven through the driver's output impedance."""
-    blocks = []
-    for name in RANGES:
-        blocks += [CONTROLS.format(s=f"_{name}", on=1, high=RANGES[name]), BACK.format(s=f"_{name}"),
-                   f"venv_{name} env_{name} 0 {pwl(amplitudes[name])}",
-                   f"bsrc_{name} th_{name} 0 v=v(env_{name})*sin(2*pi*f0*time)",
-                   series_element(f"source_{name}", f"th_{name}", f"drv_out_{name}", zout)]
-    columns = {"vpa": "v(vdd_pa_high)"}
-    for name in RANGES:
-        columns[f"vth_{name}"] = f"v(th_{name})"
-        columns[f"vout_{name}"] = f"v(rf_out_{name})"
-        columns[f"ipa_{name}"] = f"-i(vvpa_{name})"
-    return transient(folder, header, netlist, "back", blocks, columns, len(amplitudes["high"]))
+def back(folder, header, netlist, name, zout, amplitudes):
+    """The interstage, core and output match of one range, driven through the driver's output impedance."""
+    blocks = [CONTROLS.format(s=f"_{name}", on=1, high=RANGES[name]), BACK.format(s=f"_{name}"),
+              f"venv_{name} env_{name} 0 {pwl(amplitudes)}",
+              f"bsrc_{name} th_{name} 0 v=v(env_{name})*sin(2*pi*f0*time)",
+              series_element(f"source_{name}", f"th_{name}", f"drv_out_{name}", zout)]
+    columns = {"vpa": f"v(vdd_pa_{name})", f"vth_{name}": f"v(th_{name})", f"vout_{name}": f"v(rf_out_{name})", f"ipa_{name}": f"-i(vvpa_{name})"}
+    return transient(folder, header, netlist, f"back_{name}", blocks, columns, len(amplitudes), BACK_CYCLES)
 
 
-def transient(folder, header, netlist, what, blocks, columns, count):
+def transient(folder, header, netlist, what, blocks, columns, count, cycles):
+    """One transient in a folder of its own, so that runs can go side by side."""
+    folder = folder / what
+    folder.mkdir(exist_ok=True)
     lets = "\n".join(f"let {name} = {vector}" for name, vector in columns.items())
     saves = sorted({re.sub(r"^-", "", vector) for vector in columns.values()})
     text = TRANSIENT.format(what=what, header=header, netlist=netlist, blocks="\n".join(blocks), saves=" ".join(saves),
-                            stop=f"{count * CYCLES / F0 + 0.5 / F0:.6g}", table=f"{what}.dat",
+                            stop=f"{count * cycles / F0 + 0.5 / F0:.6g}", table=f"{what}.dat",
                             columns=" ".join(columns)).replace("wrdata", lets + "\nwrdata")
     check_corner_supplies(text, folder / f"{what}.sp", header)
     simulate(folder, what, text)
@@ -180,7 +182,7 @@ def steps(path):
     return len(names)
 
 
-def blocks_at_drive(folder, header, netlist):
+def blocks_at_drive(folder, header, netlist, pool):
     """Fitted model parameters of both ranges, from the block runs at this corner."""
     supplies = expected_supplies()
     printed = small_signal(folder, header, netlist)
@@ -193,19 +195,22 @@ def blocks_at_drive(folder, header, netlist):
     table = front(folder, header, netlist, zin)
     measured = check_supplies(table, {"vdd": supplies["vdd"]})
     print(f"vdd_v = {measured['vdd']:.4f}")
-    windows = [step_window(table, index) for index in range(count)]
+    windows = [step_window(table, index, STAIRCASE_CYCLES) for index in range(count)]
     drive = np.array([dbm(window.available_power()) for window in windows])
     source = [window.phasor("vsrc") / 2 for window in windows]
     thevenins = {name: [thevenin(window.phasor(f"vdrv_{name}"), zin[name], zout) for window in windows] for name in RANGES}
     supply_current = {name: np.array([np.mean(window.samples(f"idd_{name}")) for window in windows]) for name in RANGES}
 
-    table = back(folder, header, netlist, zout, {name: [abs(value) for value in thevenins[name]] for name in RANGES})
-    measured = check_supplies(table, {"vpa": supplies["vdd_pa"]})
-    print(f"vdd_pa_v = {measured['vpa']:.4f}")
-    windows = [step_window(table, index) for index in range(count)]
-
+    runs = {name: pool.submit(back, folder, header, netlist, name, zout, [abs(value) for value in thevenins[name]]) for name in RANGES}
     parameters = {"ISOLATION_DB": 10 * np.log10(4 * abs(off) ** 2), "IOFF_VDD": printed["ioff_vdd"], "IOFF_VDD_PA": printed["ioff_vdd_pa"]}
     for name in RANGES:
+        table = runs[name].result()
+        measured = check_supplies(table, {"vpa": supplies["vdd_pa"]})
+        if name == "high":
+            print(f"vdd_pa_v = {measured['vpa']:.4f}")
+        windows = [step_window(table, index, BACK_CYCLES) for index in range(count)]
+        check_settled(table, windows, f"vout_{name}")
+
         label = name.upper()
         output = np.array([window.phasor(f"vout_{name}") / window.phasor(f"vth_{name}") * thevenins[name][index] for index, window in enumerate(windows)])
         pout = np.array([dbm(abs(value) ** 2 / (2 * Z0)) for value in output])
@@ -225,6 +230,17 @@ def blocks_at_drive(folder, header, netlist):
         print(f"{name} range, drive:output of the block cascade, dBm: {steps_text}")
         print(f"{name} range, largest misfits: " + ", ".join(f"{law} {value}" for law, value in misfits.items()))
     return parameters
+
+
+def check_settled(table, windows, column):
+    """Refuse a back-chain step whose output moves between the halves of its measured cycles."""
+    half = MEASURED_CYCLES // 2
+    for index, window in enumerate(windows):
+        first = Window(table, window.start, half)
+        second = Window(table, window.start + half / F0, half)
+        change = db_ratio(abs(second.phasor(column)), abs(first.phasor(column)))
+        if abs(change) > SETTLING_LIMIT_DB:
+            raise MeasurementError(f"{table.path}: step {index} has not settled, {column} moves by {change:+.3f} dB")
 
 
 def run_model(folder, parameters, drive):
@@ -254,28 +270,41 @@ def compile_and_run(folder, name, options, parameters):
 
 
 def transistors(folder, header, netlist):
-    """High-range staircase of the whole amplifier: its P1dB drive and its output power there."""
+    """High-range compression staircase of the whole amplifier, in a folder of its own."""
+    folder = folder / "staircase"
+    folder.mkdir(exist_ok=True)
     deck = staircase_deck(header, netlist)
     check_corner_supplies(deck, folder / "staircase.sp", header)
     simulate(folder, "staircase", deck)
     table = read_table(folder / "pcomp.dat", COLUMNS)
     check_supplies(table, {"vdd": float(os.environ["SIGNOFF_VDD"]), "vpa": float(os.environ["SIGNOFF_VDD_PA"])})
-    found = measure_steps(table)
-    drive = compression_point(found, "staircase")
-    return drive, at_drive(found, found.pout_dbm, drive, "staircase")
+    return measure_steps(table)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    parameters = blocks_at_drive(folder, header, netlist)
-    drive, reference = transistors(folder, header, netlist)
-    outputs = run_model(folder, parameters, drive)
-    error = abs(outputs["high_pout_dbm"] - reference)
-    print(f"at the transistors' P1dB drive of {drive:.3f} dBm: model {outputs['high_pout_dbm']:.3f} dBm, transistors {reference:.3f} dBm")
+    # the whole amplifier's staircase runs beside the block runs, each ngspice on one thread
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        staircase = pool.submit(transistors, folder, header, netlist)
+        parameters = blocks_at_drive(folder, header, netlist, pool)
+        found = staircase.result()
     if sorted(parameters) != sorted(model_parameters()):
         raise MeasurementError("the block runs gave other parameters than the model takes")
+
+    # the drive at which the model, fitted from the blocks alone, compresses by 1 dB
+    drive = rapp_compression_drive(parameters["GAIN_HIGH_DB"], parameters["PSAT_HIGH_DBM"], parameters["SMOOTH_HIGH"])
+    reference = at_drive(found, found.pout_dbm, drive, "staircase")
+    outputs = run_model(folder, parameters, drive)
+    error = abs(outputs["high_pout_dbm"] - reference)
+    try:
+        own = f"{compression_point(found, 'staircase'):.3f} dBm"
+    except MeasurementError as problem:
+        own = f"not found ({problem})"
+    print(f"high-range P1dB drive of the model {drive:.3f} dBm, of the transistors {own}")
+    print(f"at {drive:.3f} dBm: model {outputs['high_pout_dbm']:.3f} dBm, transistors {reference:.3f} dBm")
+
     for name in model_parameters():
         print(f"{name.lower()} = {parameters[name]:.6g}")
     print(f"drive_p1db_dbm = {drive:.4f}")
@@ -284,8 +313,9 @@ def main():
     print(f"pout_error_db = {error:.4f}")
 
 
-def step_window(table, index):
-    return Window(table, (index * CYCLES + 2 * THIRD) / F0, THIRD)
+def step_window(table, index, cycles):
+    """The measured cycles at the end of a step."""
+    return Window(table, ((index + 1) * cycles - MEASURED_CYCLES) / F0, MEASURED_CYCLES)
 
 
 if __name__ == "__main__":

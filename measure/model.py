@@ -96,3 +96,11 @@ def fit_current(amplitude_v, current_a):
         raise MeasurementError(f"current fit did not converge: {found.message}")
     quiescent, growth, exponent = (float(value) for value in found.x)
     return quiescent, growth, exponent, float(np.max(np.abs(found.fun)))
+
+
+def rapp_compression_drive(gain_db, psat_dbm, smooth, compression_db=1.0):
+    """Drive in dBm at which the Rapp law's gain has fallen by compression_db from its small-signal gain."""
+    if not (smooth > 0 and compression_db > 0):
+        raise MeasurementError(f"no compression point for smoothness {smooth} and compression {compression_db} dB")
+    ratio = (10 ** (smooth * compression_db / 10) - 1) ** (1 / smooth)
+    return psat_dbm + 10 * math.log10(ratio) - gain_db

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.errors import MeasurementError
-from measure.model import fit_current, fit_phase, fit_rapp, rapp_dbm, read_printed, series_element, thevenin
+from measure.model import fit_current, fit_phase, fit_rapp, rapp_compression_drive, rapp_dbm, read_printed, series_element, thevenin
 
 DRIVES = np.array([-25.0, -11.0, -10.0, -9.0, -8.0, -7.0, -6.0, -5.0])
 
@@ -79,3 +79,14 @@ def test_current_fit_recovers_quiescent_part_growth_and_exponent():
         fit_current([1.0, 2.0], [5e-3, 6e-3])
     with pytest.raises(MeasurementError):
         fit_current([0.0, 1.0, 2.0], [5e-3, 6e-3, 7e-3])
+
+
+def test_compression_drive_lies_where_the_law_loses_one_db():
+    for gain, saturation, smooth in ((22.0, 14.7, 2.5), (16.0, 8.8, 1.2)):
+        drive = rapp_compression_drive(gain, saturation, smooth)
+        assert rapp_dbm(drive, gain, saturation, smooth) == pytest.approx(drive + gain - 1.0, abs=1e-9)
+        # a higher saturation needs more drive, a higher gain less
+        assert rapp_compression_drive(gain, saturation + 1.0, smooth) == pytest.approx(drive + 1.0)
+        assert rapp_compression_drive(gain + 1.0, saturation, smooth) == pytest.approx(drive - 1.0)
+    with pytest.raises(MeasurementError):
+        rapp_compression_drive(22.0, 14.7, 0.0)
