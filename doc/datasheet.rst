@@ -231,39 +231,41 @@ impedance, and runs the interstage, core and output match (with their bias)
 from a source with the driver's output impedance at the open-circuit voltage
 that the driver gave. The cascade of the two gives output power and phase at
 each step, and the rail currents come from each block's own supply. It then
-runs the model in Icarus at the transistors' high-range P1dB drive and
-compares it with the whole amplifier's staircase.
+runs the model in Icarus at the model's own high-range P1dB drive (where the
+fitted law has lost 1 dB) and compares it with the whole amplifier's
+compression staircase, read at that drive between its 1 dB steps.
 
 The fitted parameters and the agreement at each corner, from the model bench
 run at the five corners on the circuits of this release (``signoff sim
 signoff/tropa.toml model``, run build/datasheet/model). The transistor
 figure is the whole amplifier's high-range staircase on the extracted core,
-read at its own P1dB drive.
+read at the model's P1dB drive.
 
 =====================================  =======  =======  =======  =======  =======
 Parameter or figure                    tt       ss_hot   ss_cold  ff_hot   ff_cold
 =====================================  =======  =======  =======  =======  =======
-G, high range (dB)                     22.09    20.48    23.22    20.56    24.77
-P_sat, high range (dBm)                14.70    13.55    14.66    14.31    15.75
+G, high range (dB)                     22.09    20.48    23.21    20.55    24.76
+P_sat, high range (dBm)                14.70    13.55    14.66    14.31    15.76
 s, high range                          2.54     2.28     2.51     3.08     2.44
-PHI_sat, high range (deg)              12.4     10.7     6.8      16.4     16.8
-G, low range (dB)                      16.03    14.02    16.56    15.35    19.42
-P_sat, low range (dBm)                 8.82     6.94     9.34     8.04     10.84
+PHI_sat, high range (deg)              12.5     10.7     6.8      16.5     16.9
+G, low range (dB)                      16.02    14.01    16.56    15.34    19.42
+P_sat, low range (dBm)                 8.82     6.95     9.34     8.05     10.84
 I_q vdd, high range (mA)               7.24     6.52     6.14     8.18     7.60
-I_q vdd_pa, high range (mA)            7.15     6.63     6.38     7.89     7.84
+I_q vdd_pa, high range (mA)            7.15     6.63     6.38     7.89     7.85
 I_q vdd_pa, low range (mA)             3.66     3.44     3.17     4.06     3.91
 isolation, off (dB)                    -45.5    -47.5    -47.6    -44.1    -43.7
+P1dB drive of the model (dBm)          -7.78    -7.63    -8.98    -6.20    -9.51
 P1dB drive of the transistors (dBm)    -7.73    -7.54    -8.85    -6.21    -9.46
-output, transistors (dBm)              13.35    11.94    13.33    13.34    14.28
-output, model (dBm)                    13.34    11.90    13.31    13.35    14.28
-model error (dB), limit 0.5            0.011    0.040    0.024    0.015    0.006
+transistors at that drive (dBm)        13.33    11.89    13.27    13.34    14.25
+model at that drive (dBm)              13.31    11.84    13.23    13.35    14.25
+model error (dB), limit 0.5            0.018    0.046    0.039    0.013    0.000
 =====================================  =======  =======  =======  =======  =======
 
 The driver's output impedance is 27.5 - j0.9 ohm at tt and the input
 impedance of the interstage is 116 + j41 ohm in the high range, so the driver
 drives the interstage nearly as a voltage source and the split at its drain
 holds into compression. The Rapp law fits the block cascade within
-0.06 dB and the current law within 0.08 mA in both ranges at every corner of
+0.07 dB and the current law within 0.08 mA in both ranges at every corner of
 that run.
 
 .. image:: plot_model.png

@@ -265,7 +265,7 @@ Negative resistance at the drain of the extracted core
 ------------------------------------------------------
 
 The first sp run on the extracted core read Rollett K of -16 at 10 GHz at tt,
-with |S22| of 1.02 (`signoff sim signoff/tropa.toml sp --corner tt`). Hand
+with a magnitude of S22 of 1.02 (`signoff sim signoff/tropa.toml sp --corner tt`). Hand
 runs on copies of the extraction traced it to the drawn drain-to-mid
 coupling, about 5.7 fF a cell, most of it inside the generated cascode
 device: with those capacitors removed K returned to 10.8. The cascode's gate
@@ -596,3 +596,26 @@ The first reset test drove rst_n low from time zero, so no falling edge ever
 reached the registers' asynchronous reset before the first clock and every
 output read x. The testbench now brings the supplies up and then asserts
 rst_n 1 ns later, as a power-on reset would.
+
+Model bench: reference drive and run time
+-----------------------------------------
+
+The first model bench compared the model with the transistors at the
+transistors' own P1dB drive. With the planted wiring slip (the interstage's
+switch on high_en), cells 8 to 15 carry no RF, and at ff_hot the whole
+amplifier's staircase never reached 1 dB of compression, so the bench had no
+figure there and the fault went uncaught in the clean-clone CI run. The
+bench now reads the transistors at the model's own P1dB drive, which the
+block runs fix whatever the top level does, and the slip gives errors of 4.2
+to 5.2 dB at tt and ff_hot. In the clean design the two drives lie within
+0.13 dB of each other at the five corners (-7.78 and -7.73 dBm at tt).
+
+That CI run took 30.6 minutes, over the 30 minutes that CI aims at. The
+model bench took 5.9 minutes a corner, most of it in one deck that held the
+back chain of both ranges (3.9 minutes, against 1.5 minutes for the whole
+amplifier's staircase), and its fault reran it at five corners on two cores.
+Each range's back chain now runs in its own deck beside the other and beside
+the whole amplifier's staircase, one thread each, and its steps are 40
+cycles, which moved the cascade by at most 0.013 dB against 60-cycle steps
+at tt. A corner now takes 1.4 minutes. A 12.8 ps time step was tried too and
+moved the cascade by 0.09 dB and 1.4 degrees, so the 6.4 ps step stays.

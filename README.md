@@ -91,7 +91,7 @@ named.
 | main_function_typical | 14 dB or more | 22.0 dB | tt | tx |
 | main_function | 14 dB or more | 20.4 dB | ss_hot | tx |
 | driver_gm (own row) | 40 mS or more | 62.2 mS | ss_hot | drv |
-| model_agreement | 0.5 dB or less | 0.040 dB | ss_hot | model |
+| model_agreement | 0.5 dB or less | 0.046 dB | ss_hot | model |
 | logic_bench | no failure | 0 of 413 checks | | logic |
 | logic_reset | no unknown output | 0 | | logic |
 | logic_setup_slack | 0 ns or more | 22.07 ns | slow corner, 5 % derate | flow |
