@@ -77,9 +77,10 @@ def staircase_deck(header, netlist):
 
 def check_corner_supplies(text, origin, header):
     """Refuse a deck in which any supply parameter is set last somewhere other than the corner header."""
-    folders = [ROOT, Path(origin).resolve().parent]
+    # the header may lie outside both the project and the deck's folder, as in a fault's copy;
+    # the kit's model files, which it includes, are not read
+    folders = [ROOT, Path(origin).resolve().parent, Path(header).resolve().parent]
 
-    # the kit's model files, which the header includes, are not read
     def follow(path):
         return any(path.is_relative_to(folder) for folder in folders)
 

@@ -619,3 +619,9 @@ the whole amplifier's staircase, one thread each, and its steps are 40
 cycles, which moved the cascade by at most 0.013 dB against 60-cycle steps
 at tt. A corner now takes 1.4 minutes. A 12.8 ps time step was tried too and
 moved the cascade by 0.09 dB and 1.4 degrees, so the 6.4 ps step stays.
+
+The next clean-clone run took 13.2 minutes but again missed the fault, now
+at every corner with no figure: the bench refused its own decks because the
+supply check followed .include files only inside the project and the deck's
+folder. In a fault's copy the corner header lies in neither once each run
+has a folder of its own. The check now follows the header's own folder too.
