@@ -92,7 +92,8 @@ interstage, output match, bias and control block from their schematics (kit
 transistors, res_high_po and cap_mim_m3_1, lumped inductors with a Q of 10).
 "Model" means the real-number model below. The amplifier tables come from
 the CI run of ``signoff run signoff/tropa.toml`` on commit c5c7703, whose
-circuits are those of this release, and the quiescent power from
+circuits are those of this release (the clean-clone CI run of commit 213bc6e
+printed the same figures), and the quiescent power from
 ``signoff sim signoff/tropa.toml dc`` at the five corners on the same
 circuits (run build/datasheet/dc).
 

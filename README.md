@@ -60,16 +60,17 @@ simulated on its extraction.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `.ci/run` on the
-commit that fixed the design (646 s on 8 cores; a second clean-clone run on the
-final documentation commit gave the same figures in 604 s), over the five locked corners
-(tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and ff_cold at 1.98 V
-and 3.6 V) or at tt where the row says so. tropa_core is simulated from its
+Every figure below comes from the clean-clone CI run of `.ci/run` on commit
+213bc6e (1,162 s on 8 cores, all three configurations SIGNOFF PASS), over the
+five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
+ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. The amplifier's
+figures are the same to the last printed digit as in the CI run of commit
+c5c7703, whose circuits are the same. tropa_core is simulated from its
 extraction (capacitance only, Magic), and the driver, interstage, output
 match, bias and control block from their schematics (kit transistors,
 res_high_po and cap_mim_m3_1, ideal inductors with a Q of 10). signoff labels
-these runs "schematic" because most of their cells are. The worst corner is
-named.
+these runs "schematic" because most of their cells are. The model and logic
+rows come from Icarus and from the OpenROAD flow. The worst corner is named.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
@@ -111,9 +112,12 @@ run:
 | core | drain_to_gate_a, drain_to_gate_b | 2 fF or less | 1.71 fF (extracted, ss_hot) |
 
 The drawn core is 12,724 um2 (signoff's LVS figure tropa_core.area_um2),
-clean in DRC and matched in LVS. The planted faults, a dropped digit in the
-output match's capacitor and a drain strap left off the manifold, are both
-caught. A range change settles within 50 ns at every corner (the bias
+clean in DRC and matched in LVS. The four planted faults are caught in that
+run: a dropped digit in the output match's capacitor (by gain_high), the
+interstage's switch wired to high_en instead of high_en_n (by
+model_agreement, 4.2 to 5.9 dB), a copied reset line that leaves the range
+register out of reset (by logic_reset) and a drain strap left off the manifold (by
+LVS). A range change settles within 50 ns at every corner (the bias
 bench's range_settle_ns, 28 to 50 ns), and the tx bench checks each of its
 windows for settling.
 
@@ -154,8 +158,8 @@ PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
 check`. On a clean clone with an empty HOME and 8 cores the whole of it took
-646 and 604 seconds in two runs, of which the amplifier's configuration took about
-450.
+1,162 seconds, of which the rows of signoff/tropa.toml took 681 and its planted faults
+299.
 
 ## Repository
 
