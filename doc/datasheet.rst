@@ -80,7 +80,8 @@ rst_n  en    range_lo  bias_en  high_en  State
 After bias_en rises, the bias settles within 101 ns at every corner (the
 bias bench's bias_startup, 66 to 101 ns; the specification allows 1 us), and
 a range change settles within 50 ns (the bias bench's range_settle_ns, 28 to
-50 ns). In the low range the interstage's shunt switch holds gate_b at vss
+50 ns). Both come from the schematic of tropa_bias in the CI runs named
+below. In the low range the interstage's shunt switch holds gate_b at vss
 for RF and DC, and cells 8 to 15 keep their cascode gates biased.
 
 Figures and their sources
