@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
+from measure.runlog import check_log  # noqa: E402
 from measure.netlist import THICK, THIN, flatten, parameter_sources, read_subcircuits  # noqa: E402
 from measure.staircase import COLUMNS, bracket, compression_point, measure_steps  # noqa: E402
 from measure.stress import check_settled, check_supplies, device_peaks, fundamental, last_cycles, swing_ratio, worst  # noqa: E402
@@ -48,9 +49,9 @@ def simulate(folder, name, text):
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    trouble = [line for line in log.split("\n") if re.match(r"\s*(error|fatal)\b", line, re.I) or "aborted" in line or "Timestep too small" in line]
-    if done.returncode or trouble:
-        raise MeasurementError(f"ngspice run {name} failed: {(trouble or ['exit code %d' % done.returncode])[0].strip()}")
+    check_log(log, name)
+    if done.returncode:
+        raise MeasurementError(f"ngspice run {name} failed: exit code {done.returncode}")
 
 
 def staircase_deck(header, netlist):

@@ -6,4 +6,19 @@ xism drv_out vbias_a vbias_b high_en_n gate_a gate_b vss tropa_ism
 xcore gate_a gate_b drain vcg vss tropa_core
 xosm drain vdd_pa rf_out tropa_osm
 xbias iref vdd vdd_pa vss bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv tropa_bias
+
+* estimated wire loads between the blocks until they are drawn
+* the kit's Magic extraction rules give, over field, metal 3 12.37 aF/um2 and 40.99 aF/um
+* of each edge, metal 4 8.42 aF/um2 and 36.68 aF/um; lengths are those of a floorplan with
+* the driver and interstage on the core's gate side and Lo, Co and the pad on its drain side
+* drv_out: metal 4, 5 um wide, 150 um from the driver to Cs
+cw_drv_out drv_out vss 17.3f
+* gate_a: metal 3, 5 um wide, 100 um from Cs and Li to the core's gate entry
+cw_gate_a gate_a vss 14.4f
+* gate_b: metal 3, 3 um wide, 100 um from Cb and the shunt switch to the core
+cw_gate_b gate_b vss 11.9f
+* drain: metal 4, 10 um wide, 160 um from the core's drain edge to Lo and Co
+cw_drain drain vss 25.2f
+* rf_out: metal 4, 10 um wide, 150 um from the output network to the pad
+cw_rf_out rf_out vss 23.6f
 .ends tropa_rf
