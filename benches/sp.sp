@@ -19,9 +19,13 @@ vport2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 let Rbase = 50
 sp dec 100 0.1e9 10e9
 wrs2p high.s2p
+sp lin 17 2.40e9 2.48e9
+wrs2p high_band.s2p
 alterparam high=0
 reset
 sp dec 100 0.1e9 10e9
 wrs2p low.s2p
+sp lin 17 2.40e9 2.48e9
+wrs2p low_band.s2p
 .endc
 .end

@@ -15,6 +15,10 @@ Z0 = 50.0
 # the sweep may miss the stability band edges by this fraction of the edge frequency
 EDGE_TOLERANCE = 1e-3
 
+# the band is read from a linear sweep of its own, whose points fall on both edges
+BAND_STEP_HZ = 10e6
+BAND_EDGE_HZ = 1e3
+
 
 def read_network(path):
     path = Path(path)
@@ -37,15 +41,16 @@ def read_network(path):
 
 
 def band_values(frequency, values, band, path):
-    """Values at the points inside the band and at both edges, interpolated."""
+    """Values at the points of a linear band sweep that holds both edges and no gap wider than BAND_STEP_HZ."""
     low, high = band
-    if frequency[0] > low or frequency[-1] < high:
-        raise MeasurementError(
-            f"{path}: sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz does not cover {low:.4g} to {high:.4g} Hz"
-        )
-    inside = values[(frequency > low) & (frequency < high)]
-    edges = np.interp([low, high], frequency, values)
-    return np.concatenate([edges, inside])
+    for edge in band:
+        if np.min(np.abs(frequency - edge)) > BAND_EDGE_HZ:
+            raise MeasurementError(f"{path}: the band sweep has no point at the band edge {edge:.6g} Hz")
+    keep = (frequency >= low - BAND_EDGE_HZ) & (frequency <= high + BAND_EDGE_HZ)
+    widest = np.max(np.diff(frequency[keep]))
+    if widest > BAND_STEP_HZ * (1 + 1e-6):
+        raise MeasurementError(f"{path}: the band sweep leaves a gap of {widest:.4g} Hz, at most {BAND_STEP_HZ:.4g} Hz is allowed")
+    return values[keep]
 
 
 def stability(network, path):
@@ -72,6 +77,8 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure.sp", description="gain, match and stability from S-parameters")
     parser.add_argument("high", nargs="?", help="high-range Touchstone file (default $SIGNOFF_DIR/high.s2p)")
     parser.add_argument("low", nargs="?", help="low-range Touchstone file (default $SIGNOFF_DIR/low.s2p)")
+    parser.add_argument("high_band", nargs="?", help="high-range linear band sweep (default $SIGNOFF_DIR/high_band.s2p)")
+    parser.add_argument("low_band", nargs="?", help="low-range linear band sweep (default $SIGNOFF_DIR/low_band.s2p)")
     return parser.parse_args(argv)
 
 
@@ -79,12 +86,16 @@ def measure(argv=None):
     options = arguments(argv)
     high_path = options.high or run_dir_file("high.s2p")
     low_path = options.low or run_dir_file("low.s2p")
+    high_band_path = options.high_band or run_dir_file("high_band.s2p")
+    low_band_path = options.low_band or run_dir_file("low_band.s2p")
     high = read_network(high_path)
     low = read_network(low_path)
+    high_band = read_network(high_band_path)
+    low_band = read_network(low_band_path)
 
-    gain = band_values(high.f, db(high.s[:, 1, 0]), BAND_HZ, high_path)
-    s11_high = band_values(high.f, db(high.s[:, 0, 0]), BAND_HZ, high_path)
-    s11_low = band_values(low.f, db(low.s[:, 0, 0]), BAND_HZ, low_path)
+    gain = band_values(high_band.f, db(high_band.s[:, 1, 0]), BAND_HZ, high_band_path)
+    s11_high = band_values(high_band.f, db(high_band.s[:, 0, 0]), BAND_HZ, high_band_path)
+    s11_low = band_values(low_band.f, db(low_band.s[:, 0, 0]), BAND_HZ, low_band_path)
 
     rollett = []
     delta = []

@@ -9,8 +9,11 @@ from measure import sp
 
 CASES = Path(__file__).parent / "cases"
 
-# grid that misses the band edges: 2.38 and 2.41 GHz bracket 2.40 GHz, 2.47 and 2.50 GHz bracket 2.48 GHz
+# wide grid that misses the band edges: 2.38 and 2.41 GHz bracket 2.40 GHz, 2.47 and 2.50 GHz bracket 2.48 GHz
 FREQUENCY = np.round(np.arange(0.1e9, 10.0e9 + 1, 0.03e9) / 1e6) * 1e6
+
+# linear band sweep, 5 MHz apart with both edges
+BAND = np.linspace(2.40e9, 2.48e9, 17)
 
 
 def write_network(path, s11_db=-12.0, s21_db=15.0, s12_db=-30.0, s22_db=-10.0, frequency=FREQUENCY, changes=()):
@@ -24,6 +27,16 @@ def write_network(path, s11_db=-12.0, s21_db=15.0, s12_db=-30.0, s22_db=-10.0, f
     network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=values, z0=50)
     network.write_touchstone(str(path))
     return str(path)
+
+
+def networks(tmp_path, high=None, low=None, high_band=None, low_band=None):
+    """Paths of the four sweeps, each a plain network unless given."""
+    return [
+        high or write_network(tmp_path / "high.s2p"),
+        low or write_network(tmp_path / "low.s2p"),
+        high_band or write_network(tmp_path / "high_band.s2p", frequency=BAND),
+        low_band or write_network(tmp_path / "low_band.s2p", frequency=BAND),
+    ]
 
 
 def rc_network(frequency):
@@ -42,12 +55,12 @@ def rc_network(frequency):
 
 def test_ngspice_file():
     path = str(CASES / "rc_ngspice.s2p")
-    figures = sp.measure([path, path])
+    band_path = str(CASES / "rc_ngspice_band.s2p")
+    figures = sp.measure([path, path, band_path, band_path])
 
-    band = np.linspace(2.40e9, 2.48e9, 81)
-    s11, s21, _ = rc_network(band)
-    assert figures["gain_db"] == pytest.approx(20 * np.log10(np.abs(s21)).min(), abs=0.01)
-    assert figures["s11_high_db"] == pytest.approx(20 * np.log10(np.abs(s11)).max(), abs=0.05)
+    s11, s21, _ = rc_network(np.array([2.40e9, 2.48e9]))
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(np.abs(s21[1])), abs=1e-4)
+    assert figures["s11_high_db"] == pytest.approx(20 * np.log10(np.abs(s11)).max(), abs=1e-4)
     assert figures["s11_low_db"] == figures["s11_high_db"]
 
     grid = np.linspace(0.1e9, 10e9, 100)
@@ -59,7 +72,8 @@ def test_ngspice_file():
 
 
 def test_known_figures(tmp_path):
-    figures = sp.measure([write_network(tmp_path / "high.s2p"), write_network(tmp_path / "low.s2p", s11_db=-9.0)])
+    low_band = write_network(tmp_path / "low_band.s2p", s11_db=-9.0, frequency=BAND)
+    figures = sp.measure(networks(tmp_path, low=write_network(tmp_path / "low.s2p", s11_db=-9.0), low_band=low_band))
     assert figures["gain_db"] == pytest.approx(15.0, abs=1e-6)
     assert figures["s11_high_db"] == pytest.approx(-12.0, abs=1e-6)
     assert figures["s11_low_db"] == pytest.approx(-9.0, abs=1e-6)
@@ -74,33 +88,52 @@ def test_known_figures(tmp_path):
     assert rollett.argmin() != delta.argmax()
 
 
-@pytest.mark.parametrize("point, edge", [(2.38e9, "lower"), (2.50e9, "upper")])
-def test_gain_dip_at_band_edge(tmp_path, point, edge):
-    # 9 dB just outside the band reaches each edge as 13 dB through interpolation
-    high = write_network(tmp_path / "high.s2p", changes=[(point, 1, 0, 9.0)])
-    figures = sp.measure([high, write_network(tmp_path / "low.s2p")])
-    assert figures["gain_db"] == pytest.approx(13.0, abs=1e-6), edge
+@pytest.mark.parametrize("point", [2.40e9, 2.48e9])
+def test_gain_dip_at_band_edge(tmp_path, point):
+    high_band = write_network(tmp_path / "high_band.s2p", frequency=BAND, changes=[(point, 1, 0, 9.0)])
+    figures = sp.measure(networks(tmp_path, high_band=high_band))
+    assert figures["gain_db"] == pytest.approx(9.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("point", [2.38e9, 2.50e9])
+@pytest.mark.parametrize("point", [2.40e9, 2.48e9])
 def test_match_peak_at_band_edge(tmp_path, point):
-    high = write_network(tmp_path / "high.s2p", changes=[(point, 0, 0, -3.0)])
-    low = write_network(tmp_path / "low.s2p", changes=[(point, 0, 0, -6.0)])
-    figures = sp.measure([high, low])
-    assert figures["s11_high_db"] == pytest.approx(-12.0 + 9.0 / 3, abs=1e-6)
-    assert figures["s11_low_db"] == pytest.approx(-12.0 + 6.0 / 3, abs=1e-6)
+    high_band = write_network(tmp_path / "high_band.s2p", frequency=BAND, changes=[(point, 0, 0, -3.0)])
+    low_band = write_network(tmp_path / "low_band.s2p", frequency=BAND, changes=[(point, 0, 0, -6.0)])
+    figures = sp.measure(networks(tmp_path, high_band=high_band, low_band=low_band))
+    assert figures["s11_high_db"] == pytest.approx(-3.0, abs=1e-6)
+    assert figures["s11_low_db"] == pytest.approx(-6.0, abs=1e-6)
 
 
 def test_points_inside_band(tmp_path):
-    high = write_network(tmp_path / "high.s2p", changes=[(2.44e9, 1, 0, 11.0), (2.44e9, 0, 0, -5.0)])
-    figures = sp.measure([high, write_network(tmp_path / "low.s2p")])
+    high_band = write_network(tmp_path / "high_band.s2p", frequency=BAND, changes=[(2.44e9, 1, 0, 11.0), (2.445e9, 0, 0, -5.0)])
+    figures = sp.measure(networks(tmp_path, high_band=high_band))
     assert figures["gain_db"] == pytest.approx(11.0, abs=1e-6)
     assert figures["s11_high_db"] == pytest.approx(-5.0, abs=1e-6)
 
 
+def test_band_is_read_from_the_band_sweep(tmp_path):
+    # a dip just outside the band, and one inside it in the wide sweep only, do not count
+    high = write_network(tmp_path / "high.s2p", changes=[(2.38e9, 1, 0, 9.0), (2.45e9, 1, 0, 9.0)])
+    figures = sp.measure(networks(tmp_path, high=high))
+    assert figures["gain_db"] == pytest.approx(15.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("frequency", [np.linspace(2.401e9, 2.48e9, 17), np.linspace(2.40e9, 2.479e9, 17)])
+def test_band_sweep_without_its_edges_fails(tmp_path, frequency):
+    low_band = write_network(tmp_path / "low_band.s2p", frequency=frequency)
+    with pytest.raises(MeasurementError, match="band edge"):
+        sp.measure(networks(tmp_path, low_band=low_band))
+
+
+def test_coarse_band_sweep_fails(tmp_path):
+    high_band = write_network(tmp_path / "high_band.s2p", frequency=np.linspace(2.40e9, 2.48e9, 5))
+    with pytest.raises(MeasurementError, match="gap"):
+        sp.measure(networks(tmp_path, high_band=high_band))
+
+
 def test_reverse_gain_is_not_gain(tmp_path):
-    high = write_network(tmp_path / "high.s2p", s21_db=15.0, s12_db=-30.0)
-    figures = sp.measure([high, high])
+    high_band = write_network(tmp_path / "high_band.s2p", s21_db=15.0, s12_db=-30.0, frequency=BAND)
+    figures = sp.measure(networks(tmp_path, high_band=high_band))
     assert figures["gain_db"] == pytest.approx(15.0, abs=1e-6)
 
 
@@ -110,7 +143,7 @@ def stability_pair(tmp_path, worse_in_high):
     worse = dict(common, changes=[(7.0e9, 1, 0, 20 * np.log10(5.0))])
     high = write_network(tmp_path / "high.s2p", **(worse if worse_in_high else common))
     low = write_network(tmp_path / "low.s2p", **(common if worse_in_high else worse))
-    return sp.measure([high, low])
+    return sp.measure(networks(tmp_path, high=high, low=low))
 
 
 @pytest.mark.parametrize("worse_in_high", [True, False])
@@ -124,8 +157,8 @@ def test_stability_outside_range_ignored(tmp_path):
     frequency = np.concatenate([[0.05e9], FREQUENCY, [12e9]])
     bad = [(0.05e9, 1, 0, 20 * np.log10(9.0)), (12e9, 1, 0, 20 * np.log10(9.0))]
     high = write_network(tmp_path / "high.s2p", frequency=frequency, changes=bad)
-    figures = sp.measure([high, write_network(tmp_path / "low.s2p")])
-    reference = sp.measure([write_network(tmp_path / "plain.s2p"), write_network(tmp_path / "low.s2p")])
+    figures = sp.measure(networks(tmp_path, high=high))
+    reference = sp.measure(networks(tmp_path, high=write_network(tmp_path / "plain.s2p")))
     assert figures["k_min"] == pytest.approx(reference["k_min"], rel=1e-9)
     assert figures["delta_max"] == pytest.approx(reference["delta_max"], rel=1e-9)
 
@@ -133,22 +166,24 @@ def test_stability_outside_range_ignored(tmp_path):
 def test_sweep_short_of_stability_range(tmp_path):
     short = write_network(tmp_path / "high.s2p", frequency=FREQUENCY[FREQUENCY <= 8e9])
     with pytest.raises(MeasurementError, match="does not cover"):
-        sp.measure([short, write_network(tmp_path / "low.s2p")])
+        sp.measure(networks(tmp_path, high=short))
 
 
-def test_sweep_short_of_band(tmp_path):
-    short = write_network(tmp_path / "low.s2p", frequency=np.linspace(2.0e9, 2.46e9, 24))
-    with pytest.raises(MeasurementError, match="does not cover"):
-        sp.measure([write_network(tmp_path / "high.s2p"), short])
+def test_band_sweep_short_of_band(tmp_path):
+    short = write_network(tmp_path / "low_band.s2p", frequency=np.linspace(2.36e9, 2.46e9, 21))
+    with pytest.raises(MeasurementError, match="band edge"):
+        sp.measure(networks(tmp_path, low_band=short))
 
 
-def test_missing_file(tmp_path, monkeypatch, capsys):
-    write_network(tmp_path / "high.s2p")
+@pytest.mark.parametrize("missing", ["low.s2p", "high_band.s2p"])
+def test_missing_file(tmp_path, monkeypatch, capsys, missing):
+    networks(tmp_path)
+    (tmp_path / missing).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sp.main([]) != 0
     captured = capsys.readouterr()
     assert captured.out == ""
-    assert "low.s2p" in captured.err
+    assert missing in captured.err
 
 
 def test_garbled_file(tmp_path):
@@ -157,12 +192,11 @@ def test_garbled_file(tmp_path):
     lines[10] = lines[10].replace("0", "x", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError, match="Touchstone"):
-        sp.measure([str(path), write_network(tmp_path / "low.s2p")])
+        sp.measure(networks(tmp_path, high=str(path)))
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    write_network(tmp_path / "high.s2p")
-    write_network(tmp_path / "low.s2p")
+    networks(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sp.main([]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
