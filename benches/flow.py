@@ -8,7 +8,7 @@ from xml.etree import ElementTree
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.logic import logic_failures, run  # noqa: E402
+from benches.logic import logic_failures, reset_unknowns, run  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 
 CONFIG = ROOT / "flow/config.mk"
@@ -133,6 +133,7 @@ def main():
             if not path.is_file():
                 raise MeasurementError(f"no {path}; PDK_ROOT must name the folder that holds sky130A")
         gate_failures, gate_checks = logic_failures(folder, "gate", [results / "6_final.v", *library], GATE_DEFINES)
+        gate_unknowns, gate_observations = reset_unknowns(folder, "gate_reset", [results / "6_final.v", *library], GATE_DEFINES)
     except MeasurementError as error:
         print(f"flow bench failed: {error}", file=sys.stderr)
         return 1
@@ -147,6 +148,8 @@ def main():
     print(f"violations = {violations}")
     print(f"gate_checks = {gate_checks}")
     print(f"gate_failures = {gate_failures}")
+    print(f"gate_reset_observations = {gate_observations}")
+    print(f"gate_reset_unknowns = {gate_unknowns}")
     return 0
 
 

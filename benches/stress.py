@@ -11,12 +11,16 @@ from measure.errors import MeasurementError  # noqa: E402
 from measure.runlog import check_log  # noqa: E402
 from measure.netlist import THICK, THIN, flatten, parameter_sources, read_subcircuits  # noqa: E402
 from measure.staircase import COLUMNS, bracket, compression_point, measure_steps  # noqa: E402
-from measure.stress import check_settled, check_supplies, device_peaks, fundamental, last_cycles, swing_ratio, worst  # noqa: E402
+from measure.stress import check_levels_settled, check_settled, check_supplies, device_peaks, fundamental, last_cycles, swing_ratio, worst  # noqa: E402
 from measure.waveform import F0, read_table  # noqa: E402
 
 LEVELS = ["spice/tropa_core.spice", "spice/tropa_rf.spice"]
 OVERDRIVE_DB = 3.0
-CYCLES = 80
+
+# the bias settles with about a 16 ns time constant under RF, so the runs last 100 cycles and the
+# level of every node read must move by 2 mV or less between the last two groups of 10 cycles
+CYCLES = 100
+LEVEL_LIMIT_V = 2e-3
 SUPPLIES = {"vdd": "SIGNOFF_VDD", "vdd_pa": "SIGNOFF_VDD_PA"}
 
 # cascode of the first cell of each group, whose gate swing against the drain shows the coupling through Cg
@@ -146,6 +150,9 @@ def main():
         data = read_table(folder / name)
         check_supplies(data, {"v(vdd)": supplies["vdd"], "v(vdd_pa)": supplies["vdd_pa"]})
         check_settled(data, "v(rf_out)")
+        node, change = check_levels_settled(data, [f"v({node})" for node in nodes], LEVEL_LIMIT_V)
+        print(f"{label} range: largest level change over the last 10 cycles {change * 1e3:+.2f} mV at {node}")
+        print(f"{label}_level_change_mv = {abs(change) * 1e3:.4f}")
         if label == "low":
             swing = fundamental(data, "v(xdut.gate_b)")
         for group, gate in cascode_gates.items():

@@ -195,3 +195,37 @@ def test_cascode_gate_swing_against_drain():
         swing_ratio(columns, "v(drain)", "v(gb)")
     with pytest.raises(MeasurementError, match="no column"):
         swing_ratio(columns, "v(xdut.x2.cg)", "v(drain)")
+
+
+def test_levels_settled_finds_the_node_that_creeps():
+    from measure.stress import check_levels_settled
+
+    time = np.linspace(0, 100 / F0, 100 * 64 + 1)
+    carrier = 0.8 * np.sin(2 * np.pi * F0 * time)
+    creep = 3e-3 * time * F0 / 10
+    columns = {"time": time, "v(a)": 1.0 + carrier, "v(b)": 2.5 + carrier + creep, "v(c)": 0.5 - creep / 3}
+    column, change = check_levels_settled(table(columns), ["v(a)", "v(b)", "v(c)"], 5e-3)
+    assert column == "v(b)"
+    assert change == pytest.approx(3e-3, rel=0.01)
+
+    # the same creep in either order of the columns, and falling as well as rising
+    columns["v(b)"], columns["v(c)"] = 0.5 - creep / 3, 2.5 + carrier - creep
+    column, change = check_levels_settled(table(columns), ["v(c)", "v(b)", "v(a)"], 5e-3)
+    assert column == "v(c)"
+    assert change == pytest.approx(-3e-3, rel=0.01)
+
+    with pytest.raises(MeasurementError, match=r"v\(c\) moves by -3.00 mV"):
+        check_levels_settled(table(columns), ["v(a)", "v(b)", "v(c)"], 2e-3)
+
+
+def test_levels_settled_refuses_missing_and_short_input():
+    from measure.stress import check_levels_settled
+
+    time = np.linspace(0, 100 / F0, 100 * 64 + 1)
+    with pytest.raises(MeasurementError, match="no column"):
+        check_levels_settled(table({"time": time, "v(a)": np.ones_like(time)}), ["v(b)"], 2e-3)
+    with pytest.raises(MeasurementError, match="no column to check"):
+        check_levels_settled(table({"time": time, "v(a)": np.ones_like(time)}), [], 2e-3)
+    short = np.linspace(0, 100 / F0, 15)
+    with pytest.raises(MeasurementError, match="fewer than ten"):
+        check_levels_settled(table({"time": short, "v(a)": np.ones_like(short)}), ["v(a)"], 2e-3)
