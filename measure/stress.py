@@ -62,15 +62,9 @@ def check_settled(table, column, cycles=20, f0=F0):
 def check_levels_settled(table, columns, limit, cycles=10, f0=F0):
     """Mean of each column over the last cycles against the cycles before them; the column that moves most and its change."""
     stop = table.time[-1]
-    later = (table.time > stop - cycles / f0) & (table.time <= stop)
-    earlier = (table.time > stop - 2 * cycles / f0) & (table.time <= stop - cycles / f0)
-    if min(np.count_nonzero(later), np.count_nonzero(earlier)) < 10:
-        raise MeasurementError(f"{table.path}: fewer than ten points in each of the last two groups of {cycles} cycles")
-    changes = {}
-    for column in columns:
-        values = table.column(column)
-        times = table.time
-        changes[column] = _mean(times, values, later) - _mean(times, values, earlier)
+    earlier = Window(table, stop - 2 * cycles / f0, cycles, f0)
+    later = Window(table, stop - cycles / f0, cycles, f0)
+    changes = {column: float(np.mean(later.samples(column)) - np.mean(earlier.samples(column))) for column in columns}
     if not changes:
         raise MeasurementError(f"{table.path}: no column to check for settling")
     column = max(changes, key=lambda name: abs(changes[name]))
@@ -80,11 +74,6 @@ def check_levels_settled(table, columns, limit, cycles=10, f0=F0):
             f"(limit {limit * 1e3:.1f} mV)"
         )
     return column, changes[column]
-
-
-def _mean(times, values, inside):
-    """Time average over the points inside, trapezoidal, so that uneven steps weigh by their length."""
-    return float(np.trapezoid(values[inside], times[inside]) / (times[inside][-1] - times[inside][0]))
 
 
 def fundamental(table, column, cycles=20, f0=F0):

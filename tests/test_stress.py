@@ -226,6 +226,6 @@ def test_levels_settled_refuses_missing_and_short_input():
         check_levels_settled(table({"time": time, "v(a)": np.ones_like(time)}), ["v(b)"], 2e-3)
     with pytest.raises(MeasurementError, match="no column to check"):
         check_levels_settled(table({"time": time, "v(a)": np.ones_like(time)}), [], 2e-3)
-    short = np.linspace(0, 100 / F0, 15)
-    with pytest.raises(MeasurementError, match="fewer than ten"):
+    short = np.linspace(0, 15 / F0, 200)
+    with pytest.raises(MeasurementError, match="outside the table"):
         check_levels_settled(table({"time": short, "v(a)": np.ones_like(short)}), ["v(a)"], 2e-3)
