@@ -159,9 +159,9 @@ Stress margins
 --------------
 
 The stress bench finds the high-range P1dB drive at vdd_pa of 3.6 V, then
-drives 3 dB above it in each range and reads the peak gate-drain,
-gate-source and drain-source voltage of every nfet_01v8 and nfet_g5v0d10v5
-of tropa_rf (extracted core).
+drives 3 dB above it in each range and reads the peak drain-source and
+gate-drain voltage of every nfet_01v8 and nfet_g5v0d10v5 of tropa_rf
+(extracted core).
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure, vdd_pa = 3.6 V            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit

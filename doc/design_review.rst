@@ -227,3 +227,161 @@ Review of the first circuit
        checks each window's halves and compares the return to high with the
        first high window.
      - tx at every corner; range_settle_ns of the bias bench
+
+Review of the signed-off amplifier
+----------------------------------
+
+The landing that drew the core and built the model, the control flow and the
+datasheet was reviewed by rerunning CI on a clean clone, by reading its
+netlists, benches, logs and waveforms, by running crossings that no
+configuration holds, and by driving the amplifier into mismatched loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R14
+     - 12 of the model bench's 15 block transients started from a failed
+       operating point ("singular matrix" at drv_out and inside the series
+       element, then "Transient op started"), because those nodes were
+       joined only by capacitors, and nothing refused such a log.
+     - serious
+     - FIX_R14
+     - tests/test_runlog.py (a recorded log and each phrase alone); every
+       command bench's ngspice run goes through measure.runlog
+   * - R15
+     - The model's low range and rail currents were checked against
+       nothing, so a low range fitted from the high-range chain and a
+       vdd_pa law fitted to the vdd current still met model_agreement.
+     - serious
+     - FIX_R15
+     - ROWS_R15 at every corner
+   * - R16
+     - The agreement was nearly circular: the law was fitted on exactly the
+       reference's drive steps, and the comparison was made at the model's
+       own P1dB drive.
+     - serious
+     - FIX_R16
+     - model_agreement at every corner; pout_error_overdrive_db printed
+   * - R17
+     - The S-parameter sweep had one point inside 2.40 to 2.48 GHz and
+       interpolated the band edges.
+     - moderate
+     - The sp bench adds a linear sweep of the band in each range, 17
+       points 5 MHz apart with both edges, and the measurement refuses a
+       band sweep without its edges or with a wider gap. Stability still
+       comes from the wide sweep.
+     - tests/test_sp.py; gain_high, s11_high and s11_low at every corner
+   * - R18
+     - The stretch row read 29.8 % at tt, missed by a choice of Cg rather
+       than shown out of reach.
+     - serious
+     - FIX_R18
+     - pae_at_p1db_stretch at tt
+   * - R19
+     - The driver's pfet current source kept 0.16 V at 1.62 V, and the
+       driver drew 5.96 to 7.98 mA against the 8.5 mA that its mirror set.
+     - moderate
+     - FIX_R19
+     - ROWS_R19
+   * - R20
+     - The stress runs checked settling on rf_out only, while vcg and the
+       mid nodes still crept 1 to 2 mV per 10 cycles at cycle 80.
+     - minor
+     - The stress runs last 100 cycles, and the level of every node whose
+       peaks are read must move by 2 mV or less between the last two groups
+       of 10 cycles (0.8 mV at ss_hot, the worst found before the change).
+     - tests/test_stress.py; the stress rows at every corner
+   * - R21
+     - The model bench ran three ngspice processes at once inside one
+       signoff worker and oversubscribed the cores in CI.
+     - moderate
+     - The bench runs one ngspice at a time.
+     - the clean-clone CI time in the README
+   * - R22
+     - Text out of step with the circuits (stress voltages read, the
+       inductors' loss, renamed bias devices, the model's default
+       parameters, the reset test on RTL only, the gate-level run's delay).
+     - minor
+     - The datasheet, README and design notes were mended, the model's
+       defaults follow the tt fit, and the reset test also runs on the
+       routed netlist.
+     - logic_gate_reset (flow bench); reading
+   * - R23
+     - The nets between blocks carried no wire load outside the drawn core.
+     - moderate
+     - tropa_rf carries estimated wire loads on drv_out, gate_a, gate_b,
+       drain and rf_out (14 to 25 fF), from the kit's Magic capacitance
+       rules and a floorplan's lengths stated beside them, until those
+       blocks are drawn.
+     - every amplifier row at every corner and crossing
+   * - R24
+     - The second harmonic at rf_out was -15.8 dBc at tt near the P1dB
+       drive and the third -25.7 dBc (-18.1 and -21.7 dBc at ff_cold),
+       because the output network is a high-pass.
+     - serious for a product
+     - FIX_R24
+     - h2_dbc and h3_dbc at every corner and at the capacitor crossings;
+       hf_loss at every corner; the datasheet's harmonics table
+   * - R25
+     - Into a 3:1 load at 3.6 V and 3 dB beyond the P1dB drive the
+       thick-oxide peak reaches 5.94 V (tt), 6.14 V (ss_cold) and 6.34 V
+       (ff_cold), and 5.64 V at 2:1 (ff_cold).
+     - serious for a product
+     - Open. The drain over-voltage protection (tropa_ovp) and a vswr bench
+       in both ranges come next, and signoff/pending lists them.
+     - none yet; the vswr bench's rows will cover it
+
+Review of the plan beyond the specification
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR12
+     - A 2f0 drain trap with Q-10 inductors costs 0.25 to 0.80 dB for 16 to
+       25 dB of suppression, and at the MIM corners its notch moves off 2f0
+       and suppression falls to 7 to 12 dB.
+     - serious
+     - No drain trap. tropa_hf is a low-pass section on the 50 ohm side,
+       whose corner moves only a few percent with the MIM, with a loss
+       budget of 0.4 dB.
+     - h2_dbc and h3_dbc at every corner and at the capacitor crossings;
+       hf_loss; the PAE rows
+   * - DR13
+     - Above its notch a drain trap resonates with the drain capacitance
+       near 3f0 and raises the third harmonic.
+     - serious
+     - No trap alone, as for DR12.
+     - h3_dbc; stability_k with tropa_hf in place
+   * - DR14
+     - An over-voltage loop may act inside the locked 50 ohm benches, and a
+       loop that settles in 200 ns leaves every burst start at the full
+       swing for that time.
+     - serious
+     - Open, with tropa_ovp.
+     - none yet; signoff/pending
+   * - DR15
+     - The low range under mismatch is not benched, and its idle cells'
+       mid nodes can reach 2.0 to 2.2 V at 3:1.
+     - serious
+     - Open, with the vswr bench in both ranges.
+     - none yet; signoff/pending
+   * - DR16
+     - Lowering the cells' gate bias for 3:1 takes their gate minimum to
+       about -0.65 V and the thin gate-drain peak to 2.0 to 2.1 V.
+     - serious
+     - Open. tropa_ovp will act on the driver's current, kept above
+       gm = 1/Rf.
+     - none yet; signoff/pending

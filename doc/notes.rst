@@ -67,9 +67,11 @@ stress bench at ss_hot and 3.6 V found 2.05 V gate to drain on the lower
 device of cell 13 (the log names xdut.xcore.x13.xm1). Lowering the target to
 0.7 V in both ranges cleared it (1.75 V) but cost 1.4 dB of P1dB at tt and
 left 7.1 dBm at ss_hot. The bias now switches a second res_high_po across
-the mid-node reference in the low range only (R9 and M40 in tropa_bias), so
-vcg drops by about 0.3 V when the range is low and the high range keeps its
-headroom. The worst thin-oxide peak is now 1.78 V (ss_hot, 3.6 V).
+the mid-node reference in the low range only, so vcg drops by about 0.3 V
+when the range is low and the high range keeps its headroom. That resistor
+was later replaced by a wide thin diode (M23 in tropa_bias, switched in by
+the thick device M24), so that no resistor corner reaches the low-range
+target either. The worst thin-oxide peak is now 1.78 V (ss_hot, 3.6 V).
 
 P1dB of 7.6 dBm at ss_hot
 -------------------------
