@@ -4,7 +4,12 @@ import numpy as np
 import pytest
 
 from measure.errors import MeasurementError
-from measure.model import fit_current, fit_phase, fit_rapp, rapp_compression_drive, rapp_dbm, read_printed, series_element, thevenin
+from measure.model import (check_settled, error_db, error_percent, fit_current, fit_phase, fit_rapp, instance, larger_error,
+                           offset_steps, rapp_compression_drive, rapp_dbm, read_printed, series_element, single_drive, split_top,
+                           step_windows, thevenin, within_steps)
+from measure.netlist import read_subcircuits
+from measure.waveform import F0, Table
+from test_waveform import staircase, write_table
 
 DRIVES = np.array([-25.0, -11.0, -10.0, -9.0, -8.0, -7.0, -6.0, -5.0])
 
@@ -31,6 +36,13 @@ def test_series_element_is_inductive_or_capacitive_at_f0():
 
     with pytest.raises(MeasurementError):
         series_element("load", "a", "0", complex(-5, 10))
+
+
+def test_series_element_gives_its_inner_node_a_dc_path():
+    for impedance in (complex(116, 41), complex(27.5, -800)):
+        lines = series_element("source", "th", "drv_out", impedance).split("\n")
+        assert "rsource_dc source_x 0 1g" in lines
+        assert lines[1] == "csource_block source_r source_x 1e-10"
 
 
 def test_thevenin_voltage_takes_load_and_source_in_order():
@@ -90,3 +102,217 @@ def test_compression_drive_lies_where_the_law_loses_one_db():
         assert rapp_compression_drive(gain + 1.0, saturation, smooth) == pytest.approx(drive - 1.0)
     with pytest.raises(MeasurementError):
         rapp_compression_drive(22.0, 14.7, 0.0)
+
+
+CELLS = """
+.subckt drv rf_in bias_en idrv drv_out vdd vss
+.ends
+.subckt ism drv_out vbias high_en_n gate vss
+.ends
+.subckt core gate drain vss
+.ends
+.subckt osm drain vdd_pa rf_out
+.ends
+.subckt bias iref vdd vss bias_en high_en_n vbias idrv
+.ends
+"""
+
+TOP = """
+.subckt top rf_in rf_out vdd_pa vdd vss iref bias_en high_en_n
+xdrv rf_in bias_en idrv drv_out vdd vss drv
+xism drv_out vbias high_en_n gate vss ism
+xcore gate drain vss core
+xosm drain vdd_pa rf_out osm
+xbias iref vdd vss bias_en high_en_n vbias idrv bias
+cw_drv_out drv_out vss 17.3f
+cw_gate gate vss 14.4f
+cw_rf_out rf_out vss 23.6f
+.ends top
+"""
+
+
+def halves(top=TOP, cells=CELLS):
+    return split_top(top, "top", read_subcircuits([cells, top]), "drv", "bias", "drv_out")
+
+
+def test_split_puts_the_driver_and_bias_in_front_and_the_rest_behind():
+    found = halves()
+    front, back = found["front"], found["back"]
+    assert front.ports == ["rf_in", "vdd", "vss", "iref", "bias_en", "high_en_n", "drv_out"]
+    assert back.ports == ["rf_out", "vdd_pa", "vdd", "vss", "iref", "bias_en", "high_en_n", "drv_out"]
+    assert front.text.split("\n") == [
+        ".subckt top_front rf_in vdd vss iref bias_en high_en_n drv_out",
+        "xdrv rf_in bias_en idrv drv_out vdd vss drv",
+        "xbias iref vdd vss bias_en high_en_n vbias idrv bias",
+        ".ends top_front",
+    ]
+    # the wire load on the cut belongs to the back chain's input, once
+    assert "cw_drv_out drv_out vss 17.3f" in back.text and "cw_drv_out" not in front.text
+    assert "cw_gate gate vss 14.4f" in back.text and "cw_rf_out rf_out vss 23.6f" in back.text
+    assert "xcore gate drain vss core" in back.text and "xdrv" not in back.text
+
+
+def test_split_joins_ports_by_name_whatever_the_top_wires():
+    # a switch wired to the wrong control gives the same halves, so the whole amplifier differs from them
+    slipped = TOP.replace("xism drv_out vbias high_en_n gate vss ism", "xism drv_out vbias bias_en gate vss ism")
+    assert halves(slipped)["back"].text == halves()["back"].text
+
+
+def test_split_takes_a_block_added_between_match_and_output():
+    cells = CELLS.replace(".subckt osm drain vdd_pa rf_out", ".subckt osm drain vdd_pa co_out") + ".subckt hf co_out rf_out vss\n.ends\n"
+    top = TOP.replace("xosm drain vdd_pa rf_out osm", "xosm drain vdd_pa co_out osm\nxhf co_out rf_out vss hf\ncw_co_out co_out vss 5f")
+    back = halves(top, cells)["back"].text
+    assert "xhf co_out rf_out vss hf" in back and "cw_co_out co_out vss 5f" in back
+
+
+def test_split_refuses_ports_that_meet_nothing_and_loads_on_no_block():
+    cells = CELLS + ".subckt hf hf_in rf_out vss\n.ends\n"
+    top = TOP.replace("xosm drain vdd_pa rf_out osm", "xosm drain vdd_pa co_out osm\nxhf co_out rf_out vss hf")
+    with pytest.raises(MeasurementError, match="port hf_in of hf meets no other block"):
+        halves(top, cells)
+    with pytest.raises(MeasurementError, match="load cw_wire sits on a net"):
+        halves(TOP.replace("cw_gate gate", "cw_wire wire"))
+    with pytest.raises(MeasurementError, match="0 instances of drv"):
+        halves(TOP.replace("xdrv rf_in bias_en idrv drv_out vdd vss drv\n", ""))
+    with pytest.raises(MeasurementError, match="no .subckt for osm"):
+        halves(TOP, CELLS.replace("osm", "other"))
+    with pytest.raises(MeasurementError, match="neither a block nor"):
+        halves(TOP.replace("cw_gate gate vss 14.4f", "vtest gate vss"))
+    with pytest.raises(MeasurementError, match="appears more than once"):
+        halves(TOP.replace("xcore gate drain vss core", "xcore gate drain vss core\nxcore2 gate drain vss core"))
+
+
+def test_instance_needs_a_node_for_every_port():
+    back = halves()["back"]
+    nets = {port: f"{port}_high" for port in back.ports}
+    assert instance(back, "xback", nets) == (
+        "xback rf_out_high vdd_pa_high vdd_high vss_high iref_high bias_en_high high_en_n_high drv_out_high top_back")
+    del nets["drv_out"]
+    with pytest.raises(MeasurementError, match="port drv_out"):
+        instance(back, "xback", nets)
+
+
+def sine(cycles, amplitude, points=128):
+    time = np.arange(cycles * points + 1) / (points * F0)
+    return Table("sine.dat", ["time", "v"], np.column_stack([time, amplitude(time) * np.sin(2 * np.pi * F0 * time)]))
+
+
+def test_settling_compares_the_halves_of_each_window():
+    steady = sine(80, lambda time: np.where(time < 40 / F0, 0.5, 1.0))
+    windows = step_windows(steady, 2, 40, 20)
+    assert [window.start * F0 for window in windows] == pytest.approx([20.0, 60.0])
+    check_settled(steady, windows, "v", 0.05)
+    # a 1 % rise in the last 10 cycles of the second step
+    drifting = sine(80, lambda time: np.where(time < 40 / F0, 0.5, np.where(time < 70 / F0, 1.0, 1.01)))
+    with pytest.raises(MeasurementError, match="step 1 has not settled"):
+        check_settled(drifting, step_windows(drifting, 2, 40, 20), "v", 0.05)
+
+
+def test_single_drive_reads_power_and_each_rail(tmp_path):
+    path = write_table(tmp_path / "single.dat", staircase([-4.5], [16.0], ipa=[0.031], idd=0.0072))
+    from measure.waveform import read_table
+
+    found = single_drive(read_table(path))
+    assert found["drive_dbm"] == pytest.approx(-4.5, abs=0.01)
+    assert found["pout_dbm"] == pytest.approx(11.5, abs=0.01)
+    assert found["idd"] == pytest.approx(0.0072, rel=1e-6)
+    assert found["ipa"] == pytest.approx(0.031, rel=1e-6)
+
+
+def test_single_drive_refuses_an_unsettled_short_or_unpowered_run(tmp_path):
+    from measure.waveform import read_table
+
+    unsettled = write_table(tmp_path / "unsettled.dat", staircase([-4.5], [16.0], unsettled=(0, 45, 60, 1.02)))
+    with pytest.raises(MeasurementError, match="has not settled"):
+        single_drive(read_table(unsettled))
+    short = write_table(tmp_path / "short.dat", staircase([-4.5], [16.0], cycles=45))
+    with pytest.raises(MeasurementError, match="before its 60 cycles"):
+        single_drive(read_table(short))
+    unpowered = write_table(tmp_path / "unpowered.dat", staircase([-4.5], [16.0], ipa=[0.0]))
+    with pytest.raises(MeasurementError, match="ipa averages"):
+        single_drive(read_table(unpowered))
+    with pytest.raises(MeasurementError, match="thirds"):
+        single_drive(read_table(unpowered), cycles=40)
+
+
+def test_errors_keep_their_sign_and_refuse_garbled_values():
+    assert error_percent(17.0, 20.0) == pytest.approx(-15.0)
+    assert error_percent(20.0, 17.0) == pytest.approx(300.0 / 17.0)
+    assert error_db(13.3, 13.1) == pytest.approx(0.2)
+    assert error_db(13.1, 13.3) == pytest.approx(-0.2)
+    for model, reference in ((1.0, 0.0), (1.0, -2.0), (math.nan, 1.0), (1.0, math.inf)):
+        with pytest.raises(MeasurementError):
+            error_percent(model, reference)
+    with pytest.raises(MeasurementError):
+        error_db(math.nan, 13.0)
+
+
+def test_larger_error_is_picked_by_size_in_either_order():
+    assert larger_error({"transistors": 0.1, "model": -0.3}) == ("model", -0.3)
+    assert larger_error({"transistors": -0.3, "model": 0.1}) == ("transistors", -0.3)
+    assert larger_error({"transistors": None, "model": 0.02}) == ("model", 0.02)
+    with pytest.raises(MeasurementError, match="no error"):
+        larger_error({"transistors": None, "model": None})
+    with pytest.raises(MeasurementError, match="nan"):
+        larger_error({"transistors": math.nan, "model": 0.1})
+
+
+def test_fitting_steps_stay_off_the_reference_steps():
+    reference = [-25, -11, -10, -9, -8, -7, -6, -5]
+    steps = offset_steps([-24.5, -10.5, -9.5, -8.5, -4.5, -2.5], reference, 0.25)
+    assert list(steps) == [-24.5, -10.5, -9.5, -8.5, -4.5, -2.5]
+    with pytest.raises(MeasurementError, match="-8.10"):
+        offset_steps([-24.5, -10.5, -9.5, -8.1, -4.5], reference, 0.25)
+    with pytest.raises(MeasurementError, match="rise"):
+        offset_steps([-24.5, -9.5, -10.5, -8.5], reference, 0.25)
+    assert within_steps(-3.2, [-24.5, -2.5], "overdrive") == -3.2
+    with pytest.raises(MeasurementError, match="outside the fitted steps"):
+        within_steps(-2.4, [-24.5, -2.5], "overdrive")
+
+
+def bench_module():
+    import importlib.util
+    import sys
+    from pathlib import Path
+
+    benches = Path(__file__).resolve().parent.parent / "benches"
+    sys.path.insert(0, str(benches))
+    spec = importlib.util.spec_from_file_location("model_bench", benches / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_bench_amplitude_and_reference_steps(tmp_path):
+    bench = bench_module()
+    assert bench.amplitude(-10.0) == pytest.approx(0.2)
+    assert bench.amplitude(0.0) == pytest.approx(0.4 ** 0.5)
+    path = tmp_path / "staircase.spice"
+    path.write_text(".param p0=-25 p1=-11 p2=-10.5\n.param a0={sqrt(p0)}\n")
+    assert bench.reference_steps(path) == [-25.0, -11.0, -10.5]
+    path.write_text(".param ts=1\n")
+    with pytest.raises(MeasurementError, match="no drive steps"):
+        bench.reference_steps(path)
+
+
+@pytest.mark.parametrize("line", [
+    "Warning: singular matrix:  check node drv_out_high",
+    "Warning: Dynamic gmin stepping failed",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
+])
+def test_bench_refuses_a_run_from_a_failed_operating_point(tmp_path, monkeypatch, line):
+    import subprocess
+
+    bench = bench_module()
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param vdd_pa=3.3\n")
+    text = f"TROPA model blocks, test\n.include {header}\nr1 a 0 1k\n.end\n"
+
+    def ngspice(command, **options):
+        return subprocess.CompletedProcess(command, 0, "Circuit: TROPA model blocks, test\n" + line + "\nNo. of Data Rows : 10\n", "")
+
+    monkeypatch.setattr(subprocess, "run", ngspice)
+    with pytest.raises(MeasurementError, match="operating point"):
+        bench.run(tmp_path, "test", text, str(header))
+    assert line in (tmp_path / "test.log").read_text()
