@@ -2,7 +2,7 @@ import os
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
 from pathlib import Path
 
 import numpy as np
@@ -11,18 +11,36 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
-from measure.model import fit_current, fit_phase, fit_rapp, rapp_compression_drive, read_printed, series_element, thevenin  # noqa: E402
-from measure.staircase import COLUMNS, at_drive, compression_point, measure_steps  # noqa: E402
+from measure.model import (check_settled, error_db, error_percent, fit_current, fit_phase, fit_rapp, instance,  # noqa: E402
+                           larger_error, offset_steps, rapp_compression_drive, read_printed, series_element, single_drive,
+                           split_top, step_windows, thevenin, within_steps)
+from measure.netlist import read_subcircuits  # noqa: E402
+from measure.staircase import COLUMNS, CYCLES_PER_STEP, at_drive, compression_point, measure_steps  # noqa: E402
 from measure.stress import check_supplies  # noqa: E402
-from measure.waveform import F0, Z0, Window, db_ratio, dbm, read_table  # noqa: E402
+from measure.waveform import F0, Z0, dbm, read_table  # noqa: E402
 from stress import check_corner_supplies, expected_supplies, simulate, staircase_deck  # noqa: E402
 
-# the driver runs the compression staircase's own 60-cycle steps; the back chain settles within
-# 0.01 dB in 20 cycles, so its steps are 40 cycles with the last 20 measured
-STAIRCASE_CYCLES = 60
-BACK_CYCLES = 40
-MEASURED_CYCLES = 20
+# fitting steps half a dB off the reference staircase's, up to -2.5 dBm so that 3 dB beyond the
+# transistors' P1dB drive lies inside them at every corner
+FIT_STEPS_DBM = (-24.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -4.5, -3.5, -2.5)
+LEAST_OFFSET_DB = 0.25
+OVERDRIVE_DB = 3.0
+
+# the back chain's output lies within 0.002 dB of its cycles 21 to 40 after 20 cycles, so its steps
+# are 30 cycles with the last 10 measured
+FRONT_CYCLES = 60
+FRONT_MEASURED = 20
+BACK_CYCLES = 30
+BACK_MEASURED = 10
+SINGLE_CYCLES = 60
 SETTLING_LIMIT_DB = 0.05
+
+TOP = "tropa_rf"
+DRIVER = "tropa_drv"
+BIAS = "tropa_bias"
+CUT = "drv_out"
+RANGES = {"high": 1, "low": 0}
+OWNERS = {"transistors": "transistors'", "model": "model's"}
 
 CONTROLS = """vben{s} ben{s}_drive 0 {{vdd*{on}}}
 rben{s} ben{s}_drive bias_en{s} 1k
@@ -32,22 +50,7 @@ vhen{s} hen{s}_drive 0 {{vdd*{high}}}
 rhen{s} hen{s}_drive high_en{s} 1k
 vhenn{s} henn{s}_drive 0 {{vdd*(1-{high})}}
 rhenn{s} henn{s}_drive high_en_n{s} 1k
-iiref{s} vdd iref{s} 50u
-"""
-
-# the driver with its bias, whose vbias and vcg outputs carry no load here
-FRONT = """vvdd{s} vdd{s} 0 {{vdd}}
-xbias{s} iref{s} vdd{s} vdd_pa 0 bias_en{s} bias_en_n{s} high_en{s} high_en_n{s} vbias_a{s} vbias_b{s} vcg{s} idrv{s} tropa_bias
-xdrv{s} rf_in{s} bias_en{s} idrv{s} drv_out{s} vdd{s} 0 tropa_drv
-"""
-
-# the interstage, core and output match with their bias; the driver's current mirror ends on vdd
-BACK = """vvpa{s} vdd_pa{s} 0 {{vdd_pa}}
-xbias{s} iref{s} vdd vdd_pa{s} 0 bias_en{s} bias_en_n{s} high_en{s} high_en_n{s} vbias_a{s} vbias_b{s} vcg{s} vdd tropa_bias
-xism{s} drv_out{s} vbias_a{s} vbias_b{s} high_en_n{s} gate_a{s} gate_b{s} 0 tropa_ism
-xcore{s} gate_a{s} gate_b{s} drain{s} vcg{s} 0 tropa_core
-xosm{s} drain{s} vdd_pa{s} rf_out{s} tropa_osm
-rload{s} rf_out{s} 0 50
+iiref{s} {supply} iref{s} 50u
 """
 
 OFF = """vvdd_off vdd_off 0 {vdd}
@@ -62,6 +65,7 @@ SMALL_SIGNAL = """TROPA model blocks, small signal
 .include {header}
 .include {netlist}
 .include {root}/spice/tropa_rf.spice
+{halves}
 .param f0=2.45e9
 vvdd vdd 0 {{vdd}}
 vvpa vdd_pa 0 {{vdd_pa}}
@@ -81,6 +85,7 @@ ac lin 1 2.45e9 2.45e9
 TRANSIENT = """TROPA model blocks, {what}
 .include {header}
 .include {netlist}
+{halves}
 .param f0=2.45e9
 vvdd vdd 0 {{vdd}}
 vvpa vdd_pa 0 {{vdd_pa}}
@@ -89,6 +94,7 @@ vvpa vdd_pa 0 {{vdd_pa}}
 .control
 set num_threads=1
 tran 6.4p {stop}
+{lets}
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {columns}
@@ -96,7 +102,31 @@ wrdata {table} {columns}
 .end
 """
 
-RANGES = {"high": 1, "low": 0}
+SINGLE = """TROPA model reference, whole amplifier, {name} range at {drive:.3f} dBm
+.include {header}
+.include {netlist}
+.include {root}/spice/tropa_rf.spice
+.param f0=2.45e9 high={high}
+.include {root}/benches/rf_fixture.spice
+bsrc src 0 v={amplitude:.6g}*sin(2*pi*f0*time)
+rsrc src rf_in 50
+rload rf_out 0 50
+.save v(src) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa)
+.control
+set num_threads=1
+tran 6.4p {stop}
+let vsrc = v(src)
+let vout = v(rf_out)
+let vdd = v(vdd)
+let idd = -i(vvdd)
+let vpa = v(vdd_pa)
+let ipa = -i(vvpa)
+set wr_singlescale
+set wr_vecnames
+wrdata {table} vsrc vout vdd idd vpa ipa
+.endc
+.end
+"""
 
 
 def model_parameters():
@@ -108,7 +138,12 @@ def model_parameters():
     return names
 
 
-def pwl(amplitudes, cycles=BACK_CYCLES, edge=10e-12):
+def amplitude(drive_dbm):
+    """Peak open-circuit voltage of a 50 ohm source of the given available power."""
+    return (8 * Z0 * 1e-3 * 10 ** (drive_dbm / 10)) ** 0.5
+
+
+def pwl(amplitudes, cycles, edge=10e-12):
     """Envelope that holds each amplitude for a step of whole cycles."""
     step = cycles / F0
     points = [(0.0, amplitudes[0])]
@@ -117,99 +152,135 @@ def pwl(amplitudes, cycles=BACK_CYCLES, edge=10e-12):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def small_signal(folder, header, netlist):
+def split(netlist):
+    """The driver with its bias, and the blocks from the driver's drain to rf_out with theirs, from tropa_rf."""
+    text = (ROOT / "spice/tropa_rf.spice").read_text()
+    cells = read_subcircuits([Path(netlist).read_text(), text])
+    return split_top(text, TOP, cells, DRIVER, BIAS, CUT)
+
+
+def nodes(half, suffix, shared):
+    """Nodes of a half's ports in a deck: vss on ground, shared nets as named, the rest with a suffix."""
+    return {port: "0" if port == "vss" else shared.get(port, f"{port}{suffix}") for port in half.ports}
+
+
+def run(folder, name, text, header):
+    """One ngspice run, refused on a failed operating point, with its time printed."""
+    check_corner_supplies(text, folder / f"{name}.sp", header)
+    start = time.monotonic()
+    simulate(folder, name, text)
+    print(f"ngspice run {name}: {time.monotonic() - start:.1f} s")
+
+
+def small_signal(folder, header, netlist, halves):
     """Output impedance of the driver, input impedance of the back chain in each range, isolation when off."""
-    blocks = [CONTROLS.format(s="_z", on=1, high=1), FRONT.format(s="_z"),
+    front, back = halves["front"], halves["back"]
+    blocks = [CONTROLS.format(s="_z", on=1, high=1, supply="vdd"),
+              instance(front, "xfront_z", nodes(front, "_z", {"vdd": "vdd", "vdd_pa": "vdd_pa"})),
               "rsrc_z rf_in_z 0 50\niinj_z 0 drv_out_z dc 0 ac 1\n"]
     for name, high in RANGES.items():
-        blocks += [CONTROLS.format(s=f"_{name}", on=1, high=high), BACK.format(s=f"_{name}"), f"iinj_{name} 0 drv_out_{name} dc 0 ac 1\nrdc_{name} drv_out_{name} 0 1g\n"]
+        s = f"_{name}"
+        blocks += [CONTROLS.format(s=s, on=1, high=high, supply="vdd"),
+                   instance(back, f"xback{s}", nodes(back, s, {"vdd": "vdd", "vdd_pa": "vdd_pa"})),
+                   f"rload{s} rf_out{s} 0 50\niinj{s} 0 drv_out{s} dc 0 ac 1\nrdc{s} drv_out{s} 0 1g\n"]
 
     # the amplifier off, for the isolation and the off currents
-    blocks += [CONTROLS.format(s="_off", on=0, high=0), OFF]
+    blocks += [CONTROLS.format(s="_off", on=0, high=0, supply="vdd"), OFF]
     impedances = "\n".join(
         f"let {name}_re = real(v({node}))\nlet {name}_im = imag(v({node}))\nprint {name}_re {name}_im"
         for name, node in (("zout", "drv_out_z"), ("zin_high", "drv_out_high"), ("zin_low", "drv_out_low"), ("off", "rf_out_off"))
     )
-    text = SMALL_SIGNAL.format(root=ROOT, header=header, netlist=netlist, blocks="\n".join(blocks), impedances=impedances)
-    check_corner_supplies(text, folder / "small_signal.sp", header)
-    simulate(folder, "small_signal", text)
+    text = SMALL_SIGNAL.format(root=ROOT, header=header, netlist=netlist, halves=front.text + "\n" + back.text,
+                               blocks="\n".join(blocks), impedances=impedances)
+    run(folder, "small_signal", text, header)
     needed = ["ioff_vdd", "ioff_vdd_pa"] + [f"{name}_{part}" for name in ("zout", "zin_high", "zin_low", "off") for part in ("re", "im")]
     return read_printed((folder / "small_signal.log").read_text(), needed)
 
 
-def front(folder, header, netlist, loads):
-    """The driver staircase into the back chain's input impedance of each range."""
-    blocks = [f".include {ROOT / 'benches/staircase.spice'}", "rsrc_low src rf_in_low 50\nvsense_low rf_in_low rf_in_l 0"]
-    for name, node in (("high", "rf_in"), ("low", "rf_in_l")):
-        blocks += [CONTROLS.format(s=f"_{name}", on=1, high=RANGES[name]), FRONT.format(s=f"_{name}").replace(f"rf_in_{name} ", f"{node} ", 1),
-                   series_element(f"load_{name}", f"drv_out_{name}", "0", loads[name])]
+def front(folder, header, netlist, halves, loads):
+    """The driver of each range with its bias, through the fitting steps into the back chain's input impedance."""
+    half = halves["front"]
+    blocks = [f"venv env 0 {pwl([amplitude(drive) for drive in FIT_STEPS_DBM], FRONT_CYCLES)}",
+              "bsrc src 0 v=v(env)*sin(2*pi*f0*time)"]
+    for name, high in RANGES.items():
+        s = f"_{name}"
+        blocks += [CONTROLS.format(s=s, on=1, high=high, supply=f"vdd{s}"), f"vvdd{s} vdd{s} 0 {{vdd}}",
+                   f"rsrc{s} src rf_in{s} 50", instance(half, f"xfront{s}", nodes(half, s, {"vdd_pa": "vdd_pa"})),
+                   series_element(f"load{s}", f"drv_out{s}", "0", loads[name])]
     columns = {"vsrc": "v(src)", "vdd": "v(vdd_high)"}
     for name in RANGES:
         columns[f"vdrv_{name}"] = f"v(drv_out_{name})"
         columns[f"idd_{name}"] = f"-i(vvdd_{name})"
-    return transient(folder, header, netlist, "front", blocks, columns, steps(ROOT / "benches/staircase.spice"), STAIRCASE_CYCLES)
+    return transient(folder, header, netlist, halves, "front", blocks, columns, len(FIT_STEPS_DBM) * FRONT_CYCLES)
 
 
-def back(folder, header, netlist, name, zout, amplitudes):
-    """The interstage, core and output match of one range, driven through the driver's output impedance."""
-    blocks = [CONTROLS.format(s=f"_{name}", on=1, high=RANGES[name]), BACK.format(s=f"_{name}"),
-              f"venv_{name} env_{name} 0 {pwl(amplitudes)}",
-              f"bsrc_{name} th_{name} 0 v=v(env_{name})*sin(2*pi*f0*time)",
-              series_element(f"source_{name}", f"th_{name}", f"drv_out_{name}", zout)]
-    columns = {"vpa": f"v(vdd_pa_{name})", f"vth_{name}": f"v(th_{name})", f"vout_{name}": f"v(rf_out_{name})", f"ipa_{name}": f"-i(vvpa_{name})"}
-    return transient(folder, header, netlist, f"back_{name}", blocks, columns, len(amplitudes), BACK_CYCLES)
+def back(folder, header, netlist, halves, name, zout, amplitudes):
+    """The back chain of one range with its bias, driven through the driver's output impedance."""
+    half, s = halves["back"], f"_{name}"
+
+    # drv_out meets only capacitors here: the series element's DC block, Cs and its wire load
+    blocks = [CONTROLS.format(s=s, on=1, high=RANGES[name], supply="vdd"), f"vvpa{s} vdd_pa{s} 0 {{vdd_pa}}",
+              instance(half, f"xback{s}", nodes(half, s, {"vdd": "vdd"})),
+              f"rload{s} rf_out{s} 0 50", f"rdc{s} drv_out{s} 0 1g",
+              f"venv{s} env{s} 0 {pwl(amplitudes, BACK_CYCLES)}",
+              f"bsrc{s} th{s} 0 v=v(env{s})*sin(2*pi*f0*time)",
+              series_element(f"source{s}", f"th{s}", f"drv_out{s}", zout)]
+    columns = {"vpa": f"v(vdd_pa{s})", f"vth{s}": f"v(th{s})", f"vout{s}": f"v(rf_out{s})", f"ipa{s}": f"-i(vvpa{s})"}
+    return transient(folder, header, netlist, halves, f"back_{name}", blocks, columns, len(amplitudes) * BACK_CYCLES)
 
 
-def transient(folder, header, netlist, what, blocks, columns, count, cycles):
-    """One transient in a folder of its own, so that runs can go side by side."""
+def transient(folder, header, netlist, halves, what, blocks, columns, cycles):
+    """One transient of the blocks in a folder of its own."""
     folder = folder / what
     folder.mkdir(exist_ok=True)
     lets = "\n".join(f"let {name} = {vector}" for name, vector in columns.items())
     saves = sorted({re.sub(r"^-", "", vector) for vector in columns.values()})
-    text = TRANSIENT.format(what=what, header=header, netlist=netlist, blocks="\n".join(blocks), saves=" ".join(saves),
-                            stop=f"{count * cycles / F0 + 0.5 / F0:.6g}", table=f"{what}.dat",
-                            columns=" ".join(columns)).replace("wrdata", lets + "\nwrdata")
-    check_corner_supplies(text, folder / f"{what}.sp", header)
-    simulate(folder, what, text)
+    text = TRANSIENT.format(what=what, header=header, netlist=netlist, halves=halves["front"].text + "\n" + halves["back"].text,
+                            blocks="\n".join(blocks), saves=" ".join(saves), stop=f"{(cycles + 0.5) / F0:.6g}", lets=lets,
+                            table=f"{what}.dat", columns=" ".join(columns))
+    run(folder, what, text, header)
     return read_table(folder / f"{what}.dat", tuple(columns))
 
 
-def steps(path):
-    """Number of drive steps that the staircase file defines."""
-    names = re.findall(r"\bp(\d+)=", path.read_text())
-    if not names:
+def reference_steps(path):
+    """Drive steps of the reference staircase file, dBm."""
+    found = [float(value) for value in re.findall(r"\bp\d+=([-+]?\d+(?:\.\d*)?)", path.read_text())]
+    if not found:
         raise MeasurementError(f"{path}: no drive steps p0, p1, ...")
-    return len(names)
+    return found
 
 
-def blocks_at_drive(folder, header, netlist, pool):
+def blocks_at_drive(folder, header, netlist, halves):
     """Fitted model parameters of both ranges, from the block runs at this corner."""
     supplies = expected_supplies()
-    printed = small_signal(folder, header, netlist)
+    printed = small_signal(folder, header, netlist, halves)
     zout = complex(printed["zout_re"], printed["zout_im"])
     zin = {name: complex(printed[f"zin_{name}_re"], printed[f"zin_{name}_im"]) for name in RANGES}
     off = complex(printed["off_re"], printed["off_im"])
     print(f"driver output impedance {zout:.2f} ohm, back chain input {zin['high']:.2f} ohm high and {zin['low']:.2f} ohm low")
 
-    count = steps(ROOT / "benches/staircase.spice")
-    table = front(folder, header, netlist, zin)
+    count = len(FIT_STEPS_DBM)
+    table = front(folder, header, netlist, halves, zin)
     measured = check_supplies(table, {"vdd": supplies["vdd"]})
     print(f"vdd_v = {measured['vdd']:.4f}")
-    windows = [step_window(table, index, STAIRCASE_CYCLES) for index in range(count)]
+    windows = step_windows(table, count, FRONT_CYCLES, FRONT_MEASURED)
+    for name in RANGES:
+        check_settled(table, windows, f"vdrv_{name}", SETTLING_LIMIT_DB)
     drive = np.array([dbm(window.available_power()) for window in windows])
+    if np.max(np.abs(drive - np.array(FIT_STEPS_DBM))) > 0.02:
+        raise MeasurementError(f"{table.path}: the steps' drive {np.round(drive, 3)} dBm is not the one set")
     source = [window.phasor("vsrc") / 2 for window in windows]
     thevenins = {name: [thevenin(window.phasor(f"vdrv_{name}"), zin[name], zout) for window in windows] for name in RANGES}
     supply_current = {name: np.array([np.mean(window.samples(f"idd_{name}")) for window in windows]) for name in RANGES}
 
-    runs = {name: pool.submit(back, folder, header, netlist, name, zout, [abs(value) for value in thevenins[name]]) for name in RANGES}
     parameters = {"ISOLATION_DB": 10 * np.log10(4 * abs(off) ** 2), "IOFF_VDD": printed["ioff_vdd"], "IOFF_VDD_PA": printed["ioff_vdd_pa"]}
     for name in RANGES:
-        table = runs[name].result()
+        table = back(folder, header, netlist, halves, name, zout, [abs(value) for value in thevenins[name]])
         measured = check_supplies(table, {"vpa": supplies["vdd_pa"]})
         if name == "high":
             print(f"vdd_pa_v = {measured['vpa']:.4f}")
-        windows = [step_window(table, index, BACK_CYCLES) for index in range(count)]
-        check_settled(table, windows, f"vout_{name}")
+        windows = step_windows(table, count, BACK_CYCLES, BACK_MEASURED)
+        check_settled(table, windows, f"vout_{name}", SETTLING_LIMIT_DB)
 
         label = name.upper()
         output = np.array([window.phasor(f"vout_{name}") / window.phasor(f"vth_{name}") * thevenins[name][index] for index, window in enumerate(windows)])
@@ -219,11 +290,10 @@ def blocks_at_drive(folder, header, netlist, pool):
         gain, saturation, smooth, misfit = fit_rapp(drive, pout)
         parameters.update({f"GAIN_{label}_DB": gain, f"PSAT_{label}_DBM": saturation, f"SMOOTH_{label}": smooth,
                            f"PHASE_{label}_DEG": fit_phase(drive, phase, gain, saturation)})
-        amplitude = np.abs(output)
         pa_current = np.array([np.mean(window.samples(f"ipa_{name}")) for window in windows])
         misfits = {"Rapp": f"{misfit:.3f} dB"}
         for rail, current in (("VDD", supply_current[name]), ("VDD_PA", pa_current)):
-            found = fit_current(amplitude, current)
+            found = fit_current(np.abs(output), current)
             parameters[f"IQ_{rail}_{label}"], parameters[f"K_{rail}_{label}"], parameters[f"N_{rail}_{label}"] = found[:3]
             misfits[rail.lower()] = f"{found[3] * 1e3:.3f} mA"
         steps_text = ", ".join(f"{d:.2f}:{p:.3f}" for d, p in zip(drive, pout))
@@ -232,24 +302,13 @@ def blocks_at_drive(folder, header, netlist, pool):
     return parameters
 
 
-def check_settled(table, windows, column):
-    """Refuse a back-chain step whose output moves between the halves of its measured cycles."""
-    half = MEASURED_CYCLES // 2
-    for index, window in enumerate(windows):
-        first = Window(table, window.start, half)
-        second = Window(table, window.start + half / F0, half)
-        change = db_ratio(abs(second.phasor(column)), abs(first.phasor(column)))
-        if abs(change) > SETTLING_LIMIT_DB:
-            raise MeasurementError(f"{table.path}: step {index} has not settled, {column} moves by {change:+.3f} dB")
-
-
-def run_model(folder, parameters, drive):
+def run_model(folder, parameters, drive, label):
     """Model outputs at one drive in each state, from Icarus."""
     options = [f"-Pmodel_tb.DRIVE_DBM={drive:.9g}", f"-Pmodel_tb.VDD={float(os.environ['SIGNOFF_VDD']):.6g}",
                f"-Pmodel_tb.VDD_PA={float(os.environ['SIGNOFF_VDD_PA']):.6g}"]
-    compile_and_run(folder, "model_tb", options, parameters)
+    compile_and_run(folder, f"model_{label}", options, parameters)
     needed = [f"{state}_{figure}" for state in ("off", "high", "low") for figure in ("pout_dbm", "phase_deg", "i_vdd_ma", "i_vdd_pa_ma")]
-    return read_printed((folder / "model_tb.log").read_text(), needed)
+    return read_printed((folder / f"model_{label}.log").read_text(), needed)
 
 
 def compile_and_run(folder, name, options, parameters):
@@ -270,52 +329,112 @@ def compile_and_run(folder, name, options, parameters):
 
 
 def transistors(folder, header, netlist):
-    """High-range compression staircase of the whole amplifier, in a folder of its own."""
+    """High-range compression staircase of the whole amplifier, with each step's rail currents."""
     folder = folder / "staircase"
     folder.mkdir(exist_ok=True)
-    deck = staircase_deck(header, netlist)
-    check_corner_supplies(deck, folder / "staircase.sp", header)
-    simulate(folder, "staircase", deck)
+    run(folder, "staircase", staircase_deck(header, netlist), header)
     table = read_table(folder / "pcomp.dat", COLUMNS)
     check_supplies(table, {"vdd": float(os.environ["SIGNOFF_VDD"]), "vpa": float(os.environ["SIGNOFF_VDD_PA"])})
-    return measure_steps(table)
+    found = measure_steps(table)
+    windows = step_windows(table, len(found.drive_dbm), CYCLES_PER_STEP, CYCLES_PER_STEP // 3)
+    currents = {name: np.array([np.mean(window.samples(name)) for window in windows]) for name in ("idd", "ipa")}
+    return found, currents
+
+
+def single(folder, header, netlist, name, drive):
+    """The whole amplifier in one range at one drive, settled over its last third."""
+    folder = folder / f"single_{name}"
+    folder.mkdir(exist_ok=True)
+    text = SINGLE.format(name=name, drive=drive, header=header, netlist=netlist, root=ROOT, high=RANGES[name],
+                         amplitude=amplitude(drive), stop=f"{(SINGLE_CYCLES + 0.5) / F0:.6g}", table=f"single_{name}.dat")
+    run(folder, f"single_{name}", text, header)
+    table = read_table(folder / f"single_{name}.dat", ("vsrc", "vout", "vdd", "idd", "vpa", "ipa"))
+    check_supplies(table, {"vdd": float(os.environ["SIGNOFF_VDD"]), "vpa": float(os.environ["SIGNOFF_VDD_PA"])})
+    found = single_drive(table, SINGLE_CYCLES, SETTLING_LIMIT_DB)
+    if abs(found["drive_dbm"] - drive) > 0.02:
+        raise MeasurementError(f"{table.path}: drive {found['drive_dbm']:.3f} dBm, not the {drive:.3f} dBm set")
+    return found
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    halves = split(netlist)
+    offset_steps(FIT_STEPS_DBM, reference_steps(ROOT / "benches/staircase.spice"), LEAST_OFFSET_DB)
 
-    # the whole amplifier's staircase runs beside the block runs, each ngspice on one thread
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        staircase = pool.submit(transistors, folder, header, netlist)
-        parameters = blocks_at_drive(folder, header, netlist, pool)
-        found = staircase.result()
+    # the transistors' P1dB drive; a slip that removes their compression leaves the model's alone
+    staircase, staircase_currents = transistors(folder, header, netlist)
+    try:
+        drive_transistors = compression_point(staircase, "staircase")
+    except MeasurementError as problem:
+        drive_transistors = None
+        print(f"the transistors' staircase gives no P1dB drive: {problem}")
+
+    parameters = blocks_at_drive(folder, header, netlist, halves)
     if sorted(parameters) != sorted(model_parameters()):
         raise MeasurementError("the block runs gave other parameters than the model takes")
+    drive_model = rapp_compression_drive(parameters["GAIN_HIGH_DB"], parameters["PSAT_HIGH_DBM"], parameters["SMOOTH_HIGH"])
+    drive = drive_model if drive_transistors is None else drive_transistors
+    overdrive = within_steps(drive + OVERDRIVE_DB, FIT_STEPS_DBM, f"{OVERDRIVE_DB:g} dB beyond the P1dB drive")
+    within_steps(drive, FIT_STEPS_DBM, "the P1dB drive")
 
-    # the drive at which the model, fitted from the blocks alone, compresses by 1 dB
-    drive = rapp_compression_drive(parameters["GAIN_HIGH_DB"], parameters["PSAT_HIGH_DBM"], parameters["SMOOTH_HIGH"])
-    reference = at_drive(found, found.pout_dbm, drive, "staircase")
-    outputs = run_model(folder, parameters, drive)
-    error = abs(outputs["high_pout_dbm"] - reference)
-    try:
-        own = f"{compression_point(found, 'staircase'):.3f} dBm"
-    except MeasurementError as problem:
-        own = f"not found ({problem})"
-    print(f"high-range P1dB drive of the model {drive:.3f} dBm, of the transistors {own}")
-    print(f"at {drive:.3f} dBm: model {outputs['high_pout_dbm']:.3f} dBm, transistors {reference:.3f} dBm")
+    # output power at each P1dB drive that exists, against the staircase there
+    errors, outputs = {}, {}
+    for label, at in (("transistors", drive_transistors), ("model", drive_model)):
+        if at is None:
+            errors[label] = None
+            continue
+        outputs[label] = run_model(folder, parameters, at, f"{label}_p1db")
+        reference = at_drive(staircase, staircase.pout_dbm, at, "staircase")
+        errors[label] = error_db(outputs[label]["high_pout_dbm"], reference)
+        print(f"at the {OWNERS[label]} P1dB drive {at:.3f} dBm: model {outputs[label]['high_pout_dbm']:.3f} dBm, "
+              f"transistors {reference:.3f} dBm, error {errors[label]:+.4f} dB")
+    worst, error = larger_error(errors)
+    at_reference = outputs["transistors" if drive_transistors is not None else "model"]
+    pout_reference = at_drive(staircase, staircase.pout_dbm, drive, "staircase")
+
+    # 3 dB beyond, and the low range at the P1dB drive, against the whole amplifier at those drives
+    high = single(folder, header, netlist, "high", overdrive)
+    low = single(folder, header, netlist, "low", drive)
+    beyond = run_model(folder, parameters, overdrive, "overdrive")
+    overdrive_error = error_db(beyond["high_pout_dbm"], high["pout_dbm"])
+    low_error = error_db(at_reference["low_pout_dbm"], low["pout_dbm"])
+
+    # rail currents at the P1dB drive, high range from the staircase's steps, low range from its own run
+    currents = {
+        "idd": (at_reference["high_i_vdd_ma"], 1e3 * at_drive(staircase, staircase_currents["idd"], drive, "staircase")),
+        "ipa": (at_reference["high_i_vdd_pa_ma"], 1e3 * at_drive(staircase, staircase_currents["ipa"], drive, "staircase")),
+        "idd_low": (at_reference["low_i_vdd_ma"], 1e3 * low["idd"]),
+        "ipa_low": (at_reference["low_i_vdd_pa_ma"], 1e3 * low["ipa"]),
+    }
 
     for name in model_parameters():
         print(f"{name.lower()} = {parameters[name]:.6g}")
     print(f"drive_p1db_dbm = {drive:.4f}")
-    print(f"pout_transistors_dbm = {reference:.4f}")
-    print(f"pout_model_dbm = {outputs['high_pout_dbm']:.4f}")
-    print(f"pout_error_db = {error:.4f}")
-
-
-def step_window(table, index, cycles):
-    """The measured cycles at the end of a step."""
-    return Window(table, ((index + 1) * cycles - MEASURED_CYCLES) / F0, MEASURED_CYCLES)
+    print(f"drive_p1db_model_dbm = {drive_model:.4f}")
+    print(f"pout_transistors_dbm = {pout_reference:.4f}")
+    print(f"pout_model_dbm = {at_reference['high_pout_dbm']:.4f}")
+    for label, value in errors.items():
+        if value is not None:
+            print(f"pout_error_{label}_drive_db = {value:.4f}")
+    print(f"the larger error is at the {OWNERS[worst]} P1dB drive")
+    print(f"pout_error_signed_db = {error:.4f}")
+    print(f"pout_error_db = {abs(error):.4f}")
+    print(f"drive_overdrive_dbm = {overdrive:.4f}")
+    print(f"pout_overdrive_transistors_dbm = {high['pout_dbm']:.4f}")
+    print(f"pout_overdrive_model_dbm = {beyond['high_pout_dbm']:.4f}")
+    print(f"pout_error_overdrive_signed_db = {overdrive_error:.4f}")
+    print(f"pout_error_overdrive_db = {abs(overdrive_error):.4f}")
+    print(f"low_pout_transistors_dbm = {low['pout_dbm']:.4f}")
+    print(f"low_pout_model_dbm = {at_reference['low_pout_dbm']:.4f}")
+    print(f"low_error_signed_db = {low_error:.4f}")
+    print(f"low_error_db = {abs(low_error):.4f}")
+    for name, (model, whole) in currents.items():
+        signed = error_percent(model, whole)
+        print(f"{name}_transistors_ma = {whole:.4f}")
+        print(f"{name}_model_ma = {model:.4f}")
+        print(f"{name}_error_signed_pct = {signed:.3f}")
+        print(f"{name}_error_pct = {abs(signed):.3f}")
 
 
 if __name__ == "__main__":
