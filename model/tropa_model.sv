@@ -8,36 +8,37 @@
 //
 // rf_in and rf_out are the available drive and the output power in dBm. Off, and for SETTLE_NS
 // after bias_en rises, the output is the drive times the isolation. An unknown control output
-// gives nan on every real output. The defaults are the model bench's fit at tt.
+// gives nan on every real output. i_vdd counts the 50 uA reference, which the benches draw from
+// vdd. The defaults are the model bench's fit at tt.
 `timescale 1ns / 1ps
 
 module tropa_model #(
     // high range: small-signal gain, saturated output power, Rapp smoothness, AM-PM at saturation
-    parameter real GAIN_HIGH_DB = 22.0918,
-    parameter real PSAT_HIGH_DBM = 14.6988,
-    parameter real SMOOTH_HIGH = 2.54415,
-    parameter real PHASE_HIGH_DEG = 12.3933,
+    parameter real GAIN_HIGH_DB = 21.7976,
+    parameter real PSAT_HIGH_DBM = 14.732,
+    parameter real SMOOTH_HIGH = 2.35831,
+    parameter real PHASE_HIGH_DEG = 10.1362,
     // low range: cells 0 to 7 only
-    parameter real GAIN_LOW_DB = 16.0269,
-    parameter real PSAT_LOW_DBM = 8.81704,
-    parameter real SMOOTH_LOW = 2.00338,
-    parameter real PHASE_LOW_DEG = 8.99081,
+    parameter real GAIN_LOW_DB = 15.8469,
+    parameter real PSAT_LOW_DBM = 8.75219,
+    parameter real SMOOTH_LOW = 2.00783,
+    parameter real PHASE_LOW_DEG = 7.52011,
     // rail currents: quiescent, A, and growth K (v_out / 1 V)^N, A
-    parameter real IQ_VDD_HIGH = 0.00724036,
-    parameter real K_VDD_HIGH = 1.68063e-5,
+    parameter real IQ_VDD_HIGH = 0.00727319,
+    parameter real K_VDD_HIGH = 2.76014e-05,
     parameter real N_VDD_HIGH = 3.0,
-    parameter real IQ_VDD_PA_HIGH = 0.0071495,
-    parameter real K_VDD_PA_HIGH = 0.00582926,
-    parameter real N_VDD_PA_HIGH = 1.5763,
-    parameter real IQ_VDD_LOW = 0.00724144,
-    parameter real K_VDD_LOW = 0.00013023,
+    parameter real IQ_VDD_PA_HIGH = 0.00719998,
+    parameter real K_VDD_PA_HIGH = 0.00566338,
+    parameter real N_VDD_PA_HIGH = 1.62509,
+    parameter real IQ_VDD_LOW = 0.0072748,
+    parameter real K_VDD_LOW = 0.000215043,
     parameter real N_VDD_LOW = 3.0,
-    parameter real IQ_VDD_PA_LOW = 0.00365586,
-    parameter real K_VDD_PA_LOW = 0.00838067,
-    parameter real N_VDD_PA_LOW = 1.58631,
+    parameter real IQ_VDD_PA_LOW = 0.00366363,
+    parameter real K_VDD_PA_LOW = 0.00833948,
+    parameter real N_VDD_PA_LOW = 1.60706,
     // off: the gain from rf_in to rf_out and the rail currents
-    parameter real ISOLATION_DB = -45.5235,
-    parameter real IOFF_VDD = 4.66485e-11,
+    parameter real ISOLATION_DB = -45.4877,
+    parameter real IOFF_VDD = 4.66486e-11,
     parameter real IOFF_VDD_PA = 7.5194e-10,
     // bias settling after bias_en, ns: the guaranteed bound, not a fit
     parameter real SETTLE_NS = 1000.0,
