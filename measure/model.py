@@ -150,8 +150,9 @@ def split_top(text, top, cells, driver, bias, cut, ground="vss"):
 
     Each block is placed with every port on the net of its own name, whatever net the top gives it, so
     a wiring slip in the top shows as a difference between the halves and the whole. A net that one
-    port alone reaches must be a port of the top or lead into the other half. Each load of the top
-    goes to every half that holds all of its nets, and a load on the cut to the back alone.
+    port alone reaches must be a port of the top or lead into the other half, and only the cut and
+    the bias's ports may reach both halves. Each load of the top goes to every half that holds all
+    of its nets, and a load on the cut to the back alone.
     """
     ports, instances, loads = read_top(text, top)
     for cell in (driver, bias):
@@ -164,6 +165,10 @@ def split_top(text, top, cells, driver, bias, cut, ground="vss"):
 
     chosen = {"front": [(name, cell) for name, cell in instances if cell in (driver, bias)],
               "back": [(name, cell) for name, cell in instances if cell != driver]}
+    reached = [{port for _, cell in blocks for port in cells[cell].ports} for blocks in chosen.values()]
+    crossing = sorted(reached[0] & reached[1] - {cut} - set(cells[bias].ports))
+    if crossing:
+        raise MeasurementError(f"{top}: {', '.join(crossing)} joins both halves, though only {cut} and the bias's ports may")
     halves, placed = {}, set()
     for side, blocks in chosen.items():
         other = {port for name, cell in instances if (name, cell) not in blocks for port in cells[cell].ports}

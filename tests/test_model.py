@@ -170,6 +170,11 @@ def test_split_refuses_ports_that_meet_nothing_and_loads_on_no_block():
     top = TOP.replace("xosm drain vdd_pa rf_out osm", "xosm drain vdd_pa co_out osm\nxhf co_out rf_out vss hf")
     with pytest.raises(MeasurementError, match="port hf_in of hf meets no other block"):
         halves(top, cells)
+    # an input port named like the amplifier's would reach the driver's net
+    cells = CELLS + ".subckt hf rf_in rf_out vss\n.ends\n"
+    top = TOP.replace("xosm drain vdd_pa rf_out osm", "xosm drain vdd_pa co_out osm\nxhf co_out rf_out vss hf")
+    with pytest.raises(MeasurementError, match="rf_in joins both halves"):
+        halves(top, cells)
     with pytest.raises(MeasurementError, match="load cw_wire sits on a net"):
         halves(TOP.replace("cw_gate gate", "cw_wire wire"))
     with pytest.raises(MeasurementError, match="0 instances of drv"):
