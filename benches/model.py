@@ -20,9 +20,13 @@ from measure.stress import check_supplies  # noqa: E402
 from measure.waveform import F0, Z0, dbm, read_table  # noqa: E402
 from stress import check_corner_supplies, expected_supplies, simulate, staircase_deck  # noqa: E402
 
-# fitting steps half a dB off the reference staircase's, up to -2.5 dBm so that 3 dB beyond the
-# transistors' P1dB drive lies inside them at every corner
-FIT_STEPS_DBM = (-24.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -4.5, -3.5, -2.5)
+# fitting steps half a dB off the reference staircase's, up to -1.5 dBm so that 3 dB beyond the
+# transistors' P1dB drive (-2.96 dBm at ff_hot) lies well inside them
+FIT_STEPS_DBM = (-24.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -4.5, -3.5, -2.5, -1.5)
+
+# the low range is fitted up to -4.5 dBm, 3.7 dB and more beyond its own P1dB drive, which saves
+# the back chain's three costliest steps
+TOP_STEP_DBM = {"high": -1.5, "low": -4.5}
 LEAST_OFFSET_DB = 0.25
 OVERDRIVE_DB = 3.0
 
@@ -259,11 +263,10 @@ def blocks_at_drive(folder, header, netlist, halves):
     off = complex(printed["off_re"], printed["off_im"])
     print(f"driver output impedance {zout:.2f} ohm, back chain input {zin['high']:.2f} ohm high and {zin['low']:.2f} ohm low")
 
-    count = len(FIT_STEPS_DBM)
     table = front(folder, header, netlist, halves, zin)
     measured = check_supplies(table, {"vdd": supplies["vdd"]})
     print(f"vdd_v = {measured['vdd']:.4f}")
-    windows = step_windows(table, count, FRONT_CYCLES, FRONT_MEASURED)
+    windows = step_windows(table, len(FIT_STEPS_DBM), FRONT_CYCLES, FRONT_MEASURED)
     for name in RANGES:
         check_settled(table, windows, f"vdrv_{name}", SETTLING_LIMIT_DB)
     drive = np.array([dbm(window.available_power()) for window in windows])
@@ -275,7 +278,8 @@ def blocks_at_drive(folder, header, netlist, halves):
 
     parameters = {"ISOLATION_DB": 10 * np.log10(4 * abs(off) ** 2), "IOFF_VDD": printed["ioff_vdd"], "IOFF_VDD_PA": printed["ioff_vdd_pa"]}
     for name in RANGES:
-        table = back(folder, header, netlist, halves, name, zout, [abs(value) for value in thevenins[name]])
+        count = sum(step <= TOP_STEP_DBM[name] for step in FIT_STEPS_DBM)
+        table = back(folder, header, netlist, halves, name, zout, [abs(value) for value in thevenins[name][:count]])
         measured = check_supplies(table, {"vpa": supplies["vdd_pa"]})
         if name == "high":
             print(f"vdd_pa_v = {measured['vpa']:.4f}")
@@ -285,14 +289,14 @@ def blocks_at_drive(folder, header, netlist, halves):
         label = name.upper()
         output = np.array([window.phasor(f"vout_{name}") / window.phasor(f"vth_{name}") * thevenins[name][index] for index, window in enumerate(windows)])
         pout = np.array([dbm(abs(value) ** 2 / (2 * Z0)) for value in output])
-        phase = np.degrees(np.angle(output / np.array(source)))
+        phase = np.degrees(np.angle(output / np.array(source[:count])))
         phase = phase - phase[0]
-        gain, saturation, smooth, misfit = fit_rapp(drive, pout)
+        gain, saturation, smooth, misfit = fit_rapp(drive[:count], pout)
         parameters.update({f"GAIN_{label}_DB": gain, f"PSAT_{label}_DBM": saturation, f"SMOOTH_{label}": smooth,
-                           f"PHASE_{label}_DEG": fit_phase(drive, phase, gain, saturation)})
+                           f"PHASE_{label}_DEG": fit_phase(drive[:count], phase, gain, saturation)})
         pa_current = np.array([np.mean(window.samples(f"ipa_{name}")) for window in windows])
         misfits = {"Rapp": f"{misfit:.3f} dB"}
-        for rail, current in (("VDD", supply_current[name]), ("VDD_PA", pa_current)):
+        for rail, current in (("VDD", supply_current[name][:count]), ("VDD_PA", pa_current)):
             found = fit_current(np.abs(output), current)
             parameters[f"IQ_{rail}_{label}"], parameters[f"K_{rail}_{label}"], parameters[f"N_{rail}_{label}"] = found[:3]
             misfits[rail.lower()] = f"{found[3] * 1e3:.3f} mA"
@@ -376,7 +380,8 @@ def main():
     drive_model = rapp_compression_drive(parameters["GAIN_HIGH_DB"], parameters["PSAT_HIGH_DBM"], parameters["SMOOTH_HIGH"])
     drive = drive_model if drive_transistors is None else drive_transistors
     overdrive = within_steps(drive + OVERDRIVE_DB, FIT_STEPS_DBM, f"{OVERDRIVE_DB:g} dB beyond the P1dB drive")
-    within_steps(drive, FIT_STEPS_DBM, "the P1dB drive")
+    low_steps = [step for step in FIT_STEPS_DBM if step <= TOP_STEP_DBM["low"]]
+    within_steps(drive, low_steps, "the P1dB drive")
 
     # output power at each P1dB drive that exists, against the staircase there
     errors, outputs = {}, {}
