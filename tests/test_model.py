@@ -183,6 +183,8 @@ def test_split_refuses_ports_that_meet_nothing_and_loads_on_no_block():
         halves(TOP, CELLS.replace("osm", "other"))
     with pytest.raises(MeasurementError, match="neither a block nor"):
         halves(TOP.replace("cw_gate gate vss 14.4f", "vtest gate vss"))
+    with pytest.raises(MeasurementError, match="no .subckt other"):
+        split_top(TOP, "other", read_subcircuits([CELLS, TOP]), "drv", "bias", "drv_out")
     with pytest.raises(MeasurementError, match="appears more than once"):
         halves(TOP.replace("xcore gate drain vss core", "xcore gate drain vss core\nxcore2 gate drain vss core"))
 
