@@ -140,7 +140,7 @@ def read_top(text, top):
             raise MeasurementError(f"{top}: '{line}' is neither a block nor a two-terminal load")
     if ports is None:
         raise MeasurementError(f"no .subckt {top}")
-    if not inside or not instances:
+    if not instances:
         raise MeasurementError(f".subckt {top} holds no blocks")
     return ports, instances, loads
 
@@ -184,7 +184,7 @@ def split_top(text, top, cells, driver, bias, cut, ground="vss"):
         for net, count in pins.items():
             if count == 1 and net not in ports and net != cut and net not in other:
                 owner = next(cell for _, cell in blocks if net in cells[cell].ports)
-                raise MeasurementError(f"{top}: port {net} of {owner} meets no other block, and no port of {top} or of the {side}'s other half is named so")
+                raise MeasurementError(f"{top}: port {net} of {owner} meets no other block, and neither {top} nor the other half has a port of that name")
 
         own_ports = [port for port in ports if port in pins] + ([] if cut in ports else [cut])
         lines = [f".subckt {top}_{side} {' '.join(own_ports)}"]
