@@ -38,9 +38,16 @@ xbias iref vdd vdd_pa 0 bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg 
 .control
 op
 let gm_ms = 1000*@m.xdrv.xm1.msky130_fd_pr__nfet_01v8[gm]
-let current_ma = -1000*i(vdrv)
 let drain_v = v(drv_out)
-print gm_ms current_ma drain_v
+
+* the driver's current against the reference times the bias copy and the source's mirror ratio
+let copy_ratio = (@m.xbias.xm20.msky130_fd_pr__nfet_01v8[w]/@m.xbias.xm20.msky130_fd_pr__nfet_01v8[l])/(@m.xbias.xm1.msky130_fd_pr__nfet_01v8[w]/@m.xbias.xm1.msky130_fd_pr__nfet_01v8[l])
+let source_ratio = (@m.xdrv.xm3.msky130_fd_pr__pfet_01v8_lvt[w]/@m.xdrv.xm3.msky130_fd_pr__pfet_01v8_lvt[l])/(@m.xdrv.xm2.msky130_fd_pr__pfet_01v8_lvt[w]/@m.xdrv.xm2.msky130_fd_pr__pfet_01v8_lvt[l])
+let current_ma = 1000*@m.xdrv.xm1.msky130_fd_pr__nfet_01v8[id]
+let target_ma = 1000*@iiref[dc]*copy_ratio*source_ratio
+let current_error_pct = 100*(current_ma - target_ma)/target_ma
+let source_vsd = v(drv_supply) - v(drv_out)
+print gm_ms drain_v current_ma target_ma current_error_pct source_vsd
 
 * voltage gain from rf_in to the drain at 2.45 GHz
 ac lin 1 2.45e9 2.45e9

@@ -15,11 +15,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 W=15 L=15 MF=1 model=cap_mim_
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l8 lab=drv_out}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l9 lab=gate_a}
 T {Cs 0.47 pF, steps the driver's load up to the gates of the extracted core} 40 -10 0 0 0.2 0.2 {}
-C {devices/ind.sym} 200 0 0 0 {name=L1 value=4.4n m=1}
+C {devices/ind.sym} 200 0 0 0 {name=L1 value=5.0n m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l10 lab=gate_a}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l11 lab=li_loss}
-T {Li 4.4 nH, tuned between the two ranges on the extracted core} 240 -10 0 0 0.2 0.2 {}
-C {devices/res.sym} 200 100 0 0 {name=R1 value=6.77 m=1}
+T {Li 5.0 nH, closer to resonance with the gates than the drain load needs, so the driver sees 270 ohm and less of its current is lost in Rf} 240 -10 0 0 0.2 0.2 {}
+C {devices/res.sym} 200 100 0 0 {name=R1 value=7.70 m=1}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l12 lab=li_loss}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l13 lab=vbias_a}
 T {Li loss, Q of 10 at 2.45 GHz} 240 90 0 0 0.2 0.2 {}
