@@ -136,7 +136,7 @@ T {gated by vcg, so the replica is fed only once its cascode can conduct} 150 31
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 460 0 0 {name=M10
 L=1
 W=16
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 80 430 0 1 {name=l25 lab=vdd_pa}
 C {devices/lab_pin.sym} 40 460 0 0 {name=l26 lab=ref_b}
 C {devices/lab_pin.sym} 80 490 0 1 {name=l27 lab=ref_b}
 C {devices/lab_pin.sym} 80 460 0 1 {name=l28 lab=vdd_pa}
-T {reference of the replica feed, 25 uA} 150 450 0 0 0.2 0.2 {}
+T {reference of the replica feed, 25 uA, in 4 um fingers like its copy} 150 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 600 0 0 {name=M20
 L=1
 W=16
@@ -312,8 +312,8 @@ T {1.25 pF, the cells' own Cg do the rest} 850 450 0 0 0.2 0.2 {}
 T {replica of one cell, 1:8} 1520 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -380 0 0 {name=M11
 L=1
-W=32
-nf=4
+W=28
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -328,7 +328,7 @@ C {devices/lab_pin.sym} 1600 -410 0 1 {name=l63 lab=vdd_pa}
 C {devices/lab_pin.sym} 1560 -380 0 0 {name=l64 lab=ref_b}
 C {devices/lab_pin.sym} 1600 -350 0 1 {name=l65 lab=replica_d}
 C {devices/lab_pin.sym} 1600 -380 0 1 {name=l66 lab=vdd_pa}
-T {twice the reference, 50 uA into the replica} 1670 -390 0 0 0.2 0.2 {}
+T {1.75 x the reference, 44 uA into the replica: the cells draw 6.1 mA at tt, under their 6.4 mA budget, and run deeper in class AB for PAE} 1670 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -240 0 0 {name=M12
 L=0.5
 W=6
