@@ -109,9 +109,11 @@ class Window:
     def samples(self, name):
         return np.interp(self.time, self.table.time, self.table.column(name))
 
-    def phasor(self, name):
-        """Complex peak amplitude at f0."""
-        return 2.0 * np.mean(self.samples(name) * self.rotation)
+    def phasor(self, name, order=1):
+        """Complex peak amplitude at order times f0."""
+        if order < 1 or order != int(order):
+            raise MeasurementError(f"harmonic order {order} is not a whole number of 1 or more")
+        return 2.0 * np.mean(self.samples(name) * self.rotation ** int(order))
 
     def mean_product(self, first, second):
         return float(np.mean(self.samples(first) * self.samples(second)))

@@ -3,6 +3,7 @@ import pytest
 
 from measure import MeasurementError
 from measure import pcomp
+from measure.waveform import F0
 from test_waveform import staircase, write_table
 
 DRIVES = [-25, -4, -3, -2, -1, 0]
@@ -16,6 +17,27 @@ def table(tmp_path, name="pcomp.dat", drives=DRIVES, compression=COMPRESSION, **
     gains = [GAIN - value for value in compression]
     options.setdefault("ipa", IPA[: len(drives)])
     return write_table(tmp_path / name, staircase(drives, gains, **options))
+
+
+# harmonics of vout for each step, dBc; the fourth stands above both so that a wrong order shows
+LEVELS = {2: [-40, -30, -28, -26, -23, -20], 3: [-60, -45, -42, -39, -33, -30], 4: [-12] * 6}
+
+
+def with_harmonics(columns, levels=LEVELS, drives=DRIVES, compression=COMPRESSION, cycles=60, early_db=0.0):
+    """The staircase's vout again, with each harmonic at its level against the step's fundamental.
+
+    Before the last third of each step the harmonics stand early_db higher."""
+    time = columns["time"]
+    step = np.minimum((time * F0 // cycles).astype(int), len(drives) - 1)
+    early = time * F0 - step * cycles < 2 * cycles // 3
+    pout = 1e-3 * 10 ** ((np.asarray(drives, float) + GAIN - np.asarray(compression, float)) / 10)
+    peak = np.sqrt(2 * 50 * pout)[step]
+    phase = 2 * np.pi * F0 * time
+    vout = peak * np.sin(phase - 0.7)
+    for order, dbc in levels.items():
+        level = np.asarray(dbc, float)[step] + np.where(early, early_db, 0.0)
+        vout = vout + peak * 10 ** (level / 20) * np.cos(order * phase + 0.4 * order)
+    return {**columns, "vout": vout}
 
 
 def expected_pae(step):
@@ -37,6 +59,50 @@ def test_known_compression_point(tmp_path):
     assert (figures["bracket_lower_dbm"], figures["bracket_upper_dbm"]) == pytest.approx((-2, -1), abs=0.01)
     pae = expected_pae(3) + (expected_pae(4) - expected_pae(3)) / 3
     assert figures["pae_pct"] == pytest.approx(pae, rel=3e-3)
+
+
+def test_harmonics_at_compression_point(tmp_path):
+    columns = with_harmonics(staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA))
+    figures = pcomp.measure([str(write_table(tmp_path / "harmonics.dat", columns))])
+
+    # a third of the way from -2 dBm to -1 dBm, as the power figures are read
+    assert figures["h2_dbc"] == pytest.approx(-26 + 3 / 3, abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(-39 + 6 / 3, abs=0.05)
+
+
+def test_harmonics_follow_their_own_steps(tmp_path):
+    # h2 falls with drive and h3 rises, so a swapped order or a reversed interpolation shows
+    levels = {2: [-20, -22, -24, -27, -33, -36], 3: [-50, -44, -40, -38, -32, -28]}
+    columns = with_harmonics(staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA), levels)
+    figures = pcomp.measure([str(write_table(tmp_path / "crossed.dat", columns))])
+
+    assert figures["h2_dbc"] == pytest.approx(-27 - 6 / 3, abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(-38 + 6 / 3, abs=0.05)
+
+
+def test_harmonics_from_last_third(tmp_path):
+    columns = with_harmonics(staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA), early_db=6.0)
+    figures = pcomp.measure([str(write_table(tmp_path / "early.dat", columns))])
+    assert figures["h2_dbc"] == pytest.approx(-25, abs=0.05)
+    assert figures["h3_dbc"] == pytest.approx(-37, abs=0.05)
+
+
+def test_harmonics_without_output(tmp_path):
+    columns = staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
+    columns["vout"] = np.zeros_like(columns["time"])
+    assert pcomp.main([str(write_table(tmp_path / "silent.dat", columns))]) != 0
+
+
+def test_garbled_harmonic_table(tmp_path, capsys):
+    columns = with_harmonics(staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA))
+    path = write_table(tmp_path / "garbled.dat", columns)
+    lines = path.read_text().splitlines()
+    lines[3000] = lines[3000][:30] + " #" + lines[3000][32:]
+    path.write_text("\n".join(lines) + "\n")
+    assert pcomp.main([str(path)]) != 0
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert ":3001:" in captured.err
 
 
 def test_first_crossing_is_used(tmp_path):
@@ -74,6 +140,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
         "dc_power_p1db_mw",
         "bracket_lower_dbm",
         "bracket_upper_dbm",
+        "h2_dbc",
+        "h3_dbc",
     ]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(P1DB, abs=0.01)
 

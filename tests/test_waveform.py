@@ -91,6 +91,20 @@ def test_known_powers(tmp_path):
     assert window.dc_power() == pytest.approx(0.018 + 0.066, rel=1e-9)
 
 
+def test_harmonic_phasor(tmp_path):
+    columns = sine_table()
+    phase = 2 * np.pi * F0 * columns["time"]
+    columns["vout"] = 0.5 * np.cos(phase + 1.0) + 0.05 * np.cos(2 * phase - 0.3) + 0.02 * np.cos(3 * phase + 0.6)
+    window = Window(read_table(write_table(tmp_path / "harmonics.dat", columns)), 5 / F0, 20)
+
+    assert window.phasor("vout") == pytest.approx(0.5 * np.exp(1.0j), abs=1e-3)
+    assert window.phasor("vout", 2) == pytest.approx(0.05 * np.exp(-0.3j), abs=1e-3)
+    assert window.phasor("vout", 3) == pytest.approx(0.02 * np.exp(0.6j), abs=1e-3)
+    for order in (0, 1.5):
+        with pytest.raises(MeasurementError, match="harmonic order"):
+            window.phasor("vout", order)
+
+
 def test_columns_by_name(tmp_path):
     columns = sine_table()
     columns["extra"] = np.full_like(columns["time"], 9.0)
