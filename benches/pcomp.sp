@@ -3,6 +3,7 @@ TROPA high-range compression staircase at 2.45 GHz
 .include ../build/xschem/tropa_ism.spice
 .include ../build/xschem/tropa_cell.spice
 .include ../build/xschem/tropa_osm.spice
+.include ../build/xschem/tropa_hf.spice
 .include ../build/xschem/tropa_bias.spice
 .include ../spice/tropa_core.spice
 .include ../spice/tropa_rf.spice

@@ -4,7 +4,8 @@
 xdrv rf_in bias_en idrv drv_out vdd vss tropa_drv
 xism drv_out vbias_a vbias_b high_en_n gate_a gate_b vss tropa_ism
 xcore gate_a gate_b drain vcg vss tropa_core
-xosm drain vdd_pa rf_out tropa_osm
+xosm drain vdd_pa osm_out tropa_osm
+xhf osm_out rf_out vss tropa_hf
 xbias iref vdd vdd_pa vss bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv tropa_bias
 
 * estimated wire loads between the blocks until they are drawn
@@ -19,6 +20,8 @@ cw_gate_a gate_a vss 14.4f
 cw_gate_b gate_b vss 11.9f
 * drain: metal 4, 10 um wide, 160 um from the core's drain edge to Lo and Co
 cw_drain drain vss 25.2f
+* osm_out: metal 4, 10 um wide, 30 um from Co to the harmonic filter's first capacitor
+cw_osm_out osm_out vss 4.7f
 * rf_out: metal 4, 10 um wide, 150 um from the output network to the pad
 cw_rf_out rf_out vss 23.6f
 .ends tropa_rf
