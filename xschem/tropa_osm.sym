@@ -18,7 +18,7 @@ L 4 -90 0 -70 0 {}
 B 5 -92.5 -2.5 -87.5 2.5 {name=vdd_pa dir=inout}
 T {vdd_pa} -65 -4 0 0 0.2 0.2 {}
 L 4 70 -20 90 -20 {}
-B 5 87.5 -22.5 92.5 -17.5 {name=rf_out dir=inout}
-T {rf_out} 65 -24 0 1 0.2 0.2 {}
+B 5 87.5 -22.5 92.5 -17.5 {name=osm_out dir=inout}
+T {osm_out} 65 -24 0 1 0.2 0.2 {}
 T {@symname} 0 20 0 0 0.25 0.25 {hcenter=true}
 T {@name} 70 -55 0 1 0.2 0.2 {}
