@@ -3,6 +3,7 @@ import sys
 
 from .cli import run, run_dir_file
 from .staircase import CYCLES_PER_STEP, COLUMNS, at_drive, compression_point, measure_steps
+from .pcomp import harmonics_dbc
 from .waveform import F0, read_table
 
 
@@ -24,12 +25,16 @@ def measure(argv=None):
     low_path = options.low or run_dir_file("low_low.dat")
 
     high = measure_steps(read_table(high_path, COLUMNS), options.f0, options.cycles, options.start)
-    low = measure_steps(read_table(low_path, COLUMNS), options.f0, options.cycles, options.start)
+    low_table = read_table(low_path, COLUMNS)
+    low = measure_steps(low_table, options.f0, options.cycles, options.start)
 
     drive = compression_point(high, high_path)
     high_pout = at_drive(high, high.pout_dbm, drive, high_path)
     low_pout = at_drive(low, low.pout_dbm, drive, low_path)
-    return {"drop_db": high_pout - low_pout, "p1db_dbm": high_pout}
+    harmonics = harmonics_dbc(low_table, len(low.drive_dbm), options.f0, options.cycles, options.start)
+    figures = {"drop_db": high_pout - low_pout, "p1db_dbm": high_pout}
+    figures.update({f"low_h{order}_dbc": at_drive(low, levels, drive, low_path) for order, levels in harmonics.items()})
+    return figures
 
 
 def main(argv=None):

@@ -38,7 +38,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert low.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["drop_db", "p1db_dbm"]
+    assert [line.split(" = ")[0] for line in lines] == ["drop_db", "p1db_dbm", "low_h2_dbc", "low_h3_dbc"]
 
 
 def test_unsettled_low_table(tmp_path):
@@ -62,3 +62,22 @@ def test_low_table_short_of_drive(tmp_path):
     low_path = write_table(tmp_path / "low_low.dat", staircase(DRIVES[:3], LOW_GAINS[:3], seed=2))
     with pytest.raises(MeasurementError, match="outside the steps"):
         low.measure([str(high_path), str(low_path)])
+
+
+def test_low_range_harmonics(tmp_path):
+    import numpy as np
+
+    from measure.waveform import F0
+
+    high_path, _ = tables(tmp_path)
+    columns = staircase(DRIVES, LOW_GAINS, seed=2)
+    time = columns["time"]
+    step = np.minimum((time * F0 // 60).astype(int), len(DRIVES) - 1)
+    peak = np.sqrt(2 * 50 * 1e-3 * 10 ** ((np.asarray(DRIVES, float) + np.asarray(LOW_GAINS)) / 10))[step]
+    columns["vout"] = columns["vout"] + peak * 10 ** (-35 / 20) * np.cos(3 * 2 * np.pi * F0 * time + 0.2)
+    low_path = write_table(tmp_path / "low_low.dat", columns)
+
+    # the staircase carries its second harmonic at 0.3 of the fundamental
+    figures = low.measure([high_path, str(low_path)])
+    assert figures["low_h2_dbc"] == pytest.approx(20 * np.log10(0.3), abs=0.05)
+    assert figures["low_h3_dbc"] == pytest.approx(-35.0, abs=0.05)
