@@ -4,6 +4,7 @@ TROPA bias with its loads, through enable, a loop step, both ranges and disable
 .include ../build/xschem/tropa_ism.spice
 .include ../build/xschem/tropa_cell.spice
 .include ../build/xschem/tropa_osm.spice
+.include ../build/xschem/tropa_hf.spice
 .include ../spice/tropa_core.spice
 
 .param vdd=1.8 vdd_pa=3.3
@@ -34,7 +35,8 @@ xdrv rf_in bias_en idrv drv_out drv_supply 0 tropa_drv
 rsrc rf_in 0 50
 xism drv_out vbias_a vbias_b high_en_n gate_a gate_b 0 tropa_ism
 xcore gate_a gate_b drain vcg 0 tropa_core
-xosm drain cells rf_out tropa_osm
+xosm drain cells osm_out tropa_osm
+xhf osm_out rf_out 0 tropa_hf
 rload rf_out 0 50
 
 * loop step: 5 uA drawn from the replica drain from 3 us to 3.5 us

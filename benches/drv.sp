@@ -3,6 +3,7 @@ TROPA driver from a 50 ohm source into the interstage and the sixteen cells
 .include ../build/xschem/tropa_ism.spice
 .include ../build/xschem/tropa_cell.spice
 .include ../build/xschem/tropa_osm.spice
+.include ../build/xschem/tropa_hf.spice
 .include ../build/xschem/tropa_bias.spice
 .include ../spice/tropa_core.spice
 
@@ -31,7 +32,8 @@ xdrv rf_in bias_en idrv drv_out drv_supply 0 tropa_drv
 * its load as in the amplifier
 xism drv_out vbias_a vbias_b high_en_n gate_a gate_b 0 tropa_ism
 xcore gate_a gate_b drain vcg 0 tropa_core
-xosm drain vdd_pa rf_out tropa_osm
+xosm drain vdd_pa osm_out tropa_osm
+xhf osm_out rf_out 0 tropa_hf
 rload rf_out 0 50
 xbias iref vdd vdd_pa 0 bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv tropa_bias
 
