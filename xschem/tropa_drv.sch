@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 320 220 0 1 {name=lM1d lab=drv_out}
 C {devices/lab_pin.sym} 280 250 0 0 {name=lM1g lab=gate}
 C {devices/lab_pin.sym} 320 280 0 1 {name=lM1s lab=vss}
 C {devices/lab_pin.sym} 320 250 0 1 {name=lM1b lab=vss}
-T {gm of 40 mS or more at every corner at 4.5 mA, narrow enough that its current swing stays below the bias at the P1dB drive} 390 240 0 0 0.2 0.2 {}
+T {gm of 45 to 71 mS over the corners at 4.5 mA: the least width that keeps 40 mS at ss hot, since every extra mS is more current swing for the source to carry} 390 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 150 150 0 0 {name=R1
 W=5.73
 L=2.95
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 320 -280 0 1 {name=lM2d lab=vdd}
 C {devices/lab_pin.sym} 280 -250 0 0 {name=lM2g lab=idrv}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=lM2s lab=idrv}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=lM2b lab=vdd}
-T {diode for the copy of iref from the bias; low threshold, so that the bias copy below it keeps 0.5 V at 1.62 V and ss cold} 390 -260 0 0 0.2 0.2 {}
+T {diode for the copy of iref from the bias; a low-threshold device, so that the copy below it keeps 0.57 V at 1.62 V and ss cold} 390 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -100 0 0 {name=M3
 L=1
 W=720
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=lM3d lab=vdd}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=lM3g lab=idrv}
 C {devices/lab_pin.sym} 320 -70 0 1 {name=lM3s lab=drv_out}
 C {devices/lab_pin.sym} 320 -100 0 1 {name=lM3b lab=vdd}
-T {the load: 90 x the diode, 4.5 mA; L of 1 um holds the ratio from 0.8 to 1.3 V across it, and its gate area decouples idrv} 390 -110 0 0 0.2 0.2 {}
+T {the load, 90 x the diode, 4.5 mA: it takes none of the signal current that a resistor would, and keeps 0.76 V at 1.62 V; L of 1 um holds the ratio within 6 % and its gate area decouples idrv} 390 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -400 0 0 {name=M4
 L=0.15
 W=2

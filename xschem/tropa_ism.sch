@@ -18,7 +18,7 @@ T {Cs 0.47 pF, steps the driver's load up to the gates of the extracted core} 40
 C {devices/ind.sym} 200 0 0 0 {name=L1 value=5.0n m=1}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l10 lab=gate_a}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l11 lab=li_loss}
-T {Li 5.0 nH, closer to resonance with the gates than the drain load needs, so the driver sees 270 ohm and less of its current is lost in Rf} 240 -10 0 0 0.2 0.2 {}
+T {Li 5.0 nH, near resonance with the gates, so the driver sees 250 ohm at tt and puts more of its current into the gates than into Rf} 240 -10 0 0 0.2 0.2 {}
 C {devices/res.sym} 200 100 0 0 {name=R1 value=7.70 m=1}
 C {devices/lab_pin.sym} 200 70 0 0 {name=l12 lab=li_loss}
 C {devices/lab_pin.sym} 200 130 0 0 {name=l13 lab=vbias_a}
