@@ -21,8 +21,15 @@ from measure.waveform import F0, Z0, dbm, read_table  # noqa: E402
 from stress import check_corner_supplies, expected_supplies, simulate, staircase_deck  # noqa: E402
 
 # fitting steps half a dB off the reference staircase's, up to -1.5 dBm so that 3 dB beyond the
-# transistors' P1dB drive (-2.96 dBm at ff_hot) lies well inside them
-FIT_STEPS_DBM = (-24.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -4.5, -3.5, -2.5, -1.5)
+# transistors' P1dB drive (-2.96 dBm at ff_hot) lies well inside them; 1 dB apart where the P1dB
+# drive falls at some corner, 2 dB apart below and above
+FIT_STEPS_DBM = (-24.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -3.5, -1.5)
+
+# the reference staircase holds the small-signal step and four whole-dBm steps 1 dB apart around
+# the model's own P1dB drive, so that it brackets the transistors' with three steps fewer than the
+# compression bench's eight
+SMALL_SIGNAL_DBM = -25.0
+REFERENCE_STEPS = 4
 
 # the low range is fitted up to -4.5 dBm, 3.7 dB and more beyond its own P1dB drive, which saves
 # the back chain's three costliest steps
@@ -30,11 +37,11 @@ TOP_STEP_DBM = {"high": -1.5, "low": -4.5}
 LEAST_OFFSET_DB = 0.25
 OVERDRIVE_DB = 3.0
 
-# the back chain's output lies within 0.002 dB of its cycles 21 to 40 after 20 cycles, so its steps
-# are 30 cycles with the last 10 measured
+# the back chain's output over cycles 16 to 25 of a step lies within 0.01 dB of cycles 21 to 30
+# (tt, after the jump from the small-signal step), so its steps are 25 cycles with the last 10 measured
 FRONT_CYCLES = 60
 FRONT_MEASURED = 20
-BACK_CYCLES = 30
+BACK_CYCLES = 25
 BACK_MEASURED = 10
 SINGLE_CYCLES = 60
 SETTLING_LIMIT_DB = 0.05
@@ -246,12 +253,27 @@ def transient(folder, header, netlist, halves, what, blocks, columns, cycles):
     return read_table(folder / f"{what}.dat", tuple(columns))
 
 
-def reference_steps(path):
-    """Drive steps of the reference staircase file, dBm."""
-    found = [float(value) for value in re.findall(r"\bp\d+=([-+]?\d+(?:\.\d*)?)", path.read_text())]
-    if not found:
-        raise MeasurementError(f"{path}: no drive steps p0, p1, ...")
-    return found
+def reference_drives(drive_model):
+    """Drive steps of the reference staircase, dBm: the small-signal step, then whole dBm around the model's P1dB drive."""
+    first = np.floor(drive_model) - 1
+    return [SMALL_SIGNAL_DBM] + [float(first + index) for index in range(REFERENCE_STEPS)]
+
+
+def reference_deck(header, netlist, drives):
+    """The compression bench's deck with a staircase of the given steps in place of its own."""
+    source = "\n".join([
+        f"vamp envelope 0 {pwl([amplitude(drive) for drive in drives], CYCLES_PER_STEP)}",
+        "bsrc src 0 v=v(envelope)*sin(2*pi*f0*time)",
+        "rsrc src rf_in_s 50",
+        "vsense rf_in_s rf_in 0",
+        "rload rf_out 0 50",
+    ])
+    stop = f"{(len(drives) * CYCLES_PER_STEP + 0.08) / F0:.6g}"
+    text, count = re.subn(r"(?m)^\.include \S*/benches/staircase\.spice$", source, staircase_deck(header, netlist))
+    text, stops = re.subn(r"(?m)^tran 6\.4p \S+$", f"tran 6.4p {stop}", text)
+    if count != 1 or stops != 1:
+        raise MeasurementError("the compression deck has no single staircase include and tran line to replace")
+    return text
 
 
 def blocks_at_drive(folder, header, netlist, halves):
@@ -332,11 +354,12 @@ def compile_and_run(folder, name, options, parameters):
         raise MeasurementError(f"vvp {name} failed: {(done.stderr or done.stdout).strip()[:400]}")
 
 
-def transistors(folder, header, netlist):
-    """High-range compression staircase of the whole amplifier, with each step's rail currents."""
+def transistors(folder, header, netlist, drives):
+    """High-range compression staircase of the whole amplifier at the given steps, with each step's rail currents."""
     folder = folder / "staircase"
     folder.mkdir(exist_ok=True)
-    run(folder, "staircase", staircase_deck(header, netlist), header)
+    offset_steps(FIT_STEPS_DBM, drives, LEAST_OFFSET_DB)
+    run(folder, "staircase", reference_deck(header, netlist, drives), header)
     table = read_table(folder / "pcomp.dat", COLUMNS)
     check_supplies(table, {"vdd": float(os.environ["SIGNOFF_VDD"]), "vpa": float(os.environ["SIGNOFF_VDD_PA"])})
     found = measure_steps(table)
@@ -364,20 +387,21 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     halves = split(netlist)
-    offset_steps(FIT_STEPS_DBM, reference_steps(ROOT / "benches/staircase.spice"), LEAST_OFFSET_DB)
-
-    # the transistors' P1dB drive; a slip that removes their compression leaves the model's alone
-    staircase, staircase_currents = transistors(folder, header, netlist)
-    try:
-        drive_transistors = compression_point(staircase, "staircase")
-    except MeasurementError as problem:
-        drive_transistors = None
-        print(f"the transistors' staircase gives no P1dB drive: {problem}")
 
     parameters = blocks_at_drive(folder, header, netlist, halves)
     if sorted(parameters) != sorted(model_parameters()):
         raise MeasurementError("the block runs gave other parameters than the model takes")
     drive_model = rapp_compression_drive(parameters["GAIN_HIGH_DB"], parameters["PSAT_HIGH_DBM"], parameters["SMOOTH_HIGH"])
+
+    # the transistors' P1dB drive; a slip that moves their compression out of the steps leaves the model's alone
+    drives = reference_drives(drive_model)
+    print(f"reference staircase at {', '.join(f'{drive:g}' for drive in drives)} dBm")
+    staircase, staircase_currents = transistors(folder, header, netlist, drives)
+    try:
+        drive_transistors = compression_point(staircase, "staircase")
+    except MeasurementError as problem:
+        drive_transistors = None
+        print(f"the transistors' staircase gives no P1dB drive: {problem}")
     drive = drive_model if drive_transistors is None else drive_transistors
     overdrive = within_steps(drive + OVERDRIVE_DB, FIT_STEPS_DBM, f"{OVERDRIVE_DB:g} dB beyond the P1dB drive")
     low_steps = [step for step in FIT_STEPS_DBM if step <= TOP_STEP_DBM["low"]]

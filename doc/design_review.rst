@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had only the
 specification, the architecture and the locked limits, and a second reading
 of the plan added one case (DR11). The first circuit was then reviewed at
-its landing by reading its netlists and rerunning its benches (R1 to R13).
+its landing by reading its netlists and rerunning its benches (R1 to R13),
+and so was the signed-off amplifier (R14 to R25). The plan beyond the
+specification had a review of its own (DR12 to DR16).
 Each finding below names the bench, row or run that now covers it. Rows of
 signoff/tropa.toml run at the five locked corners on the extracted core;
 rows of signoff/crossings.toml run at the crossings of the passives with the
@@ -251,7 +253,11 @@ configuration holds, and by driving the amplifier into mismatched loads.
        element, then "Transient op started"), because those nodes were
        joined only by capacitors, and nothing refused such a log.
      - serious
-     - FIX_R14
+     - Every capacitor-only node of the model bench's decks (drv_out and
+       the series element's inner node) has 1 Gohm to ground in every
+       analysis, and every ngspice run of a command bench goes through
+       measure.runlog, which refuses a log holding "Transient op",
+       "stepping failed" or "singular matrix".
      - tests/test_runlog.py (a recorded log and each phrase alone); every
        command bench's ngspice run goes through measure.runlog
    * - R15
@@ -259,14 +265,24 @@ configuration holds, and by driving the amplifier into mismatched loads.
        nothing, so a low range fitted from the high-range chain and a
        vdd_pa law fitted to the vdd current still met model_agreement.
      - serious
-     - FIX_R15
-     - ROWS_R15 at every corner
+     - The bench runs the whole amplifier in the low range at the
+       high-range P1dB drive and reads both rails' currents in both
+       ranges, and prints the model's error against each. Each slip of
+       the review, made in a scratch copy, failed its row at tt (low range
+       6.27 dB, vdd_pa current 58 %).
+     - model_low_range (0.5 dB), model_vdd_current,
+       model_vdd_pa_current, model_vdd_current_low and
+       model_vdd_pa_current_low (5 %) at every corner
    * - R16
      - The agreement was nearly circular: the law was fitted on exactly the
        reference's drive steps, and the comparison was made at the model's
        own P1dB drive.
      - serious
-     - FIX_R16
+     - The blocks run their own drive steps half a dB off the reference's
+       (refused within 0.25 dB). The error is read at the transistors' P1dB
+       drive and at the model's own, and the larger stands. A whole-amplifier
+       run 3 dB beyond the transistors' P1dB drive gives a second error,
+       held to 0.5 dB by a row of the project's own.
      - model_agreement at every corner; pout_error_overdrive_db printed
    * - R17
      - The S-parameter sweep had one point inside 2.40 to 2.48 GHz and
@@ -281,14 +297,22 @@ configuration holds, and by driving the amplifier into mismatched loads.
      - The stretch row read 29.8 % at tt, missed by a choice of Cg rather
        than shown out of reach.
      - serious
-     - FIX_R18
+     - Met with the harmonic filter in place, by a driver that takes its
+       current source as its load at 4.5 mA and cells fed 1.75 times the
+       reference (design notes, driver load and the stretch PAE).
      - pae_at_p1db_stretch at tt
    * - R19
      - The driver's pfet current source kept 0.16 V at 1.62 V, and the
        driver drew 5.96 to 7.98 mA against the 8.5 mA that its mirror set.
      - moderate
-     - FIX_R19
-     - ROWS_R19
+     - The driver's pfet_01v8_lvt current source (720 um, L 1 um) is its
+       load, in place of RL, and keeps 0.76 V at ss_cold and 1.62 V. The drv
+       bench prints the current against its target (the reference times the
+       bias copy's and the source's ratios) at every corner. This departs
+       from the architecture's resistor load, because RL took about 39 % of
+       the driver's signal current and its drop left the source no
+       headroom.
+     - driver_current (within 10 %) and driver_gm at every corner
    * - R20
      - The stress runs checked settling on rf_out only, while vcg and the
        mid nodes still crept 1 to 2 mV per 10 cycles at cycle 80.
@@ -325,7 +349,10 @@ configuration holds, and by driving the amplifier into mismatched loads.
        drive and the third -25.7 dBc (-18.1 and -21.7 dBc at ff_cold),
        because the output network is a high-pass.
      - serious for a product
-     - FIX_R24
+     - tropa_hf, an elliptic low-pass after Co (shunt C, a series Lt-Ct
+       tank with its zero at 4.82 GHz, shunt C), with Co and Lo retuned so
+       that the drain keeps its load. It loses 0.33 dB at tt and 0.38 dB at
+       the capacitor-high corners (hf bench).
      - h2_dbc and h3_dbc at every corner and at the capacitor crossings;
        hf_loss at every corner; the datasheet's harmonics table
    * - R25

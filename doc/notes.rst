@@ -627,3 +627,135 @@ at every corner with no figure: the bench refused its own decks because the
 supply check followed .include files only inside the project and the deck's
 folder. In a fault's copy the corner header lies in neither once each run
 has a folder of its own. The check now follows the header's own folder too.
+
+Harmonic filter
+---------------
+
+The output network is a series-C, shunt-L high-pass, so the drain's
+harmonics reached rf_out almost unattenuated (about -16 dBc second and
+-25 dBc third at the P1dB drive). tropa_hf is an elliptic low-pass after Co:
+a shunt C1 of 0.50 pF, a series tank of Lt (1.23 nH at Q 10) with Ct
+(0.89 pF) across it, and a shunt C3 of 0.28 pF. The tank's zero sits at
+4.82 GHz, a little above the second harmonic, so that the two MIM edges
+(about -12 % and +12 %) keep the same suppression, and the low-pass corner
+near 4 GHz carries the third harmonic. Co (now 1.21 pF) and Lo (3.93 nH)
+were retuned so that the drain still sees about 103 ohm.
+
+The first cut was sized for 0.35 dB of loss at nominal and read 0.400 dB
+in the hf bench at the capacitor-high corners, where the tank's zero drops
+and adds both loss and mismatch. It is now sized against the worst loss over
+both MIM edges (0.378 dB). With Q-10 inductors the second-harmonic
+suppression left at the worse MIM edge rises with the worst-case loss
+(14.9 dB at 0.33 dB, 16.2 dB at 0.37 dB and 17.0 dB at 0.40 dB), and the
+chosen point leaves about 2.5 dB of margin on h2_dbc at its worst crossing.
+
+Two other sections were run and dropped. A shunt trap beside a series tank
+lost less (28.6 % PAE at tt before the driver change) and gave -39.7 dBc
+second and -41.5 dBc third, but it is a band-stop and raised the fourth
+harmonic to -24.6 dBc, above the -27.8 dBc with no filter at all, where the
+low-pass gives -37.5 dBc. A fifth-order section with two staggered tanks
+gained only 0.7 dB of second-harmonic suppression at the MIM edges for a
+third inductor. A drain trap alone was not built, for the reasons of DR12
+and DR13.
+
+The filter moved the drain's second-harmonic voltage from 0.23 to 0.35 V and
+the thick-oxide peak at ff_cold from 4.85 to 5.01 V (stress bench, before
+the driver change), inside the 7.0 V drain budget.
+
+Driver load and the stretch PAE
+-------------------------------
+
+At 1.62 V the driver's pfet_01v8 current source kept only 0.16 V across
+itself, so the driver drew 5.96 to 7.98 mA against 8.5 mA. At that operating
+point the load resistor RL also took about 39 % of the driver's signal
+current and Rf about 32 %, so only about 27 % reached the interstage, and
+the 7 mA driver cost 12.6 mW of the 72 mW drawn at P1dB at tt.
+
+The current source is now the driver's load. RL and its 10.8 pF bypass are
+gone, and a pfet_01v8_lvt source of 720 um at L = 1 um sets 90 times a
+50 uA copy of iref (4.5 mA, the budget) and keeps 0.76 V across itself at
+ss_cold and 1.62 V. M1 is 240 um, the narrowest that keeps gm at 40 mS at
+ss_hot, Rf is 240 ohm, and Li went from 4.4 to 5.0 nH, so that the driver
+sees about 250 ohm and gate_a follows the drive within 0.1 dB up to P1dB.
+The replica is fed 1.75 times the reference, which takes the cells from
+6.95 to 6.09 mA at tt, deeper in class AB. This departs from the
+architecture's resistor load, and the design review records it (R19).
+
+Failures met on the way:
+
+- With the source at 3.2 mA and Rf of 300 ohm the gain reached 25.4 dB, the
+  -11 dBm step of the staircase was already 1.3 dB compressed, and pcomp
+  refused the run. The gain is now set by Rf and Li.
+- A pfet_01v8 source at L 0.15 um read +85 % at ff_hot through DIBL. It is
+  now 1 um long.
+- A pfet_01v8 diode needed up to 1.37 V of gate drive at ss_cold, which left
+  the bias copy below it only 0.26 V and an error of -16 %. Both are
+  pfet_01v8_lvt.
+- The drv bench first printed a target of 1.25e5 mA, because a parameter is
+  not expanded inside .control. It now reads the reference from the current
+  source itself (@iiref[dc]).
+
+Attempts on the stretch row, PAE at tt without the harmonic filter (pcomp):
+
+1. Resistor load, 3.2 mA, RL 150 ohm and Rf 300 ohm: the drain clipped
+   0.22 V above its DC level, P1dB could not be bracketed, and PAE was
+   22.3 % at the -11 dBm step.
+2. Current-source load at 4.55 mA with Li 4.4 nH: 29.5 % (Rf 150 ohm) and
+   31.6 % (Rf 200 ohm).
+3. Li 5.0 nH with Rf 240 to 250 ohm: 32.4 to 32.5 %. Li 5.5 nH with Rf
+   300 ohm gave 31.6 %.
+4. The third with the replica fed 1.75 times the reference: 33.8 %. With the
+   harmonic filter in place the row reads 32.05 % at tt (pcomp, the first
+   run of the merged circuits).
+
+At 5.0 mA the driver gives 34.1 % at tt and compresses less than the cells,
+but 4.5 mA is the budget and leaves more thin-oxide margin, so it stays.
+
+Model bench: operating point, drives and run time
+-------------------------------------------------
+
+The model bench's back-chain transients left drv_out and the node inside
+the series element (between the DC block and a series capacitor) joined
+only by capacitors. 12 of its 15 runs in CI logged "singular matrix", failed
+gmin and source stepping and started from a transient operating point, and
+nothing refused such a log. Once the refusal was in place the bench stopped
+at tt on its own back_high log. Each such node now has 1 Gohm to ground in
+every analysis, and every ngspice run of a command bench goes through
+measure.runlog, which refuses "Transient op", "stepping failed" and
+"singular matrix".
+
+The agreement was nearly circular: the law was fitted on exactly the eight
+drive steps of the reference staircase, and compared at the model's own
+P1dB drive. The blocks now run their own steps, -24.5 dBm and then -10.5 to
+-1.5 dBm, half a dB off the reference's, and the bench refuses a fitted step
+within 0.25 dB of a reference step. The error is read at the transistors'
+P1dB drive and at the model's own, and the larger stands. A second error is
+read 3 dB beyond the transistors' P1dB drive, from a whole-amplifier run at
+exactly that drive, because the staircase's last step (-5 dBm) lies short of
+it at tt, ss_hot and ff_hot. The low range and both rails' currents are
+compared with whole-amplifier runs at the P1dB drive.
+
+The back chain is taken from tropa_rf by port name, so that tropa_hf and
+the wire loads join it as the amplifier has them, while a wiring slip in
+tropa_rf (the planted fault) stays out of the block runs. The output
+match's and the filter's ports are therefore named after the net between
+them (osm_out).
+
+With one ngspice run at a time the bench costs about 5 % more CPU than
+before but 5 to 6 minutes of wall time a corner. Ten back-chain steps of
+40 cycles made it about 45 % costlier, and each step was within 0.002 dB
+of its final value after 20 cycles, so the steps are 30 cycles with the
+last 10 measured, which moved the result by 0.002 dB.
+
+Stress settling
+---------------
+
+The stress runs checked settling on rf_out alone, and at cycle 80 vcg and
+the cascode gates still crept 1.6 to 2.3 mV per 10 cycles at ss_hot (high
+range), with a time constant of about 16 ns. The runs now last 100 cycles,
+and the level of every node whose peaks are read must move by 2 mV or less
+between the last two groups of 10 cycles (0.79 mV at ss_hot, stress bench
+at tt's design before the filter). The first version of the check averaged
+the raw samples, whose window fell up to a time step short of whole cycles,
+so the 3 V carrier on rf_out alone read 3.8 mV of change. The levels are now
+averaged over whole cycles resampled.

@@ -1,4 +1,5 @@
 import math
+import re
 
 import numpy as np
 import pytest
@@ -290,16 +291,28 @@ def bench_module():
     return module
 
 
-def test_bench_amplitude_and_reference_steps(tmp_path):
+def test_bench_amplitude_and_reference_steps():
     bench = bench_module()
     assert bench.amplitude(-10.0) == pytest.approx(0.2)
     assert bench.amplitude(0.0) == pytest.approx(0.4 ** 0.5)
-    path = tmp_path / "staircase.spice"
-    path.write_text(".param p0=-25 p1=-11 p2=-10.5\n.param a0={sqrt(p0)}\n")
-    assert bench.reference_steps(path) == [-25.0, -11.0, -10.5]
-    path.write_text(".param ts=1\n")
-    with pytest.raises(MeasurementError, match="no drive steps"):
-        bench.reference_steps(path)
+
+    # whole dBm around the model's drive, the drive itself between the second and third steps
+    assert bench.reference_drives(-7.7) == [-25.0, -9.0, -8.0, -7.0, -6.0]
+    assert bench.reference_drives(-9.0) == [-25.0, -10.0, -9.0, -8.0, -7.0]
+    assert bench.reference_drives(-6.07) == [-25.0, -8.0, -7.0, -6.0, -5.0]
+    offset_steps(bench.FIT_STEPS_DBM, bench.reference_drives(-7.7), bench.LEAST_OFFSET_DB)
+
+
+def test_reference_deck_holds_its_own_steps():
+    from measure.waveform import F0
+
+    bench = bench_module()
+    deck = bench.reference_deck("/corner/header.spice", "/run/cells.spice", [-25.0, -9.0, -8.0])
+    assert "staircase.spice" not in deck
+    assert deck.count("vamp envelope 0 pwl(") == 1
+    assert f"{bench.amplitude(-9.0):.6g}" in deck and f"{bench.amplitude(-8.0):.6g}" in deck
+    stop = float(re.search(r"(?m)^tran 6\.4p (\S+)$", deck)[1])
+    assert stop * F0 == pytest.approx(180.08, abs=1e-3)
 
 
 @pytest.mark.parametrize("line", [
