@@ -741,11 +741,22 @@ tropa_rf (the planted fault) stays out of the block runs. The output
 match's and the filter's ports are therefore named after the net between
 them (osm_out).
 
-With one ngspice run at a time the bench costs about 5 % more CPU than
-before but 5 to 6 minutes of wall time a corner. Ten back-chain steps of
-40 cycles made it about 45 % costlier, and each step was within 0.002 dB
-of its final value after 20 cycles, so the steps are 30 cycles with the
-last 10 measured, which moved the result by 0.002 dB.
+With one ngspice run at a time the bench cost 4.5 to 5 minutes of wall time
+a corner (305 s at tt under CI's load), and the clean-clone CI run of
+482afb0 took 31.9 minutes, over the 30 minutes that CI aims at. signoff
+gives each of the three planted faults 2 of the 8 cores, so the wiring
+fault reran the model bench at five corners in three waves, 13 minutes
+after the rows were done. The bench now runs the blocks first and brackets
+the model's own P1dB drive with a reference staircase of five steps (the
+small-signal step and four whole-dBm steps 1 dB apart around that drive),
+which keeps the compression bench's 60-cycle steps and 1 dB spacing but
+drops three steps. The back chain is fitted on nine steps of 25 cycles with
+the last 10 measured: at tt a step's output over cycles 16 to 25 lies within
+0.01 dB of cycles 21 to 30. A corner now takes about 3.3 minutes with five
+corners side by side, and the wiring fault still reads 4.0 dB at ff_hot.
+A slip that moves the transistors' compression out of the five steps leaves
+the comparison at the model's own drive, where a difference of a dB or more
+in compression shows as an error above the limit.
 
 Stress settling
 ---------------
@@ -759,3 +770,23 @@ at tt's design before the filter). The first version of the check averaged
 the raw samples, whose window fell up to a time step short of whole cycles,
 so the 3 V carrier on rf_out alone read 3.8 mV of change. The levels are now
 averaged over whole cycles resampled.
+
+Merging the blocks
+------------------
+
+The harmonic filter, the driver and the model bench were built side by side
+and then merged. Three things broke at the merge and were mended:
+
+- The model bench joins its front and back halves by port name, and the
+  output match's output and the filter's input were named rf_out and in.
+  Both are now osm_out, the net between them in tropa_rf.
+- The two circuit faults were patches against the old output match and RF
+  top, so neither applied. Both were made again against the new files, and
+  the wiring fault still reads 4.0 dB on model_agreement at ff_hot.
+- The drv and bias benches loaded the output match straight with 50 ohm.
+  They now have the filter between, as the amplifier does.
+
+With the driver change the third harmonic rose from -35.1 to -32.5 dBc at tt
+(pcomp, merged circuits), because the cells run deeper in class AB and the
+driver no longer clips their gate swing, and it is the row with the least
+margin (see the datasheet's harmonics table).
