@@ -6,12 +6,13 @@ wireless microcontroller, on SKY130. In the high range all sixteen
 capacitively coupled cascode cells conduct and it delivers at least 9 dBm at
 1 dB compression into 50 ohm. In the low range cells 8 to 15 are held off and
 the output at the same drive falls by 4 to 8 dB, for short links at lower
-power. A resistive-feedback driver on the 1.8 V rail feeds the cells on the
-3.3 V rail through a series-C, shunt-L interstage, and a series-C, shunt-L
-output match presents the cells' optimum load to a 50 ohm antenna port. A
-replica-mirror bias sets every current from a 50 uA reference, and a
-registered control block turns the enable and range pins into bias enables on
-one clock edge.
+power. A resistive-feedback driver on the 1.8 V rail, loaded by its own
+current source, feeds the cells on the 3.3 V rail through a series-C,
+shunt-L interstage, and a series-C, shunt-L output match presents the cells'
+optimum load to an elliptic low-pass section that takes the second and third
+harmonics below -30 dBc ahead of the 50 ohm antenna port. A replica-mirror
+bias sets every current from a 50 uA reference, and a registered control
+block turns the enable and range pins into bias enables on one clock edge.
 
 .. image:: tropa_core.png
    :width: 60 %
@@ -20,8 +21,9 @@ The output cell array, tropa_core, is the drawn part of the IP (above, made
 by ``make picture`` from the GDS that ``make layout`` writes). Its sixteen
 cells stand in two rows of eight, groups A and B interleaved, with the gate
 manifolds entering from the left and the drain manifold leaving on the right.
-The inductors (Li of the interstage and Lo of the output match) are lumped
-models with a Q of 10 at 2.45 GHz and are placed outside the drawn core.
+The inductors (Li of the interstage, Lo of the output match and Lt of the
+harmonic filter) are lumped models with a Q of 10 at 2.45 GHz and are placed
+outside the drawn core.
 
 Pins
 ----
@@ -77,10 +79,10 @@ rst_n  en    range_lo  bias_en  high_en  State
 1      1     1         1        0        low range
 =====  ====  ========  =======  =======  ==========
 
-After bias_en rises, the bias settles within 101 ns at every corner (the
-bias bench's bias_startup, 66 to 101 ns; the specification allows 1 us), and
+After bias_en rises, the bias settles within 106 ns at every corner (the
+bias bench's bias_startup, 70 to 106 ns; the specification allows 1 us), and
 a range change settles within 50 ns (the bias bench's range_settle_ns, 28 to
-50 ns). Both come from the schematic of tropa_bias in the CI runs named
+49 ns). Both come from the schematic of tropa_bias in the CI runs named
 below. In the low range the interstage's shunt switch holds gate_b at vss
 for RF and DC, and cells 8 to 15 keep their cascode gates biased.
 
@@ -89,14 +91,13 @@ Figures and their sources
 
 Every figure below names its source. "Extracted core" means that tropa_core
 is simulated from its capacitance-only Magic extraction, with the driver,
-interstage, output match, bias and control block from their schematics (kit
-transistors, res_high_po and cap_mim_m3_1, lumped inductors with a Q of 10).
-"Model" means the real-number model below. The amplifier tables come from
-the CI run of ``signoff run signoff/tropa.toml`` on commit c5c7703, whose
-circuits are those of this release (the clean-clone CI run of commit 213bc6e
-printed the same figures), and the quiescent power from
-``signoff sim signoff/tropa.toml dc`` at the five corners on the same
-circuits (run build/datasheet/dc).
+interstage, output match, harmonic filter, bias and control block from their
+schematics (kit transistors, res_high_po and cap_mim_m3_1, lumped inductors
+with a Q of 10) and the estimated wire loads between them. "Model" means the
+real-number model below. Unless a table says otherwise, the figures come
+from the clean-clone CI run of commit 70bf149 (``.ci/run``, which runs
+``signoff run`` on each configuration), whose circuits are those of this
+release.
 
 High range
 ----------
@@ -107,52 +108,89 @@ tx (the whole IP with its control block, at -15 dBm of drive).
 ================================  =======  =======  =======  =======  =======  ===============
 Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-P1dB (dBm)                        13.35    11.94    13.33    13.34    14.28    9 or more
-drive at P1dB (dBm)               -7.73    -7.54    -8.85    -6.21    -9.46
-PAE at P1dB (%)                   29.8     26.1     33.2     26.7     32.0     20 or more
-DC power at P1dB (mW)             72.1     59.3     64.5     80.0     83.3
-gain, least in band (dB)          21.72    20.17    22.84    20.16    24.32    14 or more
-S11, worst in band (dB)           -12.2    -11.3    -11.5    -12.7    -11.1    -8 or less
-Rollett K, least 0.1-10 GHz       5.91     7.10     5.06     7.46     4.27     above 1
-abs(delta), most 0.1-10 GHz       0.867    0.815    0.837    0.890    0.918    below 1
-gain in tx at -15 dBm (dB)        21.97    20.38    23.16    20.49    24.58    14 or more
+P1dB (dBm)                        13.59    12.13    13.53    13.50    14.56    9 or more
+drive at P1dB (dBm)               -8.19    -8.41    -9.72    -6.46    -9.40
+PAE at P1dB (%)                   32.1     28.1     35.0     28.8     34.5     20 or more
+DC power at P1dB (mW)             70.9     57.8     64.1     77.0     82.5
+gain, least in band (dB)          22.49    21.26    23.94    20.62    24.67    14 or more
+S11, worst in band (dB)           -17.9    -16.5    -20.1    -16.0    -14.3    -8 or less
+Rollett K, least 0.1-10 GHz       4.70     5.66     4.26     5.47     3.52     above 1
+abs(delta), most 0.1-10 GHz       0.862    0.825    0.845    0.876    0.908    below 1
+gain in tx at -15 dBm (dB)        22.87    21.62    24.50    21.06    25.00    14 or more
 ================================  =======  =======  =======  =======  =======  ===============
 
-At tt the PAE at P1dB is 29.8 %, short of the specification's stretch goal
-of 30 %, which gates nothing.
+At tt the PAE at P1dB is 32.1 %, above the specification's stretch goal of
+30 %. Gain and input match are read from a linear sweep of 2.40 to 2.48 GHz
+in 5 MHz steps with both edges, and stability from 0.1 to 10 GHz at 100
+points a decade.
 
 Low range
 ---------
 
 Extracted core, benches low (the high-range staircase, then the low range at
 the same steps), sp and tx. The drop is the low range's output below the high
-range's at the high range's P1dB drive. The low range's own P1dB is read from
-the same runs (``make plots``, run build/plots/drive) and is not a row of the
-specification.
+range's at the high range's P1dB drive.
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-drop at high-range P1dB (dB)      6.32     6.97     6.34     6.27     5.34     4 to 8
-S11, worst in band (dB)           -13.4    -13.7    -13.8    -13.2    -11.2    -8 or less
-gain in tx at -15 dBm (dB)        15.77    13.73    16.36    15.18    19.06
-P1dB (dBm)                        6.6      4.1
+drop at high-range P1dB (dB)      6.12     6.84     5.84     6.32     5.17     4 to 8
+S11, worst in band (dB)           -25.7    -16.4    -25.2    -19.9    -15.2    -8 or less
+gain in tx at -15 dBm (dB)        16.96    15.04    17.97    15.95    19.84
+P1dB (dBm)                        7.1      4.6
 ================================  =======  =======  =======  =======  =======  ===============
+
+The low range's own P1dB is read from the same benches at tt and ss_hot
+(``make plots``, run build/plots/drive on commit 70bf149) and is not a row of
+the specification.
+
+Harmonics
+---------
+
+The second and third harmonics at rf_out are read against the carrier from
+the same last 20 cycles of each compression step, at the high-range P1dB
+drive, in the high range by the pcomp bench and in the low range by the low
+bench (extracted core, 50 ohm load). The harmonic filter alone (hf bench,
+between 50 ohm ports) loses 0.30 to 0.38 dB at 2.45 GHz.
+
+================================  =======  =======  =======  =======  =======  ===============
+Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
+================================  =======  =======  =======  =======  =======  ===============
+high range, 2nd (dBc)             -40.7    -34.0    -35.2    -34.6    -35.0    -30 or less
+high range, 3rd (dBc)             -32.4    -33.3    -30.8    -33.8    -32.6    -30 or less
+high range, 2nd (dBm)             -27.1    -21.9    -21.7    -21.1    -20.4
+high range, 3rd (dBm)             -18.8    -21.2    -17.3    -20.3    -18.0
+low range, 2nd (dBc)              -37.9    -31.2    -30.2    -33.7    -32.1
+low range, 3rd (dBc)              -36.3    -38.0    -40.2    -33.6    -35.8
+filter loss at 2.45 GHz (dB)      0.332    0.378    0.378    0.297    0.297    0.4 or less
+================================  =======  =======  =======  =======  =======  ===============
+
+The absolute levels are the high-range P1dB plus the level in dBc. Where a
+radiated limit of about -41 dBm applies around 4.9 and 7.35 GHz, an off-chip
+filter must still add the difference: at most 20.6 dB at the second harmonic
+(ff_cold) and 23.7 dB at the third (ss_cold), against about 38 dB at the
+second harmonic without tropa_hf. The crossings of the transistors with the
+MIM edges (signoff/crossings.toml) give at worst -33.3 dBc second (ff_cold,
+passives high) and -31.3 dBc third (ss_cold, passives low), and the third
+harmonic is the row with the least margin. The low range's harmonics are
+printed by the low bench and are not rows.
 
 Power
 -----
 
 Quiescent power is read in the high range with no RF, after power-up, reset
-and enable (bench dc, extracted core, run build/datasheet/dc). It includes
-the 50 uA reference, which the bench draws from vdd (90 uW at 1.8 V).
+and enable (``signoff sim signoff/tropa.toml dc`` at the five corners on
+commit 70bf149, run build/datasheet/dc, extracted core; CI runs the row at tt
+alone and gave the same 30.0 mW). It includes the 50 uA reference, which the
+bench draws from vdd (90 uW at 1.8 V).
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-from vdd (mW)                     13.14    10.66    10.06    16.30    15.17
-from vdd_pa (mW)                  24.23    20.49    19.69    29.01    28.58
-quiescent power (mW)              37.36    31.14    29.74    45.31    43.75    70 or less at tt
-off, in reset (mW)                0.092    0.083    0.083    0.103    0.102
+from vdd (mW)                     8.64     7.57     7.36     9.92     9.74
+from vdd_pa (mW)                  21.36    18.04    17.33    25.61    25.23
+quiescent power (mW)              30.00    25.61    24.69    35.53    34.97    70 or less at tt
+off, in reset (mW)                0.092    0.083    0.083    0.105    0.102
 ================================  =======  =======  =======  =======  =======  ===============
 
 Stress margins
@@ -166,12 +204,15 @@ gate-drain voltage of every nfet_01v8 and nfet_g5v0d10v5 of tropa_rf
 ================================  =======  =======  =======  =======  =======  ===============
 Figure, vdd_pa = 3.6 V            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-thin-oxide peak (V)               1.649    1.696    1.541    1.754    1.636    1.95
-thick-oxide peak (V)              4.416    3.972    4.476    4.401    4.859    5.5
+thin-oxide peak (V)               1.743    1.724    1.615    1.841    1.680    1.95
+thick-oxide peak (V)              4.764    4.370    4.992    4.562    5.130    5.5
 ================================  =======  =======  =======  =======  =======  ===============
 
-The least margins are 10 % on the thin oxide (ff_hot) and 12 % on the thick
-oxide (ff_cold).
+The least margins are 5.6 % on the thin oxide (ff_hot) and 6.7 % on the thick
+oxide (ff_cold). Each run lasts 100 cycles, and the level of every node read
+moves by at most 1.0 mV over its last 10 cycles. The driver's pfet_01v8_lvt
+current source is not a row's device; read from the same waveforms it holds
+at most 1.81 V source to drain and 1.00 V gate to drain (ff_hot, low range).
 
 Area
 ----
@@ -179,7 +220,8 @@ Area
 tropa_core is 12,724 um2 (signoff's LVS figure tropa_core.area_um2). It is
 the only drawn block. The driver, interstage, output match, bias and control
 block are delivered as schematics and synthesisable logic, and their area is
-not given here. The two inductors (4.4 nH and 3.8 nH) lie outside the core.
+not given here. The three inductors (Li 5.0 nH, Lo 3.93 nH and Lt 1.23 nH)
+lie outside the core.
 
 Curves
 ------
@@ -188,20 +230,21 @@ Curves
 
 Output power, gain and PAE against drive in both ranges at tt and ss_hot,
 made by ``make plots`` (doc/plots/drive.py on run build/plots/drive, which
-runs the pcomp and low benches on the extracted core at commit c68237e).
+runs the pcomp and low benches on the extracted core at commit 70bf149).
 
 .. image:: plot_sparameters.png
 
 S21, S11, Rollett K and abs(delta) from 0.1 to 10 GHz in both ranges at tt and
 ff_cold, made by ``make plots`` (doc/plots/sparameters.py on run
 build/plots/sparameters, the sp bench on the extracted core at commit
-c68237e).
+70bf149).
 
 .. image:: plot_cgsweep.png
 
 The cascode-gate capacitor Cg against both stress peaks, P1dB and PAE, made
 by doc/plots/cgsweep.py from the table that ``make cgsweep`` wrote on the
-extracted core. At 0.42 pF and 1.2 pF the sweep's ff_cold points were refused
+extracted core, on the circuits before the harmonic filter and the driver
+change (not rerun since). At 0.42 pF and 1.2 pF the sweep's ff_cold points were refused
 by the measurement, because the first drive step was already compressed, and
 they are not drawn.
 
@@ -223,61 +266,59 @@ quiescent value with the output amplitude::
 
 Off, and for 1 us (the specification's settling bound) after bias_en rises,
 the output is the drive times the isolation and the rails draw their off
-currents.
+currents. Its defaults are the model bench's fit at tt.
 
 The model bench fits these parameters at each corner from block runs, never
-from the whole amplifier. It measures the driver's output impedance and the
-input impedance of the interstage, core and output match in each range, runs
-the driver (with its bias) through the compression staircase into that input
-impedance, and runs the interstage, core and output match (with their bias)
-from a source with the driver's output impedance at the open-circuit voltage
-that the driver gave. The cascade of the two gives output power and phase at
-each step, and the rail currents come from each block's own supply. It then
-runs the model in Icarus at the model's own high-range P1dB drive (where the
-fitted law has lost 1 dB) and compares it with the whole amplifier's
-compression staircase, read at that drive between its 1 dB steps.
+from the whole amplifier. It splits tropa_rf at the driver's drain, measures
+the driver's output impedance and the input impedance of the blocks behind
+it (interstage, core, output match and harmonic filter, with their wire
+loads) in each range, runs the driver with its bias through its own
+staircase into that impedance, and runs the blocks behind it from a source
+with the driver's output impedance at the open-circuit voltage that the
+driver gave. The block steps lie half a dB off the reference's (-24.5, then
+-10.5 to -5.5 in 1 dB steps, -3.5 and -1.5 dBm). The whole amplifier then
+runs a reference staircase of the small-signal step and four whole-dBm
+steps around the model's own P1dB drive, a single drive 3 dB beyond the
+transistors' P1dB drive, and the low range at that drive, and the model runs
+in Icarus at the same drives. The agreement is the larger of the errors at
+the transistors' P1dB drive and at the model's own.
 
-The fitted parameters and the agreement at each corner, from the model bench
-run at the five corners on the circuits of this release (``signoff sim
-signoff/tropa.toml model``, run build/datasheet/model). The transistor
-figure is the whole amplifier's high-range staircase on the extracted core,
-read at the model's P1dB drive.
+Fitted parameters and errors at each corner, from the model bench in the CI
+run named above (extracted core for the transistor figures):
 
-=====================================  =======  =======  =======  =======  =======
-Parameter or figure                    tt       ss_hot   ss_cold  ff_hot   ff_cold
-=====================================  =======  =======  =======  =======  =======
-G, high range (dB)                     22.09    20.48    23.21    20.55    24.76
-P_sat, high range (dBm)                14.70    13.55    14.66    14.31    15.76
-s, high range                          2.54     2.28     2.51     3.08     2.44
-PHI_sat, high range (deg)              12.5     10.7     6.8      16.5     16.9
-G, low range (dB)                      16.02    14.01    16.56    15.34    19.42
-P_sat, low range (dBm)                 8.82     6.95     9.34     8.05     10.84
-I_q vdd, high range (mA)               7.24     6.52     6.14     8.18     7.60
-I_q vdd_pa, high range (mA)            7.15     6.63     6.38     7.89     7.85
-I_q vdd_pa, low range (mA)             3.66     3.44     3.17     4.06     3.91
-isolation, off (dB)                    -45.5    -47.5    -47.6    -44.1    -43.7
-P1dB drive of the model (dBm)          -7.78    -7.63    -8.98    -6.20    -9.51
-P1dB drive of the transistors (dBm)    -7.73    -7.54    -8.85    -6.21    -9.46
-transistors at that drive (dBm)        13.33    11.89    13.27    13.34    14.25
-model at that drive (dBm)              13.31    11.84    13.23    13.35    14.25
-model error (dB), limit 0.5            0.018    0.046    0.039    0.013    0.000
-=====================================  =======  =======  =======  =======  =======
-
-The driver's output impedance is 27.5 - j0.9 ohm at tt and the input
-impedance of the interstage is 116 + j41 ohm in the high range, so the driver
-drives the interstage nearly as a voltage source and the split at its drain
-holds into compression. The Rapp law fits the block cascade within
-0.07 dB and the current law within 0.08 mA in both ranges at every corner of
-that run.
+=====================================  =======  =======  =======  =======  =======  =======
+Parameter or figure                    tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
+=====================================  =======  =======  =======  =======  =======  =======
+G, high range (dB)                     22.87    21.61    24.30    21.14    25.01
+P_sat, high range (dBm)                14.71    13.38    14.75    14.43    15.95
+s, high range                          2.75     2.58     2.53     3.06     2.49
+PHI_sat, high range (deg)              7.6      7.5      2.9      10.6     7.3
+G, low range (dB)                      17.12    15.28    18.01    16.02    19.99
+P_sat, low range (dBm)                 8.50     6.57     9.32     7.67     10.63
+I_q vdd, high range (mA)               4.79     4.70     4.56     5.01     4.91
+I_q vdd_pa, high range (mA)            6.41     5.92     5.97     6.95     7.06
+I_q vdd_pa, low range (mA)             3.20     2.99     2.73     3.59     3.49
+isolation, off (dB)                    -42.2    -44.9    -44.7    -40.5    -39.8
+P1dB drive of the model (dBm)          -8.35    -8.59    -9.95    -6.68    -9.50
+P1dB drive of the transistors (dBm)    -8.19    -8.41    -9.72    -6.46    -9.40
+model error at P1dB (dB)               0.014    0.023    0.087    0.063    0.010    0.5
+model error 3 dB beyond (dB)           0.039    0.045    0.019    0.058    0.067    0.5
+low-range error at P1dB (dB)           0.003    0.018    0.008    0.012    0.010    0.5
+vdd current error, high (%)            0.07     0.05     0.00     0.06     0.07     5
+vdd_pa current error, high (%)         1.03     1.67     2.56     0.31     1.17     5
+vdd current error, low (%)             2.07     1.87     2.32     2.00     2.36     5
+vdd_pa current error, low (%)          1.85     2.21     2.20     1.94     1.24     5
+=====================================  =======  =======  =======  =======  =======  =======
 
 .. image:: plot_model.png
 
 The model's long record (output power, gain, AM-PM and vdd_pa current from
 -30 to +5 dBm of drive in both ranges, at tt and ss_hot, with the parameters
 that the model bench fitted there), made by ``make model-record`` (run
-build/model/record). These curves come from the model, not from
-transistors. The law was fitted on drive steps from -25 to -5 dBm, so the
-curves above -5 dBm of drive extrapolate it into saturation.
+build/model/record) on the circuits before the harmonic filter and the
+driver change, and not redrawn since. These curves come from the model, not
+from transistors, and above the fitted steps they extrapolate the law into
+saturation.
 
 Control block
 -------------
@@ -297,7 +338,8 @@ worst hold slack (ns)                    0.135 (fast)      0 or more
 DRC, routing and antenna violations      0                 0
 failed checks, control bench (RTL)       0 of 413          0
 failed checks, routed netlist            0 of 413          0
-unknown outputs after reset              0                 0
+unknown outputs after reset (RTL)        0 of 136          0
+unknown outputs after reset, routed      0 of 136          0
 =======================================  ================  ===============
 
 The control bench runs the model with its control block in Icarus through
@@ -305,25 +347,35 @@ reset, enable in each range, a range change while on, disable and a reset in
 the middle of a sequence, and checks bias_en, high_en, their complements,
 the output power and the rail currents after each step. The same bench runs
 again with the routed gate-level netlist and the kit's cell models in place
-of the RTL. The kit has no Liberty at 1.62 V or 1.98 V, so the flow's
-corners are the nearest that it ships.
+of the RTL, and so does the reset test. Both gate-level runs use the kit's
+functional cell models with a unit delay on every cell and no back-annotated
+timing, so they check the routed netlist's function, and the flow's slack
+rows carry its timing. The kit has no Liberty at 1.62 V or 1.98 V, so the
+flow's corners are the nearest that it ships.
 
 Limits of what was checked
 --------------------------
 
 * Only tropa_core is drawn and extracted, with capacitance only. The other
   blocks are simulated from their schematics, with the kit's junction areas
-  on every MOS, and the inductors are lumped models with a Q of 10.
+  on every MOS and estimated wire loads between them, and the inductors are
+  lumped models with a Q of 10.
+* The output is checked into 50 ohm only. Into a mismatched antenna the
+  cascode is overstressed (a 3:1 load at 3.6 V gives 5.94 V on the thick
+  oxide at tt), and the drain over-voltage protection that limits it is not
+  built yet.
 * The stress rows cover every nfet_01v8 and nfet_g5v0d10v5 of tropa_rf. They
   do not cover the control block's standard cells, whose nfet_01v8 devices
   hold the whole vdd (1.98 V at the fast corners, above 1.95 V) at rest. No RF
-  reaches those cells.
+  reaches those cells. Nor do they cover the driver's thin pfets, whose peaks
+  are given under the stress margins.
 * ngspice gives no noise in a transient, and no noise figure or output noise
   is given here.
 * The model holds at the supplies, temperature and 50 uA reference at which
-  it was fitted. It carries no memory effects, no harmonics and no
-  frequency dependence.
+  it was fitted, into 50 ohm. It carries no memory effects, no harmonics and
+  no frequency dependence.
 * The corners cross the transistors with the passives in the project's own
-  crossings configuration (P1dB 11.07 dBm and PAE 23.6 % at ss_hot with
-  resistors and capacitors low, and a drop of 7.34 dB at ff_hot with them
-  high), which runs only the rows that a crossing threatens.
+  crossings configuration (P1dB 11.64 dBm and PAE 26.9 % at ss_hot with
+  resistors and capacitors low, a drop of 7.15 dB at ff_hot with them high,
+  and the harmonics at both MIM edges), which runs only the rows that a
+  crossing threatens.

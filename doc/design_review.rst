@@ -319,13 +319,16 @@ configuration holds, and by driving the amplifier into mismatched loads.
      - minor
      - The stress runs last 100 cycles, and the level of every node whose
        peaks are read must move by 2 mV or less between the last two groups
-       of 10 cycles (0.8 mV at ss_hot, the worst found before the change).
+       of 10 cycles (at most 1.0 mV over the five corners in CI).
      - tests/test_stress.py; the stress rows at every corner
    * - R21
      - The model bench ran three ngspice processes at once inside one
        signoff worker and oversubscribed the cores in CI.
      - moderate
-     - The bench runs one ngspice at a time.
+     - The bench runs one ngspice at a time. To keep CI within 30 minutes
+       its reference staircase brackets the model's own P1dB drive with
+       five steps, and the back chain runs nine steps of 25 cycles (design
+       notes).
      - the clean-clone CI time in the README
    * - R22
      - Text out of step with the circuits (stress voltages read, the

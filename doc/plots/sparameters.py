@@ -22,6 +22,8 @@ def read_corner(run, corner):
     for name in ("high", "low"):
         path = folder / f"{name}.s2p"
         network = read_network(path)
+        band_path = folder / f"{name}_band.s2p"
+        band = read_network(band_path)
         rollett, delta = stability(network, path)
         # the same points as measure.sp takes for K and |delta|
         start, stop = STABILITY_HZ
@@ -33,8 +35,8 @@ def read_corner(run, corner):
             "stability_frequency": network.f[keep],
             "rollett": rollett,
             "delta": delta,
-            "gain_band": band_values(network.f, db(network.s[:, 1, 0]), BAND_HZ, path).min(),
-            "s11_band": band_values(network.f, db(network.s[:, 0, 0]), BAND_HZ, path).max(),
+            "gain_band": band_values(band.f, db(band.s[:, 1, 0]), BAND_HZ, band_path).min(),
+            "s11_band": band_values(band.f, db(band.s[:, 0, 0]), BAND_HZ, band_path).max(),
         }
         if not np.any(np.isfinite(rollett)):
             raise PlotError(f"{path}: Rollett K has no finite value")

@@ -4,30 +4,31 @@ TROPA is a two-range 2.4 GHz power amplifier for the radio of a wireless
 microcontroller, built on SKY130. It delivers at least +9 dBm at 1 dB
 compression into 50 ohm in the high range and a low range 4 to 8 dB lower for
 short links. A common-source driver with resistive feedback runs from the
-1.8 V rail at a current set from the reference, and feeds sixteen
-capacitively coupled cascode cells on the 3.3 V rail. Each cell is an
-nfet_01v8 under an nfet_g5v0d10v5 whose gate sits on a 0.15 pF capacitor to
-ground, so the cascode gate follows about 13 % of the drain swing and
-spreads the voltage across both devices. Series-C, shunt-L networks match
-the driver to the cells and the cells to 50 ohm, a replica-mirror bias sets
-the cell current from a 50 uA reference, and a small registered control
-block turns the enable and range pins into bias enables. The output cell
-array, tropa_core, is drawn in Magic and every amplifier figure is
-simulated on its extraction.
+1.8 V rail at 4.5 mA, set from the reference by a pfet current source that is
+also its load, and feeds sixteen capacitively coupled cascode cells on the
+3.3 V rail. Each cell is an nfet_01v8 under an nfet_g5v0d10v5 whose gate sits
+on a 0.15 pF capacitor to ground, so the cascode gate follows about 13 % of
+the drain swing and spreads the voltage across both devices. Series-C,
+shunt-L networks match the driver to the cells and the cells to 50 ohm, and
+an elliptic low-pass section after the output match takes the second and
+third harmonics below -30 dBc. A replica-mirror bias sets the cell current
+from a 50 uA reference, and a small registered control block turns the enable
+and range pins into bias enables. The output cell array, tropa_core, is drawn
+in Magic and every amplifier figure is simulated on its extraction.
 
 ## Block diagram
 
 ```
                  vdd                                    vdd_pa
                   |                                        |
-          current source (pfet)                           Lo (Q 10)
-                 RL                                        |
- rf_in --Cin--+--[M1]--+--Cs--+-- gate_a --[cells 0-7 ]--+-- drain --Co-- rf_out
-              |   Rf   |      |                          |
-              +--/\/\--+      Li (Q 10)  Cb   Rb         |
-                              |          +-- gate_b --[cells 8-15]
+        current source and load (pfet)                    Lo (Q 10)
+                  |                                        |
+ rf_in --Cin--+--[M1]--+--Cs--+-- gate_a --[cells 0-7 ]--+-- drain --Co--+--Lt||Ct--+-- rf_out
+              |   Rf   |      |                          |               |          |
+              +--/\/\--+      Li (Q 10)  Cb   Rb         |              C1         C3
+                              |          +-- gate_b --[cells 8-15]      vss        vss
                            vbias_a    vbias_b, low-range shunt to vss
- iref ------------------> [ tropa_bias ] --- vcg (on vdd_pa)
+ iref ------------------> [ tropa_bias ] --- vcg (on vdd_pa), idrv
  clk rst_n en range_lo --> [ tropa_ctrl ] --> bias_en, high_en and complements
 ```
 
@@ -38,10 +39,15 @@ simulated on its extraction.
 | Unit cell | tropa_cell | xschem/tropa_cell.sch |
 | Output cell array | tropa_core | spice/tropa_core.spice, drawn by layout/tropa_core.tcl |
 | Output match | tropa_osm | xschem/tropa_osm.sch |
+| Harmonic filter | tropa_hf | xschem/tropa_hf.sch |
 | Bias | tropa_bias | xschem/tropa_bias.sch |
 | Control | tropa_ctrl | rtl/tropa_ctrl.sv, mapped to sky130_fd_sc_hd |
 | RF top | tropa_rf | spice/tropa_rf.spice |
 | Top | tropa | spice/tropa.spice |
+
+Until the blocks other than tropa_core are drawn, tropa_rf carries estimated
+wire loads (14 to 25 fF) on the nets between them, taken from the kit's
+Magic capacitance rules and a floorplan's lengths that it states.
 
 ## Ports
 
@@ -61,77 +67,100 @@ simulated on its extraction.
 ## Results
 
 Every figure below comes from the clean-clone CI run of `.ci/run` on commit
-213bc6e (1,162 s on 8 cores, all three configurations SIGNOFF PASS), over the
+70bf149 (1,344 s on 8 cores, all three configurations SIGNOFF PASS), over the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
-ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. The amplifier's
-figures are the same to the last printed digit as in the CI run of commit
-c5c7703, whose circuits are the same. tropa_core is simulated from its
-extraction (capacitance only, Magic), and the driver, interstage, output
-match, bias and control block from their schematics (kit transistors,
-res_high_po and cap_mim_m3_1, ideal inductors with a Q of 10). signoff labels
+ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. The commit after
+it sets the model's default parameters to that run's tt fit and mends text,
+and the logic bench, the only bench that reads those defaults, was rerun on
+it (0 of 413 checks failed). tropa_core is simulated from its extraction
+(capacitance only, Magic), and the driver, interstage, output match,
+harmonic filter, bias and control block from their schematics (kit
+transistors, res_high_po and cap_mim_m3_1, and inductors as an ideal L in
+series with the resistance that gives a Q of 10 at 2.45 GHz). signoff labels
 these runs "schematic" because most of their cells are. The model and logic
 rows come from Icarus and from the OpenROAD flow. The worst corner is named.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| p1db_high | 9 dBm or more | 11.94 dBm | ss_hot | pcomp |
-| p1db_high_mismatch | 9 dBm or more | 13.00 dBm | tt, 8 fixed-seed samples | pcomp |
-| pae_at_p1db | 20 % or more | 26.1 % | ss_hot | pcomp |
-| pae_at_p1db_stretch | 30 % (stretch) | 29.8 %, missed | tt | pcomp |
-| gain_high | 14 dB or more | 20.16 dB | ff_hot | sp |
-| s11_high | -8 dB or less | -11.1 dB | ff_cold | sp |
-| s11_low | -8 dB or less | -11.2 dB | ff_cold | sp |
-| stability_k | above 1 | 4.27 | ff_cold | sp |
-| stability_delta | below 1 | 0.918 | ff_cold | sp |
-| low_range_drop | 4 to 8 dB | 5.34 to 6.97 dB | ff_cold, ss_hot | low |
-| stress_thin_oxide | 1.95 V or less | 1.754 V | ff_hot at 3.6 V | stress |
-| stress_thick_oxide | 5.5 V or less | 4.859 V | ff_cold at 3.6 V | stress |
-| quiescent_power | 70 mW or less | 37.4 mW | tt | dc |
-| bias_loop_stability | 20 % or less | 0.44 % | ff_hot | bias |
-| bias_startup | 1000 ns or less | 101 ns | ss_hot | bias |
-| main_function_typical | 14 dB or more | 22.0 dB | tt | tx |
-| main_function | 14 dB or more | 20.4 dB | ss_hot | tx |
-| driver_gm (own row) | 40 mS or more | 62.2 mS | ss_hot | drv |
-| model_agreement | 0.5 dB or less | 0.046 dB | ss_hot | model |
+| p1db_high | 9 dBm or more | 12.13 dBm | ss_hot | pcomp |
+| p1db_high_mismatch | 9 dBm or more | 13.28 dBm | tt, 8 fixed-seed samples | pcomp |
+| pae_at_p1db | 20 % or more | 28.1 % | ss_hot | pcomp |
+| pae_at_p1db_stretch | 30 % (stretch) | 32.1 % | tt | pcomp |
+| gain_high | 14 dB or more | 20.62 dB | ff_hot | sp |
+| s11_high | -8 dB or less | -14.3 dB | ff_cold | sp |
+| s11_low | -8 dB or less | -15.2 dB | ff_cold | sp |
+| stability_k | above 1 | 3.52 | ff_cold | sp |
+| stability_delta | below 1 | 0.908 | ff_cold | sp |
+| low_range_drop | 4 to 8 dB | 5.17 to 6.84 dB | ff_cold, ss_hot | low |
+| stress_thin_oxide | 1.95 V or less | 1.841 V | ff_hot at 3.6 V | stress |
+| stress_thick_oxide | 5.5 V or less | 5.130 V | ff_cold at 3.6 V | stress |
+| quiescent_power | 70 mW or less | 30.0 mW | tt | dc |
+| bias_loop_stability | 20 % or less | 0.41 % | ff_hot | bias |
+| bias_startup | 1000 ns or less | 105 ns | ss_hot | bias |
+| main_function_typical | 14 dB or more | 22.9 dB | tt | tx |
+| main_function | 14 dB or more | 21.1 dB | ff_hot | tx |
+| model_agreement | 0.5 dB or less | 0.087 dB | ss_cold | model |
 | logic_bench | no failure | 0 of 413 checks | | logic |
 | logic_reset | no unknown output | 0 | | logic |
 | logic_setup_slack | 0 ns or more | 22.07 ns | slow corner, 5 % derate | flow |
 | logic_hold_slack | 0 ns or more | 0.135 ns | fast corner, 5 % derate | flow |
 | logic_violations | none | 0 | | flow |
-| logic_gate_bench (own row) | no failure | 0 of 413 checks | routed netlist | flow |
 
-The project's own configurations hold rows of their own, also met in that
-run:
+The project's own rows, also met in that run:
 
 | Configuration | Row | Limit | Figure |
 |---|---|---|---|
-| crossings | p1db_crossing | 9 dBm or more | 11.07 dBm (ss_hot, passives low) |
-| crossings | pae_crossing | 20 % or more | 23.6 % (ss_hot, passives low) |
-| crossings | low_range_drop_crossing | 4 to 8 dB | 7.34 dB (ff_hot, passives high) |
+| tropa | driver_gm | 40 mS or more | 44.6 mS (ss_hot) |
+| tropa | driver_current | within 10 % of its target | -5.7 to +4.6 % (ss_cold, ff_hot) |
+| tropa | h2_dbc | -30 dBc or less | -34.0 dBc (ss_hot) |
+| tropa | h3_dbc | -30 dBc or less | -30.8 dBc (ss_cold) |
+| tropa | hf_loss | 0.4 dB or less | 0.378 dB (ss corners, MIM high) |
+| tropa | model_overdrive | 0.5 dB or less | 0.067 dB (ff_cold) |
+| tropa | model_low_range | 0.5 dB or less | 0.018 dB (ss_hot) |
+| tropa | model_vdd_current, model_vdd_pa_current | 5 % or less | 0.07 %, 2.6 % (ss_cold) |
+| tropa | model_vdd_current_low, model_vdd_pa_current_low | 5 % or less | 2.4 % (ff_cold), 2.2 % (ss_hot) |
+| tropa | logic_gate_bench | no failure | 0 of 413 checks, routed netlist |
+| tropa | logic_gate_reset | no unknown output | 0, routed netlist |
+| crossings | p1db_crossing | 9 dBm or more | 11.64 dBm (ss_hot, passives low) |
+| crossings | pae_crossing | 20 % or more | 26.9 % (ss_hot, passives low) |
+| crossings | low_range_drop_crossing | 4 to 8 dB | 7.15 dB (ff_hot, passives high) |
+| crossings | h2_dbc_crossing | -30 dBc or less | -33.3 dBc (ff_cold, passives high) |
+| crossings | h3_dbc_crossing | -30 dBc or less | -31.3 dBc (ss_cold, passives low) |
 | core | drain_capacitance | 390 to 475 fF | 421 to 443 fF (extracted) |
 | core | drain_to_gate_a, drain_to_gate_b | 2 fF or less | 1.71 fF (extracted, ss_hot) |
 
+The third harmonic has the least margin of the amplifier's rows, 0.8 dB at
+ss_cold.
+
 The drawn core is 12,724 um2 (signoff's LVS figure tropa_core.area_um2),
 clean in DRC and matched in LVS. The four planted faults are caught in that
-run: a dropped digit in the output match's capacitor (by gain_high), the
-interstage's switch wired to high_en instead of high_en_n (by
-model_agreement, 4.2 to 5.9 dB), a copied reset line that leaves the range
-register out of reset (by logic_reset) and a drain strap left off the manifold (by
-LVS). A range change settles within 50 ns at every corner (the bias
-bench's range_settle_ns, 28 to 50 ns), and the tx bench checks each of its
-windows for settling.
+run: a dropped digit in the output match's capacitor (by gain_high, 7.3 to
+13.4 dB), the interstage's switch wired to high_en instead of high_en_n (by
+model_agreement, 3.7 to 5.7 dB), a copied reset line that leaves the range
+register out of reset (by logic_reset) and a drain strap left off the
+manifold (by LVS). A range change settles within 50 ns at every corner (the
+bias bench's range_settle_ns, 28 to 49 ns), the tx bench checks each of its
+windows for settling, and no ngspice log of a command bench in that run holds
+"Transient op".
 
 The stress rows cover every nfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5 of
-tropa_rf in both ranges. They do not cover the control block's standard
-cells, whose nfet_01v8 devices hold the whole vdd (1.98 V at the fast
-corners) at rest. No RF reaches those cells, and the kit's standard-cell
-netlists carry no junction areas.
+tropa_rf in both ranges. They do not cover the thin pfets (the driver's
+pfet_01v8_lvt current source and its pfet_01v8 enable switch). Read from the
+same runs' waveforms, the current source holds at most 1.81 V source to drain
+and 1.00 V gate to drain (ff_hot, low range). Neither do they cover the
+control block's standard cells, whose nfet_01v8 devices hold the whole vdd
+(1.98 V at the fast corners) at rest. No RF reaches those cells, and the
+kit's standard-cell netlists carry no junction areas.
+
+Into a mismatched antenna the cascode is still overstressed (3:1 at 3.6 V
+gives 5.94 V on the thick oxide at tt), so the drain over-voltage protection
+comes next. It stands in signoff/pending with the specification's ramp
+sequencer, the two parts not built yet.
 
 The datasheet, doc/datasheet.rst, gives every figure at each of the five
-corners, both ranges, the quiescent power, the stress margins, the area, the
-model and the control block's flow, with the run behind each figure.
-
-Only the stretch row stays open in signoff/pending, with its reason.
+corners, both ranges, the harmonics, the quiescent power, the stress margins,
+the area, the model and the control block's flow, with the run behind each
+figure.
 
 ## Commands
 
@@ -158,8 +187,8 @@ PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
 check`. On a clean clone with an empty HOME and 8 cores the whole of it took
-1,162 seconds, of which the rows of signoff/tropa.toml took 681 and its planted faults
-299.
+1,344 seconds (22 min 24 s), of which the rows of signoff/tropa.toml took 632
+and its planted faults 519, the two partly side by side.
 
 ## Repository
 
