@@ -22,7 +22,7 @@ from stress import check_corner_supplies, expected_supplies, simulate, staircase
 
 # fitting steps half a dB off the reference staircase's, up to -1.5 dBm so that 3 dB beyond the
 # transistors' P1dB drive (-2.96 dBm at ff_hot) lies well inside them; 1 dB apart where the P1dB
-# drive falls at some corner, 2 dB apart below and above
+# drive falls at some corner, and further apart below and above it
 FIT_STEPS_DBM = (-24.5, -10.5, -9.5, -8.5, -7.5, -6.5, -5.5, -3.5, -1.5)
 
 # the reference staircase holds the small-signal step and four whole-dBm steps 1 dB apart around
