@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_hf tropa_bias
+CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_hf tropa_bias tropa_ovp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tropa.toml
 

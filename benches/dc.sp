@@ -5,6 +5,7 @@ TROPA quiescent power after power-up, reset and enable
 .include ../build/xschem/tropa_osm.spice
 .include ../build/xschem/tropa_hf.spice
 .include ../build/xschem/tropa_bias.spice
+.include ../build/xschem/tropa_ovp.spice
 .include ../spice/tropa_core.spice
 .include ../spice/tropa_rf.spice
 .include ../build/rtl/tropa_ctrl.spice

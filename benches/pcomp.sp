@@ -5,6 +5,7 @@ TROPA high-range compression staircase at 2.45 GHz
 .include ../build/xschem/tropa_osm.spice
 .include ../build/xschem/tropa_hf.spice
 .include ../build/xschem/tropa_bias.spice
+.include ../build/xschem/tropa_ovp.spice
 .include ../spice/tropa_core.spice
 .include ../spice/tropa_rf.spice
 
@@ -15,7 +16,7 @@ TROPA high-range compression staircase at 2.45 GHz
 
 .include staircase.spice
 
-.save v(src) v(rf_in) i(vsense) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa)
+.save v(src) v(rf_in) i(vsense) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa) @m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8[id]
 .control
 tran 6.4p 195.95n
 let vsrc = v(src)
@@ -26,8 +27,9 @@ let vdd = v(vdd)
 let idd = -i(vvdd)
 let vpa = v(vdd_pa)
 let ipa = -i(vvpa)
+let iovp = abs(@m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8[id])
 set wr_singlescale
 set wr_vecnames
-wrdata pcomp.dat vsrc vin iin vout vdd idd vpa ipa
+wrdata pcomp.dat vsrc vin iin vout vdd idd vpa ipa iovp
 .endc
 .end

@@ -5,6 +5,7 @@ TROPA small-signal S-parameters in both ranges
 .include ../build/xschem/tropa_osm.spice
 .include ../build/xschem/tropa_hf.spice
 .include ../build/xschem/tropa_bias.spice
+.include ../build/xschem/tropa_ovp.spice
 .include ../spice/tropa_core.spice
 .include ../spice/tropa_rf.spice
 

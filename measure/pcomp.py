@@ -1,6 +1,8 @@
 import argparse
 import sys
 
+import numpy as np
+
 from .cli import run, run_dir_file
 from .staircase import CYCLES_PER_STEP, COLUMNS, at_drive, bracket, compression_point, measure_steps
 from .waveform import F0, Window, db_ratio, read_table
@@ -29,14 +31,22 @@ def harmonics_dbc(table, count, f0, cycles, start):
     return levels
 
 
+def protection_ua(table, count, f0, cycles, start):
+    """Mean current of the over-voltage protection into idrv over the last third of each step, uA."""
+    third = cycles // 3
+    return [1e6 * float(np.mean(Window(table, start + step * cycles / f0 + 2 * third / f0, third, f0).samples("iovp")))
+            for step in range(count)]
+
+
 def measure(argv=None):
     options = arguments(argv)
     path = options.table or run_dir_file("pcomp.dat")
-    table = read_table(path, COLUMNS)
+    table = read_table(path, COLUMNS + ("iovp",))
     steps = measure_steps(table, options.f0, options.cycles, options.start)
     drive = compression_point(steps, path)
     lower, upper = bracket(steps, path)
     harmonics = harmonics_dbc(table, len(steps.drive_dbm), options.f0, options.cycles, options.start)
+    protection = protection_ua(table, len(steps.drive_dbm), options.f0, options.cycles, options.start)
     return {
         "p1db_dbm": at_drive(steps, steps.pout_dbm, drive, path),
         "pae_pct": at_drive(steps, steps.pae_pct, drive, path),
@@ -46,6 +56,8 @@ def measure(argv=None):
         "bracket_lower_dbm": float(steps.drive_dbm[lower]),
         "bracket_upper_dbm": float(steps.drive_dbm[upper]),
         **{f"h{order}_dbc": at_drive(steps, levels, drive, path) for order, levels in harmonics.items()},
+        **{f"ovp_step{step}_ua": value for step, value in enumerate(protection)},
+        "ovp_current_ua": max(protection),
     }
 
 

@@ -7,6 +7,7 @@ xcore gate_a gate_b drain vcg vss tropa_core
 xosm drain vdd_pa osm_out tropa_osm
 xhf osm_out rf_out vss tropa_hf
 xbias iref vdd vdd_pa vss bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv tropa_bias
+xovp drain iref idrv bias_en vdd vdd_pa vss tropa_ovp
 
 * estimated wire loads between the blocks until they are drawn
 * the kit's Magic extraction rules give, over field, metal 3 12.37 aF/um2 and 40.99 aF/um

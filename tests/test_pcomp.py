@@ -4,13 +4,28 @@ import pytest
 from measure import MeasurementError
 from measure import pcomp
 from measure.waveform import F0
-from test_waveform import staircase, write_table
+from test_waveform import staircase as bare_staircase, write_table
 
 DRIVES = [-25, -4, -3, -2, -1, 0]
 COMPRESSION = [0, 0.1, 0.4, 0.8, 1.4, 2.5]
 GAIN = 12.0
 P1DB = -2 + 1 / 3 + GAIN - 1
 IPA = [0.010, 0.010, 0.010, 0.010, 0.020, 0.030]
+
+
+# current of the protection into idrv at each step, uA; it rises over the last step's first two thirds
+IOVP = [0.02, 0.02, 0.03, 0.05, 0.1, 0.4]
+
+
+def with_protection(columns, iovp=IOVP, cycles=60, early_ua=5.0):
+    time = columns["time"]
+    step = np.minimum((time * F0 // cycles).astype(int), len(iovp) - 1)
+    early = time * F0 - step * cycles < 2 * cycles // 3
+    return {**columns, "iovp": 1e-6 * (np.asarray(iovp, float)[step] + np.where(early, early_ua, 0.0))}
+
+
+def staircase(drives, gains, cycles=60, **options):
+    return with_protection(bare_staircase(drives, gains, cycles=cycles, **options), (IOVP + [0.4] * len(drives))[: len(drives)], cycles)
 
 
 def table(tmp_path, name="pcomp.dat", drives=DRIVES, compression=COMPRESSION, **options):
@@ -142,6 +157,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
         "bracket_upper_dbm",
         "h2_dbc",
         "h3_dbc",
+        *[f"ovp_step{step}_ua" for step in range(len(DRIVES))],
+        "ovp_current_ua",
     ]
     assert float(lines[0].split(" = ")[1]) == pytest.approx(P1DB, abs=0.01)
 
@@ -241,3 +258,25 @@ def test_missing_column(tmp_path):
     columns = staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
     del columns["idd"]
     assert pcomp.main([str(write_table(tmp_path / "noidd.dat", columns))]) != 0
+
+
+def test_protection_current_of_each_step(tmp_path):
+    figures = pcomp.measure([str(table(tmp_path))])
+
+    # read over the last third only, where the early 5 uA is gone
+    for step, value in enumerate(IOVP):
+        assert figures[f"ovp_step{step}_ua"] == pytest.approx(value, abs=5e-3)
+    assert figures["ovp_current_ua"] == pytest.approx(0.4, abs=5e-3)
+
+
+def test_protection_current_worst_is_the_largest_step_wherever_it_stands(tmp_path):
+    columns = bare_staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
+    path = write_table(tmp_path / "pcomp.dat", with_protection(columns, [0.9, 0.02, 0.03, 0.05, 0.1, 0.4]))
+    assert pcomp.measure([str(path)])["ovp_current_ua"] == pytest.approx(0.9, abs=5e-3)
+
+
+def test_missing_protection_current_fails(tmp_path):
+    columns = bare_staircase(DRIVES, [GAIN - value for value in COMPRESSION], ipa=IPA)
+    path = write_table(tmp_path / "pcomp.dat", columns)
+    with pytest.raises(MeasurementError, match="iovp"):
+        pcomp.measure([str(path)])
