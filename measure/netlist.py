@@ -4,9 +4,14 @@ from pathlib import Path
 
 from .errors import MeasurementError
 
-THIN = ("sky130_fd_pr__nfet_01v8",)
+# MOS kinds by gate oxide: the 1.8 V devices are thin, the 5 V devices with 10.5 V drains thick
+THIN = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt",
+        "sky130_fd_pr__pfet_01v8_hvt")
 THICK = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 GROUND = ("0", "gnd")
+
+# any other MOS of the kit has an oxide limit that no reading here knows, so it is refused rather than passed over
+MOS = re.compile(r"sky130_fd_pr__(special_)?[np]fet_")
 
 
 @dataclass
@@ -76,6 +81,8 @@ def flatten(subcircuits, instance, nodes, model, kinds=THIN + THICK):
                 if len(terminals) != 4:
                     raise MeasurementError(f"{path}.{name} has {len(terminals)} terminals, a MOS has 4")
                 devices.append(Device(f"{path}.{name}", child, *terminals[:3]))
+            elif MOS.match(child) and child not in THIN + THICK:
+                raise MeasurementError(f"{path}.{name} is a {child}, a MOS of neither known oxide")
             elif child in subcircuits:
                 inner = subcircuits[child]
                 if len(terminals) != len(inner.ports):
