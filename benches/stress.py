@@ -22,11 +22,13 @@ OVERDRIVE_DB = 3.0
 CYCLES = 100
 LEVEL_LIMIT_V = 2e-3
 SUPPLIES = {"vdd": "SIGNOFF_VDD", "vdd_pa": "SIGNOFF_VDD_PA"}
+LOAD = "rload rf_out 0 50"
 
 # cascode of the first cell of each group, whose gate swing against the drain shows the coupling through Cg
 COUPLING_CELLS = {"a": "xdut.xcore.x0", "b": "xdut.xcore.x8"}
 
-DRIVEN = """TROPA stress run, {label}
+# one run at a fixed drive from a 50 ohm source into the load's lines
+DRIVEN = """TROPA {bench} run, {label}
 .include {header}
 .include {netlist}
 {levels}
@@ -34,7 +36,7 @@ DRIVEN = """TROPA stress run, {label}
 .include {root}/benches/rf_fixture.spice
 bsrc src 0 v={{arf}}*sin(2*pi*f0*time)
 rsrc src rf_in 50
-rload rf_out 0 50
+{load}
 .save {saves}
 .control
 set num_threads=1
@@ -100,12 +102,8 @@ def expected_supplies():
     return {name: float(os.environ[variable]) for name, variable in SUPPLIES.items()}
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    supplies = expected_supplies()
-
-    # staircase at the corner's supplies
+def staircase_drive(folder, header, netlist, supplies):
+    """Run the compression staircase at the corner's supplies, print what it found, and return the P1dB drive in dBm."""
     deck = staircase_deck(header, netlist)
     check_corner_supplies(deck, folder / "staircase.sp", header)
     simulate(folder, "staircase", deck)
@@ -114,7 +112,6 @@ def main():
     steps = measure_steps(table)
     lower, upper = bracket(steps, "staircase")
     p1db_drive = compression_point(steps, "staircase")
-    drive = p1db_drive + OVERDRIVE_DB
     print(
         f"staircase at vdd {measured['vdd']:.3f} V, vdd_pa {measured['vpa']:.3f} V, {os.environ['SIGNOFF_TEMP']} C; "
         f"1 dB compression between {steps.drive_dbm[lower]:.2f} and {steps.drive_dbm[upper]:.2f} dBm"
@@ -122,11 +119,53 @@ def main():
     print(f"staircase_vdd_v = {measured['vdd']:.4f}")
     print(f"staircase_vdd_pa_v = {measured['vpa']:.4f}")
     print(f"drive_p1db_dbm = {p1db_drive:.4f}")
-    print(f"drive_dbm = {drive:.4f}")
+    return p1db_drive
 
+
+def amplifier_devices(netlist):
+    """Every MOS of tropa_rf as the fixture places it, from the cells of this run and the levels above them."""
     texts = [Path(netlist).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
     dut = re.search(r"(?m)^xdut (.*) tropa_rf$", (ROOT / "benches/rf_fixture.spice").read_text())[1].split()
     devices = flatten(read_subcircuits(texts), "xdut", dut, "tropa_rf", THIN + THICK)
+    for oxide, kinds in (("thin", THIN), ("thick", THICK)):
+        counts = [f"{sum(device.model == kind for device in devices)} {kind.removeprefix('sky130_fd_pr__')}" for kind in kinds]
+        print(f"{oxide}-oxide devices read: {', '.join(count for count in counts if not count.startswith('0 '))}")
+    return devices
+
+
+def probed_nodes(devices, extra=()):
+    """The nodes of every device's drain, gate and source, with the output and both supplies."""
+    return sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {"0"}
+                  | {"rf_out", "vdd", "vdd_pa", *extra})
+
+
+def driven_run(folder, bench, name, what, drive, high, load, nodes, cycles, supplies, header, netlist):
+    """One run at a fixed drive into the load's lines, refused unless its supplies are the corner's and it has settled."""
+    amplitude = (0.4 * 10 ** (drive / 10)) ** 0.5
+    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
+    probes = " ".join(f"v({node})" for node in nodes)
+    deck = DRIVEN.format(
+        bench=bench, label=f"{what} at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high,
+        amplitude=f"{amplitude:.6g}", root=ROOT, load=load, saves=probes, stop=f"{cycles / F0:.6g}", table=f"{name}.dat",
+        columns=probes)
+    check_corner_supplies(deck, folder / f"{name}.sp", header)
+    simulate(folder, name, deck)
+    data = read_table(folder / f"{name}.dat")
+    check_supplies(data, {"v(vdd)": supplies["vdd"], "v(vdd_pa)": supplies["vdd_pa"]})
+    check_settled(data, "v(rf_out)")
+    node, change = check_levels_settled(data, [f"v({node})" for node in nodes], LEVEL_LIMIT_V)
+    return data, node, change
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    supplies = expected_supplies()
+
+    drive = staircase_drive(folder, header, netlist, supplies) + OVERDRIVE_DB
+    print(f"drive_dbm = {drive:.4f}")
+
+    devices = amplifier_devices(netlist)
     # the extraction is flat and names a cell's nets x0_cg where the schematic has x0.cg
     cascode_gates = {}
     for group, cell in COUPLING_CELLS.items():
@@ -134,23 +173,12 @@ def main():
         if len(found) != 1:
             raise MeasurementError(f"no single cascode gate for {cell} among the thick-oxide devices ({sorted(found)})")
         cascode_gates[group] = found.pop()
-    nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source)} - {"0"} | {"rf_out", "vdd", "vdd_pa"})
-    levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
-    amplitude = (0.4 * 10 ** (drive / 10)) ** 0.5
+    nodes = probed_nodes(devices)
 
     peaks = []
     for label, high in (("high", 1), ("low", 0)):
-        name = f"stress_{label}.dat"
-        deck = DRIVEN.format(
-            label=f"{label} range at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high,
-            amplitude=f"{amplitude:.6g}", root=ROOT, saves=" ".join(f"v({node})" for node in nodes),
-            stop=f"{CYCLES / F0:.6g}", table=name, columns=" ".join(f"v({node})" for node in nodes))
-        check_corner_supplies(deck, folder / f"stress_{label}.sp", header)
-        simulate(folder, f"stress_{label}", deck)
-        data = read_table(folder / name)
-        check_supplies(data, {"v(vdd)": supplies["vdd"], "v(vdd_pa)": supplies["vdd_pa"]})
-        check_settled(data, "v(rf_out)")
-        node, change = check_levels_settled(data, [f"v({node})" for node in nodes], LEVEL_LIMIT_V)
+        data, node, change = driven_run(folder, "stress", f"stress_{label}", f"{label} range", drive, high, LOAD, nodes,
+                                        CYCLES, supplies, header, netlist)
         print(f"{label} range: largest level change over the last 10 cycles {change * 1e3:+.2f} mV at {node}")
         print(f"{label}_level_change_mv = {abs(change) * 1e3:.4f}")
         if label == "low":
