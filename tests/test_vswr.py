@@ -1,7 +1,126 @@
+import cmath
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
 import pytest
 
 from measure import MeasurementError
 from measure.netlist import THICK, THIN, flatten, read_subcircuits
+from measure.stress import Peak
+from measure.vswr import Run, line_delay, load_lines, load_power, parse_phases, read_runs, worst_run
+from measure.waveform import F0, Table, dbm
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def table(columns):
+    names = list(columns)
+    return Table("synthetic", names, np.column_stack([columns[name] for name in names]))
+
+
+def reflection(delay, f0=F0):
+    """Reflection at rf_out of 150 ohm behind a lossless 50 ohm line of this delay."""
+    return 0.5 * cmath.exp(-2j * 2 * math.pi * f0 * delay)
+
+
+@pytest.mark.parametrize("phase, delay", [(315, 25.51e-12), (270, 51.02e-12), (90, 153.06e-12), (45, 178.57e-12)])
+def test_line_delay_has_known_values(phase, delay):
+    assert line_delay(phase) == pytest.approx(delay, rel=1e-3)
+
+
+@pytest.mark.parametrize("phase", range(0, 360, 45))
+def test_line_turns_the_reflection_to_the_phase(phase):
+    gamma = reflection(line_delay(phase))
+    assert abs(gamma) == pytest.approx(0.5)
+    # the angle of the reflection against the phase asked for, wrapped to +-180 degrees
+    assert (math.degrees(cmath.phase(gamma)) - phase + 180) % 360 - 180 == pytest.approx(0, abs=1e-9)
+    # the line is shorter than a half wave, and no line stands at phase 0
+    assert 0 <= line_delay(phase) < 1 / (2 * F0)
+
+
+def test_load_lines_at_phase_zero_and_beyond():
+    lines, node = load_lines(0)
+    assert (lines, node) == ("rload rf_out 0 150", "rf_out")
+    lines, node = load_lines(315)
+    assert node == "tl"
+    assert lines.split("\n") == ["tline rf_out 0 tl 0 z0=50 td=2.55102e-11", "rload tl 0 150"]
+
+
+def sine_table(amplitude, offset=0.0, cycles=40):
+    time = np.linspace(0, cycles / F0, cycles * 256 + 1)
+    return table({"time": time, "v(tl)": offset + amplitude * np.sin(2 * np.pi * F0 * time)})
+
+
+def test_load_power_has_known_value():
+    # 5 V peak across 150 ohm: 25 / 300 = 83.3 mW, 19.21 dBm
+    power = load_power(sine_table(5.0), "v(tl)")
+    assert power == pytest.approx(25 / 300, rel=1e-3)
+    assert dbm(power) == pytest.approx(19.208, abs=0.005)
+    # a DC level adds its own power, as a mean of v^2 does
+    assert load_power(sine_table(1.0, offset=1.0), "v(tl)") == pytest.approx(1.5 / 150, rel=1e-3)
+
+
+def test_load_power_reads_only_the_last_cycles():
+    time = np.linspace(0, 40 / F0, 40 * 64 + 1)
+    amplitude = np.where(time < 20 / F0, 2.0, 4.0)
+    data = table({"time": time, "v(tl)": amplitude * np.sin(2 * np.pi * F0 * time)})
+    assert load_power(data, "v(tl)") == pytest.approx(16 / 300, rel=1e-2)
+
+
+def test_load_power_refuses_missing_and_short_input():
+    with pytest.raises(MeasurementError, match="no column"):
+        load_power(sine_table(1.0), "v(rf_out)")
+    with pytest.raises(MeasurementError, match="outside the table"):
+        load_power(sine_table(1.0, cycles=10), "v(tl)")
+    with pytest.raises(MeasurementError, match="no value in dBm"):
+        dbm(load_power(sine_table(0.0), "v(tl)"))
+
+
+def test_phases_are_read_in_order():
+    assert parse_phases("0,315") == [0, 315]
+    assert parse_phases(" 315 , 0,45") == [315, 0, 45]
+    assert parse_phases("90") == [90]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "not a whole number"),
+    ("0,,315", "not a whole number"),
+    ("0;315", "not a whole number"),
+    ("45.5", "not a whole number"),
+    ("-45", "not a whole number"),
+    ("north", "not a whole number"),
+    ("360", "not below 360"),
+    ("0,315,0", "named twice"),
+])
+def test_garbled_phases_fail(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        parse_phases(text)
+
+
+def run(label, phase, thin, thick):
+    return Run(label, phase, [Peak(f"xdut.{label}{phase}.xm1", "sky130_fd_pr__pfet_01v8_lvt", thin, "vds"),
+                              Peak(f"xdut.{label}{phase}.xm2", "sky130_fd_pr__nfet_g5v0d10v5", thick, "vgd")])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_run_picks_the_greater_in_either_order(order):
+    runs = [run("high", 0, 1.70, 5.94), run("low", 315, 1.90, 5.60)][::order]
+    chosen, peak = worst_run(runs, thin=False)
+    assert (chosen.label, chosen.phase, peak.volts) == ("high", 0, 5.94)
+    assert peak.device == "xdut.high0.xm2"
+    chosen, peak = worst_run(runs, thin=True)
+    assert (chosen.label, chosen.phase, peak.volts) == ("low", 315, 1.90)
+    assert peak.model == "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_worst_run_refuses_no_runs_and_a_missing_oxide():
+    with pytest.raises(MeasurementError, match="no run"):
+        worst_run([], thin=True)
+    lone = Run("high", 0, [Peak("xdut.x1", "sky130_fd_pr__nfet_g5v0d10v5", 5.0, "vds")])
+    with pytest.raises(MeasurementError, match="no thin-oxide device"):
+        worst_run([lone], thin=True)
 
 
 DRIVER = """
@@ -29,3 +148,46 @@ def test_flatten_refuses_a_mos_of_unknown_oxide():
     text = DRIVER.replace("sky130_fd_pr__pfet_01v8 ", "sky130_fd_pr__nfet_03v3_nvt ")
     with pytest.raises(MeasurementError, match="nfet_03v3_nvt, a MOS of neither known oxide"):
         flatten(read_subcircuits([text]), "xdut", ["a", "b", "c", "d", "vdd", "0"], "drv")
+
+
+def bench_module():
+    import sys
+
+    sys.path.insert(0, str(ROOT / "benches"))
+    spec = importlib.util.spec_from_file_location("vswr_bench", ROOT / "benches" / "vswr.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_phases_from_option_then_environment_then_default():
+    vswr = bench_module()
+    assert vswr.chosen_phases(["--phases", "45,90"], {"VSWR_PHASES": "0"}) == ([45, 90], "--phases")
+    assert vswr.chosen_phases([], {"VSWR_PHASES": "all"}) == ([0, 45, 90, 135, 180, 225, 270, 315], "VSWR_PHASES")
+    phases, source = vswr.chosen_phases([], {})
+    assert phases == list(vswr.DEFAULT_PHASES)
+    with pytest.raises(MeasurementError, match="not a whole number"):
+        vswr.chosen_phases([], {"VSWR_PHASES": ""})
+
+
+def test_runs_read_from_a_bench_log():
+    log = (ROOT / "tests/cases/vswr_tt_command.log").read_text()
+    rows = {(row["range"], row["phase_deg"]): row for row in read_runs(log, [0, 315])}
+    assert sorted(rows) == [("high", 0), ("high", 315), ("low", 0), ("low", 315)]
+    assert rows["high", 0]["hv_peak_v"] == pytest.approx(5.8258)
+    assert rows["high", 0]["hv_device"] == "xdut.xcore.x93"
+    assert rows["low", 315]["lv_device"] == "xdut.xcore.x30"
+    assert rows["low", 315]["pout_dbm"] == pytest.approx(8.9398)
+    assert rows["high", 315]["drive_dbm"] == pytest.approx(-4.785)
+
+
+def test_runs_refuse_a_missing_or_garbled_log():
+    log = (ROOT / "tests/cases/vswr_tt_command.log").read_text()
+    with pytest.raises(MeasurementError, match="no printed value for lv_high_p45_v"):
+        read_runs(log, [0, 45])
+    with pytest.raises(MeasurementError, match="no printed value for pout_low_p315_dbm"):
+        read_runs(log.replace("pout_low_p315_dbm = 8.9398", "pout_low_p315_dbm = n/a"), [0, 315])
+    with pytest.raises(MeasurementError, match="worst devices of the low range at 0 degrees"):
+        read_runs(log.replace("low range at 0 degrees:", "low range at zero degrees:"), [0, 315])
+    with pytest.raises(MeasurementError, match="names a device at 5.826 V"):
+        read_runs(log.replace("hv_high_p0_v = 5.8258", "hv_high_p0_v = 2.9129"), [0, 315])
