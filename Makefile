@@ -3,7 +3,7 @@ CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_hf tropa_bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tropa.toml
 
-.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record
+.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record vswr-sweep
 
 all: netlists ctrl kit layout
 
@@ -101,3 +101,14 @@ flow:
 # outside CI: the model's long record at tt and ss_hot, with parameters from the model bench, and its datasheet curves
 model-record: all
 	python3 benches/model_record.py --out build/model/record --corners tt,ss_hot --picture doc/plot_model.png
+
+# outside CI: all eight phases of the 3:1 load in both ranges at the five corners, and one table of their peaks and
+# powers (build/vswr-sweep/vswr_sweep.csv); the bench takes its phases from VSWR_PHASES, and the table refuses any
+# corner whose log lacks one, so signoff's verdict on the rows (missed until the protection is in) does not stop it.
+# A corner takes about 13 minutes on one core; VSWR_JOBS=5 runs the corners side by side
+VSWR_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+VSWR_SWEEP_PHASES := 0,45,90,135,180,225,270,315
+VSWR_JOBS ?= 1
+vswr-sweep: all
+	-VSWR_PHASES=$(VSWR_SWEEP_PHASES) signoff sim $(CONFIG) vswr --corner $(VSWR_CORNERS) -j $(VSWR_JOBS) --out build/vswr-sweep
+	python3 benches/vswr_table.py build/vswr-sweep --corners $(VSWR_CORNERS) --phases $(VSWR_SWEEP_PHASES) --out build/vswr-sweep/vswr_sweep.csv

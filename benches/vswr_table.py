@@ -1,0 +1,52 @@
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "doc/plots"))
+
+from measure.errors import MeasurementError  # noqa: E402
+from measure.vswr import parse_phases, read_runs  # noqa: E402
+from runs import PlotError, run_folder  # noqa: E402
+
+COLUMNS = ("corner", "range", "phase_deg", "drive_dbm", "pout_dbm", "lv_peak_v", "lv_device", "hv_peak_v", "hv_device")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="One table of the peaks and powers of a vswr sweep, a row for each corner, range and phase")
+    parser.add_argument("sweep", help="the --out folder of signoff sim")
+    parser.add_argument("--corners", required=True, help="corners, with commas between them")
+    parser.add_argument("--phases", required=True, help="phases in degrees, with commas between them")
+    parser.add_argument("--out", required=True, help="CSV file to write")
+    options = parser.parse_args()
+    phases = parse_phases(options.phases)
+
+    # a corner whose log lacks a figure keeps a row that says so, and the table then fails
+    rows, refused = [], []
+    for corner in options.corners.split(","):
+        try:
+            log = run_folder(options.sweep, "vswr", corner) / "command.log"
+            if not log.is_file():
+                raise MeasurementError(f"{log}: no such file")
+            found = read_runs(log.read_text(), phases)
+        except (MeasurementError, PlotError) as problem:
+            refused.append(f"{corner}: {problem}")
+            rows.append({"corner": corner, "range": "refused"})
+            continue
+        rows += [{"corner": corner, **row} for row in found]
+
+    table = "\n".join([",".join(COLUMNS)] + [",".join(str(row.get(column, "")) for column in COLUMNS) for row in rows])
+    Path(options.out).write_text(table + "\n")
+    print(table)
+    for line in refused:
+        print(f"refused: {line}", file=sys.stderr)
+    return 1 if refused else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasurementError as problem:
+        print(f"vswr_table: {problem}", file=sys.stderr)
+        sys.exit(1)

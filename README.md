@@ -179,6 +179,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make flow` | the control block through the stock OpenROAD flow, with its bench on the routed netlist |
 | `make plots` | the datasheet's drive, S-parameter and Cg sweep plots from fresh runs (the Cg table from `make cgsweep`) |
 | `make model-record` | the model's long record at tt and ss_hot with parameters from the model bench, and its datasheet plot |
+| `make vswr-sweep` | the vswr bench at all eight phases of the 3:1 load, both ranges, at the five corners, and one table of its peaks and powers (build/vswr-sweep/vswr_sweep.csv), outside CI |
 
 The build needs xschem, ngspice, Yosys, Magic, Netgen, KLayout, Icarus
 Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A
@@ -199,7 +200,7 @@ and its planted faults 519, the two partly side by side.
 | rtl/ | control logic and its Yosys mapping |
 | model/ | the real-number SystemVerilog model |
 | flow/ | the OpenROAD flow set-up of the control block |
-| benches/ | ngspice decks, the stress, model, logic and flow commands, their SystemVerilog testbenches, the Cg sweep and the load-pull script |
+| benches/ | ngspice decks, the stress, vswr, model, logic and flow commands, their SystemVerilog testbenches, the Cg sweep and the load-pull script |
 | measure/ | the Python measurement package used by the benches |
 | tests/ | tests of the measurement package, and the planted faults in tests/faults/ |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
