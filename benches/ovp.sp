@@ -21,10 +21,12 @@ bsrc src 0 v={arf}*sin(2*pi*f0*time)
 rsrc src rf_in 50
 rload rf_out 0 150
 
-* the block alone on supplies of its own, for its quiescent current; its reference is a diode like the bias's
+* the block alone on supplies of its own, for its quiescent current; the reference has its own supply and
+* a diode like the bias's
 vvdd_q vdd_q 0 {vdd}
 vvpa_q vpa_q 0 {vdd_pa}
-iiref_q vdd_q iref_q 50u
+vref_q ref_q 0 {vdd}
+iiref_q ref_q iref_q 50u
 xiref_q iref_q iref_q 0 0 sky130_fd_pr__nfet_01v8 L=1 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 nrd=0.018 nrs=0.018
 vben_q ben_q 0 {vdd}
 rben_q ben_q bias_en_q 1k

@@ -14,18 +14,18 @@ from measure.vswr import LOAD_OHM, Run, load_lines, load_power, parse_phases, wo
 from measure.waveform import dbm  # noqa: E402
 from stress import OVERDRIVE_DB, amplifier_devices, driven_run, expected_supplies, probed_nodes, staircase_drive  # noqa: E402
 
-# the phases beside the high-impedance side, where the 3:1 runs of the architecture's section on
-# over-voltage protection found the thick-oxide peak; make vswr-sweep runs all eight in both ranges
-DEFAULT_PHASES = (0, 315)
+# the high-impedance side, where the 3:1 runs of the architecture's section on over-voltage
+# protection found the thick-oxide peak; make vswr-sweep runs all eight in both ranges
+DEFAULT_PHASES = (0,)
 ALL_PHASES = tuple(range(0, 360, 45))
 
 # phases given to the bench where signoff runs it, as the command line of the configuration takes no options
 PHASES_VARIABLE = "VSWR_PHASES"
 
-# long enough for a protection loop that settles within 200 ns and for the bias's 16 ns time constant;
+# long enough for the protection loop, which settles within 200 ns of the burst's start, and for the bias;
 # each run must hold rf_out's fundamental over the last two groups of 20 cycles and the level of every
 # node read over the last two groups of 10, and its peaks are read over the last 20 cycles
-CYCLES = 200
+CYCLES = 500
 PEAK_CYCLES = 20
 RANGES = (("high", 1), ("low", 0))
 

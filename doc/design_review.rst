@@ -363,9 +363,14 @@ configuration holds, and by driving the amplifier into mismatched loads.
        thick-oxide peak reaches 5.94 V (tt), 6.14 V (ss_cold) and 6.34 V
        (ff_cold), and 5.64 V at 2:1 (ff_cold).
      - serious for a product
-     - Open. The drain over-voltage protection (tropa_ovp) and a vswr bench
-       in both ranges come next, and signoff/pending lists them.
-     - none yet; the vswr bench's rows will cover it
+     - tropa_ovp senses the drain peak through a MIM divider, compares the
+       held peak with a threshold from a resistor ladder on vdd_pa (7.0 V of
+       drain peak at 3.6 V, replica followers for the detector's own
+       threshold) and lowers the driver's current by injecting up to about
+       35 uA into idrv. At 3:1 and 0 degrees the thick-oxide peak settles at
+       5.35 to 5.40 V at ff_cold and 5.15 V at ff_hot.
+     - vswr_thin_oxide and vswr_thick_oxide (vswr bench, both ranges, the
+       worst phases, every corner); ``make vswr-sweep`` for all eight phases
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -400,18 +405,29 @@ Review of the plan beyond the specification
        loop that settles in 200 ns leaves every burst start at the full
        swing for that time.
      - serious
-     - Open, with tropa_ovp.
-     - none yet; signoff/pending
+     - The loop is an integrator that rests against a clamp with the valve
+       at about 0.1 uA, so into 50 ohm it takes nothing from idrv while the
+       detected peak is below the threshold. The threshold sits about 0.2 V
+       of drain peak above the highest 50 ohm staircase step (ff_cold,
+       -5 dBm, 6.82 V). A burst that starts into the mismatch exceeds the
+       stress limits for its first cycles, until the idrv node has moved
+       (about 50 ns at ff_cold); the datasheet states it.
+     - ovp_idle_staircase (pcomp, every corner) and
+       ovp_idle_staircase_crossing; ovp_loop_overshoot and ovp_loop_settle
+       (ovp bench, a burst into 3:1); the first cycles in the datasheet
    * - DR15
      - The low range under mismatch is not benched, and its idle cells'
        mid nodes can reach 2.0 to 2.2 V at 3:1.
      - serious
-     - Open, with the vswr bench in both ranges.
-     - none yet; signoff/pending
+     - The vswr bench runs both ranges. At 3:1 the low range stays below the
+       threshold, so the protection idles there, and the idle cells' thin
+       devices were read in each run.
+     - vswr_thin_oxide in both ranges
    * - DR16
      - Lowering the cells' gate bias for 3:1 takes their gate minimum to
        about -0.65 V and the thin gate-drain peak to 2.0 to 2.1 V.
      - serious
-     - Open. tropa_ovp will act on the driver's current, kept above
-       gm = 1/Rf.
-     - none yet; signoff/pending
+     - tropa_ovp acts on the driver's current only, through idrv, and its
+       limit device caps the injection near 35 uA of the 50 uA reference,
+       so the driver keeps at least 0.9 mA, above gm = 1/Rf.
+     - vswr_thin_oxide

@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 120 530 0 0 {name=l28 lab=vss}
 T {local reference} 0 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 700 0 0 {name=MR1
 L=1
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -113,7 +113,7 @@ C {devices/lab_pin.sym} 20 670 0 1 {name=l29 lab=r1}
 C {devices/lab_pin.sym} -20 700 0 0 {name=l30 lab=iref}
 C {devices/lab_pin.sym} 20 730 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 700 0 1 {name=l32 lab=vss}
-T {12.5 uA copy of iref} 90 690 0 0 0.2 0.2 {}
+T {6.25 uA copy of iref} 90 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 820 0 0 {name=MR2
 L=0.5
 W=2
@@ -211,7 +211,7 @@ C {devices/lab_pin.sym} 1320 -400 0 1 {name=l52 lab=vss}
 T {peak follower; thick, since sense swings below vss with the drain at vdd} 1390 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -280 0 0 {name=MD1
 L=1
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -253,7 +253,7 @@ C {devices/lab_pin.sym} 1320 -40 0 1 {name=l62 lab=vss}
 T {replica follower at 8 x the density, for the peak follower, which conducts only near each peak} 1390 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 80 0 0 {name=MD2
 L=1
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 1300 230 0 0 {name=l68 lab=vss}
 T {integrator} 1300 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MTA
 L=4
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -294,7 +294,7 @@ C {devices/lab_pin.sym} 1320 400 0 1 {name=l72 lab=vss}
 T {split tails, 6.25 uA each, so no DC crosses the degeneration} 1390 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MTB
 L=4
-W=8
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -396,18 +396,18 @@ C {devices/lab_pin.sym} 1520 790 0 1 {name=l94 lab=vint}
 C {devices/lab_pin.sym} 1520 760 0 1 {name=l95 lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1300 880 0 0 {name=RZ
 W=0.35
-L=70
+L=60
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1300 850 0 0 {name=l96 lab=vint}
 C {devices/lab_pin.sym} 1300 910 0 0 {name=l97 lab=vz}
 C {devices/lab_pin.sym} 1280 880 0 0 {name=l98 lab=vss}
-T {65 kohm: a zero near the pole of the idrv node (about 25 ns)} 1340 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=CI W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {56 kohm: a zero near the pole of the idrv node (about 25 ns)} 1340 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=CI W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 850 0 0 {name=l99 lab=vz}
 C {devices/lab_pin.sym} 1500 910 0 0 {name=l100 lab=vdd}
-T {0.7 pF, to vdd like the valve source; with RZ, 10 % overshoot at ff cold, where the plant gain is highest} 1540 870 0 0 0.2 0.2 {}
+T {0.85 pF, to vdd like the valve source; with RZ, 12 % overshoot at ff cold, where the plant gain is highest} 1540 870 0 0 0.2 0.2 {}
 T {idle clamp} 2600 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MVR
 L=0.5
@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 2620 -250 0 1 {name=l107 lab=vg}
 C {devices/lab_pin.sym} 2620 -280 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -160 0 0 {name=MIC
 L=1.6
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -525,7 +525,7 @@ T {valve off with the amplifier} 2690 190 0 0 0.2 0.2 {}
 T {actuator} 2600 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 400 0 0 {name=MLIM
 L=1
-W=14
+W=28
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
