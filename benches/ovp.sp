@@ -33,14 +33,14 @@ rben_q ben_q bias_en_q 1k
 vidrv_q idrv_q 0 1.07
 xovp_q vpa_q iref_q idrv_q bias_en_q vdd_q vpa_q 0 tropa_ovp
 
-.save v(rf_out) v(vdd) v(vdd_pa) i(vvdd_q) i(vvpa_q) @m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8[id]
+.save v(rf_out) v(vdd) v(vdd_pa) i(vvdd_q) i(vvpa_q) @m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8_lvt[id]
 .control
 set num_threads=1
 tran 6.4p 244.9n
 let vout = v(rf_out)
 let vdd = v(vdd)
 let vpa = v(vdd_pa)
-let iovp = abs(@m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8[id])
+let iovp = abs(@m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8_lvt[id])
 let iq = -i(vvdd_q) - i(vvpa_q)
 set wr_singlescale
 set wr_vecnames

@@ -16,7 +16,7 @@ TROPA high-range compression staircase at 2.45 GHz
 
 .include staircase.spice
 
-.save v(src) v(rf_in) i(vsense) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa) @m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8[id]
+.save v(src) v(rf_in) i(vsense) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa) @m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8_lvt[id]
 .control
 tran 6.4p 195.95n
 let vsrc = v(src)
@@ -27,7 +27,7 @@ let vdd = v(vdd)
 let idd = -i(vvdd)
 let vpa = v(vdd_pa)
 let ipa = -i(vvpa)
-let iovp = abs(@m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8[id])
+let iovp = abs(@m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8_lvt[id])
 set wr_singlescale
 set wr_vecnames
 wrdata pcomp.dat vsrc vin iin vout vdd idd vpa ipa iovp

@@ -4,6 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
@@ -27,6 +29,9 @@ LOAD = "rload rf_out 0 50"
 # cascode of the first cell of each group, whose gate swing against the drain shows the coupling through Cg
 COUPLING_CELLS = {"a": "xdut.xcore.x0", "b": "xdut.xcore.x8"}
 
+# the protection's valve, whose drain current is what tropa_ovp takes from the driver's reference
+PROTECTION_CURRENT = "@m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8_lvt[id]"
+
 # one run at a fixed drive from a 50 ohm source into the load's lines
 DRIVEN = """TROPA {bench} run, {label}
 .include {header}
@@ -37,10 +42,11 @@ DRIVEN = """TROPA {bench} run, {label}
 bsrc src 0 v={{arf}}*sin(2*pi*f0*time)
 rsrc src rf_in 50
 {load}
-.save {saves}
+.save {saves} {protection}
 .control
 set num_threads=1
 tran 6.4p {stop}
+let iovp = abs({protection})
 set wr_singlescale
 set wr_vecnames
 wrdata {table} {columns}
@@ -147,7 +153,7 @@ def driven_run(folder, bench, name, what, drive, high, load, nodes, cycles, supp
     deck = DRIVEN.format(
         bench=bench, label=f"{what} at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high,
         amplitude=f"{amplitude:.6g}", root=ROOT, load=load, saves=probes, stop=f"{cycles / F0:.6g}", table=f"{name}.dat",
-        columns=probes)
+        columns=probes + " iovp", protection=PROTECTION_CURRENT)
     check_corner_supplies(deck, folder / f"{name}.sp", header)
     simulate(folder, name, deck)
     data = read_table(folder / f"{name}.dat")
@@ -155,6 +161,13 @@ def driven_run(folder, bench, name, what, drive, high, load, nodes, cycles, supp
     check_settled(data, "v(rf_out)")
     node, change = check_levels_settled(data, [f"v({node})" for node in nodes], LEVEL_LIMIT_V)
     return data, node, change
+
+
+def protection_ua(data, cycles=20):
+    """Mean current of the over-voltage protection into idrv over the last cycles of a run, uA."""
+    start, stop = last_cycles(data, cycles)
+    inside = (data.time >= start) & (data.time <= stop)
+    return 1e6 * float(np.mean(data.column("iovp")[inside]))
 
 
 def main():
@@ -175,12 +188,14 @@ def main():
         cascode_gates[group] = found.pop()
     nodes = probed_nodes(devices)
 
-    peaks = []
+    peaks, protection = [], []
     for label, high in (("high", 1), ("low", 0)):
         data, node, change = driven_run(folder, "stress", f"stress_{label}", f"{label} range", drive, high, LOAD, nodes,
                                         CYCLES, supplies, header, netlist)
         print(f"{label} range: largest level change over the last 10 cycles {change * 1e3:+.2f} mV at {node}")
         print(f"{label}_level_change_mv = {abs(change) * 1e3:.4f}")
+        protection.append(protection_ua(data))
+        print(f"{label}_ovp_current_ua = {protection[-1]:.4f}")
         if label == "low":
             swing = fundamental(data, "v(xdut.gate_b)")
         for group, gate in cascode_gates.items():
@@ -195,6 +210,7 @@ def main():
     print(f"worst thin-oxide device {thin.device}, {thin.what} {thin.volts:.3f} V, of {sum(p.model in THIN for p in peaks)} device runs")
     print(f"worst thick-oxide device {thick.device}, {thick.what} {thick.volts:.3f} V, of {sum(p.model in THICK for p in peaks)} device runs")
     print(f"low_gate_b_swing_v = {swing:.4f}")
+    print(f"ovp_current_ua = {max(protection):.4f}")
     print(f"lv_peak_v = {thin.volts:.4f}")
     print(f"hv_peak_v = {thick.volts:.4f}")
 

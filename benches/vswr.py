@@ -12,7 +12,7 @@ from measure.netlist import THICK, THIN  # noqa: E402
 from measure.stress import device_peaks, last_cycles, worst  # noqa: E402
 from measure.vswr import LOAD_OHM, Run, load_lines, load_power, parse_phases, worst_run  # noqa: E402
 from measure.waveform import dbm  # noqa: E402
-from stress import OVERDRIVE_DB, amplifier_devices, driven_run, expected_supplies, probed_nodes, staircase_drive  # noqa: E402
+from stress import OVERDRIVE_DB, amplifier_devices, driven_run, expected_supplies, probed_nodes, protection_ua, staircase_drive  # noqa: E402
 
 # the high-impedance side, where the 3:1 runs of the architecture's section on over-voltage
 # protection found the thick-oxide peak; make vswr-sweep runs all eight in both ranges
@@ -82,6 +82,7 @@ def main(argv):
             print(f"lv_{name}_v = {thin.volts:.4f}")
             print(f"hv_{name}_v = {thick.volts:.4f}")
             print(f"pout_{name}_dbm = {dbm(load_power(data, f'v({node})', LOAD_OHM, PEAK_CYCLES)):.4f}")
+            print(f"ovp_{name}_ua = {protection_ua(data, PEAK_CYCLES):.4f}")
 
     for oxide, thin in (("thin", True), ("thick", False)):
         run, peak = worst_run(runs, thin)

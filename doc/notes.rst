@@ -790,3 +790,108 @@ With the driver change the third harmonic rose from -35.1 to -32.5 dBc at tt
 (pcomp, merged circuits), because the cells run deeper in class AB and the
 driver no longer clips their gate swing, and it is the row with the least
 margin (see the datasheet's harmonics table).
+
+Over-voltage protection
+-----------------------
+
+tropa_ovp was designed on the amplifier itself, into 150 ohm at 3.6 V and
+0 degrees (the high-impedance side), 3 dB beyond each corner's P1dB drive,
+with the peaks read over the last 20 cycles. Without it the drain reaches
+8.16 V at ff_cold (thick-oxide peak 6.33 V), 7.67 V at tt and 7.64 V at
+ss_cold. Into 50 ohm the highest drain peak of any locked bench is 6.89 V
+(ff_cold, the staircase's -5 dBm step), and the drain less the thick-oxide
+peak, that is the cell's mid node at the peak, runs from 1.61 V (ss_cold)
+to 1.92 V (ff_hot). The threshold must therefore lie between about 6.9 V
+and 7.1 V of drain peak at every corner, which sets the detector's
+accuracy to about 0.1 V of drain, or 25 mV at the sense node.
+
+An injected current into idrv lowers the drain peak slowly at first and
+then steeply: at ff_cold, 15, 25 and 35 uA of the 50 uA reference give
+7.81, 7.24 and 5.64 V. About 26 uA holds 7.0 V there.
+
+The failures met on the way, in the order they came:
+
+- The drain's DC level is not vdd_pa less a fixed drop under mismatch. At
+  315 degrees the mean drain voltage fell to 2.97 V at ff_cold, so a
+  detector that measures the swing alone over-reads the peak by 0.5 V
+  there. It errs on the safe side, and the ladder that sets the sense
+  node's DC level and the threshold is taken from vdd_pa, so the threshold
+  follows the drain's own supply.
+- An integrator that rests at vdd leaves the valve 0.4 to 0.9 V of gate
+  travel away from conducting, and the first cut took 300 cycles to start
+  acting at ss_hot. The integrator now rests against a clamp at the gate
+  voltage of a 10 x replica of the valve at 2 uA, so the valve idles near
+  0.1 uA and begins to act within a few mV of error.
+- With the integrator alone, the idrv node's own pole (about 25 ns at 20 uA
+  of diode current, its 720 um pfet gate against the diode) let the
+  integrator run on to the limit before the drain fell, and the drain then
+  undershot by 0.4 V. A resistor in series with the integrating capacitor
+  puts a zero near that pole, and the input pair is degenerated so that a
+  large excess does not slew vint at full current.
+- With the held peak near 0.65 V, the pair's split tails ran out of drain
+  voltage at ff_cold, and a 43 mV offset moved the threshold. The pair is
+  now a low-threshold nfet and the ladder's taps sit about 0.2 V higher.
+- A thin-oxide peak follower held 2.16 V gate to drain at the sense node's
+  trough (-0.24 V against vdd at 1.98 V). The peak follower and its replica
+  are now nfet_g5v0d10v5.
+- A replica follower at half the peak follower's density, meant to make
+  the threshold rise with temperature as the mid node does, moved the
+  threshold up by 0.5 V of drain and did not track (7.49 V at ff_hot
+  against 7.52 V at ff_cold). The replica runs at 8 times the density, for
+  the peak follower's short conduction near each peak, and the threshold
+  is fixed by the ladder.
+- The idle clamp's device first ran at 1/40 of its replica's density and
+  with a different source-to-body voltage. At ff_hot the valve then idled
+  at 2.3 uA, almost 5 % of the driver's reference, before any RF. The clamp
+  device now runs at its replica's density, and the valve idles at
+  0.08 uA at ff_hot and under 0.01 uA at tt and ss_cold (no RF, ovp design
+  runs at -20 dBm).
+- The ovp bench first read 104.8 uA of quiescent current at ff_cold, 50 uA
+  of it the bench's own reference fed from the block's vdd. The reference
+  now has its own supply, and the block's local reference was halved.
+- The first valve and the local mirrors were pfet_01v8. At ss_cold that
+  device's threshold is near 1 V, so with vdd at 1.62 V and idrv at 0.6 V
+  the valve passed 15 uA with 1.2 V of gate drive, and the loop ran out of
+  range, still settling after 245 ns. The valve, its replica, the clamp,
+  the mirrors and the limit are now pfet_01v8_lvt.
+- The switches that turn the valve and the clamp off with the amplifier
+  were thin pfets, and one held 1.79 V gate to drain at tt in the vswr
+  bench (it would hold the whole vdd, 1.98 V, at the fast corners). They
+  are now pfet_g5v0d10v5.
+
+The loop was tuned on the ovp bench at ff_cold, where the plant's gain is
+highest and the burst's overshoot largest, and at ss_cold, where the loop
+is slowest. Each variant below is one run of each corner (the ovp deck,
+the block's netlist replaced):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Overshoot at ff_cold
+     - Settling at ss_cold
+   * - thin pfet valve, 0.85 pF, 56 kohm, 12.5 uA of tails
+     - 12.0 %
+     - 200.0 ns
+   * - the same, 0.75 pF
+     - 22.1 %
+     - 187.3 ns
+   * - the same, 0.95 pF, 51 kohm
+     - 0.0 %
+     - 208.6 ns
+   * - low-threshold valve, 0.85 pF, 56 kohm, 12.5 uA of tails
+     - 45.2 %
+     - 147.3 ns
+   * - low-threshold valve, 1.2 pF, 46 kohm
+     - 25.2 %
+     - 176.3 ns
+   * - low-threshold valve, 10 kohm of valve degeneration
+     - 24.6 %
+     - 165.7 ns
+   * - low-threshold valve, 6.25 uA of tails, 0.85 pF, 56 kohm (built)
+     - 14.2 %
+     - 161.2 ns
+
+Halving the tails halves the slew that drives the valve's gate at the
+start of a burst, while the degeneration keeps the small-signal
+transconductance nearly as it was.

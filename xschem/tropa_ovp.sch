@@ -40,7 +40,7 @@ T {20 kohm, 3 ns with the divider: a shift of the drain DC passes in a few cycle
 T {threshold ladder} 0 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 0 20 0 0 {name=RLT
 W=0.35
-L=215.71
+L=154.23
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -60,14 +60,14 @@ C {devices/lab_pin.sym} -20 140 0 0 {name=l17 lab=vss}
 T {tap_r less tap_s sets the threshold, 7.0 V of drain peak at 3.6 V; from vdd_pa, so it follows the drain DC level} 40 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=RLB
 W=0.35
-L=101.76
+L=163.24
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l18 lab=tap_s}
 C {devices/lab_pin.sym} 0 290 0 0 {name=l19 lab=lfoot}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l20 lab=vss}
-T {tap_s, 0.9 V at 3.6 V: the sense node stays within the follower range at 1.62 V} 40 250 0 0 0.2 0.2 {}
+T {tap_s, 1.46 V at 3.6 V: hold and ref stay 0.7 V or more above vss at ss cold and 3.0 V, where the pair needs them} 40 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 380 0 0 {name=MEN
 L=0.5
 W=2
@@ -133,7 +133,7 @@ C {devices/lab_pin.sym} -20 820 0 0 {name=l34 lab=bias_en}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l35 lab=r1}
 C {devices/lab_pin.sym} 20 820 0 1 {name=l36 lab=vss}
 T {enable, thick as in the bias} 90 810 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 940 0 0 {name=MR3
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 940 0 0 {name=MR3
 L=1
 W=4
 nf=1
@@ -144,15 +144,15 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 910 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} -20 940 0 0 {name=l38 lab=pref}
 C {devices/lab_pin.sym} 20 970 0 1 {name=l39 lab=pref}
 C {devices/lab_pin.sym} 20 940 0 1 {name=l40 lab=vdd}
-T {pfet reference for the limit} 90 930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1060 0 0 {name=MR4
+T {pfet reference for the limit, low threshold for headroom at 1.62 V and ss cold} 90 930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1060 0 0 {name=MR4
 L=1
 W=4
 nf=1
@@ -163,7 +163,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 20 1030 0 1 {name=l41 lab=vdd}
@@ -204,11 +204,11 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -430 0 1 {name=l49 lab=vdd}
+C {devices/lab_pin.sym} 1320 -430 0 1 {name=l49 lab=vdd_pa}
 C {devices/lab_pin.sym} 1280 -400 0 0 {name=l50 lab=sense}
 C {devices/lab_pin.sym} 1320 -370 0 1 {name=l51 lab=hold}
 C {devices/lab_pin.sym} 1320 -400 0 1 {name=l52 lab=vss}
-T {peak follower; thick, since sense swings below vss with the drain at vdd} 1390 -410 0 0 0.2 0.2 {}
+T {peak follower; thick and on vdd_pa, since sense peaks near 2.3 V} 1390 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -280 0 0 {name=MD1
 L=1
 W=2
@@ -246,7 +246,7 @@ sa=0 sb=0 sd=0
 model=nfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -70 0 1 {name=l59 lab=vdd}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=l59 lab=vdd_pa}
 C {devices/lab_pin.sym} 1280 -40 0 0 {name=l60 lab=tap_r}
 C {devices/lab_pin.sym} 1320 -10 0 1 {name=l61 lab=ref}
 C {devices/lab_pin.sym} 1320 -40 0 1 {name=l62 lab=vss}
@@ -275,7 +275,7 @@ C {devices/lab_pin.sym} 1300 230 0 0 {name=l68 lab=vss}
 T {integrator} 1300 320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MTA
 L=4
-W=16
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -291,10 +291,10 @@ C {devices/lab_pin.sym} 1320 370 0 1 {name=l69 lab=sa}
 C {devices/lab_pin.sym} 1280 400 0 0 {name=l70 lab=nloc}
 C {devices/lab_pin.sym} 1320 430 0 1 {name=l71 lab=vss}
 C {devices/lab_pin.sym} 1320 400 0 1 {name=l72 lab=vss}
-T {split tails, 6.25 uA each, so no DC crosses the degeneration} 1390 390 0 0 0.2 0.2 {}
+T {split tails, 3.1 uA each, so no DC crosses the degeneration; their sum sets the slew, 7 V/us} 1390 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 400 0 0 {name=MTB
 L=4
-W=16
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -357,9 +357,9 @@ C {devices/lab_pin.sym} 1520 610 0 1 {name=l84 lab=mld}
 C {devices/lab_pin.sym} 1480 640 0 0 {name=l85 lab=ref}
 C {devices/lab_pin.sym} 1520 670 0 1 {name=l86 lab=sb}
 C {devices/lab_pin.sym} 1520 640 0 1 {name=l87 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 760 0 0 {name=MLD
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 760 0 0 {name=MLD
 L=2
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -368,17 +368,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1320 730 0 1 {name=l88 lab=vdd}
 C {devices/lab_pin.sym} 1280 760 0 0 {name=l89 lab=mld}
 C {devices/lab_pin.sym} 1320 790 0 1 {name=l90 lab=mld}
 C {devices/lab_pin.sym} 1320 760 0 1 {name=l91 lab=vdd}
-T {L of 2 um, so the output Vds does not skew the balance} 1390 750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 760 0 0 {name=MLO
+T {wide, so the output keeps its current within 0.15 V of vdd; L of 2 um against the Vds difference} 1390 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 760 0 0 {name=MLO
 L=2
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -387,7 +387,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 730 0 1 {name=l92 lab=vdd}
@@ -407,12 +407,12 @@ T {56 kohm: a zero near the pole of the idrv node (about 25 ns)} 1340 870 0 0 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=CI W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 850 0 0 {name=l99 lab=vz}
 C {devices/lab_pin.sym} 1500 910 0 0 {name=l100 lab=vdd}
-T {0.85 pF, to vdd like the valve source; with RZ, 12 % overshoot at ff cold, where the plant gain is highest} 1540 870 0 0 0.2 0.2 {}
+T {0.85 pF, to vdd like the valve source; with RZ and the tails, no overshoot at ff cold, where the plant gain is highest, and 172 ns to settle at ss cold} 1540 870 0 0 0.2 0.2 {}
 T {idle clamp} 2600 -480 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -400 0 0 {name=MVR
-L=0.5
-W=200
-nf=40
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -400 0 0 {name=MVR
+L=1
+W=300
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -420,17 +420,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 -430 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 2580 -400 0 0 {name=l102 lab=vr}
 C {devices/lab_pin.sym} 2620 -370 0 1 {name=l103 lab=vr}
 C {devices/lab_pin.sym} 2620 -400 0 1 {name=l104 lab=vdd}
-T {10 x the valve, at 2 uA: vint rests where the valve carries about 0.1 uA, 0.2 % of idrv} 2690 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -280 0 0 {name=MCR
-L=0.5
-W=1
+T {25 x the valve in its own fingers, at 0.5 uA: vint rests where the valve carries about 0.02 uA} 2690 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -280 0 0 {name=MCR
+L=2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -439,7 +439,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 -310 0 1 {name=l105 lab=vr}
@@ -448,7 +448,7 @@ C {devices/lab_pin.sym} 2620 -250 0 1 {name=l107 lab=vg}
 C {devices/lab_pin.sym} 2620 -280 0 1 {name=l108 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 -160 0 0 {name=MIC
 L=1.6
-W=2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -464,9 +464,9 @@ C {devices/lab_pin.sym} 2620 -190 0 1 {name=l109 lab=vg}
 C {devices/lab_pin.sym} 2580 -160 0 0 {name=l110 lab=nloc}
 C {devices/lab_pin.sym} 2620 -130 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2620 -160 0 1 {name=l112 lab=vss}
-T {2 uA} 2690 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 -40 0 0 {name=MC
-L=0.5
+T {0.5 uA} 2690 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -40 0 0 {name=MC
+L=2
 W=6.25
 nf=1
 mult=1
@@ -476,16 +476,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 -70 0 1 {name=l113 lab=vint}
 C {devices/lab_pin.sym} 2580 -40 0 0 {name=l114 lab=vg}
 C {devices/lab_pin.sym} 2620 -10 0 1 {name=l115 lab=vss}
 C {devices/lab_pin.sym} 2620 -40 0 1 {name=l116 lab=vdd}
-T {at rest takes the 12.5 uA that the integrator pushes, at the density of MCR, so vint stops at vr and not at vdd} 2690 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 80 0 0 {name=MGUP
-L=0.15
+T {at rest takes the 6.25 uA that the integrator pushes, at the density of MCR; L of 2 um so that its 1.8 V of Vsd does not lower vint} 2690 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 80 0 0 {name=MGUP
+L=0.5
 W=1
 nf=1
 mult=1
@@ -495,16 +495,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 50 0 1 {name=l117 lab=vdd}
 C {devices/lab_pin.sym} 2580 80 0 0 {name=l118 lab=bias_en}
 C {devices/lab_pin.sym} 2620 110 0 1 {name=l119 lab=vg}
 C {devices/lab_pin.sym} 2620 80 0 1 {name=l120 lab=vdd}
-T {clamp off with the amplifier} 2690 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 200 0 0 {name=MOFF
-L=0.15
+T {clamp off with the amplifier; thick, as its gate holds the whole vdd against vg} 2690 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 200 0 0 {name=MOFF
+L=0.5
 W=1
 nf=1
 mult=1
@@ -514,16 +514,35 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 170 0 1 {name=l121 lab=vdd}
 C {devices/lab_pin.sym} 2580 200 0 0 {name=l122 lab=bias_en}
 C {devices/lab_pin.sym} 2620 230 0 1 {name=l123 lab=vint}
 C {devices/lab_pin.sym} 2620 200 0 1 {name=l124 lab=vdd}
-T {valve off with the amplifier} 2690 190 0 0 0.2 0.2 {}
-T {actuator} 2600 320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 400 0 0 {name=MLIM
+T {valve off with the amplifier; thick, as its gate holds the whole vdd against vint} 2690 190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 320 0 0 {name=MPU
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2620 290 0 1 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 2580 320 0 0 {name=l126 lab=pref}
+C {devices/lab_pin.sym} 2620 350 0 1 {name=l127 lab=vint}
+C {devices/lab_pin.sym} 2620 320 0 1 {name=l128 lab=vdd}
+T {0.16 uA pull-up: with the integrator starved, vint still rests at the clamp} 2690 310 0 0 0.2 0.2 {}
+T {actuator} 2600 440 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 520 0 0 {name=MLIM
 L=1
 W=28
 nf=1
@@ -534,27 +553,27 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 370 0 1 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 2580 400 0 0 {name=l126 lab=pref}
-C {devices/lab_pin.sym} 2620 430 0 1 {name=l127 lab=lim}
-C {devices/lab_pin.sym} 2620 400 0 1 {name=l128 lab=vdd}
-T {limit, about 35 uA of the 50 uA in idrv: the driver keeps 0.9 mA or more, well above gm = 1/Rf} 2690 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2600 520 0 0 {name=RV
+C {devices/lab_pin.sym} 2620 490 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 2580 520 0 0 {name=l130 lab=pref}
+C {devices/lab_pin.sym} 2620 550 0 1 {name=l131 lab=lim}
+C {devices/lab_pin.sym} 2620 520 0 1 {name=l132 lab=vdd}
+T {limit, about 35 uA of the 50 uA in idrv: the driver keeps 0.9 mA or more, well above gm = 1/Rf} 2690 510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 640 0 0 {name=RV
 W=0.35
 L=5.4
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2600 490 0 0 {name=l129 lab=lim}
-C {devices/lab_pin.sym} 2600 550 0 0 {name=l130 lab=vs}
-C {devices/lab_pin.sym} 2580 520 0 0 {name=l131 lab=vss}
-T {5 kohm, evens the loop gain between small and large corrections} 2640 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 640 0 0 {name=MV
-L=0.5
-W=20
+C {devices/lab_pin.sym} 2600 610 0 0 {name=l133 lab=lim}
+C {devices/lab_pin.sym} 2600 670 0 0 {name=l134 lab=vs}
+C {devices/lab_pin.sym} 2580 640 0 0 {name=l135 lab=vss}
+T {5 kohm, evens the loop gain between small and large corrections} 2640 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 760 0 0 {name=MV
+L=1
+W=12
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -563,11 +582,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 610 0 1 {name=l132 lab=vs}
-C {devices/lab_pin.sym} 2580 640 0 0 {name=l133 lab=vint}
-C {devices/lab_pin.sym} 2620 670 0 1 {name=l134 lab=idrv}
-C {devices/lab_pin.sym} 2620 640 0 1 {name=l135 lab=vdd}
-T {valve into idrv} 2690 630 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2620 730 0 1 {name=l136 lab=vs}
+C {devices/lab_pin.sym} 2580 760 0 0 {name=l137 lab=vint}
+C {devices/lab_pin.sym} 2620 790 0 1 {name=l138 lab=idrv}
+C {devices/lab_pin.sym} 2620 760 0 1 {name=l139 lab=vdd}
+T {valve into idrv; low threshold, so it stays a current source with vdd at 1.62 V and idrv at 0.6 V} 2690 750 0 0 0.2 0.2 {}
