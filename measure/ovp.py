@@ -7,7 +7,7 @@ from .cli import run, run_dir_file
 from .errors import MeasurementError
 from .waveform import F0, Window, read_table
 
-COLUMNS = ("vout", "vdd", "vpa", "iovp", "iq")
+COLUMNS = ("vout", "vdd", "vpa", "iovp")
 FINAL_CYCLES = 20
 SETTLED_PCT = 2.0
 BAND_PCT = 5.0
@@ -17,7 +17,7 @@ LEAST_ACTION_UA = 1.0
 
 
 def arguments(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m measure.ovp", description="Over-voltage loop response and quiescent current")
+    parser = argparse.ArgumentParser(prog="python3 -m measure.ovp", description="Over-voltage loop response to a burst")
     parser.add_argument("table", nargs="?", help="wrdata table (default $SIGNOFF_DIR/ovp.dat)")
     parser.add_argument("--f0", type=float, default=F0, help="carrier frequency, Hz")
     return parser.parse_args(argv)
@@ -57,12 +57,10 @@ def measure(argv=None):
     final, overshoot, settle = response(ends, current, path)
     if final * 1e6 < LEAST_ACTION_UA:
         raise MeasurementError(f"{path}: the protection ends at {final * 1e6:.3f} uA into idrv, so the loop did not act")
-    last = table.time >= table.time[-1] - FINAL_CYCLES / options.f0
     return {
         "final_ua": final * 1e6,
         "overshoot_pct": overshoot,
         "settle_ns": settle * 1e9,
-        "quiescent_ua": float(np.mean(table.column("iq")[last])) * 1e6,
         "vdd_v": float(np.mean(table.column("vdd"))),
         "vdd_pa_v": float(np.mean(table.column("vpa"))),
     }

@@ -24,7 +24,6 @@ def columns(shape=current, cycles=CYCLES, points=64, **options):
         "vdd": np.full_like(time, 1.8),
         "vpa": np.full_like(time, 3.6),
         "iovp": shape(time, **options) * (1 + 0.01 * np.sin(2 * np.pi * F0 * time)),
-        "iq": np.full_like(time, 60e-6),
     }
 
 
@@ -39,7 +38,6 @@ def test_known_response(tmp_path):
     assert figures["final_ua"] == pytest.approx(20.0, rel=1e-3)
     assert figures["overshoot_pct"] == pytest.approx(30.0, abs=0.5)
     assert figures["settle_ns"] == pytest.approx(55.0, abs=0.6)
-    assert figures["quiescent_ua"] == pytest.approx(60.0, rel=1e-6)
     assert figures["vdd_pa_v"] == pytest.approx(3.6)
 
 
@@ -85,8 +83,8 @@ def test_short_table_fails(tmp_path):
 
 def test_missing_column_fails(tmp_path):
     data = columns()
-    del data["iq"]
-    with pytest.raises(MeasurementError, match="iq"):
+    del data["iovp"]
+    with pytest.raises(MeasurementError, match="iovp"):
         measure(tmp_path, data)
 
 
