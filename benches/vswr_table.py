@@ -10,7 +10,7 @@ from measure.errors import MeasurementError  # noqa: E402
 from measure.vswr import parse_phases, read_runs  # noqa: E402
 from runs import PlotError, run_folder  # noqa: E402
 
-COLUMNS = ("corner", "range", "phase_deg", "drive_dbm", "pout_dbm", "lv_peak_v", "lv_device", "hv_peak_v", "hv_device")
+COLUMNS = ("corner", "range", "phase_deg", "drive_dbm", "pout_dbm", "lv_peak_v", "lv_device", "hv_peak_v", "hv_device", "status")
 
 
 def main():
@@ -22,19 +22,27 @@ def main():
     options = parser.parse_args()
     phases = parse_phases(options.phases)
 
-    # a corner whose log lacks a figure keeps a row that says so, and the table then fails
+    # a run or a corner that the logs lack keeps a row that says so, and the table then fails
     rows, refused = [], []
     for corner in options.corners.split(","):
         try:
             log = run_folder(options.sweep, "vswr", corner) / "command.log"
             if not log.is_file():
                 raise MeasurementError(f"{log}: no such file")
-            found = read_runs(log.read_text(), phases)
+            found, lacking = read_runs(log.read_text(), phases)
         except (MeasurementError, PlotError) as problem:
             refused.append(f"{corner}: {problem}")
-            rows.append({"corner": corner, "range": "refused"})
+            rows.append({"corner": corner, "status": "refused"})
             continue
-        rows += [{"corner": corner, **row} for row in found]
+        measured = {(row["range"], row["phase_deg"]): row for row in found}
+        for label in ("high", "low"):
+            for phase in phases:
+                row = measured.get((label, phase))
+                rows.append({"corner": corner, **row, "status": "measured"} if row else
+                            {"corner": corner, "range": label, "phase_deg": phase, "status": "refused"})
+        # the bench's own refusal, where it stopped on one
+        stops = [line for line in log.read_text().split("\n") if line.startswith("vswr: ")]
+        refused += [f"{corner}, {line}" for line in lacking] + [f"{corner}, {line}" for line in stops]
 
     table = "\n".join([",".join(COLUMNS)] + [",".join(str(row.get(column, "")) for column in COLUMNS) for row in rows])
     Path(options.out).write_text(table + "\n")

@@ -73,26 +73,32 @@ RUN_LINE = re.compile(
 
 
 def read_runs(log, phases, labels=("high", "low")):
-    """Each run's peaks, worst devices and power into the load, from a vswr bench's log, for every range and phase asked."""
-    figures = read_printed(log, ["drive_dbm"] + [f"{figure}_{label}_p{phase}_{unit}" for label in labels for phase in phases
-                                                 for figure, unit in (("lv", "v"), ("hv", "v"), ("pout", "dbm"))])
+    """Each run's peaks, worst devices and power into the load, from a vswr bench's log, for every range and phase
+    asked; and for each run that the log lacks or garbles, why it is refused."""
+    drive = read_printed(log, ["drive_dbm"])["drive_dbm"]
     devices = {}
     for line in log.split("\n"):
         match = RUN_LINE.fullmatch(line.strip())
         if match:
             devices[match["label"], int(match["phase"])] = match
-    rows = []
+    rows, refused = [], []
     for label in labels:
         for phase in phases:
-            match = devices.get((label, phase))
-            if match is None:
-                raise MeasurementError(f"no line names the worst devices of the {label} range at {phase} degrees")
-            name = f"{label}_p{phase}"
-            for oxide in ("lv", "hv"):
-                if abs(float(match[oxide]) - figures[f"{oxide}_{name}_v"]) > 1e-3:
-                    raise MeasurementError(f"the {label} range at {phase} degrees prints {oxide}_{name}_v = {figures[f'{oxide}_{name}_v']}"
-                                           f" but names a device at {match[oxide]} V")
-            rows.append({"range": label, "phase_deg": phase, "drive_dbm": figures["drive_dbm"],
-                         "pout_dbm": figures[f"pout_{name}_dbm"], "lv_peak_v": figures[f"lv_{name}_v"],
-                         "lv_device": match["lv_device"], "hv_peak_v": figures[f"hv_{name}_v"], "hv_device": match["hv_device"]})
-    return rows
+            try:
+                rows.append({"range": label, "phase_deg": phase, "drive_dbm": drive, **run_figures(log, devices, label, phase)})
+            except MeasurementError as problem:
+                refused.append(f"{label} range at {phase} degrees: {problem}")
+    return rows, refused
+
+
+def run_figures(log, devices, label, phase):
+    name = f"{label}_p{phase}"
+    figures = read_printed(log, [f"lv_{name}_v", f"hv_{name}_v", f"pout_{name}_dbm"])
+    match = devices.get((label, phase))
+    if match is None:
+        raise MeasurementError("no line names its worst devices")
+    for oxide in ("lv", "hv"):
+        if abs(float(match[oxide]) - figures[f"{oxide}_{name}_v"]) > 1e-3:
+            raise MeasurementError(f"it prints {oxide}_{name}_v = {figures[f'{oxide}_{name}_v']} but names a device at {match[oxide]} V")
+    return {"pout_dbm": figures[f"pout_{name}_dbm"], "lv_peak_v": figures[f"lv_{name}_v"], "lv_device": match["lv_device"],
+            "hv_peak_v": figures[f"hv_{name}_v"], "hv_device": match["hv_device"]}

@@ -172,7 +172,9 @@ def test_phases_from_option_then_environment_then_default():
 
 def test_runs_read_from_a_bench_log():
     log = (ROOT / "tests/cases/vswr_tt_command.log").read_text()
-    rows = {(row["range"], row["phase_deg"]): row for row in read_runs(log, [0, 315])}
+    found, refused = read_runs(log, [0, 315])
+    assert refused == []
+    rows = {(row["range"], row["phase_deg"]): row for row in found}
     assert sorted(rows) == [("high", 0), ("high", 315), ("low", 0), ("low", 315)]
     assert rows["high", 0]["hv_peak_v"] == pytest.approx(5.8258)
     assert rows["high", 0]["hv_device"] == "xdut.xcore.x93"
@@ -181,13 +183,22 @@ def test_runs_read_from_a_bench_log():
     assert rows["high", 315]["drive_dbm"] == pytest.approx(-4.785)
 
 
-def test_runs_refuse_a_missing_or_garbled_log():
+def refusals(log, phases):
+    found, refused = read_runs(log, phases)
+    return {(row["range"], row["phase_deg"]) for row in found}, refused
+
+
+def test_runs_refuse_a_missing_or_garbled_run():
     log = (ROOT / "tests/cases/vswr_tt_command.log").read_text()
-    with pytest.raises(MeasurementError, match="no printed value for lv_high_p45_v"):
-        read_runs(log, [0, 45])
-    with pytest.raises(MeasurementError, match="no printed value for pout_low_p315_dbm"):
-        read_runs(log.replace("pout_low_p315_dbm = 8.9398", "pout_low_p315_dbm = n/a"), [0, 315])
-    with pytest.raises(MeasurementError, match="worst devices of the low range at 0 degrees"):
-        read_runs(log.replace("low range at 0 degrees:", "low range at zero degrees:"), [0, 315])
-    with pytest.raises(MeasurementError, match="names a device at 5.826 V"):
-        read_runs(log.replace("hv_high_p0_v = 5.8258", "hv_high_p0_v = 2.9129"), [0, 315])
+    found, refused = refusals(log, [0, 45])
+    assert found == {("high", 0), ("low", 0)}
+    assert refused == ["high range at 45 degrees: no printed value for lv_high_p45_v, hv_high_p45_v, pout_high_p45_dbm",
+                       "low range at 45 degrees: no printed value for lv_low_p45_v, hv_low_p45_v, pout_low_p45_dbm"]
+    found, refused = refusals(log.replace("pout_low_p315_dbm = 8.9398", "pout_low_p315_dbm = n/a"), [0, 315])
+    assert ("low", 315) not in found and refused == ["low range at 315 degrees: no printed value for pout_low_p315_dbm"]
+    found, refused = refusals(log.replace("low range at 0 degrees:", "low range at zero degrees:"), [0, 315])
+    assert ("low", 0) not in found and refused == ["low range at 0 degrees: no line names its worst devices"]
+    found, refused = refusals(log.replace("hv_high_p0_v = 5.8258", "hv_high_p0_v = 2.9129"), [0, 315])
+    assert ("high", 0) not in found and len(refused) == 1 and "names a device at 5.826 V" in refused[0]
+    with pytest.raises(MeasurementError, match="no printed value for drive_dbm"):
+        read_runs(log.replace("drive_dbm = -4.7850", ""), [0, 315])
