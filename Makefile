@@ -105,7 +105,7 @@ model-record: all
 # outside CI: all eight phases of the 3:1 load in both ranges at the five corners, and one table of their peaks and
 # powers (build/vswr-sweep/vswr_sweep.csv); the bench takes its phases from VSWR_PHASES, and the table refuses any
 # corner whose log lacks one, so signoff's verdict on the rows (missed until the protection is in) does not stop it.
-# A corner takes about 13 minutes on one core; VSWR_JOBS=5 runs the corners side by side
+# A corner takes about 16 minutes on one core (81 minutes for the five); VSWR_JOBS=5 runs the corners side by side
 VSWR_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 VSWR_SWEEP_PHASES := 0,45,90,135,180,225,270,315
 VSWR_JOBS ?= 1

@@ -14,9 +14,14 @@ from measure.vswr import LOAD_OHM, Run, load_lines, load_power, parse_phases, wo
 from measure.waveform import dbm  # noqa: E402
 from stress import OVERDRIVE_DB, amplifier_devices, driven_run, expected_supplies, probed_nodes, staircase_drive  # noqa: E402
 
-# the phases beside the high-impedance side, where the 3:1 runs of the architecture's section on
-# over-voltage protection found the thick-oxide peak; make vswr-sweep runs all eight in both ranges
-DEFAULT_PHASES = (0, 315)
+# the phases of the worst peaks in make vswr-sweep, which runs all eight in both ranges at the five corners.
+# Without protection the high range at 45 degrees holds the thick-oxide peak at four corners (6.03 V at tt,
+# 6.48 V at ff_cold) and the thin-oxide peak at three (2.01 V at ff_hot); 0 degrees holds the thick-oxide peak
+# at ff_hot, the thin-oxide peak at ss_cold and the low range's thick-oxide peak at every corner. Only at ss_hot
+# does 315 degrees hold the thin-oxide peak, 17 mV over 0 degrees, and its 1.88 V is under ff_hot's 2.01 V.
+# The low range at 315 degrees is refused at ff_cold, where the idle cells' mid nodes still fall by 0.6 mV a
+# cycle after 200 cycles
+DEFAULT_PHASES = (0, 45)
 ALL_PHASES = tuple(range(0, 360, 45))
 
 # phases given to the bench where signoff runs it, as the command line of the configuration takes no options
