@@ -312,14 +312,14 @@ C {devices/lab_pin.sym} 1520 430 0 1 {name=l75 lab=vss}
 C {devices/lab_pin.sym} 1520 400 0 1 {name=l76 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1300 520 0 0 {name=RDG
 W=0.35
-L=32
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1300 490 0 0 {name=l77 lab=sa}
 C {devices/lab_pin.sym} 1300 550 0 0 {name=l78 lab=sb}
 C {devices/lab_pin.sym} 1280 520 0 0 {name=l79 lab=vss}
-T {30 kohm: linear over about 0.2 V of hold, so a large excess does not slew vint to the limit} 1340 510 0 0 0.2 0.2 {}
+T {22 kohm: linear over about 0.15 V of hold, so a large excess does not slew vint to the limit} 1340 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1300 640 0 0 {name=MA
 L=0.5
 W=4
@@ -404,10 +404,10 @@ C {devices/lab_pin.sym} 1300 850 0 0 {name=l96 lab=vint}
 C {devices/lab_pin.sym} 1300 910 0 0 {name=l97 lab=vz}
 C {devices/lab_pin.sym} 1280 880 0 0 {name=l98 lab=vss}
 T {56 kohm: a zero near the pole of the idrv node (about 25 ns)} 1340 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=CI W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=CI W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 850 0 0 {name=l99 lab=vz}
 C {devices/lab_pin.sym} 1500 910 0 0 {name=l100 lab=vdd}
-T {0.85 pF, to vdd like the valve source; with RZ and the tails, no overshoot at ff cold, where the plant gain is highest, and 172 ns to settle at ss cold} 1540 870 0 0 0.2 0.2 {}
+T {0.7 pF, to vdd like the valve source; with RZ, RDG and the tails, 18 % overshoot at ff cold, where the plant gain is highest, and 197 ns to settle at ss hot, where it is lowest} 1540 870 0 0 0.2 0.2 {}
 T {idle clamp} 2600 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -400 0 0 {name=MVR
 L=1
@@ -465,6 +465,13 @@ C {devices/lab_pin.sym} 2580 -160 0 0 {name=l110 lab=nloc}
 C {devices/lab_pin.sym} 2620 -130 0 1 {name=l111 lab=vss}
 C {devices/lab_pin.sym} 2620 -160 0 1 {name=l112 lab=vss}
 T {0.5 uA} 2690 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -400 0 0 {name=CVR W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -430 0 0 {name=l113 lab=vr}
+C {devices/lab_pin.sym} 3000 -370 0 0 {name=l114 lab=vdd}
+T {vr and vg held against the integrator's swing, which MC couples in} 3040 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 -280 0 0 {name=CVG W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3000 -310 0 0 {name=l115 lab=vg}
+C {devices/lab_pin.sym} 3000 -250 0 0 {name=l116 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -40 0 0 {name=MC
 L=2
 W=6.25
@@ -479,10 +486,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 -70 0 1 {name=l113 lab=vint}
-C {devices/lab_pin.sym} 2580 -40 0 0 {name=l114 lab=vg}
-C {devices/lab_pin.sym} 2620 -10 0 1 {name=l115 lab=vss}
-C {devices/lab_pin.sym} 2620 -40 0 1 {name=l116 lab=vdd}
+C {devices/lab_pin.sym} 2620 -70 0 1 {name=l117 lab=vint}
+C {devices/lab_pin.sym} 2580 -40 0 0 {name=l118 lab=vg}
+C {devices/lab_pin.sym} 2620 -10 0 1 {name=l119 lab=vss}
+C {devices/lab_pin.sym} 2620 -40 0 1 {name=l120 lab=vdd}
 T {at rest takes the 6.25 uA that the integrator pushes, at the density of MCR; L of 2 um so that its 1.8 V of Vsd does not lower vint} 2690 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 80 0 0 {name=MGUP
 L=0.5
@@ -498,10 +505,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 50 0 1 {name=l117 lab=vdd}
-C {devices/lab_pin.sym} 2580 80 0 0 {name=l118 lab=bias_en}
-C {devices/lab_pin.sym} 2620 110 0 1 {name=l119 lab=vg}
-C {devices/lab_pin.sym} 2620 80 0 1 {name=l120 lab=vdd}
+C {devices/lab_pin.sym} 2620 50 0 1 {name=l121 lab=vdd}
+C {devices/lab_pin.sym} 2580 80 0 0 {name=l122 lab=bias_en}
+C {devices/lab_pin.sym} 2620 110 0 1 {name=l123 lab=vg}
+C {devices/lab_pin.sym} 2620 80 0 1 {name=l124 lab=vdd}
 T {clamp off with the amplifier; thick, as its gate holds the whole vdd against vg} 2690 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 200 0 0 {name=MOFF
 L=0.5
@@ -517,10 +524,10 @@ sa=0 sb=0 sd=0
 model=pfet_g5v0d10v5
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 170 0 1 {name=l121 lab=vdd}
-C {devices/lab_pin.sym} 2580 200 0 0 {name=l122 lab=bias_en}
-C {devices/lab_pin.sym} 2620 230 0 1 {name=l123 lab=vint}
-C {devices/lab_pin.sym} 2620 200 0 1 {name=l124 lab=vdd}
+C {devices/lab_pin.sym} 2620 170 0 1 {name=l125 lab=vdd}
+C {devices/lab_pin.sym} 2580 200 0 0 {name=l126 lab=bias_en}
+C {devices/lab_pin.sym} 2620 230 0 1 {name=l127 lab=vint}
+C {devices/lab_pin.sym} 2620 200 0 1 {name=l128 lab=vdd}
 T {valve off with the amplifier; thick, as its gate holds the whole vdd against vint} 2690 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 320 0 0 {name=MPU
 L=4
@@ -536,10 +543,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 290 0 1 {name=l125 lab=vdd}
-C {devices/lab_pin.sym} 2580 320 0 0 {name=l126 lab=pref}
-C {devices/lab_pin.sym} 2620 350 0 1 {name=l127 lab=vint}
-C {devices/lab_pin.sym} 2620 320 0 1 {name=l128 lab=vdd}
+C {devices/lab_pin.sym} 2620 290 0 1 {name=l129 lab=vdd}
+C {devices/lab_pin.sym} 2580 320 0 0 {name=l130 lab=pref}
+C {devices/lab_pin.sym} 2620 350 0 1 {name=l131 lab=vint}
+C {devices/lab_pin.sym} 2620 320 0 1 {name=l132 lab=vdd}
 T {0.16 uA pull-up: with the integrator starved, vint still rests at the clamp} 2690 310 0 0 0.2 0.2 {}
 T {actuator} 2600 440 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 520 0 0 {name=MLIM
@@ -556,10 +563,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 490 0 1 {name=l129 lab=vdd}
-C {devices/lab_pin.sym} 2580 520 0 0 {name=l130 lab=pref}
-C {devices/lab_pin.sym} 2620 550 0 1 {name=l131 lab=lim}
-C {devices/lab_pin.sym} 2620 520 0 1 {name=l132 lab=vdd}
+C {devices/lab_pin.sym} 2620 490 0 1 {name=l133 lab=vdd}
+C {devices/lab_pin.sym} 2580 520 0 0 {name=l134 lab=pref}
+C {devices/lab_pin.sym} 2620 550 0 1 {name=l135 lab=lim}
+C {devices/lab_pin.sym} 2620 520 0 1 {name=l136 lab=vdd}
 T {limit, about 35 uA of the 50 uA in idrv: the driver keeps 0.9 mA or more, well above gm = 1/Rf} 2690 510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2600 640 0 0 {name=RV
 W=0.35
@@ -567,9 +574,9 @@ L=5.4
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 2600 610 0 0 {name=l133 lab=lim}
-C {devices/lab_pin.sym} 2600 670 0 0 {name=l134 lab=vs}
-C {devices/lab_pin.sym} 2580 640 0 0 {name=l135 lab=vss}
+C {devices/lab_pin.sym} 2600 610 0 0 {name=l137 lab=lim}
+C {devices/lab_pin.sym} 2600 670 0 0 {name=l138 lab=vs}
+C {devices/lab_pin.sym} 2580 640 0 0 {name=l139 lab=vss}
 T {5 kohm, evens the loop gain between small and large corrections} 2640 630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 760 0 0 {name=MV
 L=1
@@ -585,8 +592,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2620 730 0 1 {name=l136 lab=vs}
-C {devices/lab_pin.sym} 2580 760 0 0 {name=l137 lab=vint}
-C {devices/lab_pin.sym} 2620 790 0 1 {name=l138 lab=idrv}
-C {devices/lab_pin.sym} 2620 760 0 1 {name=l139 lab=vdd}
+C {devices/lab_pin.sym} 2620 730 0 1 {name=l140 lab=vs}
+C {devices/lab_pin.sym} 2580 760 0 0 {name=l141 lab=vint}
+C {devices/lab_pin.sym} 2620 790 0 1 {name=l142 lab=idrv}
+C {devices/lab_pin.sym} 2620 760 0 1 {name=l143 lab=vdd}
 T {valve into idrv; low threshold, so it stays a current source with vdd at 1.62 V and idrv at 0.6 V} 2690 750 0 0 0.2 0.2 {}
