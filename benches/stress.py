@@ -19,9 +19,10 @@ from measure.waveform import F0, read_table  # noqa: E402
 LEVELS = ["spice/tropa_core.spice", "spice/tropa_rf.spice"]
 OVERDRIVE_DB = 3.0
 
-# the bias settles with about a 16 ns time constant under RF, so the runs last 100 cycles and the
-# level of every node read must move by 2 mV or less between the last two groups of 10 cycles
-CYCLES = 100
+# the bias settles with about a 16 ns time constant under RF, and the protection's integrator node, which
+# rests on its clamp, with up to about 50 ns near the threshold (ff_cold), so the runs last 200 cycles
+# and the level of every node read must move by 2 mV or less between the last two groups of 10 cycles
+CYCLES = 200
 LEVEL_LIMIT_V = 2e-3
 SUPPLIES = {"vdd": "SIGNOFF_VDD", "vdd_pa": "SIGNOFF_VDD_PA"}
 LOAD = "rload rf_out 0 50"

@@ -198,8 +198,9 @@ Stress margins
 
 The stress bench finds the high-range P1dB drive at vdd_pa of 3.6 V, then
 drives 3 dB above it in each range and reads the peak drain-source and
-gate-drain voltage of every nfet_01v8 and nfet_g5v0d10v5 of tropa_rf
-(extracted core).
+gate-drain voltage of every MOS of tropa_rf (extracted core), the driver's
+and the protection's thin pfets included, each against its own oxide's
+limit.
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure, vdd_pa = 3.6 V            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
@@ -213,6 +214,57 @@ oxide (ff_cold). Each run lasts 100 cycles, and the level of every node read
 moves by at most 1.0 mV over its last 10 cycles. The driver's pfet_01v8_lvt
 current source is not a row's device; read from the same waveforms it holds
 at most 1.81 V source to drain and 1.00 V gate to drain (ff_hot, low range).
+
+Ruggedness
+----------
+
+tropa_ovp watches the drain through a 1:4 MIM divider, holds the peak on a
+thick-oxide follower and compares it with a threshold from a resistor
+ladder on vdd_pa, about 7.0 V of drain peak at 3.6 V. Above the threshold
+an integrator opens a valve that injects current into idrv, so the driver's
+current falls until the held peak sits at the threshold. The valve is
+limited near 40 uA of the driver's 50 uA reference, so the driver keeps at
+least 0.9 mA. Into 50 ohm the integrator rests against a clamp, and the
+valve passes about 0.02 uA. The threshold scales with vdd_pa, so at lower
+supplies the protection acts at the same fraction of the drain's swing.
+
+The vswr bench loads rf_out with a lossless 50 ohm line ahead of 150 ohm
+(3:1 at every harmonic), drives 3 dB beyond the P1dB drive found into
+50 ohm at 3.6 V and reads every MOS of tropa_rf over the last 20 of 500
+cycles. The figures below are from signoff sim runs of the vswr and ovp
+benches on commit e9b7fe9 (extracted core, schematic blocks).
+
+================================  =======  =======  =======  =======  =======  ===============
+Figure, vdd_pa = 3.6 V, 3:1       tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
+================================  =======  =======  =======  =======  =======  ===============
+thick-oxide peak, high, 0 deg     5.18     n.m.     n.m.     5.15     5.38     5.5
+thick-oxide peak, high, 45 deg    5.23     n.m.     n.m.     5.19     5.41     5.5
+thick-oxide peak, low, 0 deg      4.96     n.m.     n.m.     4.72     5.40     5.5
+thin-oxide peak, worst            1.77     n.m.     n.m.     1.86     1.74     1.95
+output power, high, 0 deg (dBm)   11.7     n.m.     n.m.     11.5     11.6
+output power, high, 45 deg (dBm)  12.5     n.m.     n.m.     12.5     12.7
+protection current, high (uA)     21.5     n.m.     n.m.     19.3     26.5
+loop settling (ns)                106      197      129      77       75       200
+loop overshoot (%)                0.0      0.3      0.1      0.0      17.8     20
+================================  =======  =======  =======  =======  =======  ===============
+
+n.m. marks a corner that the vswr bench did not measure: at ss_cold the low
+range's idle cells still drift after 500 cycles, and at ss_hot the loop
+itself is still settling. The loop figures are those of the ovp bench: a
+burst of -3 dBm starts into 150 ohm with the bias already up, and the
+protection's current is read once a cycle. Without the protection the
+same loads give 6.03 V (tt) to 6.48 V (ff_cold) on the thick oxide at
+45 degrees, and 2.01 V on the thin oxide at ff_hot.
+
+A burst that starts into the mismatch is not limited from its first cycle.
+The valve opens within about 10 ns, but the driver's current follows the
+idrv node, whose 720 um pfet gate moves in 20 to 50 ns. The thick-oxide
+peak stays above 5.5 V for the first 69 ns at ff_cold (up to 6.40 V at
+0 degrees, 6.41 V at 45 degrees), 74 to 81 ns at tt (5.99 V) and 56 to
+59 ns at ff_hot (5.78 V), read from the same vswr runs. A low-to-high range
+change into the mismatch was not run. Neither were loads above 3:1,
+mismatch at vdd_pa below 3.6 V, or the eight-phase sweep with the
+protection in place.
 
 Area
 ----

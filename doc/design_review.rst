@@ -5,8 +5,9 @@ The plan was reviewed before design work by readers who had only the
 specification, the architecture and the locked limits, and a second reading
 of the plan added one case (DR11). The first circuit was then reviewed at
 its landing by reading its netlists and rerunning its benches (R1 to R13),
-and so was the signed-off amplifier (R14 to R25). The plan beyond the
-specification had a review of its own (DR12 to DR16).
+and so was the signed-off amplifier (R14 to R25) and the harmonic filter
+landing (R26 to R29). The plan beyond the specification had reviews of its
+own (DR12 to DR16, DR17 to DR21).
 Each finding below names the bench, row or run that now covers it. Rows of
 signoff/tropa.toml run at the five locked corners on the extracted core;
 rows of signoff/crossings.toml run at the crossings of the passives with the
@@ -363,14 +364,17 @@ configuration holds, and by driving the amplifier into mismatched loads.
        thick-oxide peak reaches 5.94 V (tt), 6.14 V (ss_cold) and 6.34 V
        (ff_cold), and 5.64 V at 2:1 (ff_cold).
      - serious for a product
-     - tropa_ovp senses the drain peak through a MIM divider, compares the
-       held peak with a threshold from a resistor ladder on vdd_pa (7.0 V of
-       drain peak at 3.6 V, replica followers for the detector's own
-       threshold) and lowers the driver's current by injecting up to about
-       35 uA into idrv. At 3:1 and 0 degrees the thick-oxide peak settles at
-       5.35 to 5.40 V at ff_cold and 5.15 V at ff_hot.
-     - vswr_thin_oxide and vswr_thick_oxide (vswr bench, both ranges, the
-       worst phases, every corner); ``make vswr-sweep`` for all eight phases
+     - tropa_ovp senses the drain peak through a MIM divider, holds it on
+       a thick-oxide follower, compares it with a threshold from a
+       resistor ladder on vdd_pa (about 7.0 V of drain peak at 3.6 V) and
+       lowers the driver's current by injecting up to about 40 uA into
+       idrv. Into 3:1 at 3.6 V, 0 and 45 degrees, the thick-oxide peak
+       settles at 5.18 to 5.23 V at tt, 5.15 to 5.19 V at ff_hot and 5.38
+       to 5.41 V at ff_cold (vswr bench). The slow corners are not yet
+       measured, and a burst's first cycles still pass the limit;
+       signoff/pending lists both.
+     - vswr_thin_oxide and vswr_thick_oxide (vswr bench, 0 and 45
+       degrees, both ranges, every corner); make vswr-sweep
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -405,29 +409,126 @@ Review of the plan beyond the specification
        loop that settles in 200 ns leaves every burst start at the full
        swing for that time.
      - serious
-     - The loop is an integrator that rests against a clamp with the valve
-       at about 0.1 uA, so into 50 ohm it takes nothing from idrv while the
-       detected peak is below the threshold. The threshold sits about 0.2 V
-       of drain peak above the highest 50 ohm staircase step (ff_cold,
-       -5 dBm, 6.82 V). A burst that starts into the mismatch exceeds the
-       stress limits for its first cycles, until the idrv node has moved
-       (about 50 ns at ff_cold); the datasheet states it.
-     - ovp_idle_staircase (pcomp, every corner) and
-       ovp_idle_staircase_crossing; ovp_loop_overshoot and ovp_loop_settle
-       (ovp bench, a burst into 3:1); the first cycles in the datasheet
+     - The loop is an integrator that rests against a clamp with the
+       valve near 0.02 uA, so into 50 ohm it takes almost nothing from
+       idrv while the held peak is below the threshold: at most 0.56 uA
+       over the staircase (ff_cold, top step). The threshold sits about
+       0.2 V of drain peak above the highest 50 ohm step (ff_cold, -5
+       dBm, 6.82 V). The loop settles within 197 ns of a burst's start
+       with 18 % overshoot or less. A burst that starts into the mismatch
+       holds the thick oxide above 5.5 V for its first 56 to 81 ns, up to
+       6.41 V, until the idrv node has moved; this is open in
+       signoff/pending and stated in the datasheet.
+     - ovp_idle_staircase (pcomp), ovp_idle_stress (stress), ovp_idle
+       (ovpq), ovp_loop_overshoot and ovp_loop_settle (ovp), all at every
+       corner; ovp_idle_staircase_crossing; burst_start_stress in
+       signoff/pending
    * - DR15
      - The low range under mismatch is not benched, and its idle cells'
        mid nodes can reach 2.0 to 2.2 V at 3:1.
      - serious
-     - The vswr bench runs both ranges. At 3:1 the low range stays below the
-       threshold, so the protection idles there, and the idle cells' thin
-       devices were read in each run.
-     - vswr_thin_oxide in both ranges
+     - The vswr bench runs both ranges. At 3:1 the low range stays below
+       the threshold, so the protection idles there (0.02 to 0.14 uA),
+       and its thick-oxide peak is 4.96 V at tt and 5.40 V at ff_cold.
+       The idle cells' mid nodes settle slowly (about 700 cycles at
+       ff_cold), so the low range at ss_cold is not yet measured.
+     - vswr_thin_oxide and vswr_thick_oxide in both ranges;
+       signoff/pending
    * - DR16
      - Lowering the cells' gate bias for 3:1 takes their gate minimum to
        about -0.65 V and the thin gate-drain peak to 2.0 to 2.1 V.
      - serious
      - tropa_ovp acts on the driver's current only, through idrv, and its
-       limit device caps the injection near 35 uA of the 50 uA reference,
+       limit device caps the injection near 40 uA of the 50 uA reference,
        so the driver keeps at least 0.9 mA, above gm = 1/Rf.
-     - vswr_thin_oxide
+     - vswr_thin_oxide (1.74 to 1.86 V where measured)
+
+Review of the harmonic filter landing
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R26
+     - The driver's pfet_01v8_lvt load holds 1.81 V source to drain at
+       ff_hot and no row read a thin pfet.
+     - serious
+     - The stress and vswr figures now read every MOS of tropa_rf, thin
+       pfets (pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt) and nfet_01v8_lvt
+       included, and refuse a MOS of any other oxide. tropa_ovp's thin
+       pfets are read the same way.
+     - stress_thin_oxide, vswr_thin_oxide; the device counts in the
+       stress log
+   * - R27
+     - The thin-oxide peak rose to 1.8405 V at ff_hot with the new driver
+       load.
+     - moderate
+     - Open, with the ramp sequencer, which changes the driver's load
+       again.
+     - stress_thin_oxide
+   * - R28
+     - h3_dbc is -30.78 dBc at ss_cold, 0.8 dB inside its row.
+     - moderate
+     - Open, with the ramp sequencer.
+     - h3_dbc, h3_dbc_crossing
+   * - R29
+     - CI took 25 min 44 s on a clean clone, 523 s of it the faults.
+     - serious for CI
+     - The protection's planted fault is aimed at a 200 ns bench of the
+       block alone (ovpq). The clean-clone time with the protection's
+       benches is in the README.
+     - the clean-clone CI time in the README
+
+Review of the ramp sequencer plan
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - DR17
+     - high_en falls on the first edge after en, so a burst end drops 5
+       to 7 dB in one edge, and en raised during a ramp-down sends the
+       code to 0.
+     - serious
+     - Open, with the ramp sequencer, which signoff/pending lists as not
+       built.
+     - none yet
+   * - DR18
+     - A DAC linear in current gives 3.2 to 4.1 dB between neighbouring
+       codes.
+     - serious
+     - Open, with the ramp sequencer, which signoff/pending lists as not
+       built.
+     - none yet
+   * - DR19
+     - At low codes the bias starts late and lags, and a bench of
+       tropa_bias alone does not see idrv.
+     - serious
+     - Open, with the ramp sequencer, which signoff/pending lists as not
+       built.
+     - none yet
+   * - DR20
+     - The protection subtracting from a ramped current is not a minimum.
+     - serious
+     - Open, with the ramp sequencer, which signoff/pending lists as not
+       built.
+     - none yet
+   * - DR21
+     - A model fitted at every code and stress at every code take CI past
+       30 minutes.
+     - serious
+     - Open, with the ramp sequencer, which signoff/pending lists as not
+       built.
+     - none yet

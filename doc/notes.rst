@@ -859,10 +859,32 @@ The failures met on the way, in the order they came:
   bench (it would hold the whole vdd, 1.98 V, at the fast corners). They
   are now pfet_g5v0d10v5.
 
+- With the followers on vdd and the ladder's taps at 0.9 and 1.67 V, the
+  replica follower's output fell to 0.30 V at ss_cold in the compression
+  bench, whose vdd_pa is 3.0 V. The pair's tails then had no voltage, the
+  integrator stopped, and the valve passed 11.8 uA into idrv before any RF.
+  The followers now hang from vdd_pa, the taps sit 0.55 V higher (1.46 and
+  2.22 V at 3.6 V), and a 0.16 uA pull-up keeps vint at the clamp should
+  the integrator ever starve.
+- The clamp is an exponential one: vint rests where the clamp device
+  carries what the integrator pushes. Near the threshold the push falls
+  from 3.1 uA to a few tenths, vint drops by about 0.1 V, and the valve
+  rises from its rest. With the clamp device at L = 0.5 um its 1.8 V of Vsd
+  also lowered vint by 40 to 80 mV through drain-induced barrier lowering,
+  and the valve idled at 0.9 uA at ff_hot. The clamp devices and the valve
+  with its replica now have long channels (2 um and 1 um), the replica runs
+  at 0.5 uA for a rest near 0.02 uA, and near the threshold the valve
+  reaches about 0.5 uA at the top of the ff_cold staircase. The row on the
+  staircase holds that to 2 % of the driver's reference.
+- The clamp's references vr and vg are high-impedance nodes, and the
+  integrator's swing coupled into vg through the clamp device's gate, so
+  the stress bench's settling check saw vg move by 2 to 4 mV over its last
+  10 cycles. Both now sit on 0.85 pF to vdd.
+
 The loop was tuned on the ovp bench at ff_cold, where the plant's gain is
-highest and the burst's overshoot largest, and at ss_cold, where the loop
-is slowest. Each variant below is one run of each corner (the ovp deck,
-the block's netlist replaced):
+highest and the burst's overshoot largest, and at ss_cold or ss_hot, where
+the loop is slowest. Each variant below is one run of each corner, the ovp
+deck with the block's netlist replaced (runs under build/dev, not kept):
 
 .. list-table::
    :header-rows: 1
@@ -870,28 +892,193 @@ the block's netlist replaced):
    * - Variant
      - Overshoot at ff_cold
      - Settling at ss_cold
+     - Settling at ss_hot
    * - thin pfet valve, 0.85 pF, 56 kohm, 12.5 uA of tails
      - 12.0 %
      - 200.0 ns
+     -
    * - the same, 0.75 pF
      - 22.1 %
      - 187.3 ns
+     -
    * - the same, 0.95 pF, 51 kohm
      - 0.0 %
      - 208.6 ns
+     -
    * - low-threshold valve, 0.85 pF, 56 kohm, 12.5 uA of tails
      - 45.2 %
      - 147.3 ns
+     - 142.4 ns
    * - low-threshold valve, 1.2 pF, 46 kohm
      - 25.2 %
      - 176.3 ns
+     - 187.3 ns
    * - low-threshold valve, 10 kohm of valve degeneration
      - 24.6 %
      - 165.7 ns
-   * - low-threshold valve, 6.25 uA of tails, 0.85 pF, 56 kohm (built)
+     -
+   * - low-threshold valve, 6.25 uA of tails, 0.85 pF, 56 kohm
      - 14.2 %
      - 161.2 ns
+     -
+   * - the same with the long-channel clamp and the followers on vdd_pa
+     - 0.0 %
+     - 171.8 ns
+     - 219.6 ns
+   * - the same, 0.55 pF, 65 kohm
+     - 20.5 %
+     -
+     - 191.4 ns
+   * - the same, 0.7 pF, 56 kohm, 22 kohm of degeneration (built)
+     - 17.8 %
+     -
+     - 196.7 ns
 
 Halving the tails halves the slew that drives the valve's gate at the
 start of a burst, while the degeneration keeps the small-signal
-transconductance nearly as it was.
+transconductance nearly as it was. The last rows show the trade that is
+left: the plant's gain at ss_hot is about a seventh of ff_cold's (0.014
+against 0.1 V of drain per uA), so a loop damped for ff_cold is slow at
+ss_hot. The built variant meets both rows with little margin, and the
+ovp bench's figures at the five corners are in the datasheet.
+
+The threshold's spread over the corners, read as the drain peak that the
+loop holds into 3:1 at 3.6 V (vswr bench, high range, last 20 of 500
+cycles, signoff sim runs of e9b7fe9): 6.89 V at tt (0 and 45 degrees),
+6.93 V at ff_hot and 7.01 V at ff_cold. The slow corners did not settle
+within the run. The spread comes from the peak follower, whose Vgs at its
+short conduction near each peak differs from its replica's by a
+temperature-dependent amount, and from the mid node at the peak, which
+is why the thick-oxide margin is least at ff_cold (5.41 V).
+
+Eight-phase sweep without the protection
+----------------------------------------
+
+``make vswr-sweep`` ran once on the amplifier before tropa_ovp was added
+(the vswr bench at 200 cycles a run, 81 minutes on one core). The
+thick-oxide peak, V, at each phase of the 3:1 load, 3.6 V, 3 dB beyond each
+corner's P1dB drive:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - 0
+     - 45
+     - 90
+     - 135
+     - 180
+     - 225
+     - 270
+     - 315
+   * - tt, high
+     - 5.83
+     - 6.03
+     - 5.27
+     - 4.09
+     - 3.48
+     - 4.22
+     - 4.74
+     - 5.34
+   * - tt, low
+     - 4.97
+     - 4.56
+     - 3.94
+     - 3.46
+     - 3.43
+     - 3.79
+     - 4.02
+     - 4.69
+   * - ss_cold, high
+     - 5.89
+     - 6.23
+     - 5.85
+     - 4.55
+     - 3.67
+     - 4.20
+     - 4.79
+     - 5.38
+   * - ss_cold, low
+     - 5.24
+     - 4.94
+     - 4.20
+     - 3.61
+     - 3.27
+     - 3.67
+     - 4.00
+     - 4.69
+   * - ss_hot, high
+     - 5.37
+     - 5.59
+     - 4.96
+     - 3.89
+     - 3.20
+     - 3.85
+     - 4.32
+     - 4.87
+   * - ss_hot, low
+     - 4.56
+     - 4.30
+     - 3.76
+     - 3.34
+     - 3.27
+     - 3.56
+     - 3.78
+     - 4.14
+   * - ff_hot, high
+     - 5.76
+     - 5.74
+     - 4.77
+     - 3.73
+     - 3.65
+     - 4.17
+     - 4.76
+     - 5.33
+   * - ff_hot, low
+     - 4.72
+     - 4.28
+     - 3.76
+     - 3.35
+     - 3.59
+     - 3.87
+     - 4.12
+     - 4.66
+   * - ff_cold, high
+     - 6.33
+     - 6.48
+     - 5.50
+     - 4.24
+     - 3.83
+     - 4.58
+     - 5.23
+     - 5.83
+   * - ff_cold, low
+     - 5.41
+     - 4.88
+     - 4.17
+     - 3.62
+     - 3.64
+     - 4.04
+     - 4.59
+     - refused
+
+With the line ahead of the resistor the worst phase is 45 degrees in the
+high range at four corners (0 degrees at ff_hot), and 0 degrees in the low
+range at every corner. The thin-oxide peak reaches 2.01 V at ff_hot and
+45 degrees. The architecture's figures, from an R with an L or C, put the
+worst near 315 and 0 degrees, because that load is right at the
+fundamental alone. The vswr bench in CI therefore runs 0 and 45 degrees.
+
+The low range at ff_cold and 315 degrees was refused: the idle cells' mid
+nodes (cells 8 to 15) still fell by 0.6 mV a cycle after 200 cycles. Run
+alone for 1000 cycles, they settle after about 700 cycles, 0.25 V lower,
+and the idle cascodes' Vds rises from 4.91 to 5.06 V. At 0 degrees the same
+nodes still drift by about 10 mV per 200 cycles after 1000 cycles. Those
+nodes are held only by the cells' own leakage while their lower devices are
+off, so a low-range run reads a thick-oxide peak that is still rising. The
+vswr bench runs 500 cycles and refuses a run whose levels move by more
+than 2 mV over its last 10 cycles.
+
+The sweep was not repeated with the protection in place: at 500 cycles a
+run it costs about 50 minutes a corner on one core. signoff/pending lists
+it.

@@ -13,7 +13,9 @@ shunt-L networks match the driver to the cells and the cells to 50 ohm, and
 an elliptic low-pass section after the output match takes the second and
 third harmonics below -30 dBc. A replica-mirror bias sets the cell current
 from a 50 uA reference, and a small registered control block turns the enable
-and range pins into bias enables. The output cell array, tropa_core, is drawn
+and range pins into bias enables. A drain over-voltage protection holds the
+drain peak near 7.0 V at 3.6 V into a mismatched antenna by lowering the
+driver's current, and takes nothing from it into 50 ohm. The output cell array, tropa_core, is drawn
 in Magic and every amplifier figure is simulated on its extraction.
 
 ## Block diagram
@@ -29,6 +31,7 @@ in Magic and every amplifier figure is simulated on its extraction.
                               |          +-- gate_b --[cells 8-15]      vss        vss
                            vbias_a    vbias_b, low-range shunt to vss
  iref ------------------> [ tropa_bias ] --- vcg (on vdd_pa), idrv
+ drain peak -------------> [ tropa_ovp  ] --> current into idrv above the threshold
  clk rst_n en range_lo --> [ tropa_ctrl ] --> bias_en, high_en and complements
 ```
 
@@ -41,6 +44,7 @@ in Magic and every amplifier figure is simulated on its extraction.
 | Output match | tropa_osm | xschem/tropa_osm.sch |
 | Harmonic filter | tropa_hf | xschem/tropa_hf.sch |
 | Bias | tropa_bias | xschem/tropa_bias.sch |
+| Over-voltage protection | tropa_ovp | xschem/tropa_ovp.sch |
 | Control | tropa_ctrl | rtl/tropa_ctrl.sv, mapped to sky130_fd_sc_hd |
 | RF top | tropa_rf | spice/tropa_rf.spice |
 | Top | tropa | spice/tropa.spice |
