@@ -412,15 +412,14 @@ Limits of what was checked
   blocks are simulated from their schematics, with the kit's junction areas
   on every MOS and estimated wire loads between them, and the inductors are
   lumped models with a Q of 10.
-* The output is checked into 50 ohm only. Into a mismatched antenna the
-  cascode is overstressed (a 3:1 load at 3.6 V gives 5.94 V on the thick
-  oxide at tt), and the drain over-voltage protection that limits it is not
-  built yet.
-* The stress rows cover every nfet_01v8 and nfet_g5v0d10v5 of tropa_rf. They
-  do not cover the control block's standard cells, whose nfet_01v8 devices
-  hold the whole vdd (1.98 V at the fast corners, above 1.95 V) at rest. No RF
-  reaches those cells. Nor do they cover the driver's thin pfets, whose peaks
-  are given under the stress margins.
+* Into a mismatched antenna the protection is checked at 3:1 and 3.6 V,
+  at 0 and 45 degrees, at tt, ff_hot and ff_cold once settled (see
+  Ruggedness). The slow corners, the first cycles of a burst, a range change
+  into the mismatch, other supplies and loads above 3:1 are not covered.
+* The stress rows cover every MOS of tropa_rf, thin pfets included. They do
+  not cover the control block's standard cells, whose nfet_01v8 devices hold
+  the whole vdd (1.98 V at the fast corners, above 1.95 V) at rest. No RF
+  reaches those cells.
 * ngspice gives no noise in a transient, and no noise figure or output noise
   is given here.
 * The model holds at the supplies, temperature and 50 uA reference at which

@@ -951,6 +951,30 @@ short conduction near each peak differs from its replica's by a
 temperature-dependent amount, and from the mid node at the peak, which
 is why the thick-oxide margin is least at ff_cold (5.41 V).
 
+The stress runs, 100 cycles long, then failed their own settling check at
+tt, ss_cold and ff_cold: near the threshold the integrator pushes only a
+few tenths of a uA into the clamp, whose conductance is then small, and
+vint kept falling by 2.0 to 3.1 mV over the last 10 cycles (0.3 uA in the
+valve at ff_cold). The stress runs now last 200 cycles, and at ff_cold
+vint moves by 1.35 mV over the last 10 (stress bench run of ca7435e).
+
+The planted swap of the integrator's inputs was first aimed at the row on
+the staircase. With the valve wide open the amplifier is already 2.8 dB
+compressed at the staircase's second step at tt, so the compression
+bench's measurement refused the run and the row had no figure rather than
+a failing one. The fault now falls on a bench of the block alone at rest
+(ovpq), where the swapped pair passes 36.8 uA (tt) and 39.7 uA (ff_hot)
+into idrv against a row of 0.5 uA.
+
+The first clean-clone CI run with the protection (ca7435e) missed both
+main-function rows: the tx bench refused its off window, whose DC power
+fell by 0.066 dB from its first half to its second at tt. The ladder was
+switched off at its foot with the amplifier, and its two decoupled taps
+then charged towards vdd_pa through 142 kohm, a current of a few uA that
+was still falling through the window. The ladder now stays on, 10 uA from
+vdd_pa whether the amplifier is on or off, and the off power rises by
+about 36 uW at 3.6 V.
+
 Eight-phase sweep without the protection
 ----------------------------------------
 
