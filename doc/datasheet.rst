@@ -231,26 +231,28 @@ supplies the protection acts at the same fraction of the drain's swing.
 The vswr bench loads rf_out with a lossless 50 ohm line ahead of 150 ohm
 (3:1 at every harmonic), drives 3 dB beyond the P1dB drive found into
 50 ohm at 3.6 V and reads every MOS of tropa_rf over the last 20 of 500
-cycles. The figures below are from signoff sim runs of the vswr and ovp
-benches on commit e9b7fe9 (extracted core, schematic blocks).
+cycles. The figures below are from the clean-clone CI run of 86fd04b
+(extracted core, schematic blocks).
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure, vdd_pa = 3.6 V, 3:1       tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-thick-oxide peak, high, 0 deg     5.18     n.m.     n.m.     5.15     5.38     5.5
-thick-oxide peak, high, 45 deg    5.23     n.m.     n.m.     5.19     5.41     5.5
+thick-oxide peak, high, 0 deg     5.20     n.m.     5.27     5.16     5.39     5.5
+thick-oxide peak, high, 45 deg    5.25     n.m.     5.40     5.20     5.42     5.5
 thick-oxide peak, low, 0 deg      4.96     n.m.     n.m.     4.72     5.40     5.5
 thin-oxide peak, worst            1.77     n.m.     n.m.     1.86     1.74     1.95
-output power, high, 0 deg (dBm)   11.7     n.m.     n.m.     11.5     11.6
-output power, high, 45 deg (dBm)  12.5     n.m.     n.m.     12.5     12.7
-protection current, high (uA)     21.5     n.m.     n.m.     19.3     26.5
-loop settling (ns)                106      197      129      77       75       200
-loop overshoot (%)                0.0      0.3      0.1      0.0      17.8     20
+output power, high, 0 deg (dBm)   11.8     n.m.     12.1     11.5     11.7
+output power, high, 45 deg (dBm)  12.5     n.m.     12.8     12.6     12.7
+protection current, high (uA)     21.2     n.m.     21.1     19.0     26.3
+loop settling (ns)                110      200      131      80       75       200
+loop overshoot (%)                0.0      0.4      0.1      0.0      17.2     20
+quiescent current (uA)            47.6     39.0     33.3     49.5     54.6     100
+current into idrv at rest (uA)    0.007    0.014    0.009    0.078    0.007    0.5
 ================================  =======  =======  =======  =======  =======  ===============
 
-n.m. marks a corner that the vswr bench did not measure: at ss_cold the low
+n.m. marks a figure that the vswr bench did not measure: at ss_cold the low
 range's idle cells still drift after 500 cycles, and at ss_hot the loop
-itself is still settling. The loop figures are those of the ovp bench: a
+itself is still settling after 500 cycles. The loop figures are those of the ovp bench: a
 burst of -3 dBm starts into 150 ohm with the bias already up, and the
 protection's current is read once a cycle. Without the protection the
 same loads give 6.03 V (tt) to 6.48 V (ff_cold) on the thick oxide at
@@ -261,7 +263,8 @@ The valve opens within about 10 ns, but the driver's current follows the
 idrv node, whose 720 um pfet gate moves in 20 to 50 ns. The thick-oxide
 peak stays above 5.5 V for the first 69 ns at ff_cold (up to 6.40 V at
 0 degrees, 6.41 V at 45 degrees), 74 to 81 ns at tt (5.99 V) and 56 to
-59 ns at ff_hot (5.78 V), read from the same vswr runs. A low-to-high range
+59 ns at ff_hot (5.78 V), read from signoff sim runs of the vswr bench on
+e9b7fe9, whose threshold lay about 30 mV of drain below today's. A low-to-high range
 change into the mismatch was not run. Neither were loads above 3:1,
 mismatch at vdd_pa below 3.6 V, or the eight-phase sweep with the
 protection in place.

@@ -70,8 +70,11 @@ Magic capacitance rules and a floorplan's lengths that it states.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of `.ci/run` on commit
-70bf149 (1,344 s on 8 cores, all three configurations SIGNOFF PASS), over the
+The table's figures come from the clean-clone CI run of `.ci/run` on commit
+70bf149 (1,344 s on 8 cores, all three configurations SIGNOFF PASS), before
+the over-voltage protection was added; the protection's own figures come from
+the clean-clone CI run of 86fd04b (see the datasheet's Ruggedness section). The
+figures cover the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
 ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. A later
 clean-clone CI run of 740a376, which adds the model's tt defaults and this
@@ -146,19 +149,24 @@ bias bench's range_settle_ns, 28 to 49 ns), the tx bench checks each of its
 windows for settling, and no ngspice log of a command bench in that run holds
 "Transient op".
 
-The stress rows cover every nfet_01v8, nfet_g5v0d10v5 and pfet_g5v0d10v5 of
-tropa_rf in both ranges. They do not cover the thin pfets (the driver's
-pfet_01v8_lvt current source and its pfet_01v8 enable switch). Read from the
-same runs' waveforms, the current source holds at most 1.81 V source to drain
-and 1.00 V gate to drain (ff_hot, low range). Neither do they cover the
-control block's standard cells, whose nfet_01v8 devices hold the whole vdd
-(1.98 V at the fast corners) at rest. No RF reaches those cells, and the
+The stress and vswr rows read every MOS of tropa_rf in both ranges, each
+against its own oxide's limit: nfet_01v8 and nfet_01v8_lvt, the thin pfets
+(the driver's pfet_01v8_lvt current source and the protection's mirrors and
+valve) and the thick nfet_g5v0d10v5 and pfet_g5v0d10v5. They do not cover
+the control block's standard cells, whose nfet_01v8 devices hold the whole
+vdd (1.98 V at the fast corners) at rest. No RF reaches those cells, and the
 kit's standard-cell netlists carry no junction areas.
 
-Into a mismatched antenna the cascode is still overstressed (3:1 at 3.6 V
-gives 5.94 V on the thick oxide at tt), so the drain over-voltage protection
-comes next. It stands in signoff/pending with the specification's ramp
-sequencer, the two parts not built yet.
+Into a 3:1 load at 3.6 V, 3 dB beyond the P1dB drive, the protection holds
+the thick oxide at or below 5.41 V at tt, ff_hot and ff_cold, where without
+it the peak reaches 6.03 V (tt) and 6.48 V (ff_cold) at 45 degrees. Three
+things stay open in signoff/pending: the vswr rows at ss_cold and ss_hot,
+whose runs do not settle within 500 cycles (the low range's idle cells at
+ss_cold, the loop itself at ss_hot); the first 56 to 81 ns of a burst that
+starts into the mismatch, which pass the thick-oxide limit (up to 6.41 V at
+ff_cold) before the driver's current has fallen; and the eight-phase sweep
+with the protection in place. The specification's ramp sequencer is the one
+part not built yet.
 
 The datasheet, doc/datasheet.rst, gives every figure at each of the five
 corners, both ranges, the harmonics, the quiescent power, the stress margins,
