@@ -73,7 +73,10 @@ Magic capacitance rules and a floorplan's lengths that it states.
 The table's figures come from the clean-clone CI run of `.ci/run` on commit
 70bf149 (1,344 s on 8 cores, all three configurations SIGNOFF PASS), before
 the over-voltage protection was added; the protection's own figures come from
-the clean-clone CI run of 86fd04b (see the datasheet's Ruggedness section). The
+the clean-clone CI run of 86fd04b (2,092 s on 8 cores, 34 min 52 s, over the
+30-minute aim; core and crossings SIGNOFF PASS, tropa SIGNOFF OPEN with only
+the vswr rows of signoff/pending failing, and all four planted faults of
+tropa.toml caught; see the datasheet's Ruggedness section). The
 figures cover the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
 ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. A later
