@@ -2,8 +2,10 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_hf tropa_bias tropa_ovp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tropa.toml
+comma := ,
+space := $(subst ,, )
 
-.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record vswr-sweep
+.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record vswr-sweep vswr-change signoff-core signoff-crossings signoff-tropa
 
 all: netlists ctrl kit layout
 
@@ -57,10 +59,19 @@ sim: all
 test:
 	python3 -m pytest -q tests
 
-# the core first: it is the shortest, and every amplifier row rests on its extraction
+# the three configurations side by side, each with its own folder under build/signoff; each run extracts the core
+# itself, so none waits for another, and -O prints each run's output whole, its verdict last, as it ends
+SIGNOFF_RUNS := signoff-core signoff-crossings signoff-tropa
 signoff: all
+	$(MAKE) --no-print-directory -j3 -O $(SIGNOFF_RUNS)
+
+signoff-core: all
 	signoff run signoff/core.toml
+
+signoff-crossings: all
 	signoff run signoff/crossings.toml
+
+signoff-tropa: all
 	signoff run $(CONFIG)
 
 check: all test signoff
@@ -103,12 +114,22 @@ model-record: all
 	python3 benches/model_record.py --out build/model/record --corners tt,ss_hot --picture doc/plot_model.png
 
 # outside CI: all eight phases of the 3:1 load in both ranges at the five corners, and one table of their peaks and
-# powers (build/vswr-sweep/vswr_sweep.csv); the bench takes its phases from VSWR_PHASES, and the table refuses any
-# corner whose log lacks one, so signoff's verdict on the rows (missed until the protection is in) does not stop it.
-# A corner takes about 16 minutes on one core (81 minutes for the five); VSWR_JOBS=5 runs the corners side by side
+# powers (build/vswr-sweep/vswr_sweep.csv). The bench takes its phases from VSWR_PHASES; each group of two phases
+# is one signoff sim, so that no corner's command outlasts signoff's 30-minute time-out, and the table refuses any
+# run that no group's log measured, so signoff's verdict on the rows does not stop it. With the bench's 700-cycle
+# runs a corner takes about 55 minutes on one core; VSWR_JOBS=5 runs the corners side by side
 VSWR_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
-VSWR_SWEEP_PHASES := 0,45,90,135,180,225,270,315
+VSWR_SWEEP_GROUPS := 0,45 90,135 180,225 270,315
 VSWR_JOBS ?= 1
 vswr-sweep: all
-	-VSWR_PHASES=$(VSWR_SWEEP_PHASES) signoff sim $(CONFIG) vswr --corner $(VSWR_CORNERS) -j $(VSWR_JOBS) --out build/vswr-sweep
-	python3 benches/vswr_table.py build/vswr-sweep --corners $(VSWR_CORNERS) --phases $(VSWR_SWEEP_PHASES) --out build/vswr-sweep/vswr_sweep.csv
+	rm -rf build/vswr-sweep
+	for group in $(VSWR_SWEEP_GROUPS); do \
+	  VSWR_PHASES=$$group signoff sim $(CONFIG) vswr --corner $(VSWR_CORNERS) -j $(VSWR_JOBS) --out build/vswr-sweep/p$$(echo $$group | tr , _) || true; \
+	done
+	python3 benches/vswr_table.py build/vswr-sweep/p* --corners $(VSWR_CORNERS) --phases $(subst $(space),$(comma),$(VSWR_SWEEP_GROUPS)) --out build/vswr-sweep/vswr_sweep.csv
+
+# outside CI: a range change from low to high into 3:1 after 200 cycles, at the high range's worst phases, the five
+# corners one after another (VSWR_JOBS=5 side by side); each run prints how long and how far past the rows' limits the cycles after the change go
+VSWR_CHANGE_PHASES := 0,45
+vswr-change: all
+	VSWR_PHASES=$(VSWR_CHANGE_PHASES) VSWR_CHANGE_AT=200 VSWR_CYCLES=900 signoff sim $(CONFIG) vswr --corner $(VSWR_CORNERS) -j $(VSWR_JOBS) --out build/vswr-change

@@ -19,7 +19,8 @@ TROPA quiescent power after power-up, reset and enable
 * enabled in the high range on the rising edge at 203.125 ns
 ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd})
 ren en_drive en 50
-vrange range_drive 0 0
+* range_lo rises on the falling clock edge at 1406.25 ns, so the low range is taken at the rising edge after it
+vrange range_drive 0 pwl(0 0 1406.2n 0 1406.3n {vdd})
 rrange range_drive range_lo 50
 
 * no RF, both ports terminated
@@ -27,9 +28,12 @@ rsrc rf_in 0 50
 rload rf_out 0 50
 
 .save v(vdd) i(vvdd) v(vdd_pa) i(vvpa)
-.tran 1n 1400n
+.tran 1n 2000n
 .meas tran pdd_mw avg par('-v(vdd)*i(vvdd)*1000') from=1300n to=1400n
 .meas tran ppa_mw avg par('-v(vdd_pa)*i(vvpa)*1000') from=1300n to=1400n
 .meas tran pdc_mw param='pdd_mw+ppa_mw'
+* the low range turns group B's bias off, so the cells' current from vdd_pa halves
+.meas tran ppa_low_mw avg par('-v(vdd_pa)*i(vvpa)*1000') from=1900n to=2000n
+.meas tran range_ratio param='ppa_mw/ppa_low_mw'
 .meas tran off_mw avg par('-v(vdd)*i(vvdd)*1000-v(vdd_pa)*i(vvpa)*1000') from=150n to=190n
 .end

@@ -17,6 +17,7 @@ from measure.stress import check_levels_settled, check_settled, check_supplies, 
 from measure.waveform import F0, read_table  # noqa: E402
 
 LEVELS = ["spice/tropa_core.spice", "spice/tropa_rf.spice"]
+FIXTURE = ROOT / "benches/rf_fixture.spice"
 OVERDRIVE_DB = 3.0
 
 # the bias settles with about a 16 ns time constant under RF, and the protection's integrator node, which
@@ -39,7 +40,7 @@ DRIVEN = """TROPA {bench} run, {label}
 .include {netlist}
 {levels}
 .param f0=2.45e9 high={high} arf={amplitude}
-.include {root}/benches/rf_fixture.spice
+.include {fixture}
 bsrc src 0 v={{arf}}*sin(2*pi*f0*time)
 rsrc src rf_in 50
 {load}
@@ -132,7 +133,7 @@ def staircase_drive(folder, header, netlist, supplies):
 def amplifier_devices(netlist):
     """Every MOS of tropa_rf as the fixture places it, from the cells of this run and the levels above them."""
     texts = [Path(netlist).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
-    dut = re.search(r"(?m)^xdut (.*) tropa_rf$", (ROOT / "benches/rf_fixture.spice").read_text())[1].split()
+    dut = re.search(r"(?m)^xdut (.*) tropa_rf$", FIXTURE.read_text())[1].split()
     devices = flatten(read_subcircuits(texts), "xdut", dut, "tropa_rf", THIN + THICK)
     for oxide, kinds in (("thin", THIN), ("thick", THICK)):
         counts = [f"{sum(device.model == kind for device in devices)} {kind.removeprefix('sky130_fd_pr__')}" for kind in kinds]
@@ -146,14 +147,15 @@ def probed_nodes(devices, extra=()):
                   | {"rf_out", "vdd", "vdd_pa", *extra})
 
 
-def driven_run(folder, bench, name, what, drive, high, load, nodes, cycles, supplies, header, netlist):
-    """One run at a fixed drive into the load's lines, refused unless its supplies are the corner's and it has settled."""
+def driven_run(folder, bench, name, what, drive, high, load, nodes, cycles, supplies, header, netlist, fixture=FIXTURE):
+    """One run at a fixed drive into the load's lines, refused unless its supplies are the corner's and it has settled;
+    the fixture sets the range from the parameter high unless another one is given."""
     amplitude = (0.4 * 10 ** (drive / 10)) ** 0.5
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     probes = " ".join(f"v({node})" for node in nodes)
     deck = DRIVEN.format(
         bench=bench, label=f"{what} at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high,
-        amplitude=f"{amplitude:.6g}", root=ROOT, load=load, saves=probes, stop=f"{cycles / F0:.6g}", table=f"{name}.dat",
+        amplitude=f"{amplitude:.6g}", fixture=fixture, load=load, saves=probes, stop=f"{cycles / F0:.6g}", table=f"{name}.dat",
         columns=probes + " iovp", protection=PROTECTION_CURRENT)
     check_corner_supplies(deck, folder / f"{name}.sp", header)
     simulate(folder, name, deck)

@@ -9,37 +9,49 @@ sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
 from measure.netlist import THICK, THIN  # noqa: E402
-from measure.stress import device_peaks, last_cycles, worst  # noqa: E402
+from measure.stress import cycle_worst, device_peaks, excursion, last_cycles, worst  # noqa: E402
 from measure.vswr import LOAD_OHM, Run, load_lines, load_power, parse_phases, worst_run  # noqa: E402
-from measure.waveform import dbm  # noqa: E402
-from stress import OVERDRIVE_DB, amplifier_devices, driven_run, expected_supplies, probed_nodes, protection_ua, staircase_drive  # noqa: E402
+from measure.waveform import F0, dbm  # noqa: E402
+from stress import FIXTURE, OVERDRIVE_DB, amplifier_devices, driven_run, expected_supplies, probed_nodes, protection_ua, staircase_drive  # noqa: E402
 
-# the phases of the worst peaks in make vswr-sweep, which runs all eight in both ranges at the five corners.
-# Without protection the high range at 45 degrees holds the thick-oxide peak at four corners (6.03 V at tt,
-# 6.48 V at ff_cold) and the thin-oxide peak at three (2.01 V at ff_hot); 0 degrees holds the thick-oxide peak
-# at ff_hot, the thin-oxide peak at ss_cold and the low range's thick-oxide peak at every corner. Only at ss_hot
-# does 315 degrees hold the thin-oxide peak, 17 mV over 0 degrees, and its 1.88 V is under ff_hot's 2.01 V.
-# The low range at 315 degrees is refused at ff_cold, where the idle cells' mid nodes still fall by 0.6 mV a
-# cycle after 200 cycles
-DEFAULT_PHASES = (0, 45)
+# the phases of the worst peaks of each oxide in each range at each corner, from make vswr-sweep with the
+# protection in place (doc/notes.rst, "Eight-phase sweep with the protection"). In the high range 45 degrees
+# holds the thick-oxide peak at every corner, where the protection holds the drain; 270 degrees (315 at ss_hot)
+# holds the thin-oxide peak, on the low-impedance side, where the protection rests (1.93 V at ff_hot)
+WORST_PHASES = {
+    "tt": {"high": (45, 270), "low": (0,)},
+    "ss_cold": {"high": (45, 270), "low": (0,)},
+    "ss_hot": {"high": (45, 315), "low": (0,)},
+    "ff_hot": {"high": (45, 270), "low": (0,)},
+    "ff_cold": {"high": (45, 270), "low": (0,)},
+}
 ALL_PHASES = tuple(range(0, 360, 45))
 
 # phases given to the bench where signoff runs it, as the command line of the configuration takes no options
 PHASES_VARIABLE = "VSWR_PHASES"
+RANGES_VARIABLE = "VSWR_RANGES"
+CYCLES_VARIABLE = "VSWR_CYCLES"
+CHANGE_VARIABLE = "VSWR_CHANGE_AT"
+
+# the rows' limits, against which the first cycles of a burst or of a range change are timed
+LIMITS_V = {"thin": 1.95, "thick": 5.5}
 
 # long enough for the protection loop, which settles within 200 ns of the burst's start, and for the bias;
 # each run must hold rf_out's fundamental over the last two groups of 20 cycles and the level of every
-# node read over the last two groups of 10, and its peaks are read over the last 20 cycles
-CYCLES = 500
+# node read over the last two groups of 10, and its peaks are read over the last 20 cycles. At 500 cycles
+# the loop's integrator node still moved by 2.9 mV at ss_hot (high range, 0 degrees) and the idle cells'
+# mid nodes by 2.1 mV at ss_cold (low range, 0 degrees); at 700 cycles they move by 1.0 and 1.7 mV
+CYCLES = 700
 PEAK_CYCLES = 20
 RANGES = (("high", 1), ("low", 0))
 
 
 def chosen_phases(argv, environment):
-    """The phases to run, from the command line, else the environment, else the default list; and where they came from."""
+    """The phases to run in each range, from the command line, else the environment, else the worst phases of the
+    corner that signoff names; and where they came from."""
     parser = argparse.ArgumentParser(description="Peak device voltages of tropa_rf into a 3:1 load")
-    parser.add_argument("--phases", help=f"phases of the reflection in degrees, with commas between them "
-                                         f"(default: ${PHASES_VARIABLE}, else {','.join(map(str, DEFAULT_PHASES))}; "
+    parser.add_argument("--phases", help=f"phases of the reflection in degrees, with commas between them, the same in "
+                                         f"both ranges (default: ${PHASES_VARIABLE}, else the corner's worst phases; "
                                          f"'all' for {','.join(map(str, ALL_PHASES))})")
     options = parser.parse_args(argv)
     if options.phases is not None:
@@ -47,48 +59,119 @@ def chosen_phases(argv, environment):
     elif PHASES_VARIABLE in environment:
         text, source = environment[PHASES_VARIABLE], PHASES_VARIABLE
     else:
-        return list(DEFAULT_PHASES), "the bench's default list"
-    if text.strip() == "all":
-        return list(ALL_PHASES), source
-    return parse_phases(text), source
+        corner = environment.get("SIGNOFF_CORNER")
+        if corner not in WORST_PHASES:
+            raise ValueError(f"no worst phases are recorded for corner {corner!r}; make vswr-sweep finds them")
+        return {label: list(WORST_PHASES[corner][label]) for label, _ in RANGES}, f"the worst phases of {corner}"
+    phases = list(ALL_PHASES) if text.strip() == "all" else parse_phases(text)
+    return {label: phases for label, _ in RANGES}, source
+
+
+def chosen_runs(environment):
+    """The ranges and the run length, from the environment (outside CI), else every range at the bench's own length."""
+    names = environment.get(RANGES_VARIABLE, ",".join(label for label, _ in RANGES)).split(",")
+    ranges = [pair for pair in RANGES if pair[0] in names]
+    if len(ranges) != len(names):
+        raise ValueError(f"{RANGES_VARIABLE} takes high, low or both, not {','.join(names)!r}")
+    cycles = int(environment.get(CYCLES_VARIABLE, CYCLES))
+    if cycles < 2 * PEAK_CYCLES:
+        raise ValueError(f"{CYCLES_VARIABLE} must be at least {2 * PEAK_CYCLES} cycles, not {cycles}")
+    return ranges, cycles
+
+
+def chosen_change(environment, cycles):
+    """The cycle at which a run that starts in the low range moves to the high range, where the environment asks for
+    such runs (outside CI), else None."""
+    if CHANGE_VARIABLE not in environment:
+        return None
+    change = int(environment[CHANGE_VARIABLE])
+    if not 0 < change < cycles - 2 * PEAK_CYCLES:
+        raise ValueError(f"{CHANGE_VARIABLE} must lie between 0 and {cycles - 2 * PEAK_CYCLES} cycles, not {change}")
+    return change
+
+
+def change_fixture(folder, change):
+    """A copy of the fixture whose range moves from low to high at the change, on a falling edge of 100 ps."""
+    text = FIXTURE.read_text()
+    at = change / F0
+    lines = {"vhen hen_drive 0 {vdd*high}": f"vhen hen_drive 0 pwl(0 0 {at:.6g} 0 {at + 100e-12:.6g} {{vdd}})",
+             "vhenn henn_drive 0 {vdd*(1-high)}": f"vhenn henn_drive 0 pwl(0 {{vdd}} {at:.6g} {{vdd}} {at + 100e-12:.6g} 0)"}
+    for old, new in lines.items():
+        if text.count(old) != 1:
+            raise MeasurementError(f"{FIXTURE}: no single line '{old}' to turn into a range change")
+        text = text.replace(old, new)
+    path = folder / "change_fixture.spice"
+    path.write_text(text)
+    return path
 
 
 def main(argv):
     phases, source = chosen_phases(argv, os.environ)
+    ranges, cycles = chosen_runs(os.environ)
+    change = chosen_change(os.environ, cycles)
+    if cycles != CYCLES or len(ranges) != len(RANGES):
+        print(f"runs of {cycles} cycles in the {' and '.join(label for label, _ in ranges)} range, from the environment")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     supplies = expected_supplies()
-    print(f"phases {', '.join(map(str, phases))} degrees, from {source}")
+    print(f"phases {'; '.join(f'{label} range ' + ', '.join(map(str, chosen)) for label, chosen in phases.items())} "
+          f"degrees, from {source}")
+    fixture, start = FIXTURE, 0.0
+    if change is not None:
+        # one run a phase, from the low range to the high range; the settled peaks are the high range's
+        ranges, fixture, start = [("change", 0)], change_fixture(folder, change), change / F0
+        phases["change"] = phases["high"]
+        print(f"runs of {cycles} cycles that start in the low range and move to the high range after {change} cycles, "
+              f"from the environment")
 
     drive = staircase_drive(folder, header, netlist, supplies) + OVERDRIVE_DB
     print(f"drive_dbm = {drive:.4f}")
 
     devices = amplifier_devices(netlist)
-    runs = []
-    for label, high in RANGES:
-        for phase in phases:
+    # a run that is refused does not stop the others, so that a sweep shows every phase; the bench still fails
+    runs, refused = [], []
+    for label, high in ranges:
+        for phase in phases[label]:
             name = f"{label}_p{phase}"
             load, node = load_lines(phase)
             nodes = probed_nodes(devices, (node,))
-            start, spent = time.monotonic(), os.times()
-            data, moved, change = driven_run(folder, "vswr", f"vswr_{name}", f"{label} range into 3:1 at {phase} degrees",
-                                             drive, high, load, nodes, CYCLES, supplies, header, netlist)
+            what = (f"low to high range into 3:1 at {phase} degrees" if label == "change"
+                    else f"{label} range into 3:1 at {phase} degrees")
+            begun, spent = time.monotonic(), os.times()
+            try:
+                data, moved, level = driven_run(folder, "vswr", f"vswr_{name}", what, drive, high, load, nodes, cycles,
+                                                supplies, header, netlist, fixture)
+            except MeasurementError as problem:
+                print(f"{what} refused: {problem}")
+                refused.append(what)
+                continue
             ended = os.times()
             cpu = ended.children_user + ended.children_system - spent.children_user - spent.children_system
-            print(f"ngspice run vswr_{name}: {time.monotonic() - start:.1f} s, {cpu:.1f} s of CPU")
+            print(f"ngspice run vswr_{name}: {time.monotonic() - begun:.1f} s, {cpu:.1f} s of CPU")
 
             run = Run(label, phase, device_peaks(data, devices, *last_cycles(data, PEAK_CYCLES)))
             runs.append(run)
             thin, thick = worst(run.peaks, thin=True), worst(run.peaks, thin=False)
-            print(f"{label} range at {phase} degrees: largest level change over the last 10 cycles {change * 1e3:+.2f} mV at {moved}; "
+            print(f"{label} range at {phase} degrees: largest level change over the last 10 cycles {level * 1e3:+.2f} mV at {moved}; "
                   f"worst thin-oxide device {thin.device}, {thin.what} {thin.volts:.3f} V; "
                   f"worst thick-oxide device {thick.device}, {thick.what} {thick.volts:.3f} V")
-            print(f"{name}_level_change_mv = {abs(change) * 1e3:.4f}")
+            print(f"{name}_level_change_mv = {abs(level) * 1e3:.4f}")
             print(f"lv_{name}_v = {thin.volts:.4f}")
             print(f"hv_{name}_v = {thick.volts:.4f}")
             print(f"pout_{name}_dbm = {dbm(load_power(data, f'v({node})', LOAD_OHM, PEAK_CYCLES)):.4f}")
             print(f"ovp_{name}_ua = {protection_ua(data, PEAK_CYCLES):.4f}")
 
+            # the first cycles: the burst starts, or the range changes, with the protection at rest
+            event = "range change" if label == "change" else "burst start"
+            for oxide, limit in LIMITS_V.items():
+                over, highest = excursion(*cycle_worst(data, devices, oxide == "thin", start), limit)
+                print(f"{label} range at {phase} degrees, from the {event}: {oxide}-oxide peak above {limit} V for "
+                      f"{over * 1e9:.1f} ns, highest {highest:.3f} V")
+                print(f"first_{name}_{oxide}_over_ns = {over * 1e9:.2f}")
+                print(f"first_{name}_{oxide}_max_v = {highest:.4f}")
+
+    if refused:
+        raise MeasurementError(f"{len(refused)} of {len(runs) + len(refused)} runs refused: {'; '.join(refused)}")
     for oxide, thin in (("thin", True), ("thick", False)):
         run, peak = worst_run(runs, thin)
         count = sum(p.model in (THIN if thin else THICK) for r in runs for p in r.peaks)

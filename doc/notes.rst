@@ -975,6 +975,91 @@ was still falling through the window. The ladder now stays on, 10 uA from
 vdd_pa whether the amplifier is on or off, and the off power rises by
 about 36 uW at 3.6 V.
 
+Range change into the mismatch
+------------------------------
+
+``make vswr-change`` starts each run in the low range into 3:1 at 3.6 V,
+3 dB beyond the corner's P1dB drive, moves the range to high after 200
+cycles and runs 700 more; it reads the worst device of each oxide in every
+cycle after the change. The runs were made on the circuits of fc46a1b,
+with the bench's range-change mode before it was committed (build/
+vswr-change, not kept). Time above the limit, from the change, and the
+highest peak:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Thick, 0 degrees
+     - Thick, 45 degrees
+     - Thin, 0 degrees
+     - Thin, 45 degrees
+   * - tt
+     - 80.0 ns, 5.79 V
+     - 93.9 ns, 5.96 V
+     - 2.9 ns, 2.043 V
+     - 2.4 ns, 2.012 V
+   * - ss_cold
+     - 86.1 ns, 5.84 V
+     - 133.5 ns, 6.16 V
+     - none, 1.806 V
+     - none, 1.853 V
+   * - ss_hot
+     - none, 5.38 V
+     - 67.3 ns, 5.57 V
+     - 2.9 ns, 2.028 V
+     - 2.4 ns, 2.014 V
+   * - ff_hot
+     - 68.2 ns, 5.73 V
+     - 76.7 ns, 5.67 V
+     - 2.0 ns, 1.986 V
+     - none, 1.946 V
+   * - ff_cold
+     - 68.6 ns, 6.23 V
+     - 95.5 ns, 6.36 V
+     - 2.0 ns, 1.999 V
+     - 1.6 ns, 1.965 V
+
+The thick-oxide excursion is the burst start's: in the low range the
+drain peak stays under the threshold and the protection rests, so after
+the change the loop starts from rest while group B's bias comes up. The
+thin-oxide excursion is new and does not come from the mismatch. Group B's
+lower devices rest in the low range with their mid nodes held by leakage
+(1.45 V at tt in this run, where gate_b, held by the switch, swings by
+0.08 V and their gate-to-drain peak is already 1.77 V). When the
+interstage's switch opens, gate_b carries the RF swing at once while its
+bias is still rising from 0 V, so in the first six cycles it falls to
+-0.36 V under a mid node that has not yet been pulled down (1.46 V), and
+the gate-to-drain voltage of those devices reaches 2.04 V (tt, cycles 202
+and 203, about 1 ns after the change).
+The same mechanism acts into 50 ohm, which was not run. The ramp
+sequencer, which changes the drive rather than the range, does not remove
+it; a switch that opens over the bias's rise time would.
+
+Run length of the vswr bench
+----------------------------
+
+At 500 cycles the vswr bench refused two corners. At ss_hot (high range,
+0 degrees) the protection's integrator node vint still moved by 2.9 mV
+over the last 10 cycles: the plant's gain is least there and the loop's
+final approach is slow. At ss_cold (low range, 0 degrees) the idle cells'
+mid nodes (cells 8 to 15) still moved by 2.1 mV. One 900-cycle run of
+each, read back at every 50 cycles with the bench's own settling check
+(signoff sim runs of the vswr bench, build/dev, not kept), passes from
+600 cycles at ss_hot and from 600 cycles at ss_cold, with 1.0 and 1.7 mV
+at 700 cycles. The bench now runs 700 cycles.
+
+The idle mid nodes are held only by the leakage of their cells, and they
+creep long after the bench's check passes. A 3000-cycle run of the low
+range at ss_cold and 0 degrees (VSWR_RANGES=low VSWR_CYCLES=3000, signoff
+sim of the vswr bench) shows cell 12's mid node at 1.339 V after 100
+cycles, 1.216 V after 700, 1.146 V after 1500 and 1.142 V from 2500 on.
+Over that fall the thick-oxide peak stays at 5.18 V (5.183 V at 900
+cycles, 5.181 V at 3000) and the thin-oxide peak falls from 1.492 to
+1.442 V, as the idle cells' lower devices see less of their mid node. A
+700-cycle run therefore reads both peaks at or above their settled
+values.
+
 Eight-phase sweep without the protection
 ----------------------------------------
 

@@ -36,6 +36,39 @@ def device_peaks(table, devices, start, stop):
     return peaks
 
 
+def cycle_worst(table, devices, thin, start=0.0, f0=F0):
+    """The highest |Vds| or |Vgd| of any device of one oxide in each whole cycle from start on: the cycles' start
+    times in seconds and their peaks."""
+    chosen = [device for device in devices if (device.model in THIN) == thin]
+    if not chosen:
+        raise MeasurementError(f"no {'thin' if thin else 'thick'}-oxide device to read")
+    inside = table.time >= start
+    peak = np.zeros(np.count_nonzero(inside))
+    for device in chosen:
+        drain, gate, source = (node_voltage(table, node)[inside] for node in (device.drain, device.gate, device.source))
+        peak = np.maximum(peak, np.abs(drain - source))
+        peak = np.maximum(peak, np.abs(gate - drain))
+    cycles = int(np.floor((table.time[-1] - start) * f0 * (1 + 1e-9)))
+    if cycles < 1:
+        raise MeasurementError(f"{table.path}: no whole cycle after {start:g} s")
+    index = np.floor((table.time[inside] - start) * f0 * (1 + 1e-9)).astype(int)
+    keep = index < cycles
+    worst_of = np.full(cycles, -np.inf)
+    np.maximum.at(worst_of, index[keep], peak[keep])
+    if not np.all(np.isfinite(worst_of)):
+        raise MeasurementError(f"{table.path}: a cycle after {start:g} s holds no point")
+    return start + np.arange(cycles) / f0, worst_of
+
+
+def excursion(starts, peaks, limit, f0=F0):
+    """How long from the first cycle until the peaks stay at or under the limit (seconds, the end of the last cycle
+    above it, zero if none is), and the highest peak."""
+    above = np.nonzero(peaks > limit)[0]
+    if above.size == 0:
+        return 0.0, float(np.max(peaks))
+    return float(starts[above[-1]] + 1 / f0 - starts[0]), float(np.max(peaks))
+
+
 def worst(peaks, thin):
     chosen = [peak for peak in peaks if (peak.model in THIN) == thin]
     if not chosen:

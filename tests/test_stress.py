@@ -3,7 +3,7 @@ import pytest
 
 from measure import MeasurementError
 from measure.netlist import flatten, read_subcircuits
-from measure.stress import device_peaks, worst
+from measure.stress import cycle_worst, device_peaks, excursion, worst
 from measure.waveform import F0, Table
 
 CELL = """
@@ -107,6 +107,34 @@ def test_missing_node_and_empty_window_fail():
         device_peaks(table(columns), devices(), 0, 20 / F0)
     with pytest.raises(MeasurementError, match="fewer than ten"):
         device_peaks(table(waveforms()), devices(), 30 / F0, 40 / F0)
+
+
+def test_first_cycles_above_the_limit():
+    # the drain's swing falls from 2.6 V to 2.0 V over the first 8 of 20 cycles, as a loop that takes over
+    columns = waveforms()
+    envelope = np.interp(columns["time"], [0, 8 / F0, 20 / F0], [2.6, 2.0, 2.0])
+    columns["v(drain)"] = 3.3 + envelope * np.sin(2 * np.pi * F0 * columns["time"])
+    starts, peaks = cycle_worst(table(columns), devices(), thin=False)
+    assert len(starts) == 20
+    # thick device of x1: drain less its mid node, 5.9 V in the first cycle and 5.3 V once settled
+    assert peaks[0] == pytest.approx(5.9 - 1.2, abs=0.05)
+    assert peaks[-1] == pytest.approx(5.3 - 1.2, abs=2e-3)
+    over, highest = excursion(starts, peaks, 4.4)
+    # above 4.4 V while the swing exceeds 2.3 V, that is for the first four cycles
+    assert over == pytest.approx(4 / F0, abs=1e-15)
+    assert highest == pytest.approx(peaks[0])
+    assert excursion(starts, peaks, 5.0) == (0.0, pytest.approx(peaks[0]))
+    # from a later start only the cycles after it count
+    later, _ = cycle_worst(table(columns), devices(), thin=False, start=10 / F0)
+    assert len(later) == 10 and later[0] == pytest.approx(10 / F0)
+
+
+def test_cycles_need_a_device_and_a_whole_cycle():
+    with pytest.raises(MeasurementError, match="no whole cycle"):
+        cycle_worst(table(waveforms()), devices(), thin=True, start=19.5 / F0)
+    thick_only = [device for device in devices() if device.model.endswith("g5v0d10v5")]
+    with pytest.raises(MeasurementError, match="no thin-oxide device"):
+        cycle_worst(table(waveforms()), thick_only, thin=True)
 
 
 def test_settling_of_a_driven_run():

@@ -160,14 +160,30 @@ def bench_module():
     return module
 
 
-def test_phases_from_option_then_environment_then_default():
+def test_phases_from_option_then_environment_then_the_corner():
     vswr = bench_module()
-    assert vswr.chosen_phases(["--phases", "45,90"], {"VSWR_PHASES": "0"}) == ([45, 90], "--phases")
-    assert vswr.chosen_phases([], {"VSWR_PHASES": "all"}) == ([0, 45, 90, 135, 180, 225, 270, 315], "VSWR_PHASES")
-    phases, source = vswr.chosen_phases([], {})
-    assert phases == list(vswr.DEFAULT_PHASES)
+    both = lambda phases: {"high": phases, "low": phases}  # noqa: E731
+    assert vswr.chosen_phases(["--phases", "45,90"], {"VSWR_PHASES": "0"}) == (both([45, 90]), "--phases")
+    assert vswr.chosen_phases([], {"VSWR_PHASES": "all"}) == (both([0, 45, 90, 135, 180, 225, 270, 315]), "VSWR_PHASES")
+    phases, source = vswr.chosen_phases([], {"SIGNOFF_CORNER": "ff_hot"})
+    assert phases == {label: list(chosen) for label, chosen in vswr.WORST_PHASES["ff_hot"].items()}
+    assert source == "the worst phases of ff_hot"
     with pytest.raises(MeasurementError, match="not a whole number"):
         vswr.chosen_phases([], {"VSWR_PHASES": ""})
+
+
+@pytest.mark.parametrize("environment", [{}, {"SIGNOFF_CORNER": "nokit_corner"}])
+def test_a_corner_without_recorded_phases_is_refused(environment):
+    with pytest.raises(ValueError, match="no worst phases are recorded"):
+        bench_module().chosen_phases([], environment)
+
+
+def test_every_corner_has_worst_phases_in_both_ranges():
+    vswr = bench_module()
+    for corner, ranges in vswr.WORST_PHASES.items():
+        assert sorted(ranges) == ["high", "low"], corner
+        for phases in ranges.values():
+            assert phases and all(phase in vswr.ALL_PHASES for phase in phases), corner
 
 
 def test_runs_read_from_a_bench_log():
@@ -202,3 +218,50 @@ def test_runs_refuse_a_missing_or_garbled_run():
     assert ("high", 0) not in found and len(refused) == 1 and "names a device at 5.826 V" in refused[0]
     with pytest.raises(MeasurementError, match="no printed value for drive_dbm"):
         read_runs(log.replace("drive_dbm = -4.7850", ""), [0, 315])
+
+
+def test_ranges_and_length_from_the_environment():
+    vswr = bench_module()
+    assert vswr.chosen_runs({}) == ([("high", 1), ("low", 0)], vswr.CYCLES)
+    assert vswr.chosen_runs({"VSWR_RANGES": "low", "VSWR_CYCLES": "900"}) == ([("low", 0)], 900)
+    with pytest.raises(ValueError, match="high, low or both"):
+        vswr.chosen_runs({"VSWR_RANGES": "middle"})
+    with pytest.raises(ValueError, match="at least 40 cycles"):
+        vswr.chosen_runs({"VSWR_CYCLES": "30"})
+
+
+def test_range_change_only_where_asked_and_inside_the_run():
+    vswr = bench_module()
+    assert vswr.chosen_change({}, 900) is None
+    assert vswr.chosen_change({"VSWR_CHANGE_AT": "200"}, 900) == 200
+    for cycle in ("0", "861"):
+        with pytest.raises(ValueError, match="must lie between 0 and 860"):
+            vswr.chosen_change({"VSWR_CHANGE_AT": cycle}, 900)
+
+
+def test_change_fixture_moves_the_range_at_the_change(tmp_path):
+    vswr = bench_module()
+    text = vswr.change_fixture(tmp_path, 200).read_text()
+    at = 200 / F0
+    assert f"vhen hen_drive 0 pwl(0 0 {at:.6g} 0 {at + 100e-12:.6g} {{vdd}})" in text
+    assert f"vhenn henn_drive 0 pwl(0 {{vdd}} {at:.6g} {{vdd}} {at + 100e-12:.6g} 0)" in text
+    assert "{vdd*high}" not in text and "{vdd*(1-high)}" not in text
+    # every other line of the fixture stays as it is
+    kept = [line for line in vswr.FIXTURE.read_text().split("\n") if not line.startswith(("vhen ", "vhenn "))]
+    assert [line for line in text.split("\n") if not line.startswith(("vhen ", "vhenn "))] == kept
+
+
+def test_change_fixture_refuses_a_fixture_without_the_range_lines(tmp_path, monkeypatch):
+    vswr = bench_module()
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text("* a fixture whose range is set elsewhere\nvhen hen_drive 0 1.8\n")
+    monkeypatch.setattr(vswr, "FIXTURE", fixture)
+    with pytest.raises(MeasurementError, match="no single line"):
+        vswr.change_fixture(tmp_path, 200)
+
+
+def test_worst_phases_cover_the_corners_of_the_rows():
+    import tomllib
+
+    limits = tomllib.loads((ROOT / "signoff/tropa.limits.toml").read_text())
+    assert sorted(bench_module().WORST_PHASES) == sorted(corner["name"] for corner in limits["corner"])

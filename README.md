@@ -185,7 +185,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | Command | What it does |
 |---|---|
 | `make sim` | builds everything and runs the compression (pcomp) and S-parameter (sp) benches at tt |
-| `make check` | builds everything from source, runs the Python tests and then `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tropa.toml |
+| `make check` | builds everything from source, runs the Python tests and then `signoff run` on signoff/core.toml, signoff/crossings.toml and signoff/tropa.toml side by side, printing each run's output whole, its verdict last, as it ends |
 | `make picture` | redraws doc/tropa_core.png from the built layout |
 | `make cgsweep` | Cg of the unit cell against P1dB, PAE, both stress peaks and the cascode-gate coupling, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
@@ -195,6 +195,7 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make plots` | the datasheet's drive, S-parameter and Cg sweep plots from fresh runs (the Cg table from `make cgsweep`) |
 | `make model-record` | the model's long record at tt and ss_hot with parameters from the model bench, and its datasheet plot |
 | `make vswr-sweep` | the vswr bench at all eight phases of the 3:1 load, both ranges, at the five corners, and one table of its peaks and powers (build/vswr-sweep/vswr_sweep.csv), outside CI |
+| `make vswr-change` | a range change from low to high into the 3:1 load at 0 and 45 degrees, at the five corners, with how long and how far the cycles after it pass the stress limits, outside CI |
 
 The build needs xschem, ngspice, Yosys, Magic, Netgen, KLayout, Icarus
 Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A
