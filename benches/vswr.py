@@ -17,7 +17,9 @@ from stress import FIXTURE, OVERDRIVE_DB, amplifier_devices, driven_run, expecte
 # the phases of the worst peaks of each oxide in each range at each corner, from make vswr-sweep with the
 # protection in place (doc/notes.rst, "Eight-phase sweep with the protection"). In the high range 45 degrees
 # holds the thick-oxide peak at every corner, where the protection holds the drain; 270 degrees (315 at ss_hot)
-# holds the thin-oxide peak, on the low-impedance side, where the protection rests (1.93 V at ff_hot)
+# holds the thin-oxide peak, on the low-impedance side, where the protection rests (1.927 V at ff_hot). In the
+# low range 0 degrees holds the thick-oxide peak at every corner (5.40 V at ff_cold), and no low-range phase
+# reaches the high range's thin-oxide peak at the same corner
 WORST_PHASES = {
     "tt": {"high": (45, 270), "low": (0,)},
     "ss_cold": {"high": (45, 270), "low": (0,)},

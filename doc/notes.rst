@@ -1060,6 +1060,350 @@ cycles, 5.181 V at 3000) and the thin-oxide peak falls from 1.492 to
 700-cycle run therefore reads both peaks at or above their settled
 values.
 
+Eight-phase sweep with the protection
+-------------------------------------
+
+The vswr bench at all eight phases in both ranges at the five corners, on
+the circuits of fc46a1b with the bench's 700-cycle runs (3d8b968's bench,
+run from the working tree before that commit). ``make vswr-sweep``, then
+one signoff sim of all eight phases a corner, measured the high range and
+the low range at 0 degrees and then hit signoff's 30-minute time-out; the
+other seven low-range phases were run by four signoff sim calls of the
+same bench with VSWR_RANGES=low and two phases each, and
+benches/vswr_table.py joined the five folders into one table of 80
+measured runs, none refused. The make target now runs the phases in groups
+of two. Drives are 3 dB beyond each corner's P1dB drive at 3.6 V: -4.80
+dBm (tt), -5.76 dBm (ss_cold), -4.65 dBm (ss_hot), -3.48 dBm (ff_hot) and
+-6.42 dBm (ff_cold).
+
+Thick-oxide peak, V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - 0
+     - 45
+     - 90
+     - 135
+     - 180
+     - 225
+     - 270
+     - 315
+   * - tt, high
+     - 5.17
+     - 5.23
+     - 5.17
+     - 4.06
+     - 3.48
+     - 4.23
+     - 4.72
+     - 5.06
+   * - tt, low
+     - 4.96
+     - 4.58
+     - 3.95
+     - 3.45
+     - 3.43
+     - 3.79
+     - 4.02
+     - 4.63
+   * - ss_cold, high
+     - 5.23
+     - 5.36
+     - 5.26
+     - 4.53
+     - 3.63
+     - 4.21
+     - 4.80
+     - 5.11
+   * - ss_cold, low
+     - 5.18
+     - 4.96
+     - 4.21
+     - 3.60
+     - 3.25
+     - 3.67
+     - 4.02
+     - 4.61
+   * - ss_hot, high
+     - 4.98
+     - 5.06
+     - 4.95
+     - 3.87
+     - 3.17
+     - 3.85
+     - 4.32
+     - 4.79
+   * - ss_hot, low
+     - 4.53
+     - 4.32
+     - 3.78
+     - 3.34
+     - 3.27
+     - 3.56
+     - 3.79
+     - 4.08
+   * - ff_hot, high
+     - 5.16
+     - 5.19
+     - 4.75
+     - 3.70
+     - 3.65
+     - 4.18
+     - 4.71
+     - 5.05
+   * - ff_hot, low
+     - 4.72
+     - 4.29
+     - 3.76
+     - 3.34
+     - 3.59
+     - 3.88
+     - 4.08
+     - 4.62
+   * - ff_cold, high
+     - 5.39
+     - 5.42
+     - 5.33
+     - 4.20
+     - 3.83
+     - 4.58
+     - 5.15
+     - 5.30
+   * - ff_cold, low
+     - 5.40
+     - 4.89
+     - 4.17
+     - 3.60
+     - 3.64
+     - 4.05
+     - 4.55
+     - 5.20
+
+Thin-oxide peak, V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - 0
+     - 45
+     - 90
+     - 135
+     - 180
+     - 225
+     - 270
+     - 315
+   * - tt, high
+     - 1.735
+     - 1.694
+     - 1.742
+     - 1.680
+     - 1.643
+     - 1.762
+     - 1.836
+     - 1.800
+   * - tt, low
+     - 1.769
+     - 1.748
+     - 1.674
+     - 1.617
+     - 1.614
+     - 1.612
+     - 1.638
+     - 1.704
+   * - ss_cold, high
+     - 1.643
+     - 1.605
+     - 1.587
+     - 1.575
+     - 1.536
+     - 1.643
+     - 1.728
+     - 1.709
+   * - ss_cold, low
+     - 1.524
+     - 1.675
+     - 1.598
+     - 1.528
+     - 1.480
+     - 1.458
+     - 1.514
+     - 1.583
+   * - ss_hot, high
+     - 1.808
+     - 1.745
+     - 1.772
+     - 1.687
+     - 1.668
+     - 1.767
+     - 1.849
+     - 1.881
+   * - ss_hot, low
+     - 1.801
+     - 1.811
+     - 1.755
+     - 1.705
+     - 1.669
+     - 1.649
+     - 1.661
+     - 1.712
+   * - ff_hot, high
+     - 1.828
+     - 1.798
+     - 1.869
+     - 1.863
+     - 1.868
+     - 1.868
+     - 1.927
+     - 1.888
+   * - ff_hot, low
+     - 1.841
+     - 1.864
+     - 1.873
+     - 1.873
+     - 1.873
+     - 1.872
+     - 1.863
+     - 1.842
+   * - ff_cold, high
+     - 1.674
+     - 1.665
+     - 1.692
+     - 1.693
+     - 1.711
+     - 1.737
+     - 1.782
+     - 1.717
+   * - ff_cold, low
+     - 1.737
+     - 1.736
+     - 1.731
+     - 1.727
+     - 1.724
+     - 1.723
+     - 1.725
+     - 1.731
+
+Output power into the 150 ohm behind the line, dBm:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, range
+     - 0
+     - 45
+     - 90
+     - 135
+     - 180
+     - 225
+     - 270
+     - 315
+   * - tt, high
+     - 11.7
+     - 12.5
+     - 14.5
+     - 13.9
+     - 13.2
+     - 12.9
+     - 12.5
+     - 11.9
+   * - tt, low
+     - 9.3
+     - 8.4
+     - 7.0
+     - 6.0
+     - 5.7
+     - 6.2
+     - 7.4
+     - 8.8
+   * - ss_cold, high
+     - 12.0
+     - 12.7
+     - 14.1
+     - 14.9
+     - 14.1
+     - 13.6
+     - 13.2
+     - 12.4
+   * - ss_cold, low
+     - 10.5
+     - 10.0
+     - 8.4
+     - 7.0
+     - 6.4
+     - 6.7
+     - 7.8
+     - 9.4
+   * - ss_hot, high
+     - 11.8
+     - 12.3
+     - 13.7
+     - 12.7
+     - 11.9
+     - 11.8
+     - 11.9
+     - 12.0
+   * - ss_hot, low
+     - 8.1
+     - 7.2
+     - 5.4
+     - 4.0
+     - 3.5
+     - 3.8
+     - 5.0
+     - 6.8
+   * - ff_hot, high
+     - 11.5
+     - 12.6
+     - 13.7
+     - 12.9
+     - 12.4
+     - 12.1
+     - 11.8
+     - 11.4
+   * - ff_hot, low
+     - 8.0
+     - 7.0
+     - 5.8
+     - 5.2
+     - 5.2
+     - 5.9
+     - 7.1
+     - 8.1
+   * - ff_cold, high
+     - 11.6
+     - 12.7
+     - 15.0
+     - 14.7
+     - 14.0
+     - 13.2
+     - 12.6
+     - 11.6
+   * - ff_cold, low
+     - 10.4
+     - 9.7
+     - 8.7
+     - 8.0
+     - 7.9
+     - 8.5
+     - 9.4
+     - 10.2
+
+Every run meets both rows. In the high range the protection holds the
+drain near its threshold wherever the load would lift it (0 to 90 and 315
+degrees), and 45 degrees gives the thick-oxide peak at every corner
+(5.42 V at ff_cold). The thin-oxide peak comes from the low-impedance side
+(270 degrees, 315 at ss_hot), where the drain swings less, the protection
+rests and the cells carry more current: 1.927 V at ff_hot, the least
+margin of the sweep. In the low range 0 degrees gives the thick-oxide peak
+at every corner (5.40 V at ff_cold), and the thin-oxide peak stays at or
+below 1.873 V, where at ff_hot it is the protection's own clamp device
+(xovp.xmc), which holds nearly the whole vdd at every phase. The vswr bench
+in CI therefore runs 45 and 270 degrees (315 at ss_hot) in the high range
+and 0 degrees in the low range.
+
 Eight-phase sweep without the protection
 ----------------------------------------
 
@@ -1176,7 +1520,7 @@ high range at four corners (0 degrees at ff_hot), and 0 degrees in the low
 range at every corner. The thin-oxide peak reaches 2.01 V at ff_hot and
 45 degrees. The architecture's figures, from an R with an L or C, put the
 worst near 315 and 0 degrees, because that load is right at the
-fundamental alone. The vswr bench in CI therefore runs 0 and 45 degrees.
+fundamental alone. The vswr bench in CI then ran 0 and 45 degrees.
 
 The low range at ff_cold and 315 degrees was refused: the idle cells' mid
 nodes (cells 8 to 15) still fell by 0.6 mV a cycle after 200 cycles. Run
@@ -1188,6 +1532,5 @@ off, so a low-range run reads a thick-oxide peak that is still rising. The
 vswr bench runs 500 cycles and refuses a run whose levels move by more
 than 2 mV over its last 10 cycles.
 
-The sweep was not repeated with the protection in place: at 500 cycles a
-run it costs about 50 minutes a corner on one core. signoff/pending lists
-it.
+The section above repeats the sweep with the protection in place, and the
+vswr bench's phases now come from it.
