@@ -91,7 +91,13 @@ def flow_make(work, target, log_name, prefix=(), **settings):
     command = [*prefix, "make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
     command += [f"{name}={value}" for name, value in settings.items()]
     command.append(target)
-    run(command, work, log_name)
+    run(command, work, log_name, env=flow_environment(os.environ))
+
+
+def flow_environment(environment):
+    """The environment without a calling make's flags: a make that runs this bench (make check runs the sign-off
+    configurations with -j3) would hand the flow its job server, and the flow's stages must run in order."""
+    return {name: value for name, value in environment.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
 
 
 def only(paths, what):

@@ -18,9 +18,9 @@ FINISH = re.compile(r"\S+:\d+: \$finish called at \d+ \(\w+\)")
 FIGURE = re.compile(r"(\w+) = (-?\d+)")
 
 
-def run(command, folder, log_name):
+def run(command, folder, log_name, env=None):
     try:
-        done = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True, text=True)
+        done = subprocess.run([str(part) for part in command], cwd=folder, capture_output=True, text=True, env=env)
     except FileNotFoundError as error:
         raise MeasurementError(f"{command[0]} is not installed") from error
     (folder / log_name).write_text(done.stdout + done.stderr)

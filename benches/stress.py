@@ -217,6 +217,17 @@ def main():
     print(f"lv_peak_v = {thin.volts:.4f}")
     print(f"hv_peak_v = {thick.volts:.4f}")
 
+    # then the same drive into the 3:1 load, at the corner's worst phases in both ranges, as the vswr bench runs
+    # them: sharing this staircase saves one a corner, and the stress rows come early in signoff's queue, so these
+    # long runs start early. Their figures carry the prefix vswr_
+    import vswr
+
+    phases, source = vswr.chosen_phases([], os.environ)
+    ranges, cycles = vswr.chosen_runs(os.environ)
+    vswr.describe(phases, source, ranges, cycles)
+    runs, refused = vswr.mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, header, netlist)
+    vswr.print_worst(runs, refused, prefix="vswr_")
+
 
 if __name__ == "__main__":
     try:

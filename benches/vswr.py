@@ -107,30 +107,18 @@ def change_fixture(folder, change):
     return path
 
 
-def main(argv):
-    phases, source = chosen_phases(argv, os.environ)
-    ranges, cycles = chosen_runs(os.environ)
-    change = chosen_change(os.environ, cycles)
+def describe(phases, source, ranges, cycles):
+    """Print which runs the settings ask for, and where they came from."""
     if cycles != CYCLES or len(ranges) != len(RANGES):
         print(f"runs of {cycles} cycles in the {' and '.join(label for label, _ in ranges)} range, from the environment")
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    supplies = expected_supplies()
-    print(f"phases {'; '.join(f'{label} range ' + ', '.join(map(str, chosen)) for label, chosen in phases.items())} "
+    print(f"phases {'; '.join(f'{label} range ' + ', '.join(map(str, phases[label])) for label, _ in ranges)} "
           f"degrees, from {source}")
-    fixture, start = FIXTURE, 0.0
-    if change is not None:
-        # one run a phase, from the low range to the high range; the settled peaks are the high range's
-        ranges, fixture, start = [("change", 0)], change_fixture(folder, change), change / F0
-        phases["change"] = phases["high"]
-        print(f"runs of {cycles} cycles that start in the low range and move to the high range after {change} cycles, "
-              f"from the environment")
 
-    drive = staircase_drive(folder, header, netlist, supplies) + OVERDRIVE_DB
-    print(f"drive_dbm = {drive:.4f}")
 
-    devices = amplifier_devices(netlist)
-    # a run that is refused does not stop the others, so that a sweep shows every phase; the bench still fails
+def mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, header, netlist, fixture=FIXTURE, start=0.0):
+    """Each range at each of its phases into 3:1 at the drive, with its peaks, power, protection current and first
+    cycles printed; the runs measured, and a line for each run refused. A refused run does not stop the others,
+    so that a sweep shows every phase."""
     runs, refused = [], []
     for label, high in ranges:
         for phase in phases[label]:
@@ -171,16 +159,43 @@ def main(argv):
                       f"{over * 1e9:.1f} ns, highest {highest:.3f} V")
                 print(f"first_{name}_{oxide}_over_ns = {over * 1e9:.2f}")
                 print(f"first_{name}_{oxide}_max_v = {highest:.4f}")
+    return runs, refused
 
+
+def print_worst(runs, refused, prefix=""):
+    """Fail on any refused run, else print the worst device of each oxide over the runs, under names with the prefix."""
     if refused:
         raise MeasurementError(f"{len(refused)} of {len(runs) + len(refused)} runs refused: {'; '.join(refused)}")
     for oxide, thin in (("thin", True), ("thick", False)):
         run, peak = worst_run(runs, thin)
         count = sum(p.model in (THIN if thin else THICK) for r in runs for p in r.peaks)
-        print(f"worst {oxide}-oxide device {peak.device}, {run.label} range at {run.phase} degrees, "
+        print(f"worst {oxide}-oxide device into 3:1 {peak.device}, {run.label} range at {run.phase} degrees, "
               f"{peak.what} {peak.volts:.3f} V, of {count} device runs")
-        print(f"{'lv' if thin else 'hv'}_peak_v = {peak.volts:.4f}")
-        print(f"worst_phase_{oxide}_deg = {run.phase}")
+        print(f"{prefix}{'lv' if thin else 'hv'}_peak_v = {peak.volts:.4f}")
+        print(f"{prefix}worst_phase_{oxide}_deg = {run.phase}")
+
+
+def main(argv):
+    phases, source = chosen_phases(argv, os.environ)
+    ranges, cycles = chosen_runs(os.environ)
+    change = chosen_change(os.environ, cycles)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    supplies = expected_supplies()
+    describe(phases, source, ranges, cycles)
+    fixture, start = FIXTURE, 0.0
+    if change is not None:
+        # one run a phase, from the low range to the high range; the settled peaks are the high range's
+        ranges, fixture, start = [("change", 0)], change_fixture(folder, change), change / F0
+        phases["change"] = phases["high"]
+        print(f"runs of {cycles} cycles that start in the low range and move to the high range after {change} cycles, "
+              f"from the environment")
+
+    drive = staircase_drive(folder, header, netlist, supplies) + OVERDRIVE_DB
+    print(f"drive_dbm = {drive:.4f}")
+    devices = amplifier_devices(netlist)
+    runs, refused = mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, header, netlist, fixture, start)
+    print_worst(runs, refused)
 
 
 if __name__ == "__main__":

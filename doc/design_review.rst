@@ -368,13 +368,16 @@ configuration holds, and by driving the amplifier into mismatched loads.
        a thick-oxide follower, compares it with a threshold from a
        resistor ladder on vdd_pa (about 7.0 V of drain peak at 3.6 V) and
        lowers the driver's current by injecting up to about 40 uA into
-       idrv. Into 3:1 at 3.6 V, 0 and 45 degrees, the thick-oxide peak
-       settles at 5.18 to 5.23 V at tt, 5.15 to 5.19 V at ff_hot and 5.38
-       to 5.41 V at ff_cold (vswr bench). The slow corners are not yet
-       measured, and a burst's first cycles still pass the limit;
-       signoff/pending lists both.
-     - vswr_thin_oxide and vswr_thick_oxide (vswr bench, 0 and 45
-       degrees, both ranges, every corner); make vswr-sweep
+       idrv. Into 3:1 at 3.6 V the eight-phase sweep with the protection
+       (80 runs, every one settled) puts the thick-oxide peak at 5.42 V at
+       most (ff_cold, high range, 45 degrees) and the thin-oxide peak at
+       1.927 V at most (ff_hot, high range, 270 degrees, where the
+       protection rests). A burst's first cycles still pass the
+       thick-oxide limit; the datasheet states for how long.
+     - vswr_thin_oxide and vswr_thick_oxide (vswr bench at each corner's
+       worst phases: 45 and 270 degrees, 315 at ss_hot, in the high
+       range and 0 degrees in the low range); make vswr-sweep, recorded
+       in doc/notes.rst
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -414,26 +417,35 @@ Review of the plan beyond the specification
        idrv while the held peak is below the threshold: at most 0.56 uA
        over the staircase (ff_cold, top step). The threshold sits about
        0.2 V of drain peak above the highest 50 ohm step (ff_cold, -5
-       dBm, 6.82 V). The loop settles within 197 ns of a burst's start
-       with 18 % overshoot or less. A burst that starts into the mismatch
-       holds the thick oxide above 5.5 V for its first 56 to 81 ns, up to
-       6.41 V, until the idrv node has moved; this is open in
-       signoff/pending and stated in the datasheet.
+       dBm, 6.82 V). The loop settles within 200 ns of a burst's start
+       with 20 % overshoot or less. It does not limit the peak from the
+       first cycle: a burst that starts into the mismatch, and a range
+       change from low to high into it, hold the thick oxide above 5.5 V
+       until the idrv node has moved, and a range change also lifts the
+       thin oxide of group B's lower devices past 1.95 V for up to
+       2.9 ns (2.04 V), whatever the load. The datasheet states how long
+       and how far, with the runs; the ramp sequencer, which brings the
+       drive up over microseconds, is the planned cure for the burst
+       start.
      - ovp_idle_staircase (pcomp), ovp_idle_stress (stress), ovp_idle
        (ovpq), ovp_loop_overshoot and ovp_loop_settle (ovp), all at every
-       corner; ovp_idle_staircase_crossing; burst_start_stress in
-       signoff/pending
+       corner; ovp_idle_staircase_crossing; the burst start's first
+       cycles printed by the vswr bench in CI (first_*_over_ns,
+       first_*_max_v); make vswr-change for the range change
    * - DR15
      - The low range under mismatch is not benched, and its idle cells'
        mid nodes can reach 2.0 to 2.2 V at 3:1.
      - serious
      - The vswr bench runs both ranges. At 3:1 the low range stays below
-       the threshold, so the protection idles there (0.02 to 0.14 uA),
-       and its thick-oxide peak is 4.96 V at tt and 5.40 V at ff_cold.
-       The idle cells' mid nodes settle slowly (about 700 cycles at
-       ff_cold), so the low range at ss_cold is not yet measured.
-     - vswr_thin_oxide and vswr_thick_oxide in both ranges;
-       signoff/pending
+       the threshold, so the protection rests there, and its thick-oxide
+       peak is at most 5.40 V (ff_cold, 0 degrees) and its thin-oxide
+       peak at most 1.873 V over the eight phases (sweep with the
+       protection). The idle cells' mid nodes settle slowly, held only by
+       leakage: the bench runs 700 cycles, and a 3000-cycle run at
+       ss_cold shows that the thick-oxide peak does not move as they
+       settle and the thin-oxide peak falls.
+     - vswr_thin_oxide and vswr_thick_oxide in both ranges at every
+       corner; the 3000-cycle run in doc/notes.rst
    * - DR16
      - Lowering the cells' gate bias for 3:1 takes their gate minimum to
        about -0.65 V and the thin gate-drain peak to 2.0 to 2.1 V.
@@ -441,7 +453,7 @@ Review of the plan beyond the specification
      - tropa_ovp acts on the driver's current only, through idrv, and its
        limit device caps the injection near 40 uA of the 50 uA reference,
        so the driver keeps at least 0.9 mA, above gm = 1/Rf.
-     - vswr_thin_oxide (1.74 to 1.86 V where measured)
+     - vswr_thin_oxide (at most 1.927 V over the eight-phase sweep)
 
 Review of the harmonic filter landing
 -------------------------------------
@@ -480,10 +492,16 @@ Review of the harmonic filter landing
    * - R29
      - CI took 25 min 44 s on a clean clone, 523 s of it the faults.
      - serious for CI
-     - The protection's planted fault is aimed at a 200 ns bench of the
-       block alone (ovpq). The clean-clone time with the protection's
-       benches is in the README.
-     - the clean-clone CI time in the README
+     - Every planted fault now falls on a short bench: the interstage
+       switch's polarity on range_current_ratio, a new row of the dc
+       bench (high-range over low-range quiescent vdd_pa power, 1.8 to
+       2.2; the fault reads 0.55), in place of the model bench; the
+       protection's swap on ovpq, a 200 ns bench of the block alone. The
+       vswr bench runs three phases a corner, chosen by the sweep, and
+       signoff runs the three configurations side by side, each with its
+       longest benches listed first. The clean-clone time is in the
+       README.
+     - the clean-clone CI time in the README; range_current_ratio
 
 Review of the ramp sequencer plan
 ---------------------------------

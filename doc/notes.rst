@@ -929,7 +929,7 @@ deck with the block's netlist replaced (runs under build/dev, not kept):
      - 20.5 %
      -
      - 191.4 ns
-   * - the same, 0.7 pF, 56 kohm, 22 kohm of degeneration (built)
+   * - the same, 0.7 pF, 56 kohm, 22 kohm of degeneration (built until the retune below)
      - 17.8 %
      -
      - 196.7 ns
@@ -941,6 +941,66 @@ left: the plant's gain at ss_hot is about a seventh of ff_cold's (0.014
 against 0.1 V of drain per uA), so a loop damped for ff_cold is slow at
 ss_hot. The built variant meets both rows with little margin, and the
 ovp bench's figures at the five corners are in the datasheet.
+
+With the diode under the clamp (below) the ovp bench's settling at ss_hot
+moved from 200.0 ns to 200.4 ns, one cycle past its row; at 200.0 ns it
+had met the row by less than a cycle. The loop was retuned on the ovp
+bench at ss_hot and ff_cold, one signoff sim run of each variant from a
+copy of the tree (build/dev of each copy, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant (CI side, RZ length, RDG length)
+     - Settling at ss_hot
+     - Overshoot at ff_cold
+   * - 18 um, 60 um, 24 um (before)
+     - 200.4 ns
+     - 17.0 %
+   * - 17 um, 60 um, 24 um
+     - 189.4 ns
+     - 23.0 %
+   * - 16 um, 60 um, 24 um
+     - 173.5 ns
+     - 29.4 %
+   * - 17 um, 72 um, 24 um
+     - 191.8 ns
+     - 25.5 %
+   * - 17 um, 80 um, 24 um
+     - 192.3 ns
+     - 28.8 %
+   * - 17.5 um, 66 um, 24 um
+     - 196.3 ns
+     - 20.9 %
+   * - 18 um, 54 um, 24 um
+     - 200.0 ns
+     - 17.0 %
+   * - 18 um, 60 um, 18 um
+     - 186.5 ns
+     - 26.1 %
+   * - 18 um, 60 um, 12 um
+     - 168.6 ns
+     - 35.0 %
+   * - 18.5 um, 60 um, 12 um
+     - 175.1 ns
+     - 32.7 %
+   * - 17.5 um, 60 um, 30 um
+     - 206.9 ns
+     - 12.5 %
+   * - 17.6 um, 54 um, 24 um
+     - 195.9 ns
+     - 19.4 %
+   * - 17.75 um, 60 um, 24 um (built)
+     - 198.0 ns
+     - 18.5 %
+
+Every knob moves the pair along one curve: what speeds the final approach
+at ss_hot raises the burst's overshoot at ff_cold, where the plant's gain
+is about seven times higher. The built point keeps 2 ns and 1.5 % of
+margin. A loop whose gain does not follow the plant's spread over the
+corners (a valve current set against the drain's sensitivity, or a
+gain that falls with the error) would widen both margins; it was not
+tried.
 
 The threshold's spread over the corners, read as the drain peak that the
 loop holds into 3:1 at 3.6 V (vswr bench, high range, last 20 of 500
@@ -965,6 +1025,19 @@ bench's measurement refused the run and the row had no figure rather than
 a failing one. The fault now falls on a bench of the block alone at rest
 (ovpq), where the swapped pair passes 36.8 uA (tt) and 39.7 uA (ff_hot)
 into idrv against a row of 0.5 uA.
+
+The clean-clone CI run of 9dba2dc read the stress row's thin-oxide peak at
+ff_hot as 1.871 V, against 1.8405 V before the protection: the worst
+device was now the protection's clamp MC, a pfet whose drain sat on vss,
+so that it held the whole of vint (1.87 V at ff_hot, where vdd is 1.98 V)
+source to drain at rest, whatever the RF. The same device held 1.864 to
+1.873 V at every phase of the low range at ff_hot in the sweep. A diode-
+connected nfet (MCD, 1/1 um) now sits under MC and lifts its drain to
+about 0.6 V at the clamp's 6 uA. The stress command at ff_hot then reads
+1.830 V (a cell's lower device, as before the protection), and the low
+range at 45 degrees 1.808 V (the driver's device) instead of 1.864 V
+(signoff sim runs of the stress command, build/dev, not kept). The valve
+at rest is unchanged (ovpq idle_ua 0.0756 uA at ff_hot against 0.0782).
 
 The first clean-clone CI run with the protection (ca7435e) missed both
 main-function rows: the tx bench refused its off window, whose DC power
@@ -1060,6 +1133,32 @@ cycles, 5.181 V at 3000) and the thin-oxide peak falls from 1.492 to
 700-cycle run therefore reads both peaks at or above their settled
 values.
 
+CI time with the protection
+---------------------------
+
+The clean-clone CI run of 86fd04b took 34 min 52 s, and the landing's own
+run 37 min. A clean-clone run of 9dba2dc, with the vswr bench at three
+phases a corner and the three sign-off configurations side by side, took
+28 min 0 s and failed. From its run folders (the times at which each run's
+files were written):
+
+- signoff runs a configuration's benches in the order of its rows, and the
+  rows of the locked limits file come first. The vswr rows were the
+  project's last, so the five vswr commands started 871 s into the tropa
+  run, each took 631 to 682 s with only five of the eight cores busy, and
+  the spec check took 1576 s. The mismatch runs now follow the 50 ohm runs
+  inside the stress command, whose rows come fourth among the locked ones,
+  and they share its staircase, one fewer a corner.
+- The switch-polarity fault reran the model bench at five corners (about
+  230 s each), and the faults ran after every row. It now falls on
+  range_current_ratio, a new row of the dc bench (30 to 45 s a corner),
+  and the fault stage took 86 s.
+- The flow bench failed within a second: make check now runs the three
+  configurations with make -j3, and the OpenROAD flow's make took the job
+  server from MAKEFLAGS and ran its stages out of order ("No rule to make
+  target ... 2_1_floorplan.sdc"). The flow bench now runs its make without
+  the caller's MAKEFLAGS, MFLAGS and MAKELEVEL.
+
 Eight-phase sweep with the protection
 -------------------------------------
 
@@ -1072,7 +1171,10 @@ other seven low-range phases were run by four signoff sim calls of the
 same bench with VSWR_RANGES=low and two phases each, and
 benches/vswr_table.py joined the five folders into one table of 80
 measured runs, none refused. The make target now runs the phases in groups
-of two. Drives are 3 dB beyond each corner's P1dB drive at 3.6 V: -4.80
+of two. The diode under the protection's clamp and the integrator's
+smaller capacitor (below) came after the sweep; neither moves the
+threshold, and the vswr runs of the CI run in the README, at the worst
+phases, are on the final circuit. Drives are 3 dB beyond each corner's P1dB drive at 3.6 V: -4.80
 dBm (tt), -5.76 dBm (ss_cold), -4.65 dBm (ss_hot), -3.48 dBm (ff_hot) and
 -6.42 dBm (ff_cold).
 

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from benches.flow import count_markers, read_figures, worst
+from benches.flow import count_markers, flow_environment, read_figures, worst
 from measure import MeasurementError
 
 CASES = Path(__file__).parent / "cases"
@@ -55,3 +55,9 @@ def test_garbled_drc_report_fails():
         count_markers(text.replace("<items>", "<entries>").replace("</items>", "</entries>"))
     with pytest.raises(MeasurementError, match="multiplicity"):
         count_markers(text.replace("<multiplicity>1</multiplicity>", "<multiplicity>many</multiplicity>", 1))
+
+
+def test_flow_runs_without_a_calling_make_s_flags():
+    calling = {"PATH": "/usr/bin", "MAKEFLAGS": " -j3 -Otarget --jobserver-auth=fifo:/tmp/GMfifo1", "MFLAGS": "-j3",
+               "MAKELEVEL": "1", "FLOW_HOME": "/opt/orfs/flow"}
+    assert flow_environment(calling) == {"PATH": "/usr/bin", "FLOW_HOME": "/opt/orfs/flow"}

@@ -386,10 +386,10 @@ C {devices/lab_pin.sym} 1300 850 0 0 {name=l92 lab=vint}
 C {devices/lab_pin.sym} 1300 910 0 0 {name=l93 lab=vz}
 C {devices/lab_pin.sym} 1280 880 0 0 {name=l94 lab=vss}
 T {56 kohm: a zero near the pole of the idrv node (about 25 ns)} 1340 870 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=CI W=18 L=18 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 880 0 0 {name=CI W=17.75 L=17.75 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1500 850 0 0 {name=l95 lab=vz}
 C {devices/lab_pin.sym} 1500 910 0 0 {name=l96 lab=vdd}
-T {0.7 pF, to vdd like the valve source; with RZ, RDG and the tails, 18 % overshoot at ff cold, where the plant gain is highest, and 197 ns to settle at ss hot, where it is lowest} 1540 870 0 0 0.2 0.2 {}
+T {0.68 pF, to vdd like the valve source; with RZ, RDG and the tails, 18.5 % overshoot at ff cold, where the plant gain is highest, and 198 ns to settle at ss hot, where it is lowest: a smaller CI trades one for the other} 1540 870 0 0 0.2 0.2 {}
 T {idle clamp} 2600 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2600 -400 0 0 {name=MVR
 L=1
@@ -470,9 +470,9 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2620 -70 0 1 {name=l113 lab=vint}
 C {devices/lab_pin.sym} 2580 -40 0 0 {name=l114 lab=vg}
-C {devices/lab_pin.sym} 2620 -10 0 1 {name=l115 lab=vss}
+C {devices/lab_pin.sym} 2620 -10 0 1 {name=l115 lab=cd}
 C {devices/lab_pin.sym} 2620 -40 0 1 {name=l116 lab=vdd}
-T {at rest takes the 6.25 uA that the integrator pushes, at the density of MCR; L of 2 um so that its 1.8 V of Vsd does not lower vint} 2690 -50 0 0 0.2 0.2 {}
+T {at rest takes the 6.25 uA that the integrator pushes, at the density of MCR; L of 2 um so that its Vsd does not lower vint} 2690 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2600 80 0 0 {name=MGUP
 L=0.5
 W=1
@@ -579,3 +579,22 @@ C {devices/lab_pin.sym} 2580 760 0 0 {name=l137 lab=vint}
 C {devices/lab_pin.sym} 2620 790 0 1 {name=l138 lab=idrv}
 C {devices/lab_pin.sym} 2620 760 0 1 {name=l139 lab=vdd}
 T {valve into idrv; low threshold, so it stays a current source with vdd at 1.62 V and idrv at 0.6 V} 2690 750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 -40 0 0 {name=MCD
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3420 -70 0 1 {name=l200 lab=cd}
+C {devices/lab_pin.sym} 3380 -40 0 0 {name=l201 lab=cd}
+C {devices/lab_pin.sym} 3420 -10 0 1 {name=l202 lab=vss}
+C {devices/lab_pin.sym} 3420 -40 0 1 {name=l203 lab=vss}
+T {diode under MC: its 0.6 V at the clamp's 6 uA takes MC's Vsd from the whole vint (1.87 V at ff_hot) to about 1.2 V} 3490 -50 0 0 0.2 0.2 {}
