@@ -124,7 +124,7 @@ VSWR_JOBS ?= 1
 vswr-sweep: all
 	rm -rf build/vswr-sweep
 	for group in $(VSWR_SWEEP_GROUPS); do \
-	  VSWR_PHASES=$$group signoff sim $(CONFIG) vswr --corner $(VSWR_CORNERS) -j $(VSWR_JOBS) --out build/vswr-sweep/p$$(echo $$group | tr , _) || true; \
+	  VSWR_PHASES=$$group signoff sim $(CONFIG) vswr --corner $(VSWR_CORNERS) --at vdd_pa=3.6 -j $(VSWR_JOBS) --out build/vswr-sweep/p$$(echo $$group | tr , _) || true; \
 	done
 	python3 benches/vswr_table.py build/vswr-sweep/p* --corners $(VSWR_CORNERS) --phases $(subst $(space),$(comma),$(VSWR_SWEEP_GROUPS)) --out build/vswr-sweep/vswr_sweep.csv
 
@@ -132,4 +132,4 @@ vswr-sweep: all
 # corners one after another (VSWR_JOBS=5 side by side); each run prints how long and how far past the rows' limits the cycles after the change go
 VSWR_CHANGE_PHASES := 0,45
 vswr-change: all
-	VSWR_PHASES=$(VSWR_CHANGE_PHASES) VSWR_CHANGE_AT=200 VSWR_CYCLES=900 signoff sim $(CONFIG) vswr --corner $(VSWR_CORNERS) -j $(VSWR_JOBS) --out build/vswr-change
+	VSWR_PHASES=$(VSWR_CHANGE_PHASES) VSWR_CHANGE_AT=200 VSWR_CYCLES=900 signoff sim $(CONFIG) vswr --corner $(VSWR_CORNERS) --at vdd_pa=3.6 -j $(VSWR_JOBS) --out build/vswr-change

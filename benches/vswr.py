@@ -35,6 +35,9 @@ RANGES_VARIABLE = "VSWR_RANGES"
 CYCLES_VARIABLE = "VSWR_CYCLES"
 CHANGE_VARIABLE = "VSWR_CHANGE_AT"
 
+# the mismatch is judged at the top of the vdd_pa range, where the drain swings most
+VDD_PA_V = 3.6
+
 # the rows' limits, against which the first cycles of a burst or of a range change are timed
 LIMITS_V = {"thin": 1.95, "thick": 5.5}
 
@@ -119,6 +122,9 @@ def mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, head
     """Each range at each of its phases into 3:1 at the drive, with its peaks, power, protection current and first
     cycles printed; the runs measured, and a line for each run refused. A refused run does not stop the others,
     so that a sweep shows every phase."""
+    if abs(supplies["vdd_pa"] - VDD_PA_V) > 1e-6:
+        raise MeasurementError(f"the mismatch runs are judged at vdd_pa = {VDD_PA_V} V, and this run's corner gives "
+                               f"{supplies['vdd_pa']} V; run signoff sim with --at vdd_pa={VDD_PA_V}")
     runs, refused = [], []
     for label, high in ranges:
         for phase in phases[label]:

@@ -197,23 +197,22 @@ Stress margins
 --------------
 
 The stress bench finds the high-range P1dB drive at vdd_pa of 3.6 V, then
-drives 3 dB above it in each range and reads the peak drain-source and
-gate-drain voltage of every MOS of tropa_rf (extracted core), the driver's
-and the protection's thin pfets included, each against its own oxide's
-limit.
+drives 3 dB above it in each range into 50 ohm and reads the peak
+drain-source and gate-drain voltage of every MOS of tropa_rf (extracted
+core), the driver's and the protection's thin pfets included, each against
+its own oxide's limit. Figures from the clean-clone CI run of 9289298.
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure, vdd_pa = 3.6 V            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-thin-oxide peak (V)               1.743    1.724    1.615    1.841    1.680    1.95
-thick-oxide peak (V)              4.764    4.370    4.992    4.562    5.130    5.5
+thin-oxide peak (V)               1.735    1.722    1.614    1.830    1.730    1.95
+thick-oxide peak (V)              4.708    4.319    4.926    4.510    5.066    5.5
 ================================  =======  =======  =======  =======  =======  ===============
 
-The least margins are 5.6 % on the thin oxide (ff_hot) and 6.7 % on the thick
-oxide (ff_cold). Each run lasts 100 cycles, and the level of every node read
-moves by at most 1.0 mV over its last 10 cycles. The driver's pfet_01v8_lvt
-current source is not a row's device; read from the same waveforms it holds
-at most 1.81 V source to drain and 1.00 V gate to drain (ff_hot, low range).
+The least margins are 6.2 % on the thin oxide (ff_hot, a cell's lower
+device) and 7.9 % on the thick oxide (ff_cold). Each run lasts 200 cycles,
+and the level of every node read moves by at most 1.39 mV over its last 10
+cycles. The same command then runs the 3:1 load of the next section.
 
 Ruggedness
 ----------
@@ -228,46 +227,76 @@ least 0.9 mA. Into 50 ohm the integrator rests against a clamp, and the
 valve passes about 0.02 uA. The threshold scales with vdd_pa, so at lower
 supplies the protection acts at the same fraction of the drain's swing.
 
-The vswr bench loads rf_out with a lossless 50 ohm line ahead of 150 ohm
-(3:1 at every harmonic), drives 3 dB beyond the P1dB drive found into
-50 ohm at 3.6 V and reads every MOS of tropa_rf over the last 20 of 500
-cycles. The figures below are from the clean-clone CI run of 86fd04b
-(extracted core, schematic blocks).
+The mismatch runs load rf_out with a lossless 50 ohm line ahead of 150 ohm
+(3:1 at every harmonic), drive 3 dB beyond the P1dB drive found into 50 ohm
+at 3.6 V, run 700 cycles and read every MOS of tropa_rf over the last 20.
+The eight-phase sweep (doc/notes.rst) found the worst phases: 45 degrees for
+the thick oxide in the high range at every corner, 270 degrees (315 at
+ss_hot) for the thin oxide in the high range, and 0 degrees in the low
+range. CI runs those phases at every corner, inside the stress command
+after its 50 ohm runs. The figures below are from the clean-clone CI run of
+9289298 (extracted core, schematic blocks).
 
-================================  =======  =======  =======  =======  =======  ===============
-Figure, vdd_pa = 3.6 V, 3:1       tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
-================================  =======  =======  =======  =======  =======  ===============
-thick-oxide peak, high, 0 deg     5.20     n.m.     5.27     5.16     5.39     5.5
-thick-oxide peak, high, 45 deg    5.25     n.m.     5.40     5.20     5.42     5.5
-thick-oxide peak, low, 0 deg      4.96     n.m.     n.m.     4.72     5.40     5.5
-thin-oxide peak, worst            1.77     n.m.     n.m.     1.86     1.74     1.95
-output power, high, 0 deg (dBm)   11.8     n.m.     12.1     11.5     11.7
-output power, high, 45 deg (dBm)  12.5     n.m.     12.8     12.6     12.7
-protection current, high (uA)     21.2     n.m.     21.1     19.0     26.3
-loop settling (ns)                110      200      131      80       75       200
-loop overshoot (%)                0.0      0.4      0.1      0.0      17.2     20
-quiescent current (uA)            47.6     39.0     33.3     49.5     54.6     100
-current into idrv at rest (uA)    0.007    0.014    0.009    0.078    0.007    0.5
-================================  =======  =======  =======  =======  =======  ===============
+=================================  =======  =======  =======  =======  =======  ===============
+Figure, vdd_pa = 3.6 V, 3:1        tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
+=================================  =======  =======  =======  =======  =======  ===============
+thick-oxide peak, high, 45 deg     5.23     5.05     5.36     5.19     5.42     5.5
+thick-oxide peak, high, thin ph.   4.72     4.79     4.80     4.71     5.15     5.5
+thick-oxide peak, low, 0 deg       4.96     4.53     5.18     4.72     5.40     5.5
+thin-oxide peak, high, 45 deg      1.694    1.744    1.605    1.798    1.665    1.95
+thin-oxide peak, high, thin ph.    1.836    1.881    1.728    1.927    1.782    1.95
+thin-oxide peak, low, 0 deg        1.769    1.801    1.524    1.810    1.737    1.95
+power out, high, 45 deg (dBm)      12.5     12.3     12.7     12.5     12.7
+power out, high, thin ph. (dBm)    12.5     12.0     13.2     11.8     12.6
+power out, low, 0 deg (dBm)        9.3      8.1      10.5     8.0      10.4
+protection current, 45 deg (uA)    22.9     19.0     24.4     17.1     26.6
+loop settling (ns)                 103      198      129      76       75       200
+loop overshoot (%)                 0.0      0.3      0.1      0.0      18.5     20
+quiescent current (uA)             47.6     38.9     33.3     49.4     54.6     100
+current into idrv at rest (uA)     0.007    0.013    0.008    0.076    0.006    0.5
+=================================  =======  =======  =======  =======  =======  ===============
 
-n.m. marks a figure that the vswr bench did not measure: at ss_cold the low
-range's idle cells still drift after 500 cycles, and at ss_hot the loop
-itself is still settling after 500 cycles. The loop figures are those of the ovp bench: a
-burst of -3 dBm starts into 150 ohm with the bias already up, and the
-protection's current is read once a cycle. Without the protection the
-same loads give 6.03 V (tt) to 6.48 V (ff_cold) on the thick oxide at
-45 degrees, and 2.01 V on the thin oxide at ff_hot.
+"thin ph." is the high range's thin-oxide phase: 270 degrees, 315 at ss_hot.
+The output power is that into the 150 ohm behind the line. The loop figures
+are those of the ovp bench: a burst of -3 dBm starts into 150 ohm with the
+bias already up, and the protection's current is read once a cycle; the
+settling at ss_hot keeps 2 ns of margin and the overshoot at ff_cold 1.5 %,
+on a trade between the two that doc/notes.rst records. Without the
+protection the same loads gave 6.03 V (tt) to 6.48 V (ff_cold) on the thick
+oxide at 45 degrees, and 2.01 V on the thin oxide at ff_hot. The whole
+sweep, all eight phases in both ranges at the five corners, is in
+doc/notes.rst: every one of its 80 runs meets both limits.
 
 A burst that starts into the mismatch is not limited from its first cycle.
 The valve opens within about 10 ns, but the driver's current follows the
-idrv node, whose 720 um pfet gate moves in 20 to 50 ns. The thick-oxide
-peak stays above 5.5 V for the first 69 ns at ff_cold (up to 6.40 V at
-0 degrees, 6.41 V at 45 degrees), 74 to 81 ns at tt (5.99 V) and 56 to
-59 ns at ff_hot (5.78 V), read from signoff sim runs of the vswr bench on
-e9b7fe9, whose threshold lay about 30 mV of drain below today's. A low-to-high range
-change into the mismatch was not run. Neither were loads above 3:1,
-mismatch at vdd_pa below 3.6 V, or the eight-phase sweep with the
-protection in place.
+idrv node, whose 720 um pfet gate moves in 20 to 50 ns. From the same CI
+runs, each of which starts the burst at its first cycle with the bias up (the thin-oxide excursion at ff_hot is the cells' lower devices, gate to drain):
+
+=====================================  =======  =======  =======  =======  =======
+First cycles of a burst into 3:1       tt       ss_hot   ss_cold  ff_hot   ff_cold
+=====================================  =======  =======  =======  =======  =======
+thick oxide above 5.5 V, 45 deg (ns)   82.0     48.6     126.5    60.0     85.3
+highest thick-oxide peak, 45 deg (V)   5.99     5.58     6.31     5.69     6.41
+thin oxide above 1.95 V, 45 deg (ns)   0        0        0        37.1     0
+highest thin-oxide peak, 45 deg (V)    1.869    1.827    1.716    1.993    1.825
+=====================================  =======  =======  =======  =======  =======
+
+At the other phases that CI runs the first cycles stay within both limits,
+but for 1.6 ns at ff_cold and 270 degrees (5.52 V). A range change from low
+to high into the mismatch behaves like a burst start for the thick oxide,
+since the protection rests in the low range, and it also lifts the thin
+oxide of group B's lower devices past 1.95 V for up to 3 ns, whatever the
+load. From ``make vswr-change`` on the circuits of 9289298 (the range moves
+after 200 cycles at 0 and 45 degrees; doc/notes.rst has the table), the
+thick oxide stays above 5.5 V for up to 130.6 ns after the change (ss_cold,
+45 degrees) and reaches 6.35 V (ff_cold, 45 degrees), and the thin oxide
+passes 1.95 V for up to 2.9 ns and reaches 2.043 V (tt, 0 degrees), on
+group B's lower devices, gate to drain, while gate_b takes its RF swing
+before its bias has risen.
+
+Not checked: loads above 3:1, mismatch at vdd_pa below 3.6 V, a range
+change into 50 ohm, and a burst or range change at drives other than 3 dB
+beyond P1dB.
 
 Area
 ----

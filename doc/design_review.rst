@@ -374,10 +374,10 @@ configuration holds, and by driving the amplifier into mismatched loads.
        1.927 V at most (ff_hot, high range, 270 degrees, where the
        protection rests). A burst's first cycles still pass the
        thick-oxide limit; the datasheet states for how long.
-     - vswr_thin_oxide and vswr_thick_oxide (vswr bench at each corner's
-       worst phases: 45 and 270 degrees, 315 at ss_hot, in the high
-       range and 0 degrees in the low range); make vswr-sweep, recorded
-       in doc/notes.rst
+     - vswr_thin_oxide and vswr_thick_oxide (the mismatch runs of the
+       stress command at each corner's worst phases: 45 and 270 degrees,
+       315 at ss_hot, in the high range and 0 degrees in the low range);
+       make vswr-sweep, recorded in doc/notes.rst
 
 Review of the plan beyond the specification
 -------------------------------------------
@@ -430,8 +430,9 @@ Review of the plan beyond the specification
      - ovp_idle_staircase (pcomp), ovp_idle_stress (stress), ovp_idle
        (ovpq), ovp_loop_overshoot and ovp_loop_settle (ovp), all at every
        corner; ovp_idle_staircase_crossing; the burst start's first
-       cycles printed by the vswr bench in CI (first_*_over_ns,
-       first_*_max_v); make vswr-change for the range change
+       cycles printed by the stress command's mismatch runs in CI
+       (first_*_over_ns, first_*_max_v); make vswr-change for the range
+       change
    * - DR15
      - The low range under mismatch is not benched, and its idle cells'
        mid nodes can reach 2.0 to 2.2 V at 3:1.
@@ -482,7 +483,9 @@ Review of the harmonic filter landing
        load.
      - moderate
      - Open, with the ramp sequencer, which changes the driver's load
-       again.
+       again. The row reads 1.830 V at ff_hot in the clean-clone CI run
+       of 9289298 (0.12 V of margin), after the protection's clamp,
+       which had held 1.871 V, got a diode under it.
      - stress_thin_oxide
    * - R28
      - h3_dbc is -30.78 dBc at ss_cold, 0.8 dB inside its row.
@@ -497,9 +500,10 @@ Review of the harmonic filter landing
        bench (high-range over low-range quiescent vdd_pa power, 1.8 to
        2.2; the fault reads 0.55), in place of the model bench; the
        protection's swap on ovpq, a 200 ns bench of the block alone. The
-       vswr bench runs three phases a corner, chosen by the sweep, and
-       signoff runs the three configurations side by side, each with its
-       longest benches listed first. The clean-clone time is in the
+       mismatch runs, three phases a corner chosen by the sweep, follow
+       the 50 ohm runs in the stress command, sharing its staircase and
+       its early place among the rows, and make check runs the three
+       configurations side by side. The clean-clone time is in the
        README.
      - the clean-clone CI time in the README; range_current_ratio
 

@@ -1054,10 +1054,9 @@ Range change into the mismatch
 ``make vswr-change`` starts each run in the low range into 3:1 at 3.6 V,
 3 dB beyond the corner's P1dB drive, moves the range to high after 200
 cycles and runs 700 more; it reads the worst device of each oxide in every
-cycle after the change. The runs were made on the circuits of fc46a1b,
-with the bench's range-change mode before it was committed (build/
-vswr-change, not kept). Time above the limit, from the change, and the
-highest peak:
+cycle after the change. The runs were made on the circuits of 9289298
+(build/vswr-change, not kept). Time above the limit, from the change, and
+the highest peak:
 
 .. list-table::
    :header-rows: 1
@@ -1068,13 +1067,13 @@ highest peak:
      - Thin, 0 degrees
      - Thin, 45 degrees
    * - tt
-     - 80.0 ns, 5.79 V
-     - 93.9 ns, 5.96 V
+     - 78.4 ns, 5.79 V
+     - 92.7 ns, 5.96 V
      - 2.9 ns, 2.043 V
      - 2.4 ns, 2.012 V
    * - ss_cold
-     - 86.1 ns, 5.84 V
-     - 133.5 ns, 6.16 V
+     - 85.3 ns, 5.84 V
+     - 130.6 ns, 6.16 V
      - none, 1.806 V
      - none, 1.853 V
    * - ss_hot
@@ -1083,13 +1082,13 @@ highest peak:
      - 2.9 ns, 2.028 V
      - 2.4 ns, 2.014 V
    * - ff_hot
-     - 68.2 ns, 5.73 V
-     - 76.7 ns, 5.67 V
+     - 67.3 ns, 5.73 V
+     - 76.3 ns, 5.67 V
      - 2.0 ns, 1.986 V
      - none, 1.946 V
    * - ff_cold
-     - 68.6 ns, 6.23 V
-     - 95.5 ns, 6.36 V
+     - 66.5 ns, 6.23 V
+     - 70.6 ns, 6.35 V
      - 2.0 ns, 1.999 V
      - 1.6 ns, 1.965 V
 
@@ -1132,6 +1131,80 @@ cycles, 5.181 V at 3000) and the thin-oxide peak falls from 1.492 to
 1.442 V, as the idle cells' lower devices see less of their mid node. A
 700-cycle run therefore reads both peaks at or above their settled
 values.
+
+Rows before and with the protection
+-----------------------------------
+
+Each locked row's worst figure in the clean-clone CI run of 70bf149, the
+last before tropa_ovp, against the clean-clone CI run of 9289298, whose
+circuits differ from it only by tropa_ovp and its instance in tropa_rf:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - 70bf149
+     - 9289298
+   * - p1db_high
+     - 12.13 dBm (ss_hot)
+     - 12.07 dBm (ss_hot)
+   * - p1db_high_mismatch
+     - 13.28 dBm
+     - 13.22 dBm
+   * - pae_at_p1db
+     - 28.1 % (ss_hot)
+     - 27.7 % (ss_hot)
+   * - pae_at_p1db_stretch
+     - 32.1 % (tt)
+     - 31.7 % (tt)
+   * - gain_high
+     - 20.62 dB (ff_hot)
+     - 20.59 dB (ff_hot)
+   * - s11_high, s11_low
+     - -14.3, -15.2 dB (ff_cold)
+     - -14.4, -15.2 dB (ff_cold)
+   * - stability_k, stability_delta
+     - 3.52, 0.908 (ff_cold)
+     - 3.50, 0.908 (ff_cold)
+   * - low_range_drop
+     - 5.17 to 6.84 dB
+     - 5.13 to 6.82 dB
+   * - stress_thin_oxide
+     - 1.841 V (ff_hot)
+     - 1.830 V (ff_hot)
+   * - stress_thick_oxide
+     - 5.130 V (ff_cold)
+     - 5.066 V (ff_cold)
+   * - quiescent_power
+     - 30.0 mW (tt)
+     - 30.1 mW (tt)
+   * - bias_loop_stability, bias_startup
+     - 0.41 %, 105 ns
+     - 0.41 %, 105 ns
+   * - main_function_typical, main_function
+     - 22.9 dB, 21.1 dB (ff_hot)
+     - 22.8 dB, 21.0 dB (ff_hot)
+   * - model_agreement
+     - 0.087 dB (ss_cold)
+     - 0.090 dB (ss_cold)
+   * - logic rows
+     - all met, 22.07 ns and 0.135 ns of slack
+     - the same
+
+The protection takes at most 0.49 uA from idrv over the staircase
+(ff_cold, pcomp's ovp_step figures) and 0.29 uA at the stress drive, 1 %
+of the driver's 50 uA reference, yet P1dB falls by 0.06 dB and PAE by 0.4
+points at tt and ss_hot. A pcomp run of 70bf149 at tt and ss_hot on this
+machine (signoff sim, build/dev of a worktree, not kept) reproduces the
+old figures (13.59 and 12.13 dBm, 32.05 and 28.08 %), so the change is the
+protection's. Its small-signal gain at tt falls by 0.04 dB (22.78 to 22.75
+dB) while the valve passes 0.007 uA, so the loss comes from the block's
+presence, not from its action: the 1:4 divider's MIM on the drain and the
+block's DC draw (48 uA from vdd and 10 uA from vdd_pa at tt, against about
+71 mW of DC power at P1dB) are its two loads. Which one dominates was not
+run apart. Both stress rows read lower (by 11 and 64 mV); their runs now
+last 200 cycles (100 before), and which of the two changes moved them was
+not run apart either.
 
 CI time with the protection
 ---------------------------

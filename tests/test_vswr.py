@@ -265,3 +265,9 @@ def test_worst_phases_cover_the_corners_of_the_rows():
 
     limits = tomllib.loads((ROOT / "signoff/tropa.limits.toml").read_text())
     assert sorted(bench_module().WORST_PHASES) == sorted(corner["name"] for corner in limits["corner"])
+
+
+def test_mismatch_runs_refuse_a_supply_other_than_the_top_of_the_range(tmp_path):
+    vswr = bench_module()
+    with pytest.raises(MeasurementError, match="judged at vdd_pa = 3.6 V"):
+        vswr.mismatch_runs(tmp_path, -5.0, [], {"high": [45]}, [("high", 1)], 700, {"vdd": 1.8, "vdd_pa": 3.3}, "h", "n")

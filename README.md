@@ -70,18 +70,13 @@ Magic capacitance rules and a floorplan's lengths that it states.
 
 ## Results
 
-The table's figures come from the clean-clone CI run of `.ci/run` on commit
-70bf149 (1,344 s on 8 cores, all three configurations SIGNOFF PASS), before
-the over-voltage protection was added; the protection's own figures come from
-the clean-clone CI run of 86fd04b (2,092 s on 8 cores, 34 min 52 s, over the
-30-minute aim; core and crossings SIGNOFF PASS, tropa SIGNOFF OPEN with only
-the vswr rows of signoff/pending failing, and all four planted faults of
-tropa.toml caught; see the datasheet's Ruggedness section). The
-figures cover the
+The tables' figures come from the clean-clone CI run of `.ci/run` on commit
+9289298 (1,414 s on 8 cores, 23 min 34 s; core, crossings and tropa all
+SIGNOFF PASS, every planted fault caught). The figures cover the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
-ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. A later
-clean-clone CI run of 740a376, which adds the model's tt defaults and this
-text, also ended SIGNOFF PASS on all three configurations in 1,355 s. tropa_core is simulated from its extraction
+ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. doc/notes.rst
+sets each row against the last run before the over-voltage protection
+(70bf149). tropa_core is simulated from its extraction
 (capacitance only, Magic), and the driver, interstage, output match,
 harmonic filter, bias and control block from their schematics (kit
 transistors, res_high_po and cap_mim_m3_1, and inductors as an ideal L in
@@ -91,24 +86,24 @@ rows come from Icarus and from the OpenROAD flow. The worst corner is named.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| p1db_high | 9 dBm or more | 12.13 dBm | ss_hot | pcomp |
-| p1db_high_mismatch | 9 dBm or more | 13.28 dBm | tt, 8 fixed-seed samples | pcomp |
-| pae_at_p1db | 20 % or more | 28.1 % | ss_hot | pcomp |
-| pae_at_p1db_stretch | 30 % (stretch) | 32.1 % | tt | pcomp |
-| gain_high | 14 dB or more | 20.62 dB | ff_hot | sp |
-| s11_high | -8 dB or less | -14.3 dB | ff_cold | sp |
+| p1db_high | 9 dBm or more | 12.07 dBm | ss_hot | pcomp |
+| p1db_high_mismatch | 9 dBm or more | 13.22 dBm | tt, 8 fixed-seed samples | pcomp |
+| pae_at_p1db | 20 % or more | 27.7 % | ss_hot | pcomp |
+| pae_at_p1db_stretch | 30 % (stretch) | 31.7 % | tt | pcomp |
+| gain_high | 14 dB or more | 20.59 dB | ff_hot | sp |
+| s11_high | -8 dB or less | -14.4 dB | ff_cold | sp |
 | s11_low | -8 dB or less | -15.2 dB | ff_cold | sp |
-| stability_k | above 1 | 3.52 | ff_cold | sp |
+| stability_k | above 1 | 3.50 | ff_cold | sp |
 | stability_delta | below 1 | 0.908 | ff_cold | sp |
-| low_range_drop | 4 to 8 dB | 5.17 to 6.84 dB | ff_cold, ss_hot | low |
-| stress_thin_oxide | 1.95 V or less | 1.841 V | ff_hot at 3.6 V | stress |
-| stress_thick_oxide | 5.5 V or less | 5.130 V | ff_cold at 3.6 V | stress |
-| quiescent_power | 70 mW or less | 30.0 mW | tt | dc |
+| low_range_drop | 4 to 8 dB | 5.13 to 6.82 dB | ff_cold, ss_hot | low |
+| stress_thin_oxide | 1.95 V or less | 1.830 V | ff_hot at 3.6 V | stress |
+| stress_thick_oxide | 5.5 V or less | 5.066 V | ff_cold at 3.6 V | stress |
+| quiescent_power | 70 mW or less | 30.1 mW | tt | dc |
 | bias_loop_stability | 20 % or less | 0.41 % | ff_hot | bias |
 | bias_startup | 1000 ns or less | 105 ns | ss_hot | bias |
-| main_function_typical | 14 dB or more | 22.9 dB | tt | tx |
-| main_function | 14 dB or more | 21.1 dB | ff_hot | tx |
-| model_agreement | 0.5 dB or less | 0.087 dB | ss_cold | model |
+| main_function_typical | 14 dB or more | 22.8 dB | tt | tx |
+| main_function | 14 dB or more | 21.0 dB | ff_hot | tx |
+| model_agreement | 0.5 dB or less | 0.090 dB | ss_cold | model |
 | logic_bench | no failure | 0 of 413 checks | | logic |
 | logic_reset | no unknown output | 0 | | logic |
 | logic_setup_slack | 0 ns or more | 22.07 ns | slow corner, 5 % derate | flow |
@@ -121,36 +116,48 @@ The project's own rows, also met in that run:
 |---|---|---|---|
 | tropa | driver_gm | 40 mS or more | 44.6 mS (ss_hot) |
 | tropa | driver_current | within 10 % of its target | -5.7 to +4.6 % (ss_cold, ff_hot) |
-| tropa | h2_dbc | -30 dBc or less | -34.0 dBc (ss_hot) |
-| tropa | h3_dbc | -30 dBc or less | -30.8 dBc (ss_cold) |
+| tropa | h2_dbc | -30 dBc or less | -34.4 dBc (ss_hot) |
+| tropa | h3_dbc | -30 dBc or less | -30.9 dBc (ss_cold) |
 | tropa | hf_loss | 0.4 dB or less | 0.378 dB (ss corners, MIM high) |
-| tropa | model_overdrive | 0.5 dB or less | 0.067 dB (ff_cold) |
-| tropa | model_low_range | 0.5 dB or less | 0.018 dB (ss_hot) |
-| tropa | model_vdd_current, model_vdd_pa_current | 5 % or less | 0.07 %, 2.6 % (ss_cold) |
-| tropa | model_vdd_current_low, model_vdd_pa_current_low | 5 % or less | 2.4 % (ff_cold), 2.2 % (ss_hot) |
+| tropa | model_overdrive | 0.5 dB or less | 0.066 dB (ff_cold) |
+| tropa | model_low_range | 0.5 dB or less | 0.020 dB (ss_hot) |
+| tropa | model_vdd_current, model_vdd_pa_current | 5 % or less | 0.48 % (ff_cold), 2.6 % (ss_cold) |
+| tropa | model_vdd_current_low, model_vdd_pa_current_low | 5 % or less | 3.1 % (ff_cold), 2.2 % (ss_hot) |
+| tropa | range_current_ratio | 1.8 to 2.2 | 1.92 to 1.95 (ss_cold, ff_hot) |
+| tropa | ovp_idle_staircase | 1.0 uA or less | 0.49 uA (ff_cold) |
+| tropa | ovp_idle_stress | 0.5 uA or less | 0.29 uA (ff_hot at 3.6 V) |
+| tropa | ovp_idle | 0.5 uA or less | 0.076 uA (ff_hot) |
+| tropa | ovp_quiescent | 100 uA or less | 54.6 uA (ff_cold) |
+| tropa | ovp_loop_overshoot | 20 % or less | 18.5 % (ff_cold at 3.6 V) |
+| tropa | ovp_loop_settle | 200 ns or less | 198 ns (ss_hot at 3.6 V) |
+| tropa | vswr_thin_oxide | 1.95 V or less | 1.927 V (ff_hot at 3.6 V, 270 degrees) |
+| tropa | vswr_thick_oxide | 5.5 V or less | 5.416 V (ff_cold at 3.6 V, 45 degrees) |
 | tropa | logic_gate_bench | no failure | 0 of 413 checks, routed netlist |
 | tropa | logic_gate_reset | no unknown output | 0, routed netlist |
-| crossings | p1db_crossing | 9 dBm or more | 11.64 dBm (ss_hot, passives low) |
-| crossings | pae_crossing | 20 % or more | 26.9 % (ss_hot, passives low) |
-| crossings | low_range_drop_crossing | 4 to 8 dB | 7.15 dB (ff_hot, passives high) |
-| crossings | h2_dbc_crossing | -30 dBc or less | -33.3 dBc (ff_cold, passives high) |
-| crossings | h3_dbc_crossing | -30 dBc or less | -31.3 dBc (ss_cold, passives low) |
+| crossings | p1db_crossing | 9 dBm or more | 11.59 dBm (ss_hot, passives low) |
+| crossings | pae_crossing | 20 % or more | 26.6 % (ss_hot, passives low) |
+| crossings | low_range_drop_crossing | 4 to 8 dB | 7.11 dB (ff_hot, passives high) |
+| crossings | h2_dbc_crossing | -30 dBc or less | -33.7 dBc (ff_cold, passives high) |
+| crossings | h3_dbc_crossing | -30 dBc or less | -31.4 dBc (ss_cold, passives low) |
+| crossings | ovp_idle_staircase_crossing | 1.0 uA or less | 0.51 uA (ff_cold, passives high) |
 | core | drain_capacitance | 390 to 475 fF | 421 to 443 fF (extracted) |
 | core | drain_to_gate_a, drain_to_gate_b | 2 fF or less | 1.71 fF (extracted, ss_hot) |
 
-The third harmonic has the least margin of the amplifier's rows, 0.8 dB at
-ss_cold.
+The third harmonic has the least margin of the amplifier's 50 ohm rows, 0.9
+dB at ss_cold; the protection's loop rows and the vswr rows keep less (2 ns,
+1.5 %, 23 mV and 84 mV).
 
 The drawn core is 12,724 um2 (signoff's LVS figure tropa_core.area_um2),
-clean in DRC and matched in LVS. The four planted faults are caught in that
-run: a dropped digit in the output match's capacitor (by gain_high, 7.3 to
-13.4 dB), the interstage's switch wired to high_en instead of high_en_n (by
-model_agreement, 3.7 to 5.7 dB), a copied reset line that leaves the range
-register out of reset (by logic_reset) and a drain strap left off the
-manifold (by LVS). A range change settles within 50 ns at every corner (the
-bias bench's range_settle_ns, 28 to 49 ns), the tx bench checks each of its
-windows for settling, and no ngspice log of a command bench in that run holds
-"Transient op".
+clean in DRC and matched in LVS. The five planted faults are caught in that
+run: a dropped digit in the output match's capacitor (by gain_high, 7.6 to
+13.9 dB), the interstage's switch wired to high_en instead of high_en_n (by
+range_current_ratio, 0.55 against at least 1.8), a copied reset line that
+leaves the range register out of reset (by logic_reset), a swap of the
+protection's integrator inputs (by ovp_idle, 33.0 to 39.8 uA) and a drain
+strap left off the manifold (by LVS). A range change settles within 50 ns at
+every corner (the bias bench's range_settle_ns), the tx bench checks each of
+its windows for settling, and no ngspice log of that run holds "Transient
+op", "stepping failed" or "singular matrix".
 
 The stress and vswr rows read every MOS of tropa_rf in both ranges, each
 against its own oxide's limit: nfet_01v8 and nfet_01v8_lvt, the thin pfets
@@ -161,15 +168,17 @@ vdd (1.98 V at the fast corners) at rest. No RF reaches those cells, and the
 kit's standard-cell netlists carry no junction areas.
 
 Into a 3:1 load at 3.6 V, 3 dB beyond the P1dB drive, the protection holds
-the thick oxide at or below 5.41 V at tt, ff_hot and ff_cold, where without
-it the peak reaches 6.03 V (tt) and 6.48 V (ff_cold) at 45 degrees. Three
-things stay open in signoff/pending: the vswr rows at ss_cold and ss_hot,
-whose runs do not settle within 500 cycles (the low range's idle cells at
-ss_cold, the loop itself at ss_hot); the first 56 to 81 ns of a burst that
-starts into the mismatch, which pass the thick-oxide limit (up to 6.41 V at
-ff_cold) before the driver's current has fallen; and the eight-phase sweep
-with the protection in place. The specification's ramp sequencer is the one
-part not built yet.
+the thick oxide at or below 5.42 V (ff_cold) at every phase, both ranges and
+the five corners, where without it the peak reached 6.03 V (tt) and 6.48 V
+(ff_cold) at 45 degrees; the thin oxide stays at or below 1.927 V (ff_hot,
+270 degrees, where the protection rests). CI runs each corner's worst phases,
+found by the eight-phase sweep (doc/notes.rst), inside the stress command.
+The protection does not limit the peak from the first cycle: a burst that
+starts into the mismatch holds the thick oxide above 5.5 V for 49 to 127 ns
+(up to 6.41 V, ff_cold), and a range change from low to high does much the
+same and lifts the thin oxide of group B's lower devices past 1.95 V for a
+few ns; the datasheet's Ruggedness section gives the figures and their
+runs. The specification's ramp sequencer is the one part not built yet.
 
 The datasheet, doc/datasheet.rst, gives every figure at each of the five
 corners, both ranges, the harmonics, the quiescent power, the stress margins,
@@ -203,8 +212,8 @@ PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
 check`. On a clean clone with an empty HOME and 8 cores the whole of it took
-1,344 seconds (22 min 24 s), of which the rows of signoff/tropa.toml took 632
-and its planted faults 519, the two partly side by side.
+1,414 seconds (23 min 34 s) on 9289298, the three configurations side by
+side; the tropa configuration's rows took 1,320 s and its planted faults 76 s.
 
 ## Repository
 
