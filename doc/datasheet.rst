@@ -339,7 +339,9 @@ model/tropa_model.sv is a real-number SystemVerilog model with the pins of
 TROPA. rf_in carries the available drive in dBm and rf_out the output power
 in dBm, with rf_out_phase the AM-PM in degrees, and the rail currents come out
 on i_vdd and i_vdd_pa. The control block inside the model is the RTL, so en,
-range_lo and rst_n act through the same registers as in silicon. In each range
+range_lo and rst_n act through the same registers as in silicon. It is a
+model of the amplifier into 50 ohm: the over-voltage protection, which acts
+only into a mismatched load, is outside it (see Ruggedness). In each range
 the output follows the Rapp law, with small-signal power gain G, saturated
 power P_sat and smoothness s, and the rail currents grow from their
 quiescent value with the output amplitude::

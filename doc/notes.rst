@@ -1003,13 +1003,14 @@ gain that falls with the error) would widen both margins; it was not
 tried.
 
 The threshold's spread over the corners, read as the drain peak that the
-loop holds into 3:1 at 3.6 V (vswr bench, high range, last 20 of 500
-cycles, signoff sim runs of e9b7fe9): 6.89 V at tt (0 and 45 degrees),
-6.93 V at ff_hot and 7.01 V at ff_cold. The slow corners did not settle
-within the run. The spread comes from the peak follower, whose Vgs at its
-short conduction near each peak differs from its replica's by a
-temperature-dependent amount, and from the mid node at the peak, which
-is why the thick-oxide margin is least at ff_cold (5.41 V).
+loop holds into 3:1 at 3.6 V (high range, 45 degrees, last 20 of 700
+cycles, the mismatch runs of the stress command in the clean-clone CI run
+of d2808d6): 6.78 V at ss_hot, 6.89 V at tt, 6.94 V at ss_cold and ff_hot
+and 7.02 V at ff_cold, a spread of 0.24 V of drain. The spread comes from
+the peak follower, whose Vgs at its short conduction near each peak
+differs from its replica's by a temperature-dependent amount, and from the
+mid node at the peak, which is why the thick-oxide margin is least at
+ff_cold (5.42 V).
 
 The stress runs, 100 cycles long, then failed their own settling check at
 tt, ss_cold and ff_cold: near the threshold the integrator pushes only a
@@ -1231,6 +1232,11 @@ files were written):
   server from MAKEFLAGS and ran its stages out of order ("No rule to make
   target ... 2_1_floorplan.sdc"). The flow bench now runs its make without
   the caller's MAKEFLAGS, MFLAGS and MAKELEVEL.
+
+With these, the clean-clone CI runs of 9289298 and d2808d6 took 23 min 34 s
+and 24 min 52 s and ended SIGNOFF PASS on all three configurations; the
+tropa configuration's rows took 1,320 and 1,390 s, the stress commands
+(staircase, two 50 ohm runs and three mismatch runs) being the longest.
 
 Eight-phase sweep with the protection
 -------------------------------------

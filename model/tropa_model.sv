@@ -10,6 +10,11 @@
 // after bias_en rises, the output is the drive times the isolation. An unknown control output
 // gives nan on every real output. i_vdd counts the 50 uA reference, which the benches draw from
 // vdd. The defaults are the model bench's fit at tt.
+//
+// The model is the amplifier into 50 ohm. The drain over-voltage protection (tropa_ovp) is outside
+// it: it acts only where a mismatched load lifts the drain peak past its threshold, and into 50 ohm
+// it takes under 0.5 uA from the driver's reference; its own quiescent current flows in the rails
+// that the model bench fits.
 `timescale 1ns / 1ps
 
 module tropa_model #(

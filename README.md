@@ -72,7 +72,9 @@ Magic capacitance rules and a floorplan's lengths that it states.
 
 The tables' figures come from the clean-clone CI run of `.ci/run` on commit
 9289298 (1,414 s on 8 cores, 23 min 34 s; core, crossings and tropa all
-SIGNOFF PASS, every planted fault caught). The figures cover the
+SIGNOFF PASS, every planted fault caught), and the clean-clone CI run of
+d2808d6, whose circuits are the same, gave the same figures (1,492 s, 24 min
+52 s, all three SIGNOFF PASS). The figures cover the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
 ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. doc/notes.rst
 sets each row against the last run before the over-voltage protection
@@ -212,8 +214,9 @@ PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
 check`. On a clean clone with an empty HOME and 8 cores the whole of it took
-1,414 seconds (23 min 34 s) on 9289298, the three configurations side by
-side; the tropa configuration's rows took 1,320 s and its planted faults 76 s.
+1,492 seconds (24 min 52 s) on d2808d6, the three configurations side by
+side; the tropa configuration's rows took 1,390 s and its planted faults 81 s.
+Later commits change only text and comments.
 
 ## Repository
 
