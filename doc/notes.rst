@@ -1233,6 +1233,14 @@ files were written):
   target ... 2_1_floorplan.sdc"). The flow bench now runs its make without
   the caller's MAKEFLAGS, MFLAGS and MAKELEVEL.
 
+Moving the vswr rows onto the stress command left the vswr bench with no
+row, and so with no row's vdd_pa = 3.6 V: the first ``make vswr-change``
+after the move started its runs at each corner's own vdd_pa (3.3 V at tt,
+3.0 V at the slow corners), which the bench's supply check accepts, since
+it compares the run with the corner. The runs were stopped before any
+ended. The mismatch runs now refuse any vdd_pa other than 3.6 V, and both
+vswr make targets pass --at vdd_pa=3.6 to signoff sim.
+
 With these, the clean-clone CI runs of 9289298 and d2808d6 took 23 min 34 s
 and 24 min 52 s and ended SIGNOFF PASS on all three configurations; the
 tropa configuration's rows took 1,320 and 1,390 s, the stress commands

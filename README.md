@@ -80,7 +80,7 @@ ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. doc/notes.rst
 sets each row against the last run before the over-voltage protection
 (70bf149). tropa_core is simulated from its extraction
 (capacitance only, Magic), and the driver, interstage, output match,
-harmonic filter, bias and control block from their schematics (kit
+harmonic filter, bias, over-voltage protection and control block from their schematics (kit
 transistors, res_high_po and cap_mim_m3_1, and inductors as an ideal L in
 series with the resistance that gives a Q of 10 at 2.45 GHz). signoff labels
 these runs "schematic" because most of their cells are. The model and logic
@@ -214,9 +214,9 @@ PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
 check`. On a clean clone with an empty HOME and 8 cores the whole of it took
-1,492 seconds (24 min 52 s) on d2808d6, the three configurations side by
-side; the tropa configuration's rows took 1,390 s and its planted faults 81 s.
-Later commits change only text and comments.
+1,438 seconds (23 min 58 s) on 986e1b6, all three configurations SIGNOFF
+PASS and side by side (d2808d6, with the same circuits and benches: 24 min
+52 s). Later commits change only text.
 
 ## Repository
 
