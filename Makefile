@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_hf tropa_bias tropa_ovp
+CELLS := tropa_drv tropa_ism tropa_cell tropa_osm tropa_hf tropa_bias tropa_ovp tropa_ramp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG := signoff/tropa.toml
 comma := ,
@@ -16,7 +16,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	$(KIT_CHECK)
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.raw.spice $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+ /+ /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/xschem/$*.raw.spice > $@
 	@rm -f build/xschem/$*.raw.spice
 
 # the kit is found through PDK_ROOT alone, and the decks include the standard cells through this file

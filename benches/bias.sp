@@ -1,5 +1,6 @@
 TROPA bias with its loads, through enable, a loop step, both ranges and disable
 .include ../build/xschem/tropa_bias.spice
+.include ../build/xschem/tropa_ramp.spice
 .include ../build/xschem/tropa_drv.spice
 .include ../build/xschem/tropa_ism.spice
 .include ../build/xschem/tropa_cell.spice
@@ -28,10 +29,47 @@ rhigh high_drive high_en 1k
 vhighn high_n_drive 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0 4u 0 4.0001u {vdd} 5u {vdd} 5.0001u 0 6u 0 6.0001u {vdd})
 rhighn high_n_drive high_en_n 1k
 
-xbias iref vdd pa 0 bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv tropa_bias
+xbias iref vdd pa 0 bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv ireplica tropa_bias
+
+* the ramp DAC at code 15, its steps moving with bias_en
+xramp iref idrv bias_en
++ step1 step2 step3 step4 step5 step6 step7 step8 step9 step10 step11 step12 step13 step14 step15
++ step1_n step2_n step3_n step4_n step5_n step6_n step7_n step8_n step9_n step10_n step11_n step12_n step13_n step14_n step15_n
++ ireplica seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 vdd 0 tropa_ramp
+rst1 en_drive step1 1k
+rstn1 en_n_drive step1_n 1k
+rst2 en_drive step2 1k
+rstn2 en_n_drive step2_n 1k
+rst3 en_drive step3 1k
+rstn3 en_n_drive step3_n 1k
+rst4 en_drive step4 1k
+rstn4 en_n_drive step4_n 1k
+rst5 en_drive step5 1k
+rstn5 en_n_drive step5_n 1k
+rst6 en_drive step6 1k
+rstn6 en_n_drive step6_n 1k
+rst7 en_drive step7 1k
+rstn7 en_n_drive step7_n 1k
+rst8 en_drive step8 1k
+rstn8 en_n_drive step8_n 1k
+rst9 en_drive step9 1k
+rstn9 en_n_drive step9_n 1k
+rst10 en_drive step10 1k
+rstn10 en_n_drive step10_n 1k
+rst11 en_drive step11 1k
+rstn11 en_n_drive step11_n 1k
+rst12 en_drive step12 1k
+rstn12 en_n_drive step12_n 1k
+rst13 en_drive step13 1k
+rstn13 en_n_drive step13_n 1k
+rst14 en_drive step14 1k
+rstn14 en_n_drive step14_n 1k
+rst15 en_drive step15 1k
+rstn15 en_n_drive step15_n 1k
 
 * the bias's loads as in the amplifier: the driver on idrv, the interstage and the sixteen cells
-xdrv rf_in bias_en idrv drv_out drv_supply 0 tropa_drv
+xdrv rf_in bias_en idrv drv_out drv_supply 0
++ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 tropa_drv
 rsrc rf_in 0 50
 xism drv_out vbias_a vbias_b high_en_n gate_a gate_b 0 tropa_ism
 xcore gate_a gate_b drain vcg 0 tropa_core
@@ -47,7 +85,7 @@ istep xbias.replica_d 0 pwl(0 0 3u 0 3.001u 5u 3.5u 5u 3.501u 0)
 .control
 save v(vbias_a) v(vbias_b) v(vcg) v(gate_a) v(gate_b) v(iref) v(idrv)
 + v(xcore.x0.mid) v(xcore.x8.mid) v(drv_out) v(xdrv.gate)
-+ v(xbias.vbias) v(xbias.replica_mid) v(xbias.mirror_a) v(xbias.mirror_b) v(xbias.mirror_d) v(xbias.mid_ref) v(xbias.mid_low)
++ v(xbias.vbias) v(xbias.replica_mid) v(xbias.mirror_a) v(xramp.unit0) v(xramp.unit3) v(xbias.mirror_d) v(xbias.mid_ref) v(xbias.mid_low)
 + i(vvdd) i(vpa) i(vdrv) i(vcells)
 tran 0.5n 8u 0 1n
 let cells_ma = -1000*i(vcells)
@@ -110,10 +148,12 @@ meas tran off_vcg_v avg v(vcg) from=7.8u to=8u
 * thin-oxide stress over the whole run: every nfet_01v8 of the bias, the driver and cells 0 and 8
 let thin = v(iref)
 let thin = max(thin, v(xbias.mirror_a))
-let thin = max(thin, v(xbias.mirror_b))
+let thin = max(thin, v(xramp.unit0))
+let thin = max(thin, v(xramp.unit3))
 let thin = max(thin, v(xbias.mirror_d))
 let thin = max(thin, abs(v(iref) - v(xbias.mirror_a)))
-let thin = max(thin, abs(v(iref) - v(xbias.mirror_b)))
+let thin = max(thin, abs(v(iref) - v(xramp.unit0)))
+let thin = max(thin, abs(v(iref) - v(xramp.unit3)))
 let thin = max(thin, abs(v(iref) - v(xbias.mirror_d)))
 let thin = max(thin, v(xbias.mid_ref))
 let thin = max(thin, abs(v(xbias.mid_ref) - v(xbias.mid_low)))

@@ -10,7 +10,7 @@ TROPA over-voltage protection: loop response to a burst into a 3:1 load
 .include ../spice/tropa_rf.spice
 
 .param vdd=1.8 vdd_pa=3.6
-.param f0=2.45e9 high=1
+.param f0=2.45e9 high=1 code=15
 
 .include rf_fixture.spice
 

@@ -10,7 +10,7 @@ TROPA high-range compression staircase at 2.45 GHz
 .include ../spice/tropa_rf.spice
 
 .param vdd=1.8 vdd_pa=3.3
-.param f0=2.45e9 high=1
+.param f0=2.45e9 high=1 code=15
 
 .include rf_fixture.spice
 

@@ -10,7 +10,7 @@ TROPA small-signal S-parameters in both ranges
 .include ../spice/tropa_rf.spice
 
 .param vdd=1.8 vdd_pa=3.3
-.param high=1
+.param high=1 code=15
 
 .include rf_fixture.spice
 

@@ -39,7 +39,7 @@ DRIVEN = """TROPA {bench} run, {label}
 .include {header}
 .include {netlist}
 {levels}
-.param f0=2.45e9 high={high} arf={amplitude}
+.param f0=2.45e9 high={high} code={code} arf={amplitude}
 .include {fixture}
 bsrc src 0 v={{arf}}*sin(2*pi*f0*time)
 rsrc src rf_in 50
@@ -147,14 +147,14 @@ def probed_nodes(devices, extra=()):
                   | {"rf_out", "vdd", "vdd_pa", *extra})
 
 
-def driven_run(folder, bench, name, what, drive, high, load, nodes, cycles, supplies, header, netlist, fixture=FIXTURE):
+def driven_run(folder, bench, name, what, drive, high, load, nodes, cycles, supplies, header, netlist, fixture=FIXTURE, code=15):
     """One run at a fixed drive into the load's lines, refused unless its supplies are the corner's and it has settled;
     the fixture sets the range from the parameter high unless another one is given."""
     amplitude = (0.4 * 10 ** (drive / 10)) ** 0.5
     levels = "\n".join(f".include {ROOT / level}" for level in LEVELS)
     probes = " ".join(f"v({node})" for node in nodes)
     deck = DRIVEN.format(
-        bench=bench, label=f"{what} at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high,
+        bench=bench, label=f"{what} at {drive:.2f} dBm", header=header, netlist=netlist, levels=levels, high=high, code=code,
         amplitude=f"{amplitude:.6g}", fixture=fixture, load=load, saves=probes, stop=f"{cycles / F0:.6g}", table=f"{name}.dat",
         columns=probes + " iovp", protection=PROTECTION_CURRENT)
     check_corner_supplies(deck, folder / f"{name}.sp", header)

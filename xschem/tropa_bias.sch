@@ -17,7 +17,8 @@ C {devices/opin.sym} -300 -160 0 0 {name=p9 lab=vbias_a}
 C {devices/opin.sym} -300 -120 0 0 {name=p10 lab=vbias_b}
 C {devices/opin.sym} -300 -80 0 0 {name=p11 lab=vcg}
 C {devices/iopin.sym} -300 -40 0 0 {name=p12 lab=idrv}
-T {high_en is not used inside} -340 20 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -300 0 0 0 {name=p13 lab=ireplica}
+T {high_en is not used inside} -340 40 0 0 0.2 0.2 {}
 T {reference mirrors} 0 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 -380 0 0 {name=M1
 L=1
@@ -95,25 +96,7 @@ C {devices/lab_pin.sym} 40 40 0 0 {name=l14 lab=ref_a}
 C {devices/lab_pin.sym} 80 70 0 1 {name=l15 lab=ref_a}
 C {devices/lab_pin.sym} 80 40 0 1 {name=l16 lab=vdd_pa}
 T {reference of the generator, 25 uA} 150 30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 60 180 0 0 {name=M8
-L=1
-W=8
-nf=2
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 80 150 0 1 {name=l17 lab=mirror_b}
-C {devices/lab_pin.sym} 40 180 0 0 {name=l18 lab=iref}
-C {devices/lab_pin.sym} 80 210 0 1 {name=l19 lab=vss}
-C {devices/lab_pin.sym} 80 180 0 1 {name=l20 lab=vss}
-T {half of iref for the replica} 150 170 0 0 0.2 0.2 {}
+T {the replica feed comes from the ramp DAC (tropa_ramp), 12.5 to 50 uA into ireplica} 150 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 60 320 0 0 {name=M9
 L=0.5
 W=6
@@ -130,13 +113,13 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 80 290 0 1 {name=l21 lab=ref_b}
 C {devices/lab_pin.sym} 40 320 0 0 {name=l22 lab=vcg}
-C {devices/lab_pin.sym} 80 350 0 1 {name=l23 lab=mirror_b}
+C {devices/lab_pin.sym} 80 350 0 1 {name=l23 lab=ireplica}
 C {devices/lab_pin.sym} 80 320 0 1 {name=l24 lab=vss}
 T {gated by vcg, so the replica is fed only once its cascode can conduct} 150 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 60 460 0 0 {name=M10
 L=1
-W=16
-nf=4
+W=48
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -151,7 +134,7 @@ C {devices/lab_pin.sym} 80 430 0 1 {name=l25 lab=vdd_pa}
 C {devices/lab_pin.sym} 40 460 0 0 {name=l26 lab=ref_b}
 C {devices/lab_pin.sym} 80 490 0 1 {name=l27 lab=ref_b}
 C {devices/lab_pin.sym} 80 460 0 1 {name=l28 lab=vdd_pa}
-T {reference of the replica feed, 25 uA, in 4 um fingers like its copy} 150 450 0 0 0.2 0.2 {}
+T {reference of the replica feed, 50 uA at code 15, in 4 um fingers like its copy} 150 450 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 60 600 0 0 {name=M20
 L=1
 W=16
@@ -312,8 +295,8 @@ T {1.25 pF, the cells' own Cg do the rest} 850 450 0 0 0.2 0.2 {}
 T {replica of one cell, 1:8} 1520 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -380 0 0 {name=M11
 L=1
-W=28
-nf=7
+W=44
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -328,7 +311,7 @@ C {devices/lab_pin.sym} 1600 -410 0 1 {name=l63 lab=vdd_pa}
 C {devices/lab_pin.sym} 1560 -380 0 0 {name=l64 lab=ref_b}
 C {devices/lab_pin.sym} 1600 -350 0 1 {name=l65 lab=replica_d}
 C {devices/lab_pin.sym} 1600 -380 0 1 {name=l66 lab=vdd_pa}
-T {1.75 x the reference, 44 uA into the replica: the cells draw 6.1 mA at tt, under their 6.4 mA budget, and run deeper in class AB for PAE} 1670 -390 0 0 0.2 0.2 {}
+T {11 of the reference diode's 12 fingers, 46 uA into the replica at code 15, as the 25 uA copy gave it before the ramp DAC: the cells draw 6.1 mA at tt, under their 6.4 mA budget, and run deeper in class AB for PAE} 1670 -390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1580 -240 0 0 {name=M12
 L=0.5
 W=6

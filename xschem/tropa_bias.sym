@@ -35,6 +35,8 @@ L 4 80 -30 100 -30 {}
 T {vcg} 75 -34 0 1 0.2 0.2 {}
 L 4 80 -10 100 -10 {}
 T {idrv} 75 -14 0 1 0.2 0.2 {}
+L 4 80 10 100 10 {}
+T {ireplica} 75 6 0 1 0.2 0.2 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=iref dir=in}
 B 5 -102.5 -52.5 -97.5 -47.5 {name=vdd dir=inout}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=vdd_pa dir=inout}
@@ -47,5 +49,6 @@ B 5 97.5 -72.5 102.5 -67.5 {name=vbias_a dir=out}
 B 5 97.5 -52.5 102.5 -47.5 {name=vbias_b dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=vcg dir=out}
 B 5 97.5 -12.5 102.5 -7.5 {name=idrv dir=inout}
+B 5 97.5 7.5 102.5 12.5 {name=ireplica dir=inout}
 T {@symname} 0 100 0 0 0.25 0.25 {hcenter=true}
 T {@name} 80 -105 0 1 0.2 0.2 {}
