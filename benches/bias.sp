@@ -35,7 +35,7 @@ xbias iref vdd pa 0 bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv
 xramp iref idrv bias_en
 + step1 step2 step3 step4 step5 step6 step7 step8 step9 step10 step11 step12 step13 step14 step15
 + step1_n step2_n step3_n step4_n step5_n step6_n step7_n step8_n step9_n step10_n step11_n step12_n step13_n step14_n step15_n
-+ ireplica seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 vdd 0 tropa_ramp
++ ireplica seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 vdd 0 tropa_ramp
 rst1 en_drive step1 1k
 rstn1 en_n_drive step1_n 1k
 rst2 en_drive step2 1k
@@ -69,7 +69,7 @@ rstn15 en_n_drive step15_n 1k
 
 * the bias's loads as in the amplifier: the driver on idrv, the interstage and the sixteen cells
 xdrv rf_in bias_en idrv drv_out drv_supply 0
-+ seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 tropa_drv
++ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 tropa_drv
 rsrc rf_in 0 50
 xism drv_out vbias_a vbias_b high_en_n gate_a gate_b 0 tropa_ism
 xcore gate_a gate_b drain vcg 0 tropa_core

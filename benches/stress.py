@@ -20,6 +20,9 @@ LEVELS = ["spice/tropa_core.spice", "spice/tropa_rf.spice"]
 FIXTURE = ROOT / "benches/rf_fixture.spice"
 OVERDRIVE_DB = 3.0
 
+# the ramp code whose high-range peaks CI adds to code 15's, the worst of make stress-codes
+STRESS_CODES = (12,)
+
 # the bias settles with about a 16 ns time constant under RF, and the protection's integrator node, which
 # rests on its clamp, with up to about 50 ns near the threshold (ff_cold), so the runs last 200 cycles
 # and the level of every node read must move by 2 mV or less between the last two groups of 10 cycles
@@ -173,6 +176,22 @@ def protection_ua(data, cycles=20):
     return 1e6 * float(np.mean(data.column("iovp")[inside]))
 
 
+def stress_codes(environment):
+    """The ramp codes run besides 15: STRESS_CODES as a comma list, or all for 0 to 14, else the CI default."""
+    text = environment.get("STRESS_CODES", "").strip()
+    if not text:
+        return STRESS_CODES
+    if text == "all":
+        return tuple(range(15))
+    try:
+        codes = tuple(int(part) for part in text.split(","))
+    except ValueError as error:
+        raise MeasurementError(f"STRESS_CODES must list codes from 0 to 14, not {text!r}") from error
+    if not all(0 <= code <= 14 for code in codes):
+        raise MeasurementError(f"STRESS_CODES must list codes from 0 to 14, not {text!r}")
+    return codes
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -207,6 +226,21 @@ def main():
         found = device_peaks(data, devices, *last_cycles(data, 20))
         for peak in found:
             peak.device = f"{peak.device} ({label} range)"
+        peaks += found
+
+    # lower ramp codes in the high range: the cells' bias falls to a quarter below code 13 while the driver still swings
+    for code in stress_codes(os.environ):
+        data, node, change = driven_run(folder, "stress", f"stress_code{code}", f"high range at code {code}", drive, 1, LOAD,
+                                        nodes, CYCLES, supplies, header, netlist, code=code)
+        found = device_peaks(data, devices, *last_cycles(data, 20))
+        code_thin, code_thick = worst(found, thin=True), worst(found, thin=False)
+        print(f"code {code}: largest level change over the last 10 cycles {change * 1e3:+.2f} mV at {node}; "
+              f"worst thin-oxide device {code_thin.device}, {code_thin.what} {code_thin.volts:.3f} V; "
+              f"worst thick-oxide device {code_thick.device}, {code_thick.what} {code_thick.volts:.3f} V")
+        print(f"code{code}_lv_peak_v = {code_thin.volts:.4f}")
+        print(f"code{code}_hv_peak_v = {code_thick.volts:.4f}")
+        for peak in found:
+            peak.device = f"{peak.device} (code {code})"
         peaks += found
 
     thin, thick = worst(peaks, thin=True), worst(peaks, thin=False)

@@ -407,10 +407,10 @@ C {devices/lab_pin.sym} 1560 320 0 0 {name=l84 lab=bias_en_n}
 C {devices/lab_pin.sym} 1600 350 0 1 {name=l85 lab=vss}
 C {devices/lab_pin.sym} 1600 320 0 1 {name=l86 lab=vss}
 T {loop off} 1670 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 460 0 0 {name=C2 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1580 460 0 0 {name=C2 W=10 L=10 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1580 430 0 0 {name=l87 lab=replica_d}
 C {devices/lab_pin.sym} 1580 490 0 0 {name=l88 lab=vss}
-T {0.8 pF, dominant pole of the loop} 1610 450 0 0 0.2 0.2 {}
+T {0.2 pF, dominant pole of the loop, small so that the replica follows a code step at its 2.5 uA floor within 100 ns} 1610 450 0 0 0.2 0.2 {}
 T {outputs, each a copy of the loop's follower, so that their decoupling and loads stay out of the loop} 2300 -480 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -380 0 0 {name=M25
 L=0.5

@@ -114,55 +114,58 @@ L 4 70 -290 90 -290 {}
 B 5 87.5 -292.5 92.5 -287.5 {name=ireplica dir=out}
 T {ireplica} 65 -294 0 1 0.2 0.2 {}
 L 4 70 -270 90 -270 {}
-B 5 87.5 -272.5 92.5 -267.5 {name=seg1 dir=out}
-T {seg1} 65 -274 0 1 0.2 0.2 {}
+B 5 87.5 -272.5 92.5 -267.5 {name=seg0 dir=out}
+T {seg0} 65 -274 0 1 0.2 0.2 {}
 L 4 70 -250 90 -250 {}
-B 5 87.5 -252.5 92.5 -247.5 {name=seg2 dir=out}
-T {seg2} 65 -254 0 1 0.2 0.2 {}
+B 5 87.5 -252.5 92.5 -247.5 {name=seg1 dir=out}
+T {seg1} 65 -254 0 1 0.2 0.2 {}
 L 4 70 -230 90 -230 {}
-B 5 87.5 -232.5 92.5 -227.5 {name=seg3 dir=out}
-T {seg3} 65 -234 0 1 0.2 0.2 {}
+B 5 87.5 -232.5 92.5 -227.5 {name=seg2 dir=out}
+T {seg2} 65 -234 0 1 0.2 0.2 {}
 L 4 70 -210 90 -210 {}
-B 5 87.5 -212.5 92.5 -207.5 {name=seg4 dir=out}
-T {seg4} 65 -214 0 1 0.2 0.2 {}
+B 5 87.5 -212.5 92.5 -207.5 {name=seg3 dir=out}
+T {seg3} 65 -214 0 1 0.2 0.2 {}
 L 4 70 -190 90 -190 {}
-B 5 87.5 -192.5 92.5 -187.5 {name=seg5 dir=out}
-T {seg5} 65 -194 0 1 0.2 0.2 {}
+B 5 87.5 -192.5 92.5 -187.5 {name=seg4 dir=out}
+T {seg4} 65 -194 0 1 0.2 0.2 {}
 L 4 70 -170 90 -170 {}
-B 5 87.5 -172.5 92.5 -167.5 {name=seg6 dir=out}
-T {seg6} 65 -174 0 1 0.2 0.2 {}
+B 5 87.5 -172.5 92.5 -167.5 {name=seg5 dir=out}
+T {seg5} 65 -174 0 1 0.2 0.2 {}
 L 4 70 -150 90 -150 {}
-B 5 87.5 -152.5 92.5 -147.5 {name=seg7 dir=out}
-T {seg7} 65 -154 0 1 0.2 0.2 {}
+B 5 87.5 -152.5 92.5 -147.5 {name=seg6 dir=out}
+T {seg6} 65 -154 0 1 0.2 0.2 {}
 L 4 70 -130 90 -130 {}
-B 5 87.5 -132.5 92.5 -127.5 {name=seg8 dir=out}
-T {seg8} 65 -134 0 1 0.2 0.2 {}
+B 5 87.5 -132.5 92.5 -127.5 {name=seg7 dir=out}
+T {seg7} 65 -134 0 1 0.2 0.2 {}
 L 4 70 -110 90 -110 {}
-B 5 87.5 -112.5 92.5 -107.5 {name=seg9 dir=out}
-T {seg9} 65 -114 0 1 0.2 0.2 {}
+B 5 87.5 -112.5 92.5 -107.5 {name=seg8 dir=out}
+T {seg8} 65 -114 0 1 0.2 0.2 {}
 L 4 70 -90 90 -90 {}
-B 5 87.5 -92.5 92.5 -87.5 {name=seg10 dir=out}
-T {seg10} 65 -94 0 1 0.2 0.2 {}
+B 5 87.5 -92.5 92.5 -87.5 {name=seg9 dir=out}
+T {seg9} 65 -94 0 1 0.2 0.2 {}
 L 4 70 -70 90 -70 {}
-B 5 87.5 -72.5 92.5 -67.5 {name=seg11 dir=out}
-T {seg11} 65 -74 0 1 0.2 0.2 {}
+B 5 87.5 -72.5 92.5 -67.5 {name=seg10 dir=out}
+T {seg10} 65 -74 0 1 0.2 0.2 {}
 L 4 70 -50 90 -50 {}
-B 5 87.5 -52.5 92.5 -47.5 {name=seg12 dir=out}
-T {seg12} 65 -54 0 1 0.2 0.2 {}
+B 5 87.5 -52.5 92.5 -47.5 {name=seg11 dir=out}
+T {seg11} 65 -54 0 1 0.2 0.2 {}
 L 4 70 -30 90 -30 {}
-B 5 87.5 -32.5 92.5 -27.5 {name=seg13 dir=out}
-T {seg13} 65 -34 0 1 0.2 0.2 {}
+B 5 87.5 -32.5 92.5 -27.5 {name=seg12 dir=out}
+T {seg12} 65 -34 0 1 0.2 0.2 {}
 L 4 70 -10 90 -10 {}
-B 5 87.5 -12.5 92.5 -7.5 {name=seg14 dir=out}
-T {seg14} 65 -14 0 1 0.2 0.2 {}
+B 5 87.5 -12.5 92.5 -7.5 {name=seg13 dir=out}
+T {seg13} 65 -14 0 1 0.2 0.2 {}
 L 4 70 10 90 10 {}
-B 5 87.5 7.5 92.5 12.5 {name=seg15 dir=out}
-T {seg15} 65 6 0 1 0.2 0.2 {}
+B 5 87.5 7.5 92.5 12.5 {name=seg14 dir=out}
+T {seg14} 65 6 0 1 0.2 0.2 {}
 L 4 70 30 90 30 {}
-B 5 87.5 27.5 92.5 32.5 {name=vdd dir=inout}
-T {vdd} 65 26 0 1 0.2 0.2 {}
+B 5 87.5 27.5 92.5 32.5 {name=seg15 dir=out}
+T {seg15} 65 26 0 1 0.2 0.2 {}
 L 4 70 50 90 50 {}
-B 5 87.5 47.5 92.5 52.5 {name=vss dir=inout}
-T {vss} 65 46 0 1 0.2 0.2 {}
+B 5 87.5 47.5 92.5 52.5 {name=vdd dir=inout}
+T {vdd} 65 46 0 1 0.2 0.2 {}
+L 4 70 70 90 70 {}
+B 5 87.5 67.5 92.5 72.5 {name=vss dir=inout}
+T {vss} 65 66 0 1 0.2 0.2 {}
 T {@symname} 0 310 0 0 0.25 0.25 {hcenter=true}
 T {@name} 70 -345 0 1 0.2 0.2 {}
