@@ -18,10 +18,11 @@ module model_tb #(
     logic rst_n = 1'b0;
     logic en = 1'b0;
     logic range_lo = 1'b0;
+    logic [1:0] pwr = 2'd3;
 
     tropa_model dut (
         .rf_in(rf_in), .rf_out(rf_out), .rf_out_phase(rf_out_phase), .vdd_pa(VDD_PA), .vdd(VDD), .iref(50.0e-6),
-        .clk(clk), .rst_n(rst_n), .en(en), .range_lo(range_lo), .i_vdd(i_vdd), .i_vdd_pa(i_vdd_pa)
+        .clk(clk), .rst_n(rst_n), .en(en), .range_lo(range_lo), .pwr(pwr), .i_vdd(i_vdd), .i_vdd_pa(i_vdd_pa)
     );
 
     always #(HALF_PERIOD_NS) clk = ~clk;

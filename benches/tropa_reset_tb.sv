@@ -9,6 +9,7 @@ module tropa_reset_tb;
     logic rst_n;
     logic en;
     logic range_lo;
+    logic [1:0] pwr;
     logic clock_on = 1'b0;
     real rf_in = -20.0;
     real vdd = 0.0;
@@ -23,7 +24,7 @@ module tropa_reset_tb;
     tropa_model dut (
         .rf_in(rf_in), .rf_out(rf_out), .rf_out_phase(rf_out_phase),
         .vdd_pa(vdd_pa), .vdd(vdd), .iref(iref),
-        .clk(clk), .rst_n(rst_n), .en(en), .range_lo(range_lo),
+        .clk(clk), .rst_n(rst_n), .en(en), .range_lo(range_lo), .pwr(pwr),
         .i_vdd(i_vdd), .i_vdd_pa(i_vdd_pa)
     );
 
@@ -55,6 +56,7 @@ module tropa_reset_tb;
         count_bit("bias_en_n", dut.bias_en_n);
         count_bit("high_en", dut.high_en);
         count_bit("high_en_n", dut.high_en_n);
+        for (int index = 0; index < 15; index++) count_bit($sformatf("level[%0d]", index), dut.level[index]);
         count_real("rf_out", rf_out);
         count_real("rf_out_phase", rf_out_phase);
         count_real("i_vdd", i_vdd);
@@ -90,6 +92,7 @@ module tropa_reset_tb;
         @(negedge clk);
         en = 1'b0;
         range_lo = 1'b0;
+        pwr = 2'd3;
         @(negedge clk);
         rst_n = 1'b1;
         repeat (3) begin
@@ -105,11 +108,18 @@ module tropa_reset_tb;
             observe;
         end
 
-        // the pins go unknown together with a second reset, which must still clear both registers
-        step = "second reset, pins unknown";
+        step = "ramp";
+        repeat (10) begin
+            next_edge;
+            observe;
+        end
+
+        // the pins go unknown together with a second reset, which must still clear every register
+        step = "second reset during the ramp, pins unknown";
         @(negedge clk);
         en = 1'bx;
         range_lo = 1'bx;
+        pwr = 2'bxx;
         rst_n = 1'b0;
         #(LOOK_NS);
         observe;
@@ -122,9 +132,10 @@ module tropa_reset_tb;
         @(negedge clk);
         en = 1'b1;
         range_lo = 1'b1;
+        pwr = 2'd0;
         @(negedge clk);
         rst_n = 1'b1;
-        repeat (2) begin
+        repeat (6) begin
             next_edge;
             observe;
         end

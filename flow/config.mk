@@ -18,7 +18,7 @@ export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 
-# floorplan, sized for the power straps rather than the cells
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 10 10 50 50
+# floorplan, with the cells filling about a quarter of the core
+export DIE_AREA = 0 0 90 90
+export CORE_AREA = 10 10 80 80
 export PLACE_DENSITY = 0.3

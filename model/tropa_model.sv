@@ -61,6 +61,7 @@ module tropa_model #(
     input  logic rst_n,
     input  logic en,
     input  logic range_lo,
+    input  logic [1:0] pwr,
     output real  i_vdd,
     output real  i_vdd_pa
 );
@@ -68,10 +69,12 @@ module tropa_model #(
     localparam real LOAD_OHM = 50.0;
 
     logic bias_en, bias_en_n, high_en, high_en_n;
+    logic [14:0] level;
 
     tropa_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .en(en), .range_lo(range_lo),
-        .bias_en(bias_en), .bias_en_n(bias_en_n), .high_en(high_en), .high_en_n(high_en_n)
+        .bias_en(bias_en), .bias_en_n(bias_en_n), .high_en(high_en), .high_en_n(high_en_n),
+        .pwr(pwr), .level(level)
     );
 
     // the bias settles SETTLE_NS after bias_en rises; a fall in between cancels the wait

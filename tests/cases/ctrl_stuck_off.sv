@@ -1,17 +1,20 @@
 module tropa_ctrl (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic en,
-    input  logic range_lo,
-    output logic bias_en,
-    output logic bias_en_n,
-    output logic high_en,
-    output logic high_en_n
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        en,
+    input  logic        range_lo,
+    output logic        bias_en,
+    output logic        bias_en_n,
+    output logic        high_en,
+    output logic        high_en_n,
+    input  logic [1:0]  pwr,
+    output logic [14:0] level
 );
 
     assign bias_en = 1'b0;
     assign bias_en_n = 1'b1;
     assign high_en = 1'b0;
     assign high_en_n = 1'b1;
+    assign level = '0;
 
 endmodule
