@@ -662,6 +662,196 @@ The filter moved the drain's second-harmonic voltage from 0.23 to 0.35 V and
 the thick-oxide peak at ff_cold from 4.85 to 5.01 V (stress bench, before
 the driver change), inside the 7.0 V drain budget.
 
+Third-harmonic margin
+---------------------
+
+With the filter above the third harmonic stood 0.9 dB inside its row at
+ss_cold (-30.90 dBc) and 0.6 dB inside it at ss_cold with passives low
+(-31.44 dBc). Above the tank's zero Ct makes the series arm capacitive
+(about 0.5 pF at 7.35 GHz), so the third harmonic was held only by the
+divider of Co, C1, Ct and C3, 6.0 dB between 50 ohm ports at the MIM-high
+edge. The filter and the output match were resized together for -32 dBc or
+lower at every corner and crossing. The drain's load at 2.45 GHz stays
+within 3 % of its value before, and the second harmonic is held at -32 dBc
+or lower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Before
+     - Now
+   * - C1
+     - 0.50 pF (15.7 um)
+     - 0.47 pF (15.1 um)
+   * - Lt
+     - 1.23 nH, 1.89 ohm
+     - 1.33 nH, 2.05 ohm
+   * - Ct
+     - 0.89 pF (20.9 um)
+     - 0.78 pF (19.6 um)
+   * - C3
+     - 0.28 pF (11.7 um)
+     - 0.41 pF (14.2 um)
+   * - Co
+     - 1.21 pF (24.4 um)
+     - 1.15 pF (23.8 um)
+   * - Lo
+     - 3.93 nH, 6.05 ohm
+     - 3.87 nH, 5.96 ohm
+   * - tank zero, nominal MIM
+     - 4.82 GHz
+     - 4.94 GHz
+   * - hf bench at the MIM-high edge (loss, 2f0, 3f0)
+     - 0.378, 12.6, 6.0 dB
+     - 0.395, 16.3, 7.3 dB
+   * - hf bench at the MIM-low edge (loss, 2f0, 3f0)
+     - 0.297, 14.2, 5.8 dB
+     - 0.311, 11.9, 7.2 dB
+
+Candidates were sized on a linear AC run of the whole amplifier at its
+quiescent point with a unit current into the drain. The change in the ratio
+of the drain-to-rf_out transimpedance at 3f0 to that at f0 predicts the
+change in h3, because the cells' harmonic currents move little. The
+prediction came within 0.15 dB of pcomp for every candidate and overstates
+the gain by about a tenth, since the cells' third-harmonic current rises
+slightly as the drain's termination changes. Within this topology two
+bounds meet: the filter's loss at the MIM-high edge, which grows with Lt
+and with the shunt capacitors, and the second harmonic at the MIM-low edge,
+which rises as the zero moves up from 2f0. Against both, the gain on h3 is
+about 1.5 dB at most. Moving 1 dB of second-harmonic margin into the third
+harmonic buys 0.2 to 0.4 dB.
+
+The attempts below are at ss_cold (pcomp, high range). The first two were
+run in ngspice from the ss_cold pcomp deck of build/dev/base_pcomp_sscold with
+the two cells' netlists replaced and read by measure.pcomp, and their loss
+is from the hf bench's circuit at the MIM-high edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - h3
+     - h2
+     - hf_loss
+     - P1dB
+     - PAE
+     - Run
+   * - before
+     - -30.90 dBc
+     - -35.81 dBc
+     - 0.378 dB
+     - 13.45 dBm
+     - 34.5 %
+     - build/dev/base_pcomp_sscold
+   * - 1. Lt 1.29 nH, Ct 20.1 um, C1 15.25 um, C3 14.2 um, Co 24.1 um, Lo 3.83 nH
+     - -32.04 dBc
+     - -38.08 dBc
+     - 0.396 dB
+     - 13.35 dBm
+     - 33.8 %
+     - build/dev/cand/A/ss_cold
+   * - 2. Lt 1.32 nH, Ct 19.6 um, C1 15.3 um, C3 14.2 um, Co 23.9 um, Lo 3.86 nH
+     - -32.30 dBc
+     - -39.95 dBc
+     - 0.396 dB
+     - 13.30 dBm
+     - 33.6 %
+     - build/dev/cand/B/ss_cold
+   * - 3. the values above
+     - -32.20 dBc
+     - -39.38 dBc
+     - 0.395 dB
+     - 13.31 dBm
+     - 33.6 %
+     - build/dev/new_pcomp_ss_cold
+
+The first held the drain's load within 2 % and let h2 rise by 2 dB at the
+MIM-low edge. It met -32 dBc by only 0.04 dB and was dropped. The second
+let the load move by 3 % and the zero rise further. Its h3 is the best of
+the three, but its h2 was estimated at -31.6 dBc at ff_hot, so it was
+dropped too. The third was chosen on a 0.1 um and 10 pH grid for the lowest
+h3 with h2 at -32 dBc or lower everywhere and hf_loss at 0.395 dB or less,
+and is kept.
+
+A shunt MIM at the drain (about 0.18 pF, with Lo at 3.41 nH) was estimated
+in the linear runs to reach -33.3 dBc at ss_cold with the same hf_loss. It
+was not built. It adds a device to the output match, and the smaller Lo
+loses more, which takes about 0.2 dB from the fundamental at the drain.
+
+All figures with the kept values, against those before (signoff sim, pcomp
+and hf benches, run folders build/dev/base_* and build/dev/new_*):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - h3 (dBc)
+     - h2 (dBc)
+     - P1dB (dBm)
+     - PAE (%)
+     - hf_loss (dB)
+   * - tt
+     - -32.62 to -33.96
+     - -41.18 to -43.89
+     - 13.53 to 13.36
+     - 31.7 to 31.0
+     - 0.332 to 0.348
+   * - ss_cold
+     - -30.90 to -32.20
+     - -35.81 to -39.38
+     - 13.45 to 13.31
+     - 34.5 to 33.6
+     - 0.378 to 0.395
+   * - ss_hot
+     - -33.41 to -34.64
+     - -34.40 to -37.88
+     - 12.07 to 11.93
+     - 27.7 to 27.0
+     - 0.378 to 0.395
+   * - ff_hot
+     - -34.05 to -35.38
+     - -35.03 to -32.27
+     - 13.45 to 13.32
+     - 28.6 to 28.1
+     - 0.297 to 0.311
+   * - ff_cold
+     - -32.83 to -34.23
+     - -35.54 to -32.72
+     - 14.51 to 14.33
+     - 34.2 to 33.6
+     - 0.297 to 0.311
+   * - ss_cold, passives low
+     - -31.44 to -32.95
+     - -36.83 to -34.12
+     - 13.01 to 12.79
+     - 33.6 to 32.7
+     -
+   * - ss_hot, passives low
+     - -34.02 to -35.29
+     - -35.40 to -32.75
+     - 11.59 to 11.43
+     - 26.6 to 26.1
+     -
+   * - ff_hot, passives high
+     - -33.84 to -35.11
+     - -33.78 to -37.22
+     - 13.96 to 13.84
+     - 29.9 to 29.3
+     -
+   * - ff_cold, passives high
+     - -33.16 to -34.48
+     - -33.73 to -37.20
+     - 14.86 to 14.72
+     - 35.0 to 34.1
+     -
+
+The crossings' hf_loss is that of their MIM edge above. The sp bench's rows
+hardly moved (least gain 20.60 dB at ff_hot, worst S11 -14.4 dB at ff_cold,
+least K 3.58 and greatest delta 0.908 at ff_cold, build/dev/new_sp_*). The
+P1dB and PAE give up 0.1 to 0.2 dB and 0.5 to 0.9 points, mostly to the
+filter's added loss, and the stretch PAE at tt reads 31.0 %.
+
 Driver load and the stretch PAE
 -------------------------------
 
