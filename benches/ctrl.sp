@@ -23,7 +23,8 @@ Vpwr1 pwr1_source 0 0
 Rpwr1 pwr1_source pwr1 50
 
 Xdut clk rst_n en range_lo bias_en bias_en_n high_en high_en_n pwr0 pwr1
-+ level0 level1 level2 level3 level4 level5 level6 level7 level8 level9 level10 level11 level12 level13 level14 vdd 0 tropa_ctrl
++ level0 level1 level2 level3 level4 level5 level6 level7 level8 level9 level10 level11 level12 level13 level14
++ level_n0 level_n1 level_n2 level_n3 level_n4 level_n5 level_n6 level_n7 level_n8 level_n9 level_n10 level_n11 level_n12 level_n13 level_n14 vdd 0 tropa_ctrl
 
 * switch gate wiring and the current units
 Cbias bias_en 0 50f
@@ -45,6 +46,22 @@ Clevel11 level11 0 50f
 Clevel12 level12 0 50f
 Clevel13 level13 0 50f
 Clevel14 level14 0 50f
+Clevel_n0 level_n0 0 50f
+Clevel_n1 level_n1 0 50f
+Clevel_n2 level_n2 0 50f
+Clevel_n3 level_n3 0 50f
+Clevel_n4 level_n4 0 50f
+Clevel_n5 level_n5 0 50f
+Clevel_n6 level_n6 0 50f
+Clevel_n7 level_n7 0 50f
+Clevel_n8 level_n8 0 50f
+Clevel_n9 level_n9 0 50f
+Clevel_n10 level_n10 0 50f
+Clevel_n11 level_n11 0 50f
+Clevel_n12 level_n12 0 50f
+Clevel_n13 level_n13 0 50f
+Clevel_n14 level_n14 0 50f
+
 
 .save v(clk) v(rst_n) v(en) v(range_lo) v(pwr0) v(bias_en) v(bias_en_n) v(high_en) v(high_en_n)
 + v(level0) v(level1) v(level2) v(level3) v(level4) v(level5) v(level6) v(level7) v(level8) v(level9) v(level10) v(level11) v(level12) v(level13) v(level14)

@@ -97,6 +97,9 @@ xramp iref idrv bias_en
 + step1 step2 step3 step4 step5 step6 step7 step8 step9 step10 step11 step12 step13 step14 step15
 + step1_n step2_n step3_n step4_n step5_n step6_n step7_n step8_n step9_n step10_n step11_n step12_n step13_n step14_n step15_n
 + ireplica seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 vdd 0 tropa_ramp
+* the wire loads of idrv and ireplica, as in tropa_rf
+cw_idrv idrv 0 18.9f
+cw_ireplica ireplica 0 9.4f
 
 * the bias's loads as in the amplifier: the driver on idrv, the interstage and the sixteen cells
 xdrv rf_in bias_en idrv drv_out drv_supply 0

@@ -11,7 +11,7 @@ module tropa_logic_tb;
     localparam real AMP_TOLERANCE = 1.0e-9;
     localparam int STEP_CYCLES = 4;
     localparam int TOP_CODE = 15;
-    localparam int OUTPUTS = 19;
+    localparam int OUTPUTS = 34;
 
     typedef enum {UNPOWERED, OFF, SETTLING, HIGH, LOW} state_t;
 
@@ -106,6 +106,11 @@ module tropa_logic_tb;
         if (dut.level !== thermometer(expected)) begin
             failures++;
             $display("FAIL at %0.3f ns, %s: level is %b, expected code %0d", $realtime, step, dut.level, expected);
+        end
+        checks++;
+        if (dut.level_n !== ~thermometer(expected)) begin
+            failures++;
+            $display("FAIL at %0.3f ns, %s: level_n is %b, expected the complement of code %0d", $realtime, step, dut.level_n, expected);
         end
     endtask
 
@@ -248,7 +253,7 @@ module tropa_logic_tb;
     // a rising edge and by a reset on the falling edge fall into different halves.
     logic [OUTPUTS-1:0] outputs;
     int toggles [OUTPUTS];
-    assign outputs = {dut.level, dut.bias_en, dut.bias_en_n, dut.high_en, dut.high_en_n};
+    assign outputs = {dut.level, dut.level_n, dut.bias_en, dut.bias_en_n, dut.high_en, dut.high_en_n};
 
     for (genvar bit_index = 0; bit_index < OUTPUTS; bit_index++) begin : toggle_count
         initial toggles[bit_index] = 0;

@@ -57,6 +57,7 @@ module tropa_reset_tb;
         count_bit("high_en", dut.high_en);
         count_bit("high_en_n", dut.high_en_n);
         for (int index = 0; index < 15; index++) count_bit($sformatf("level[%0d]", index), dut.level[index]);
+        for (int index = 0; index < 15; index++) count_bit($sformatf("level_n[%0d]", index), dut.level_n[index]);
         count_real("rf_out", rf_out);
         count_real("rf_out_phase", rf_out_phase);
         count_real("i_vdd", i_vdd);

@@ -6,6 +6,7 @@ TROPA transmit sequence through the control block
 .include ../build/xschem/tropa_hf.spice
 .include ../build/xschem/tropa_bias.spice
 .include ../build/xschem/tropa_ovp.spice
+.include ../build/xschem/tropa_ramp.spice
 .include ../spice/tropa_core.spice
 .include ../spice/tropa_rf.spice
 .include ../build/rtl/tropa_ctrl.spice
@@ -18,17 +19,18 @@ TROPA transmit sequence through the control block
 .include top_fixture.spice
 
 * pins move on falling clock edges and act on the next rising edge
-* enabled at 203.125 ns, low range at 1296.875 ns, high range at 1421.875 ns, disabled at 1546.875 ns
-* the supplies are measured off from 500 ns after the disable, because the bias discharges slowly
-ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd} 1531.2n {vdd} 1531.3n 0)
+* enabled at 203.125 ns, where the ramp starts and reaches code 15 at 2078.125 ns; low range at 2203.125 ns,
+* high range at 2328.125 ns, disabled at 2453.125 ns, from where the ramp steps down and releases the bias at 4328.125 ns
+* the supplies are measured off from 500 ns after the release, because the bias discharges slowly
+ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd} 2437.45n {vdd} 2437.55n 0)
 ren en_drive en 50
-vrange range_drive 0 pwl(0 0 1281.2n 0 1281.3n {vdd} 1406.2n {vdd} 1406.3n 0)
+vrange range_drive 0 pwl(0 0 2187.45n 0 2187.55n {vdd} 2312.45n {vdd} 2312.55n 0)
 rrange range_drive range_lo 50
 
 * RF bursts of 60 cycles at -15 dBm available, the last 40 cycles of each measured
-* the first starts once the bias has settled without RF, the others end their 20 start-up cycles 62.5 ns after a range change
+* the first starts once the ramp has reached code 15 and settled without RF, the others end their 20 start-up cycles 62.5 ns after a range change
 .param drive=-15 tcycle={1/f0}
-.param t1=1250n t2={1359.375n-20*tcycle} t3={1484.375n-20*tcycle} tb={60*tcycle} te=10p
+.param t1=2150n t2={2265.625n-20*tcycle} t3={2390.625n-20*tcycle} tb={60*tcycle} te=10p
 .param arf={sqrt(0.4*pwr(10,drive/10))}
 vamp envelope 0 pwl(0 0 {t1} 0 {t1+te} {arf} {t1+tb} {arf} {t1+tb+te} 0
 + {t2} 0 {t2+te} {arf} {t2+tb} {arf} {t2+tb+te} 0 {t3} 0 {t3+te} {arf} {t3+tb} {arf} {t3+tb+te} 0)
@@ -42,7 +44,7 @@ rload rf_out 0 50
 
 .save v(src) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa)
 .control
-tran 1n 2172n 1240n
+tran 1n 4953.125n 2140n
 let vsrc = v(src)
 let vout = v(rf_out)
 let vdd = v(vdd)

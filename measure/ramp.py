@@ -47,9 +47,24 @@ def settling(time, values, starts, stop_last, final_s=FINAL_NS * 1e-9, fraction=
 
 def judged(rows, share=JUDGED_SHARE):
     largest = max(abs(step) for _, _, step, _ in rows)
-    if not largest > 0:
-        raise MeasurementError("no step moves the quantity")
+    level = max(abs(final) for _, final, _, _ in rows)
+    if not largest > 1e-6 * level:
+        raise MeasurementError("no step moves the quantity by more than a millionth of its level")
     return [row for row in rows if abs(row[2]) >= share * largest]
+
+
+def measure(path, t0, step, codes):
+    """Slowest judged settling of each quantity, and the slowest of all, in ns."""
+    table = read_table(path, QUANTITIES)
+    starts = edges(t0, step, codes)
+    figures, slowest = {}, {}
+    for name in QUANTITIES:
+        rows = judged(settling(table.time, table.column(name), starts, starts[-1] + step))
+        slowest[name] = max(rows, key=lambda row: row[3])
+        figures[f"{name}_settle_ns"] = slowest[name][3] * 1e9
+        figures[f"{name}_steps"] = len(rows)
+    figures["settle_ns"] = max(figures[f"{name}_settle_ns"] for name in QUANTITIES)
+    return figures, slowest
 
 
 def main(argv=None):
@@ -59,17 +74,19 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=200e-9)
     parser.add_argument("--codes", type=int, default=15)
     args = parser.parse_args(argv)
-    table = read_table(args.table, QUANTITIES)
-    starts = edges(args.t0, args.step, args.codes)
-    worst = {}
+    try:
+        figures, slowest = measure(args.table, args.t0, args.step, args.codes)
+    except MeasurementError as problem:
+        print(f"ramp: {problem}", file=sys.stderr)
+        return 1
     for name in QUANTITIES:
-        rows = judged(settling(table.time, table.column(name), starts, starts[-1] + args.step))
-        start, final, step, settle = max(rows, key=lambda row: row[3])
-        worst[name] = settle
-        code = round((start - args.t0) / args.step)
-        print(f"{name}: {len(rows)} steps judged, slowest {settle * 1e9:.1f} ns at edge {code} (step {step:+.4g} to {final:.4g})")
-        print(f"{name}_settle_ns = {settle * 1e9:.2f}")
-    print(f"settle_ns = {max(worst.values()) * 1e9:.2f}")
+        start, final, change, settle = slowest[name]
+        edge = round((start - args.t0) / args.step)
+        print(f"{name}: {figures[f'{name}_steps']} steps judged, slowest {settle * 1e9:.1f} ns after edge {edge} "
+              f"(step {change:+.4g} to {final:.4g})")
+        print(f"{name}_settle_ns = {figures[f'{name}_settle_ns']:.2f}")
+    print(f"settle_ns = {figures['settle_ns']:.2f}")
+    return 0
 
 
 if __name__ == "__main__":

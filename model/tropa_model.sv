@@ -69,12 +69,12 @@ module tropa_model #(
     localparam real LOAD_OHM = 50.0;
 
     logic bias_en, bias_en_n, high_en, high_en_n;
-    logic [14:0] level;
+    logic [14:0] level, level_n;
 
     tropa_ctrl ctrl (
         .clk(clk), .rst_n(rst_n), .en(en), .range_lo(range_lo),
         .bias_en(bias_en), .bias_en_n(bias_en_n), .high_en(high_en), .high_en_n(high_en_n),
-        .pwr(pwr), .level(level)
+        .pwr(pwr), .level(level), .level_n(level_n)
     );
 
     // the bias settles SETTLE_NS after bias_en rises; a fall in between cancels the wait

@@ -8,7 +8,8 @@ module tropa_ctrl (
     output logic        high_en,
     output logic        high_en_n,
     input  logic [1:0]  pwr,
-    output logic [14:0] level
+    output logic [14:0] level,
+    output logic [14:0] level_n
 );
 
     logic bias_q;
@@ -65,5 +66,6 @@ module tropa_ctrl (
     assign high_en   = high_q;
     assign high_en_n = ~high_q;
     assign level     = level_q;
+    assign level_n   = ~level_q;
 
 endmodule
