@@ -5,7 +5,7 @@ CONFIG := signoff/tropa.toml
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record vswr-sweep vswr-change signoff-core signoff-crossings signoff-tropa
+.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record ramp-sweep vswr-sweep vswr-change signoff-core signoff-crossings signoff-tropa
 
 all: netlists ctrl kit layout
 
@@ -112,6 +112,16 @@ flow:
 # outside CI: the model's long record at tt and ss_hot, with parameters from the model bench, and its datasheet curves
 model-record: all
 	python3 benches/model_record.py --out build/model/record --corners tt,ss_hot --picture doc/plot_model.png
+
+# outside CI: the model bench with all sixteen ramp codes at the five corners, and one table of the whole amplifier's
+# output against code and corner at each corner's P1dB drive (build/ramp-sweep/ramp_sweep.csv). The table refuses a
+# corner whose log lacks a code, so signoff's verdict on the rows does not stop it. RAMP_JOBS=5 runs the corners side by side
+RAMP_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+RAMP_JOBS ?= 1
+ramp-sweep: all
+	rm -rf build/ramp-sweep
+	RAMP_CODES=all signoff sim $(CONFIG) model --corner $(RAMP_CORNERS) --samples 0 -j $(RAMP_JOBS) --out build/ramp-sweep || true
+	python3 benches/ramp_table.py build/ramp-sweep --corners $(RAMP_CORNERS) --codes all --out build/ramp-sweep/ramp_sweep.csv
 
 # outside CI: all eight phases of the 3:1 load in both ranges at the five corners, and one table of their peaks and
 # powers (build/vswr-sweep/vswr_sweep.csv). The bench takes its phases from VSWR_PHASES; each group of two phases

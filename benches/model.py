@@ -12,9 +12,10 @@ sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
 from measure.model import (check_settled, error_db, error_percent, fit_current, fit_phase, fit_rapp, instance,  # noqa: E402
-                           larger_error, offset_steps, rapp_compression_drive, read_printed, series_element, single_drive,
+                           larger_error, offset_steps, rapp_compression_drive, rapp_dbm, read_printed, series_element, single_drive,
                            split_top, step_windows, thevenin, within_steps)
 from measure.netlist import read_subcircuits  # noqa: E402
+from measure.ramp_codes import parse_codes, ramp_figures  # noqa: E402
 from measure.staircase import COLUMNS, CYCLES_PER_STEP, at_drive, compression_point, measure_steps  # noqa: E402
 from measure.stress import check_supplies  # noqa: E402
 from measure.waveform import F0, Z0, dbm, read_table  # noqa: E402
@@ -46,10 +47,25 @@ BACK_MEASURED = 10
 SINGLE_CYCLES = 60
 SETTLING_LIMIT_DB = 0.05
 
+# ramp codes run on the whole amplifier at the P1dB drive; RAMP_CODES (a comma list or all) overrides them
+RAMP_CODES = (0, 4, 5, 8, 11, 14, 15)
+# 40 cycles leave code 4 moving by 0.25 dB from cycles 11-20 to 21-40 at tt, so the runs take thirds of 60
+RAMP_CYCLES = 60
+RAMP_MEASURED = 20
+RAMP_COMPARED = 20
+
+# below full code the driver is starved and compresses, so the model's code runs join the halves at the cut rather
+# than through a small-signal source and load, which were 0.5 to 1.2 dB off at codes 4 to 8 (tt). Their output
+# moves by 0.02 dB or less between cycles 21-30 and 31-40 at tt, so they run 40 cycles with the last 20 measured
+RAMP_HALVES_CYCLES = 40
+RAMP_HALVES_MEASURED = 20
+
 TOP = "tropa_rf"
 DRIVER = "tropa_drv"
-BIAS = "tropa_bias"
+SHARED = ("tropa_bias", "tropa_ramp")
 CUT = "drv_out"
+FULL_CODE = 15
+STEPS = 15
 RANGES = {"high": 1, "low": 0}
 OWNERS = {"transistors": "transistors'", "model": "model's"}
 
@@ -64,11 +80,12 @@ rhenn{s} henn{s}_drive high_en_n{s} 1k
 iiref{s} {supply} iref{s} 50u
 """
 
-OFF = """vvdd_off vdd_off 0 {vdd}
-vvpa_off vdd_pa_off 0 {vdd_pa}
+OFF = """vvdd_off vdd_off 0 {{vdd}}
+vvpa_off vdd_pa_off 0 {{vdd_pa}}
 vsrc_off src_off 0 dc 0 ac 1
 rsrc_off src_off rf_in_off 50
-xoff rf_in_off rf_out_off vdd_pa_off vdd_off 0 iref_off bias_en_off bias_en_n_off high_en_off high_en_n_off tropa_rf
+xoff rf_in_off rf_out_off vdd_pa_off vdd_off 0 iref_off bias_en_off bias_en_n_off high_en_off high_en_n_off
++ {steps} tropa_rf
 rload_off rf_out_off 0 50
 """
 
@@ -84,9 +101,7 @@ vvpa vdd_pa 0 {{vdd_pa}}
 .control
 set num_threads=1
 op
-let ioff_vdd = -i(vvdd_off)
-let ioff_vdd_pa = -i(vvpa_off)
-print ioff_vdd ioff_vdd_pa
+{currents}
 ac lin 1 2.45e9 2.45e9
 {impedances}
 .endc
@@ -113,11 +128,11 @@ wrdata {table} {columns}
 .end
 """
 
-SINGLE = """TROPA model reference, whole amplifier, {name} range at {drive:.3f} dBm
+SINGLE = """TROPA model reference, whole amplifier, {name} range, code {code}, at {drive:.3f} dBm
 .include {header}
 .include {netlist}
 .include {root}/spice/tropa_rf.spice
-.param f0=2.45e9 high={high}
+.param f0=2.45e9 high={high} code={code}
 .include {root}/benches/rf_fixture.spice
 bsrc src 0 v={amplitude:.6g}*sin(2*pi*f0*time)
 rsrc src rf_in 50
@@ -149,6 +164,22 @@ def model_parameters():
     return names
 
 
+def step_names(suffix=""):
+    """The ramp's thermometer lines in tropa_rf's order, step1 to step15 and then their complements."""
+    return [f"step{k}{suffix}" for k in range(1, STEPS + 1)] + [f"step{k}_n{suffix}" for k in range(1, STEPS + 1)]
+
+
+def step_drive(suffix, code):
+    """The ramp's lines of one instance held at a code, through 1 kohm from logic levels as the control block drives them."""
+    if not (isinstance(code, int) and 0 <= code <= STEPS):
+        raise MeasurementError(f"ramp code {code!r} is not a whole number from 0 to {STEPS}")
+    lines = [f"vstep_hi{suffix} step_hi{suffix} 0 {{vdd}}", f"vstep_lo{suffix} step_lo{suffix} 0 0"]
+    for k in range(1, STEPS + 1):
+        on, off = ("hi", "lo") if code >= k else ("lo", "hi")
+        lines += [f"rstep{k}{suffix} step_{on}{suffix} step{k}{suffix} 1k", f"rstep{k}_n{suffix} step_{off}{suffix} step{k}_n{suffix} 1k"]
+    return "\n".join(lines)
+
+
 def amplitude(drive_dbm):
     """Peak open-circuit voltage of a 50 ohm source of the given available power."""
     return (8 * Z0 * 1e-3 * 10 ** (drive_dbm / 10)) ** 0.5
@@ -167,7 +198,7 @@ def split(netlist):
     """The driver with its bias, and the blocks from the driver's drain to rf_out with theirs, from tropa_rf."""
     text = (ROOT / "spice/tropa_rf.spice").read_text()
     cells = read_subcircuits([Path(netlist).read_text(), text])
-    return split_top(text, TOP, cells, DRIVER, BIAS, CUT)
+    return split_top(text, TOP, cells, DRIVER, SHARED, CUT)
 
 
 def nodes(half, suffix, shared):
@@ -186,23 +217,24 @@ def run(folder, name, text, header):
 def small_signal(folder, header, netlist, halves):
     """Output impedance of the driver, input impedance of the back chain in each range, isolation when off."""
     front, back = halves["front"], halves["back"]
-    blocks = [CONTROLS.format(s="_z", on=1, high=1, supply="vdd"),
+    blocks = [CONTROLS.format(s="_z", on=1, high=1, supply="vdd"), step_drive("_z", FULL_CODE),
               instance(front, "xfront_z", nodes(front, "_z", {"vdd": "vdd", "vdd_pa": "vdd_pa"})),
               "rsrc_z rf_in_z 0 50\niinj_z 0 drv_out_z dc 0 ac 1\n"]
     for name, high in RANGES.items():
         s = f"_{name}"
-        blocks += [CONTROLS.format(s=s, on=1, high=high, supply="vdd"),
+        blocks += [CONTROLS.format(s=s, on=1, high=high, supply="vdd"), step_drive(s, FULL_CODE),
                    instance(back, f"xback{s}", nodes(back, s, {"vdd": "vdd", "vdd_pa": "vdd_pa"})),
                    f"rload{s} rf_out{s} 0 50\niinj{s} 0 drv_out{s} dc 0 ac 1\nrdc{s} drv_out{s} 0 1g\n"]
 
     # the amplifier off, for the isolation and the off currents
-    blocks += [CONTROLS.format(s="_off", on=0, high=0, supply="vdd"), OFF]
+    blocks += [CONTROLS.format(s="_off", on=0, high=0, supply="vdd"), step_drive("_off", 0), OFF.format(steps=" ".join(step_names("_off")))]
     impedances = "\n".join(
         f"let {name}_re = real(v({node}))\nlet {name}_im = imag(v({node}))\nprint {name}_re {name}_im"
         for name, node in (("zout", "drv_out_z"), ("zin_high", "drv_out_high"), ("zin_low", "drv_out_low"), ("off", "rf_out_off"))
     )
+    currents = "let ioff_vdd = -i(vvdd_off)\nlet ioff_vdd_pa = -i(vvpa_off)\nprint ioff_vdd ioff_vdd_pa"
     text = SMALL_SIGNAL.format(root=ROOT, header=header, netlist=netlist, halves=front.text + "\n" + back.text,
-                               blocks="\n".join(blocks), impedances=impedances)
+                               blocks="\n".join(blocks), currents=currents, impedances=impedances)
     run(folder, "small_signal", text, header)
     needed = ["ioff_vdd", "ioff_vdd_pa"] + [f"{name}_{part}" for name in ("zout", "zin_high", "zin_low", "off") for part in ("re", "im")]
     return read_printed((folder / "small_signal.log").read_text(), needed)
@@ -215,7 +247,7 @@ def front(folder, header, netlist, halves, loads):
               "bsrc src 0 v=v(env)*sin(2*pi*f0*time)"]
     for name, high in RANGES.items():
         s = f"_{name}"
-        blocks += [CONTROLS.format(s=s, on=1, high=high, supply=f"vdd{s}"), f"vvdd{s} vdd{s} 0 {{vdd}}",
+        blocks += [CONTROLS.format(s=s, on=1, high=high, supply=f"vdd{s}"), step_drive(s, FULL_CODE), f"vvdd{s} vdd{s} 0 {{vdd}}",
                    f"rsrc{s} src rf_in{s} 50", instance(half, f"xfront{s}", nodes(half, s, {"vdd_pa": "vdd_pa"})),
                    series_element(f"load{s}", f"drv_out{s}", "0", loads[name])]
     columns = {"vsrc": "v(src)", "vdd": "v(vdd_high)"}
@@ -230,7 +262,7 @@ def back(folder, header, netlist, halves, name, zout, amplitudes):
     half, s = halves["back"], f"_{name}"
 
     # drv_out meets only capacitors here: the series element's DC block, Cs and its wire load
-    blocks = [CONTROLS.format(s=s, on=1, high=RANGES[name], supply="vdd"), f"vvpa{s} vdd_pa{s} 0 {{vdd_pa}}",
+    blocks = [CONTROLS.format(s=s, on=1, high=RANGES[name], supply="vdd"), step_drive(s, FULL_CODE), f"vvpa{s} vdd_pa{s} 0 {{vdd_pa}}",
               instance(half, f"xback{s}", nodes(half, s, {"vdd": "vdd"})),
               f"rload{s} rf_out{s} 0 50", f"rdc{s} drv_out{s} 0 1g",
               f"venv{s} env{s} 0 {pwl(amplitudes, BACK_CYCLES)}",
@@ -243,7 +275,7 @@ def back(folder, header, netlist, halves, name, zout, amplitudes):
 def transient(folder, header, netlist, halves, what, blocks, columns, cycles):
     """One transient of the blocks in a folder of its own."""
     folder = folder / what
-    folder.mkdir(exist_ok=True)
+    folder.mkdir(parents=True, exist_ok=True)
     lets = "\n".join(f"let {name} = {vector}" for name, vector in columns.items())
     saves = sorted({re.sub(r"^-", "", vector) for vector in columns.values()})
     text = TRANSIENT.format(what=what, header=header, netlist=netlist, halves=halves["front"].text + "\n" + halves["back"].text,
@@ -251,6 +283,30 @@ def transient(folder, header, netlist, halves, what, blocks, columns, cycles):
                             table=f"{what}.dat", columns=" ".join(columns))
     run(folder, what, text, header)
     return read_table(folder / f"{what}.dat", tuple(columns))
+
+
+def ramp_halves(folder, header, netlist, halves, code, drive):
+    """Output power of the high range's front and back halves at one ramp code and drive, the back on the front's drain.
+
+    Each half has its own bias, ramp DAC and reference, as in the fit at full code, and the halves meet at the cut alone.
+    """
+    front, back = halves["front"], halves["back"]
+    f, b = "_front", "_back"
+    blocks = [f"bsrc src 0 v={amplitude(drive):.6g}*sin(2*pi*f0*time)", f"rsrc src rf_in{f} 50",
+              CONTROLS.format(s=f, on=1, high=1, supply="vdd"), step_drive(f, code),
+              instance(front, f"xfront{f}", nodes(front, f, {"vdd": "vdd", "vdd_pa": "vdd_pa", CUT: CUT})),
+              CONTROLS.format(s=b, on=1, high=1, supply="vdd"), step_drive(b, code),
+              instance(back, f"xback{b}", nodes(back, b, {"vdd": "vdd", "vdd_pa": "vdd_pa", CUT: CUT})),
+              f"rload{b} rf_out{b} 0 50"]
+    columns = {"vsrc": "v(src)", "vout": f"v(rf_out{b})", "vdd": "v(vdd)", "vpa": "v(vdd_pa)"}
+    table = transient(folder / "ramp_halves", header, netlist, halves, f"halves_code_{code}", blocks, columns, RAMP_HALVES_CYCLES)
+    check_supplies(table, {"vdd": float(os.environ["SIGNOFF_VDD"]), "vpa": float(os.environ["SIGNOFF_VDD_PA"])})
+    windows = step_windows(table, 1, RAMP_HALVES_CYCLES, RAMP_HALVES_MEASURED)
+    check_settled(table, windows, "vout", SETTLING_LIMIT_DB)
+    found = dbm(windows[0].available_power())
+    if abs(found - drive) > 0.02:
+        raise MeasurementError(f"{table.path}: drive {found:.3f} dBm, not the {drive:.3f} dBm set")
+    return dbm(windows[0].output_power())
 
 
 def reference_drives(drive_model):
@@ -368,25 +424,41 @@ def transistors(folder, header, netlist, drives):
     return found, currents
 
 
-def single(folder, header, netlist, name, drive):
-    """The whole amplifier in one range at one drive, settled over its last third."""
-    folder = folder / f"single_{name}"
+def single(folder, header, netlist, name, drive, code=FULL_CODE, label=None, cycles=SINGLE_CYCLES, measured=None, compared=None):
+    """The whole amplifier in one range at one drive and ramp code, settled over its last third unless told otherwise."""
+    label = label or f"single_{name}"
+    folder = folder / label
     folder.mkdir(exist_ok=True)
-    text = SINGLE.format(name=name, drive=drive, header=header, netlist=netlist, root=ROOT, high=RANGES[name],
-                         amplitude=amplitude(drive), stop=f"{(SINGLE_CYCLES + 0.5) / F0:.6g}", table=f"single_{name}.dat")
-    run(folder, f"single_{name}", text, header)
-    table = read_table(folder / f"single_{name}.dat", ("vsrc", "vout", "vdd", "idd", "vpa", "ipa"))
+    text = SINGLE.format(name=name, drive=drive, header=header, netlist=netlist, root=ROOT, high=RANGES[name], code=code,
+                         amplitude=amplitude(drive), stop=f"{(cycles + 0.5) / F0:.6g}", table=f"{label}.dat")
+    run(folder, label, text, header)
+    table = read_table(folder / f"{label}.dat", ("vsrc", "vout", "vdd", "idd", "vpa", "ipa"))
     check_supplies(table, {"vdd": float(os.environ["SIGNOFF_VDD"]), "vpa": float(os.environ["SIGNOFF_VDD_PA"])})
-    found = single_drive(table, SINGLE_CYCLES, SETTLING_LIMIT_DB)
+    found = single_drive(table, cycles, SETTLING_LIMIT_DB, measured=measured, compared=compared)
     if abs(found["drive_dbm"] - drive) > 0.02:
         raise MeasurementError(f"{table.path}: drive {found['drive_dbm']:.3f} dBm, not the {drive:.3f} dBm set")
     return found
+
+
+def ramp_codes(environ=os.environ):
+    """The ramp codes of this run, from RAMP_CODES in the environment if it is set."""
+    text = environ.get("RAMP_CODES")
+    return parse_codes(",".join(map(str, RAMP_CODES)) if text is None else text)
+
+
+def ramp_outputs(folder, header, netlist, codes, drive):
+    """Output power of the whole amplifier, high range, at each ramp code and one drive."""
+    folder = folder / "ramp"
+    folder.mkdir(exist_ok=True)
+    return {code: single(folder, header, netlist, "high", drive, code, f"ramp_code_{code}", RAMP_CYCLES, RAMP_MEASURED, RAMP_COMPARED)["pout_dbm"]
+            for code in codes}
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     halves = split(netlist)
+    codes = ramp_codes()
 
     parameters = blocks_at_drive(folder, header, netlist, halves)
     if sorted(parameters) != sorted(model_parameters()):
@@ -464,6 +536,28 @@ def main():
         print(f"{name}_model_ma = {model:.4f}")
         print(f"{name}_error_signed_pct = {signed:.3f}")
         print(f"{name}_error_pct = {abs(signed):.3f}")
+
+    # the ramp codes on the whole amplifier, then the block cascade at each of them for the model
+    print(f"ramp codes {', '.join(map(str, codes))} at {drive:.3f} dBm")
+    outputs = ramp_outputs(folder, header, netlist, codes, drive)
+    figures = ramp_figures(outputs)
+    for code, value in outputs.items():
+        print(f"ramp_code_{code}_dbm = {value:.4f}")
+    print(f"the largest step near full output is between codes {figures['step_codes'][0]} and {figures['step_codes'][1]}")
+    if figures["falls"]:
+        print("the output falls between codes " + ", ".join(f"{first} and {second}" for first, second in figures["falls"]))
+    print(f"ramp_span_db = {figures['span_db']:.4f}")
+    print(f"ramp_step_db = {figures['step_db']:.4f}")
+    print(f"ramp_falls = {len(figures['falls'])}")
+
+    # the model's output at each code below full code, as an offset in dB from the full code's law at this drive
+    full = float(rapp_dbm(drive, parameters["GAIN_HIGH_DB"], parameters["PSAT_HIGH_DBM"], parameters["SMOOTH_HIGH"]))
+    for code in codes:
+        if code == FULL_CODE:
+            continue
+        blocks = ramp_halves(folder, header, netlist, halves, code, drive)
+        print(f"code {code}: halves {blocks:.3f} dBm, whole amplifier {outputs[code]:.3f} dBm")
+        print(f"ramp_db_{code} = {blocks - full:.6g}")
 
 
 if __name__ == "__main__":

@@ -145,17 +145,19 @@ def read_top(text, top):
     return ports, instances, loads
 
 
-def split_top(text, top, cells, driver, bias, cut, ground="vss"):
-    """Front (driver and bias) and back (every other block and the bias) of a top cell, cut at one net.
+def split_top(text, top, cells, driver, shared, cut, ground="vss"):
+    """Front (driver and the shared blocks) and back (every other block and the shared ones) of a top cell, cut at one net.
 
-    Each block is placed with every port on the net of its own name, whatever net the top gives it, so
-    a wiring slip in the top shows as a difference between the halves and the whole. A net that one
-    port alone reaches must be a port of the top or lead into the other half, and only the cut and
-    the bias's ports may reach both halves. Each load of the top goes to every half that holds all
-    of its nets, and a load on the cut to the back alone.
+    The shared blocks are those that feed both halves, such as the bias and the ramp DAC. Each block is
+    placed with every port on the net of its own name, whatever net the top gives it, so a wiring slip
+    in the top shows as a difference between the halves and the whole. A net that one port alone
+    reaches must be a port of the top or lead into the other half, and only the cut and the shared
+    blocks' ports may reach both halves. Each load of the top goes to every half that holds all of its
+    nets, and a load on the cut to the back alone.
     """
+    shared = tuple(shared)
     ports, instances, loads = read_top(text, top)
-    for cell in (driver, bias):
+    for cell in (driver, *shared):
         count = sum(found == cell for _, found in instances)
         if count != 1:
             raise MeasurementError(f"{top} holds {count} instances of {cell}, the split needs one")
@@ -163,12 +165,13 @@ def split_top(text, top, cells, driver, bias, cut, ground="vss"):
     if missing:
         raise MeasurementError(f"no .subckt for {', '.join(missing)} in the netlists")
 
-    chosen = {"front": [(name, cell) for name, cell in instances if cell in (driver, bias)],
+    chosen = {"front": [(name, cell) for name, cell in instances if cell in (driver, *shared)],
               "back": [(name, cell) for name, cell in instances if cell != driver]}
     reached = [{port for _, cell in blocks for port in cells[cell].ports} for blocks in chosen.values()]
-    crossing = sorted(reached[0] & reached[1] - {cut} - set(cells[bias].ports))
+    crossing = sorted(reached[0] & reached[1] - {cut} - {port for cell in shared for port in cells[cell].ports})
     if crossing:
-        raise MeasurementError(f"{top}: {', '.join(crossing)} joins both halves, though only {cut} and the bias's ports may")
+        owners = " and ".join(f"{cell}'s" for cell in shared)
+        raise MeasurementError(f"{top}: {', '.join(crossing)} joins both halves, though only {cut} and the ports of {owners} may")
     halves, placed = {}, set()
     for side, blocks in chosen.items():
         other = {port for name, cell in instances if (name, cell) not in blocks for port in cells[cell].ports}
@@ -229,22 +232,27 @@ def check_settled(table, windows, column, limit_db):
             raise MeasurementError(f"{table.path}: step {index} has not settled, {column} moves by {change:+.3f} dB")
 
 
-def single_drive(table, cycles=60, limit_db=0.05, f0=F0):
-    """Drive, output power and rail currents of a run at one drive, over its last third, once settled.
+def single_drive(table, cycles=60, limit_db=0.05, f0=F0, measured=None, compared=None):
+    """Drive, output power and rail currents of a run at one drive, over its last measured cycles, once settled.
 
-    The output's fundamental over the last third must lie within limit_db of that over the middle
-    third, as in the compression staircase.
+    The output's fundamental over the measured cycles must lie within limit_db of that over the
+    compared cycles just before them. Both default to a third of the run, as in the compression
+    staircase.
     """
-    if cycles % 3:
+    if measured is None and cycles % 3:
         raise MeasurementError(f"a run of {cycles} cycles does not split into thirds")
-    third = cycles // 3
+    measured = cycles // 3 if measured is None else measured
+    compared = measured if compared is None else compared
+    if not (0 < measured and 0 < compared and measured + compared <= cycles):
+        raise MeasurementError(f"a run of {cycles} cycles cannot hold {compared} compared and {measured} measured cycles")
     if table.time[-1] * f0 < cycles - 0.01:
         raise MeasurementError(f"{table.path}: table ends {table.time[-1] * f0:.2f} cycles in, before its {cycles} cycles")
-    middle = Window(table, third / f0, third, f0)
-    window = Window(table, (cycles - third) / f0, third, f0)
-    change = db_ratio(abs(window.phasor("vout")), abs(middle.phasor("vout")))
+    before = Window(table, (cycles - measured - compared) / f0, compared, f0)
+    window = Window(table, (cycles - measured) / f0, measured, f0)
+    change = db_ratio(abs(window.phasor("vout")), abs(before.phasor("vout")))
     if abs(change) > limit_db:
-        raise MeasurementError(f"{table.path}: has not settled, output fundamental moves by {change:+.3f} dB over the last third (limit {limit_db} dB)")
+        raise MeasurementError(f"{table.path}: has not settled, output fundamental moves by {change:+.3f} dB "
+                               f"from cycles {cycles - measured - compared + 1}-{cycles - measured} to the last {measured} (limit {limit_db} dB)")
     currents = {name: float(np.mean(window.samples(name))) for name in ("idd", "ipa")}
     for name, value in currents.items():
         if not value > 0:

@@ -133,7 +133,7 @@ cw_rf_out rf_out vss 23.6f
 
 
 def halves(top=TOP, cells=CELLS):
-    return split_top(top, "top", read_subcircuits([cells, top]), "drv", "bias", "drv_out")
+    return split_top(top, "top", read_subcircuits([cells, top]), "drv", ("bias",), "drv_out")
 
 
 def test_split_puts_the_driver_and_bias_in_front_and_the_rest_behind():
@@ -185,7 +185,7 @@ def test_split_refuses_ports_that_meet_nothing_and_loads_on_no_block():
     with pytest.raises(MeasurementError, match="neither a block nor"):
         halves(TOP.replace("cw_gate gate vss 14.4f", "vtest gate vss"))
     with pytest.raises(MeasurementError, match="no .subckt other"):
-        split_top(TOP, "other", read_subcircuits([CELLS, TOP]), "drv", "bias", "drv_out")
+        split_top(TOP, "other", read_subcircuits([CELLS, TOP]), "drv", ("bias",), "drv_out")
     with pytest.raises(MeasurementError, match="appears more than once"):
         halves(TOP.replace("xcore gate drain vss core", "xcore gate drain vss core\nxcore2 gate drain vss core"))
 
@@ -241,6 +241,22 @@ def test_single_drive_refuses_an_unsettled_short_or_unpowered_run(tmp_path):
         single_drive(read_table(unpowered))
     with pytest.raises(MeasurementError, match="thirds"):
         single_drive(read_table(unpowered), cycles=40)
+
+
+def test_single_drive_compares_the_cycles_just_before_its_measured_ones(tmp_path):
+    from measure.waveform import read_table
+
+    # 1 % low over cycles 10 to 20 of 40: seen against cycles 11-20, not against 1-20 alone
+    early = read_table(write_table(tmp_path / "early.dat", staircase([-8.0], [20.0], cycles=40, unsettled=(0, 10, 20, 0.99))))
+    with pytest.raises(MeasurementError, match="cycles 11-20 to the last 20"):
+        single_drive(early, 40, measured=20, compared=10)
+    found = single_drive(early, 40, measured=20, compared=20, limit_db=0.1)
+    assert found["pout_dbm"] == pytest.approx(12.0, abs=0.01)
+    # the same slip early in a run of 60 lies before both thirds
+    late = read_table(write_table(tmp_path / "late.dat", staircase([-8.0], [20.0], cycles=60, unsettled=(0, 10, 20, 0.99))))
+    assert single_drive(late)["pout_dbm"] == pytest.approx(12.0, abs=0.01)
+    with pytest.raises(MeasurementError, match="cannot hold"):
+        single_drive(late, 60, measured=40, compared=30)
 
 
 def test_errors_keep_their_sign_and_refuse_garbled_values():
@@ -336,3 +352,42 @@ def test_bench_refuses_a_run_from_a_failed_operating_point(tmp_path, monkeypatch
     with pytest.raises(MeasurementError, match="operating point"):
         bench.run(tmp_path, "test", text, str(header))
     assert line in (tmp_path / "test.log").read_text()
+
+
+def test_step_lines_hold_the_code_as_a_thermometer():
+    bench = bench_module()
+    lines = bench.step_drive("_b", 5).split("\n")
+    assert "vstep_hi_b step_hi_b 0 {vdd}" in lines and "vstep_lo_b step_lo_b 0 0" in lines
+    assert "rstep5_b step_hi_b step5_b 1k" in lines and "rstep5_n_b step_lo_b step5_n_b 1k" in lines
+    assert "rstep6_b step_lo_b step6_b 1k" in lines and "rstep6_n_b step_hi_b step6_n_b 1k" in lines
+    for code in (0, 15):
+        text = bench.step_drive("", code)
+        high = sum(f"step_hi step{k} 1k" in text for k in range(1, 16))
+        assert high == code
+    assert bench.step_names("_x")[0] == "step1_x" and bench.step_names("_x")[15] == "step1_n_x" and len(bench.step_names()) == 30
+    for code in (-1, 16, 7.0, "7"):
+        with pytest.raises(MeasurementError, match="ramp code"):
+            bench.step_drive("", code)
+
+
+def test_ramp_codes_come_from_the_module_unless_the_environment_names_them():
+    bench = bench_module()
+    assert bench.ramp_codes({}) == bench.RAMP_CODES == (0, 4, 5, 8, 11, 14, 15)
+    assert bench.ramp_codes({"RAMP_CODES": "all"}) == tuple(range(16))
+    assert bench.ramp_codes({"RAMP_CODES": "0,7,15"}) == (0, 7, 15)
+    with pytest.raises(MeasurementError):
+        bench.ramp_codes({"RAMP_CODES": "0,7"})
+
+
+def test_split_places_the_ramp_in_both_halves():
+    cells = CELLS + ".subckt ramp iref idrv bias_en step1 step1_n seg1 vdd vss\n.ends\n"
+    cells = cells.replace(".subckt drv rf_in bias_en idrv drv_out vdd vss", ".subckt drv rf_in bias_en idrv drv_out vdd vss seg1")
+    top = TOP.replace(".subckt top rf_in rf_out vdd_pa vdd vss iref bias_en high_en_n", ".subckt top rf_in rf_out vdd_pa vdd vss iref bias_en high_en_n step1 step1_n")
+    top = top.replace("xdrv rf_in bias_en idrv drv_out vdd vss drv", "xdrv rf_in bias_en idrv drv_out vdd vss seg1 drv\nxramp iref idrv bias_en step1 step1_n seg1 vdd vss ramp")
+    found = split_top(top, "top", read_subcircuits([cells, top]), "drv", ("bias", "ramp"), "drv_out")
+    for half in found.values():
+        assert "xramp iref idrv bias_en step1 step1_n seg1 vdd vss ramp" in half.text
+        assert half.ports[-3:] == ["step1", "step1_n", "drv_out"]
+    # with the bias alone shared, the segments join both halves
+    with pytest.raises(MeasurementError, match="seg1 joins both halves"):
+        split_top(top, "top", read_subcircuits([cells, top]), "drv", ("bias",), "drv_out")
