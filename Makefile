@@ -109,9 +109,10 @@ plots: all
 flow:
 	signoff sim $(CONFIG) flow --out build/flow
 
-# outside CI: the model's long record at tt and ss_hot, with parameters from the model bench, and its datasheet curves
+# outside CI: the model's long record at tt and ss_hot, with parameters from the model bench, its datasheet curves,
+# and its ramp envelope up and down at tt at the P1dB drive
 model-record: all
-	python3 benches/model_record.py --out build/model/record --corners tt,ss_hot --picture doc/plot_model.png
+	python3 benches/model_record.py --out build/model/record --corners tt,ss_hot --picture doc/plot_model.png --ramp-corner tt --ramp-picture doc/plot_ramp.png
 
 # outside CI: the model bench with all sixteen ramp codes at the five corners, and one table of the whole amplifier's
 # output against code and corner at each corner's P1dB drive (build/ramp-sweep/ramp_sweep.csv). The table refuses a

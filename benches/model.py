@@ -164,6 +164,28 @@ def model_parameters():
     return names
 
 
+def ramp_parameters(offsets):
+    """The model's ramp parameters from the output at each fitted code against code 15, dB."""
+    codes = sorted(offsets) + [FULL_CODE]
+    if 0 not in offsets or FULL_CODE in offsets:
+        raise MeasurementError(f"the ramp is fitted at codes {codes}; code 0 must be among them and code {FULL_CODE} is the law itself")
+    parameters = {"RAMP_FITTED": float(sum(1 << code for code in codes))}
+    parameters.update({f"RAMP_DB_{code}": float(value) for code, value in offsets.items()})
+    return parameters
+
+
+def read_ramp_parameters(printed):
+    """The ramp parameters that a model bench log printed, by their model names."""
+    if "ramp_fitted" not in printed:
+        raise MeasurementError("no printed value for ramp_fitted")
+    mask = int(printed["ramp_fitted"])
+    codes = [code for code in range(FULL_CODE) if mask >> code & 1]
+    missing = [f"ramp_db_{code}" for code in codes if f"ramp_db_{code}" not in printed]
+    if missing or not mask >> FULL_CODE & 1:
+        raise MeasurementError(f"ramp_fitted {mask:#x} names codes without a printed ramp_db ({', '.join(missing) or 'code 15'})")
+    return ramp_parameters({code: printed[f"ramp_db_{code}"] for code in codes})
+
+
 def step_names(suffix=""):
     """The ramp's thermometer lines in tropa_rf's order, step1 to step15 and then their complements."""
     return [f"step{k}{suffix}" for k in range(1, STEPS + 1)] + [f"step{k}_n{suffix}" for k in range(1, STEPS + 1)]
@@ -384,12 +406,13 @@ def blocks_at_drive(folder, header, netlist, halves):
     return parameters
 
 
-def run_model(folder, parameters, drive, label):
-    """Model outputs at one drive in each state, from Icarus."""
+def run_model(folder, parameters, drive, label, codes=()):
+    """Model outputs at one drive in each state and at the given codes of the ramp-down, from Icarus."""
     options = [f"-Pmodel_tb.DRIVE_DBM={drive:.9g}", f"-Pmodel_tb.VDD={float(os.environ['SIGNOFF_VDD']):.6g}",
                f"-Pmodel_tb.VDD_PA={float(os.environ['SIGNOFF_VDD_PA']):.6g}"]
     compile_and_run(folder, f"model_{label}", options, parameters)
     needed = [f"{state}_{figure}" for state in ("off", "high", "low") for figure in ("pout_dbm", "phase_deg", "i_vdd_ma", "i_vdd_pa_ma")]
+    needed += [f"code_{code}_pout_dbm" for code in codes]
     return read_printed((folder / f"model_{label}.log").read_text(), needed)
 
 
@@ -552,12 +575,28 @@ def main():
 
     # the model's output at each code below full code, as an offset in dB from the full code's law at this drive
     full = float(rapp_dbm(drive, parameters["GAIN_HIGH_DB"], parameters["PSAT_HIGH_DBM"], parameters["SMOOTH_HIGH"]))
+    offsets = {}
     for code in codes:
         if code == FULL_CODE:
             continue
         blocks = ramp_halves(folder, header, netlist, halves, code, drive)
+        offsets[code] = blocks - full
         print(f"code {code}: halves {blocks:.3f} dBm, whole amplifier {outputs[code]:.3f} dBm")
-        print(f"ramp_db_{code} = {blocks - full:.6g}")
+    ramp = ramp_parameters(offsets)
+    print(f"ramp_fitted = {int(ramp['RAMP_FITTED'])}")
+    for code, value in offsets.items():
+        print(f"ramp_db_{code} = {value:.6g}")
+
+    # the model at every code but 0
+    model = run_model(folder, {**parameters, **ramp}, drive, "ramp", codes)
+    errors = {code: error_db(model[f"code_{code}_pout_dbm"], outputs[code]) for code in codes if code != 0}
+    for code, value in errors.items():
+        print(f"code {code}: model {model[f'code_{code}_pout_dbm']:.3f} dBm, transistors {outputs[code]:.3f} dBm")
+        print(f"ramp_error_{code}_signed_db = {value:.4f}")
+    worst, error = larger_error({str(code): value for code, value in errors.items()})
+    print(f"the largest ramp error is at code {worst}")
+    print(f"ramp_error_signed_db = {error:.4f}")
+    print(f"ramp_error_db = {abs(error):.4f}")
 
 
 if __name__ == "__main__":

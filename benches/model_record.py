@@ -16,13 +16,15 @@ FIELDS = ("state", "drive_dbm", "pout_dbm", "gain_db", "phase_deg", "i_vdd_ma", 
 
 
 def fitted(folder):
-    """The parameters that the model bench fitted at one corner, by their model names, and the corner's supplies."""
+    """The parameters that the model bench fitted at one corner, by their model names, the corner's supplies and its P1dB drive."""
     log = folder / "command.log"
     if not log.is_file():
         raise MeasurementError(f"{log}: no such file; did the model bench run?")
     names = [name for name in bench.model_parameters()]
-    printed = read_printed(log.read_text(), [name.lower() for name in names] + ["vdd_v", "vdd_pa_v"])
-    return {name: printed[name.lower()] for name in names}, printed["vdd_v"], printed["vdd_pa_v"]
+    printed = read_printed(log.read_text(), [name.lower() for name in names] + ["vdd_v", "vdd_pa_v", "drive_p1db_dbm"])
+    parameters = {name: printed[name.lower()] for name in names}
+    parameters.update(bench.read_ramp_parameters(printed))
+    return parameters, printed["vdd_v"], printed["vdd_pa_v"], printed["drive_p1db_dbm"]
 
 
 def record(folder, parameters, vdd, vdd_pa):
@@ -41,6 +43,46 @@ def record(folder, parameters, vdd, vdd_pa):
     if not any(row[0] == "high" for row in rows) or not any(row[0] == "low" for row in rows):
         raise MeasurementError(f"{folder / 'model_record.log'}: no record of both ranges")
     return rows
+
+
+def envelope(folder, parameters, vdd, vdd_pa, drive):
+    """The model's output over the ramp up and down at one drive: time from the edge that takes en in, ns, output, code."""
+    options = ["-Pmodel_tb.ENVELOPE=1", f"-Pmodel_tb.DRIVE_DBM={drive:.9g}", f"-Pmodel_tb.VDD={vdd:.6g}", f"-Pmodel_tb.VDD_PA={vdd_pa:.6g}"]
+    bench.compile_and_run(folder, "model_envelope", options, parameters)
+    rows = []
+    for line in (folder / "model_envelope.log").read_text().split("\n"):
+        if not line.startswith("envelope "):
+            continue
+        fields = line.split()
+        if len(fields) != 5:
+            raise MeasurementError(f"{folder / 'model_envelope.log'}: cannot read '{line}'")
+        rows.append((float(fields[1]), float(fields[2]), int(fields[3]), int(fields[4])))
+    if not any(row[2] == 15 for row in rows) or rows[-1][3] != 0:
+        raise MeasurementError(f"{folder / 'model_envelope.log'}: the envelope does not reach code 15 and the release")
+    return rows
+
+
+def plot_ramp(rows, corner, drive, picture, commit):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (power, code) = plt.subplots(2, 1, figsize=(8.0, 4.8), dpi=100, sharex=True, gridspec_kw={"height_ratios": [2, 1]})
+    time = [row[0] / 1e3 for row in rows]
+    power.step(time, [row[1] for row in rows], where="post", color="tab:blue", linewidth=1.2, label=f"model's output, {corner}, drive {drive:.2f} dBm")
+    code.step(time, [row[2] for row in rows], where="post", color="tab:gray", linewidth=1.0, label="code")
+    code.step(time, [15 * row[3] for row in rows], where="post", color="tab:orange", linewidth=0.8, linestyle="--", label="bias_en (15 when high)")
+    power.set_ylabel("output power (dBm)", fontsize=8)
+    code.set_ylabel("code", fontsize=8)
+    code.set_xlabel("time from the clock edge that samples en high (us)", fontsize=8)
+    for axes in (power, code):
+        axes.grid(True, linewidth=0.4)
+        axes.tick_params(labelsize=7)
+        axes.legend(fontsize=7, loc="upper right")
+    figure.suptitle(f"TROPA real-number model, ramp envelope up and down, parameters fitted by the model bench (make model-record, {commit})", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(picture)
 
 
 def plot(records, picture, commit):
@@ -81,6 +123,8 @@ def main():
     parser.add_argument("--out", default="build/model/record")
     parser.add_argument("--corners", default="tt,ss_hot")
     parser.add_argument("--picture", default="doc/plot_model.png")
+    parser.add_argument("--ramp-corner", default="tt")
+    parser.add_argument("--ramp-picture", default="doc/plot_ramp.png")
     arguments = parser.parse_args()
 
     out = Path(arguments.out)
@@ -90,11 +134,20 @@ def main():
     if done.returncode:
         raise MeasurementError(f"{' '.join(command)} exited with {done.returncode}")
 
+    if arguments.ramp_corner not in corners:
+        raise MeasurementError(f"the ramp corner {arguments.ramp_corner} is not among the corners {arguments.corners}")
     records = {}
     for corner in corners:
         folder = out / "sim/spec/model" / corner
-        parameters, vdd, vdd_pa = fitted(folder)
+        parameters, vdd, vdd_pa, drive = fitted(folder)
         records[corner] = record(folder, parameters, vdd, vdd_pa)
+        if corner == arguments.ramp_corner:
+            ramp = envelope(folder, parameters, vdd, vdd_pa, drive)
+            ramp_drive = drive
+            with (out / f"{corner}_ramp.csv").open("w", newline="") as stream:
+                writer = csv.writer(stream)
+                writer.writerow(("time_ns", "pout_dbm", "code", "bias_en"))
+                writer.writerows(ramp)
         with (out / f"{corner}.csv").open("w", newline="") as stream:
             writer = csv.writer(stream)
             writer.writerow(FIELDS)
@@ -104,6 +157,8 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip() or "no commit"
     plot(records, ROOT / arguments.picture, commit)
     print(f"wrote {arguments.picture}")
+    plot_ramp(ramp, arguments.ramp_corner, ramp_drive, ROOT / arguments.ramp_picture, commit)
+    print(f"wrote {arguments.ramp_picture}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 module model_tb #(
     parameter real DRIVE_DBM = -8.0,
     parameter integer RECORD = 0,
+    parameter integer ENVELOPE = 0,
+    parameter real ENVELOPE_STEP_NS = 5.0,
     parameter real RECORD_FROM_DBM = -30.0,
     parameter real RECORD_TO_DBM = 5.0,
     parameter real RECORD_STEP_DB = 0.25,
@@ -33,9 +35,11 @@ module model_tb #(
         #(HALF_PERIOD_NS / 2.0);
     endtask
 
+    // the ramp reaches code 15 after the bias's settling time
     task automatic settle;
         wait_cycles(2);
         #(dut.SETTLE_NS);
+        wait (dut.code == 15);
         wait_cycles(1);
     endtask
 
@@ -46,6 +50,40 @@ module model_tb #(
             #1;
             $display("record %s %.4f %.6f %.6f %.6e %.6e", name, drive, rf_out, rf_out_phase, i_vdd, i_vdd_pa);
         end
+    endtask
+
+    realtime start;
+
+    // the ramp-down passes every code with the bias settled, high range
+    task automatic report_codes;
+        rf_in = DRIVE_DBM;
+        range_lo = 1'b0;
+        wait_cycles(2);
+        en = 1'b0;
+        for (int at = 15; at >= 0; at--) begin
+            wait (dut.code == at);
+            #1;
+            $display("code_%0d_pout_dbm = %.6f", at, rf_out);
+        end
+    endtask
+
+    // output at the drive over the ramp up and down, from the edge that takes en in
+    task automatic envelope;
+        rf_in = DRIVE_DBM;
+        en = 1'b1;
+        @(posedge clk);
+        start = $realtime;
+        #(HALF_PERIOD_NS / 2.0);
+        while (dut.code != 15 || !dut.settled) sample();
+        repeat (50) sample();
+        en = 1'b0;
+        while (dut.bias_en === 1'b1) sample();
+        repeat (50) sample();
+    endtask
+
+    task automatic sample;
+        $display("envelope %.3f %.6f %0d %b", $realtime - start, rf_out, dut.code, dut.bias_en);
+        #(ENVELOPE_STEP_NS);
     endtask
 
     task automatic report(input string name);
@@ -61,6 +99,10 @@ module model_tb #(
         wait_cycles(3);
         rst_n = 1'b1;
         wait_cycles(1);
+        if (ENVELOPE != 0) begin
+            envelope();
+            $finish;
+        end
         if (RECORD != 0) sweep("off");
         else report("off");
 
@@ -72,7 +114,10 @@ module model_tb #(
         range_lo = 1'b1;
         wait_cycles(2);
         if (RECORD != 0) sweep("low");
-        else report("low");
+        else begin
+            report("low");
+            report_codes();
+        end
         $finish;
     end
 

@@ -6,6 +6,14 @@
 //   v_out  = sqrt(2 (50 ohm) p_out)
 //   i_rail = I_q + K v_out^N                         (v_out in V)
 //
+// The ramp code scales the output power of either range in dB:
+//
+//   rf_out(code) = rf_out + R(code),  R(15) = 0
+//
+// R is fitted on the high range at the P1dB drive at the codes whose bits are set in RAMP_FITTED,
+// and runs linearly in the code between them. The phase and the rail currents keep the full code's
+// laws at every code. The code is the number of tropa_ctrl's level lines that are high.
+//
 // rf_in and rf_out are the available drive and the output power in dBm. Off, and for SETTLE_NS
 // after bias_en rises, the output is the drive times the isolation. An unknown control output
 // gives nan on every real output. i_vdd counts the 50 uA reference, which the benches draw from
@@ -41,6 +49,23 @@ module tropa_model #(
     parameter real IQ_VDD_PA_LOW = 0.00320263,
     parameter real K_VDD_PA_LOW = 0.00918546,
     parameter real N_VDD_PA_LOW = 1.54548,
+    // ramp: fitted codes (bit k for code k, 0 and 15 always) and the output at each against code 15, dB
+    parameter integer RAMP_FITTED = 'hC931,
+    parameter real RAMP_DB_0 = -19.7078,
+    parameter real RAMP_DB_1 = 0.0,
+    parameter real RAMP_DB_2 = 0.0,
+    parameter real RAMP_DB_3 = 0.0,
+    parameter real RAMP_DB_4 = -17.2546,
+    parameter real RAMP_DB_5 = -12.6811,
+    parameter real RAMP_DB_6 = 0.0,
+    parameter real RAMP_DB_7 = 0.0,
+    parameter real RAMP_DB_8 = -9.49688,
+    parameter real RAMP_DB_9 = 0.0,
+    parameter real RAMP_DB_10 = 0.0,
+    parameter real RAMP_DB_11 = -5.03158,
+    parameter real RAMP_DB_12 = 0.0,
+    parameter real RAMP_DB_13 = 0.0,
+    parameter real RAMP_DB_14 = -1.14127,
     // off: the gain from rf_in to rf_out and the rail currents
     parameter real ISOLATION_DB = -42.1812,
     parameter real IOFF_VDD = 5.88233e-09,
@@ -67,6 +92,7 @@ module tropa_model #(
 );
 
     localparam real LOAD_OHM = 50.0;
+    localparam integer TOP_CODE = 15;
 
     logic bias_en, bias_en_n, high_en, high_en_n;
     logic [14:0] level;
@@ -85,6 +111,50 @@ module tropa_model #(
         settled_turn <= #(SETTLE_NS) turn_on;
     end
     wire settled = (bias_en === 1'b1) && (settled_turn == turn_on);
+
+    initial begin
+        if (RAMP_FITTED[0] !== 1'b1 || RAMP_FITTED[TOP_CODE] !== 1'b1)
+            $error("RAMP_FITTED %h must hold codes 0 and %0d", RAMP_FITTED, TOP_CODE);
+    end
+
+    // the code, or -1 when level is unknown or no thermometer
+    integer code;
+    always_comb begin
+        code = $isunknown(level) ? -1 : $countones(level);
+        if (code >= 0 && level !== 15'((1 << code) - 1)) code = -1;
+    end
+
+    function automatic real fitted_db(input integer at);
+        case (at)
+            0: return RAMP_DB_0;
+            1: return RAMP_DB_1;
+            2: return RAMP_DB_2;
+            3: return RAMP_DB_3;
+            4: return RAMP_DB_4;
+            5: return RAMP_DB_5;
+            6: return RAMP_DB_6;
+            7: return RAMP_DB_7;
+            8: return RAMP_DB_8;
+            9: return RAMP_DB_9;
+            10: return RAMP_DB_10;
+            11: return RAMP_DB_11;
+            12: return RAMP_DB_12;
+            13: return RAMP_DB_13;
+            14: return RAMP_DB_14;
+            default: return 0.0;
+        endcase
+    endfunction
+
+    // R(code), linear between the fitted codes on either side
+    function automatic real ramp_db(input integer at);
+        integer lower, upper;
+        lower = at;
+        upper = at;
+        while (!RAMP_FITTED[lower]) lower = lower - 1;
+        while (!RAMP_FITTED[upper]) upper = upper + 1;
+        if (lower == upper) return fitted_db(at);
+        return fitted_db(lower) + (fitted_db(upper) - fitted_db(lower)) * (at - lower) / (upper - lower);
+    endfunction
 
     function automatic real db_to_lin(input real db);
         return 10.0 ** (db / 10.0);
@@ -116,7 +186,7 @@ module tropa_model #(
             rf_out_phase = 0.0;
             i_vdd = 0.0;
             i_vdd_pa = 0.0;
-        end else if ($isunknown(bias_en) || (settled && $isunknown(high_en))) begin
+        end else if ($isunknown(bias_en) || (settled && ($isunknown(high_en) || code < 0))) begin
             rf_out = unknown;
             rf_out_phase = unknown;
             i_vdd = unknown;
@@ -156,7 +226,7 @@ module tropa_model #(
             p_out = rapp(p_lin, p_sat, smooth);
             u = p_lin / p_sat;
             v_out = amplitude(p_out);
-            rf_out = lin_to_db(p_out);
+            rf_out = lin_to_db(p_out) + ramp_db(code);
             rf_out_phase = phase_deg * u / (1.0 + u);
             i_vdd = quiescent_vdd + growth_vdd * v_out ** power_vdd;
             i_vdd_pa = quiescent_vdd_pa + growth_vdd_pa * v_out ** power_vdd_pa;

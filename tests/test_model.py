@@ -391,3 +391,40 @@ def test_split_places_the_ramp_in_both_halves():
     # with the bias alone shared, the segments join both halves
     with pytest.raises(MeasurementError, match="seg1 joins both halves"):
         split_top(top, "top", read_subcircuits([cells, top]), "drv", ("bias",), "drv_out")
+
+
+def test_ramp_parameters_name_their_codes_and_refuse_a_gap():
+    bench = bench_module()
+    found = bench.ramp_parameters({0: -20.0, 4: -17.0})
+    assert found == {"RAMP_FITTED": float(1 + (1 << 4) + (1 << 15)), "RAMP_DB_0": -20.0, "RAMP_DB_4": -17.0}
+    with pytest.raises(MeasurementError, match="code 0"):
+        bench.ramp_parameters({4: -17.0})
+    with pytest.raises(MeasurementError):
+        bench.ramp_parameters({0: -20.0, 15: 0.0})
+    printed = {"ramp_fitted": float(1 + (1 << 4) + (1 << 15)), "ramp_db_0": -20.0, "ramp_db_4": -17.0}
+    assert bench.read_ramp_parameters(printed) == found
+    del printed["ramp_db_4"]
+    with pytest.raises(MeasurementError, match="ramp_db_4"):
+        bench.read_ramp_parameters(printed)
+    with pytest.raises(MeasurementError, match="code 15"):
+        bench.read_ramp_parameters({"ramp_fitted": 1.0, "ramp_db_0": -20.0})
+
+
+def test_model_interpolates_the_ramp_in_db_between_fitted_codes(tmp_path):
+    bench = bench_module()
+    parameters = bench.ramp_parameters({0: -30.0, 10: -4.0})
+    bench.compile_and_run(tmp_path, "ramp", ["-Pmodel_tb.DRIVE_DBM=-8"], parameters)
+    printed = read_printed((tmp_path / "ramp.log").read_text(), [f"code_{code}_pout_dbm" for code in range(16)])
+    full = printed["code_15_pout_dbm"]
+    assert printed["high_pout_dbm"] == pytest.approx(full, abs=1e-6)
+    assert printed["code_10_pout_dbm"] - full == pytest.approx(-4.0, abs=1e-6)
+    assert printed["code_0_pout_dbm"] - full == pytest.approx(-30.0, abs=1e-6)
+    # a fifth of the way from code 10 to 15, and half of the way from 0 to 10
+    assert printed["code_11_pout_dbm"] - full == pytest.approx(-3.2, abs=1e-6)
+    assert printed["code_5_pout_dbm"] - full == pytest.approx(-17.0, abs=1e-6)
+
+
+def test_model_refuses_a_ramp_without_code_0(tmp_path):
+    bench = bench_module()
+    with pytest.raises(MeasurementError, match="failed"):
+        bench.compile_and_run(tmp_path, "ramp", [], {"RAMP_FITTED": float(1 << 15)})
