@@ -8,7 +8,8 @@ module tropa_ctrl (
     output logic        high_en,
     output logic        high_en_n,
     input  logic [1:0]  pwr,
-    output logic [14:0] level
+    output logic [14:0] level,
+    output logic [14:0] level_n
 );
 
     assign bias_en = 1'b0;
@@ -16,5 +17,6 @@ module tropa_ctrl (
     assign high_en = 1'b0;
     assign high_en_n = 1'b1;
     assign level = '0;
+    assign level_n = '1;
 
 endmodule
