@@ -3,6 +3,7 @@ import sys
 
 import numpy as np
 
+from .cli import run_dir_file
 from .errors import MeasurementError
 from .waveform import read_table
 
@@ -69,13 +70,13 @@ def measure(path, t0, step, codes):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="settling of the bias and the driver after each ramp code step")
-    parser.add_argument("table", nargs="?", default="ramp.dat")
+    parser.add_argument("table", nargs="?", help="wrdata table (default $SIGNOFF_DIR/ramp.dat)")
     parser.add_argument("--t0", type=float, default=0.5e-6)
     parser.add_argument("--step", type=float, default=200e-9)
     parser.add_argument("--codes", type=int, default=15)
     args = parser.parse_args(argv)
     try:
-        figures, slowest = measure(args.table, args.t0, args.step, args.codes)
+        figures, slowest = measure(args.table or run_dir_file("ramp.dat"), args.t0, args.step, args.codes)
     except MeasurementError as problem:
         print(f"ramp: {problem}", file=sys.stderr)
         return 1
