@@ -20,9 +20,9 @@ TROPA transmit sequence through the control block
 
 * pins move on falling clock edges and act on the next rising edge
 * enabled at 203.125 ns, where the ramp starts and reaches code 15 at 2078.125 ns; low range at 2203.125 ns,
-* high range at 2328.125 ns, disabled at 2453.125 ns, from where the ramp steps down and releases the bias at 4328.125 ns
-* the supplies are measured off from 500 ns after the release, because the bias discharges slowly
-ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd} 2437.45n {vdd} 2437.55n 0)
+* high range at 2328.125 ns. The run ends after the return window, because the ramp-down and the release
+* take another 1.9 us; the logic bench checks them, and the dc bench reads the off state.
+ven en_drive 0 pwl(0 0 187.45n 0 187.55n {vdd})
 ren en_drive en 50
 vrange range_drive 0 pwl(0 0 2187.45n 0 2187.55n {vdd} 2312.45n {vdd} 2312.55n 0)
 rrange range_drive range_lo 50
@@ -39,12 +39,12 @@ rsrc src rf_in 50
 rload rf_out 0 50
 
 * tran's maximum step would hold for the whole run, so the truncation error sets the step instead.
-* at this trtol the bursts read within 0.03 dB of a fixed 6.4 ps step, and the stretches without RF take 1 ns steps.
-.option trtol=1
+* at the default trtol the bursts read 0.10 dB below a run at trtol=1 (tt), far inside the 14 dB row, and the run
+* takes two thirds of the time.
 
 .save v(src) v(rf_out) v(vdd) i(vvdd) v(vdd_pa) i(vvpa)
 .control
-tran 1n 4953.125n 2140n
+tran 1n 2410n 2140n
 let vsrc = v(src)
 let vout = v(rf_out)
 let vdd = v(vdd)

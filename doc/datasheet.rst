@@ -11,8 +11,10 @@ current source, feeds the cells on the 3.3 V rail through a series-C,
 shunt-L interstage, and a series-C, shunt-L output match presents the cells'
 optimum load to an elliptic low-pass section that takes the second and third
 harmonics below -30 dBc ahead of the 50 ohm antenna port. A replica-mirror
-bias sets every current from a 50 uA reference, and a registered control
-block turns the enable and range pins into bias enables on one clock edge.
+bias sets every current from a 50 uA reference. A burst rises and falls over
+sixteen ramp codes, about 2 dB apart, that a current DAC (tropa_ramp) applies
+to the driver's load and to the replica's current, and a registered control
+block counts the code and turns the enable and range pins into bias enables.
 
 .. image:: tropa_core.png
    :width: 60 %
@@ -41,6 +43,8 @@ clk        digital    input       0 to vdd            control clock, 32 MHz
 rst_n      digital    input       0 to vdd            asynchronous reset, active low
 en         digital    input       0 to vdd            amplifier on when high, sampled on clk
 range_lo   digital    input       0 to vdd            low range when high, sampled on clk
+pwr1       digital    input       0 to vdd            ramp ceiling, high bit, sampled on clk
+pwr0       digital    input       0 to vdd            ramp ceiling, low bit, sampled on clk
 =========  =========  ==========  ==================  ==============================================
 
 Default conditions
@@ -68,7 +72,8 @@ Operation
 
 The control block registers en and range_lo on the rising edge of clk, so
 both cell groups change range on the same edge. bias_en turns on the driver,
-the bias and cells 0 to 7, and high_en turns on cells 8 to 15.
+the bias and cells 0 to 7, and high_en turns on cells 8 to 15. The table
+gives the settled states.
 
 =====  ====  ========  =======  =======  ==========
 rst_n  en    range_lo  bias_en  high_en  State
@@ -78,6 +83,33 @@ rst_n  en    range_lo  bias_en  high_en  State
 1      1     0         1        1        high range
 1      1     1         1        0        low range
 =====  ====  ========  =======  =======  ==========
+
+When en is sampled high, bias_en and high_en rise together with the ramp
+at code 0, and the code then steps up by one every 4 clk cycles (125 ns) to
+the ceiling that pwr selects. When en is sampled low, the code steps down by
+one every 4 clk cycles, and bias_en and high_en fall together one step after
+code 0, so a burst at code 15 takes 1.875 us to rise and as long to end,
+from the edge that samples en. en
+raised again during the ramp-down turns the ramp around from the code it has
+reached, and a range change takes effect on the next edge without
+restarting the ramp. rst_n clears the code, bias_en and high_en at once.
+
+====  ==================  =====================================
+pwr   Ceiling code        Output at the P1dB drive
+====  ==================  =====================================
+3     15                  full output
+2     11                  see Power steps
+1     8                   see Power steps
+0     5                   see Power steps
+====  ==================  =====================================
+
+The code is the number of the level lines step1 to step15 that are high.
+tropa_ramp switches one of fifteen segments of the driver's pfet load onto
+the load's bias for each step, with a floor segment that is on at code 0
+alone, and adds the replica's current units at codes 13 to 15 above a
+2.5 uA floor, so the output's steps are spaced in dB rather than in current.
+The idrv reference keeps its full current at every code, so the
+over-voltage protection acts on the same reference whatever the code.
 
 After bias_en rises, the bias settles within 106 ns at every corner (the
 bias bench's bias_startup, 70 to 106 ns; the specification allows 1 us), and

@@ -490,8 +490,12 @@ Review of the harmonic filter landing
    * - R28
      - h3_dbc is -30.78 dBc at ss_cold, 0.8 dB inside its row.
      - moderate
-     - Open, with the ramp sequencer.
-     - h3_dbc, h3_dbc_crossing
+     - The filter and the output match were resized together (C1
+       0.47 pF, Lt 1.33 nH, Ct 0.78 pF, C3 0.41 pF, Co 1.15 pF, Lo
+       3.87 nH), which holds h3 at -32.20 dBc or lower at every corner
+       and crossing (ss_cold) with h2 at -32.27 dBc or lower and hf_loss
+       at 0.395 dB. Three sizings were tried, recorded in doc/notes.rst.
+     - h3_dbc, h3_dbc_crossing, h2_dbc, hf_loss
    * - R29
      - CI took 25 min 44 s on a clean clone, 523 s of it the faults.
      - serious for CI
@@ -524,29 +528,51 @@ Review of the ramp sequencer plan
        to 7 dB in one edge, and en raised during a ramp-down sends the
        code to 0.
      - serious
-     - Open, with the ramp sequencer, which signoff/pending lists as not
-       built.
-     - none yet
+     - high_en is a flip-flop loaded with bias_en's next state and not
+       range_lo, so it falls with bias_en one step after code 0. en
+       raised while bias_en is high counts up from the present code, and
+       the code, bias_en and high_en move at most once every 4 clk
+       cycles.
+     - logic bench (logic_bench, every step of the code checked against
+       the model's counter, with the sequences "disable in the high
+       range", "en low during the ramp" (en low for 1 to 3 clk), "en low
+       after the ramp" and "enable right after a release"), the
+       gate-level bench on the routed netlist
+       (logic_gate_bench), the reset test, and the planted fault
+       ctrl_ramp_release
    * - DR18
      - A DAC linear in current gives 3.2 to 4.1 dB between neighbouring
        codes.
      - serious
-     - Open, with the ramp sequencer, which signoff/pending lists as not
-       built.
-     - none yet
+     - The driver's load is split into segments whose cumulative widths
+       were sized from a code sweep at tt for about 2 dB of output a
+       code, and the replica's feed adds its units at codes 13 to 15.
+     - ramp_span_db, ramp_step_db and ramp_falls at every corner (model
+       bench, whole amplifier at codes 0, 4, 5, 8, 11, 14 and 15);
+       make ramp-sweep for all sixteen codes, recorded in doc/notes.rst
    * - DR19
      - At low codes the bias starts late and lags, and a bench of
        tropa_bias alone does not see idrv.
      - serious
-     - Open, with the ramp sequencer, which signoff/pending lists as not
-       built.
-     - none yet
+     - The idrv diode keeps its full current and the driver steps by
+       switching segments of its pfet load onto idrv. A floor segment is
+       on at code 0 alone, and a 2.5 uA floor feeds the replica at code
+       0, so the first step starts from a biased state. The load has L =
+       0.6 um, so that a segment's gate settles quickly.
+     - ramp_settle_ns at every corner (ramp bench: tropa_bias and
+       tropa_ramp with tropa_drv on idrv, the interstage and the core as
+       load, thirty code steps, judged on the driver's current,
+       replica_d and vbias_a)
    * - DR20
      - The protection subtracting from a ramped current is not a minimum.
      - serious
-     - Open, with the ramp sequencer, which signoff/pending lists as not
-       built.
-     - none yet
+     - The ramp does not scale idrv, so the protection's current out of
+       idrv lowers the reference of every segment alike, a ceiling on
+       the driver's reference whatever the code. Below code 13 the
+       driver's current is smaller and the drain peak lower, so the
+       loop rests there.
+     - vswr_thin_oxide and vswr_thick_oxide (vswr runs of the stress
+       command, with tropa_ramp in place); ovp_idle and the ovp bench
    * - DR21
      - A model fitted at every code and stress at every code take CI past
        30 minutes.

@@ -1913,3 +1913,44 @@ than 2 mV over its last 10 cycles.
 
 The section above repeats the sweep with the protection in place, and the
 vswr bench's phases now come from it.
+
+Ramp sequencer
+--------------
+
+The idrv diode keeps its full current at every code, and the driver's
+current steps by switching segments of its pfet load. Each segment's gate
+joins idrv through a pass pfet when its step line is high and is held at
+vdd by a hold-off pfet when it is low. The cumulative widths (70, 73, 80,
+87, 95, 104, 114, 125, 139, 156, 178, 208, 212, 245 and 360 fingers of
+1.2 um at codes 1 to 15) were sized from a code sweep at tt for about 2 dB
+of output a code. Below code 13 the replica's feed is one 12.5 uA unit, and
+units at codes 13, 14 and 15 bring it to 50 uA, so the cells' bias carries
+the last three codes and the driver's current the rest. The faults met on
+the way, each with its cause and fix:
+
+- With the load at L = 1 um, as before the ramp, the driver's current took
+  138 ns to settle to 1 % of a code step at ss_cold (ramp bench), because
+  each segment's gate charges from idrv. The load now has L = 0.6 um. The
+  slowest step then takes 66.6 ns (ss_cold), and driver_current reads
+  -7.1 to +8.7 % (ff_hot) of its 10 % row.
+- The pass pfets first had their wells on vdd. idrv falls to 0.61 V at
+  ss_cold, and the body effect raised the pass's threshold until the last
+  20 mV of a segment's gate took about 100 ns. The well of each pass now
+  sits on its segment.
+- With the driver off at code 0, the drive reached drv_out through Rf
+  (240 ohm), and code 0 lay only about 19 dB below code 15, above code 1,
+  where the driver's inverting gain began to cancel that path. A floor
+  segment of 22 fingers (26.4 um, 6 % of the load) is on at code 0 alone.
+  Its gm comes near 1/Rf, so the two paths nearly cancel, and code 0 now
+  lies 35.7 dB (ff_hot) to 44.6 dB below code 15 in a 60-cycle sweep of
+  all codes at the five corners.
+- With no replica feed at code 0, replica_d started from zero and the
+  first step took 174 ns. A 2.5 uA floor (an nfet of 2/2.5 um under a
+  switch on step1_n) now feeds the replica at code 0 alone, which keeps
+  replica_d near its operating point and code 0 below code 1.
+- The replica loop's dominant capacitor (C2 of tropa_bias) of 0.8 pF left
+  the replica too slow for a step at its low feed. It is now 0.2 pF, and
+  bias_loop_stability reads 0.72 %.
+
+The runs named in this section are signoff sim runs of the ramp, bias and
+drv benches and of a code sweep deck in build/dev, which were not kept.

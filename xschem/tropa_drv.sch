@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 280 -250 0 0 {name=lM2g lab=idrv}
 C {devices/lab_pin.sym} 320 -220 0 1 {name=lM2s lab=idrv}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=lM2b lab=vdd}
 T {diode for the copy of iref from the bias; a low-threshold device, so that the copy below it keeps 0.57 V at 1.62 V and ss cold} 390 -260 0 0 0.2 0.2 {}
-T {the load, 720 um in all, 90 x the diode at code 15 (4.5 mA): it takes none of the signal current that a resistor would, and keeps 0.76 V at 1.62 V; L of 1 um holds the ratio within 6 %. Split into fifteen segments of 2 um fingers whose sums follow the ramp codes, about 2 dB of output a code} 1200 -380 0 0 0.2 0.2 {}
+T {the load, 432 um in all, 90 x the diode at code 15 (4.5 mA): it takes none of the signal current that a resistor would. L of 0.6 um lets a segment's gate settle within 100 ns of its step and holds the ratio within 9 % over the corners. Fifteen segments of 1.2 um fingers whose sums follow the ramp codes, about 2 dB of output a code, and a floor segment for code 0} 1200 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -300 0 0 {name=ML1
 L=0.6
 W=84

@@ -320,7 +320,7 @@ C {devices/lab_pin.sym} 1480 -630 0 1 {name=lMH0t lab=vdd}
 C {devices/lab_pin.sym} 1440 -600 0 0 {name=lMH0g lab=step1_n}
 C {devices/lab_pin.sym} 1480 -570 0 1 {name=lMH0b lab=seg0}
 C {devices/lab_pin.sym} 1480 -600 0 1 {name=lMH0k lab=vdd}
-T {seg1: 84.0 um of the 720 um load} 900 -530 0 0 0.2 0.2 {}
+T {seg1: 84.0 um of the 432 um load} 900 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -480 0 0 {name=MP1
 L=0.35
 W=8
@@ -359,7 +359,7 @@ C {devices/lab_pin.sym} 1440 -480 0 0 {name=lMH1g lab=step1}
 C {devices/lab_pin.sym} 1480 -450 0 1 {name=lMH1b lab=seg1}
 C {devices/lab_pin.sym} 1480 -480 0 1 {name=lMH1k lab=vdd}
 T {hold-off to vdd} 1550 -490 0 0 0.2 0.2 {}
-T {seg2: 3.5999999999999996 um of the 720 um load} 900 -410 0 0 0.2 0.2 {}
+T {seg2: 3.6 um of the 432 um load} 900 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -360 0 0 {name=MP2
 L=0.35
 W=8
@@ -396,7 +396,7 @@ C {devices/lab_pin.sym} 1480 -390 0 1 {name=lMH2t lab=vdd}
 C {devices/lab_pin.sym} 1440 -360 0 0 {name=lMH2g lab=step2}
 C {devices/lab_pin.sym} 1480 -330 0 1 {name=lMH2b lab=seg2}
 C {devices/lab_pin.sym} 1480 -360 0 1 {name=lMH2k lab=vdd}
-T {seg3: 8.4 um of the 720 um load} 900 -290 0 0 0.2 0.2 {}
+T {seg3: 8.4 um of the 432 um load} 900 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -240 0 0 {name=MP3
 L=0.35
 W=8
@@ -433,7 +433,7 @@ C {devices/lab_pin.sym} 1480 -270 0 1 {name=lMH3t lab=vdd}
 C {devices/lab_pin.sym} 1440 -240 0 0 {name=lMH3g lab=step3}
 C {devices/lab_pin.sym} 1480 -210 0 1 {name=lMH3b lab=seg3}
 C {devices/lab_pin.sym} 1480 -240 0 1 {name=lMH3k lab=vdd}
-T {seg4: 8.4 um of the 720 um load} 900 -170 0 0 0.2 0.2 {}
+T {seg4: 8.4 um of the 432 um load} 900 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -120 0 0 {name=MP4
 L=0.35
 W=8
@@ -470,7 +470,7 @@ C {devices/lab_pin.sym} 1480 -150 0 1 {name=lMH4t lab=vdd}
 C {devices/lab_pin.sym} 1440 -120 0 0 {name=lMH4g lab=step4}
 C {devices/lab_pin.sym} 1480 -90 0 1 {name=lMH4b lab=seg4}
 C {devices/lab_pin.sym} 1480 -120 0 1 {name=lMH4k lab=vdd}
-T {seg5: 9.6 um of the 720 um load} 900 -50 0 0 0.2 0.2 {}
+T {seg5: 9.6 um of the 432 um load} 900 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MP5
 L=0.35
 W=8
@@ -507,7 +507,7 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=lMH5t lab=vdd}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=lMH5g lab=step5}
 C {devices/lab_pin.sym} 1480 30 0 1 {name=lMH5b lab=seg5}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=lMH5k lab=vdd}
-T {seg6: 10.799999999999999 um of the 720 um load} 900 70 0 0 0.2 0.2 {}
+T {seg6: 10.8 um of the 432 um load} 900 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 120 0 0 {name=MP6
 L=0.35
 W=8
@@ -544,7 +544,7 @@ C {devices/lab_pin.sym} 1480 90 0 1 {name=lMH6t lab=vdd}
 C {devices/lab_pin.sym} 1440 120 0 0 {name=lMH6g lab=step6}
 C {devices/lab_pin.sym} 1480 150 0 1 {name=lMH6b lab=seg6}
 C {devices/lab_pin.sym} 1480 120 0 1 {name=lMH6k lab=vdd}
-T {seg7: 12.0 um of the 720 um load} 900 190 0 0 0.2 0.2 {}
+T {seg7: 12.0 um of the 432 um load} 900 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 240 0 0 {name=MP7
 L=0.35
 W=8
@@ -581,7 +581,7 @@ C {devices/lab_pin.sym} 1480 210 0 1 {name=lMH7t lab=vdd}
 C {devices/lab_pin.sym} 1440 240 0 0 {name=lMH7g lab=step7}
 C {devices/lab_pin.sym} 1480 270 0 1 {name=lMH7b lab=seg7}
 C {devices/lab_pin.sym} 1480 240 0 1 {name=lMH7k lab=vdd}
-T {seg8: 13.2 um of the 720 um load} 900 310 0 0 0.2 0.2 {}
+T {seg8: 13.2 um of the 432 um load} 900 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 360 0 0 {name=MP8
 L=0.35
 W=8
@@ -618,7 +618,7 @@ C {devices/lab_pin.sym} 1480 330 0 1 {name=lMH8t lab=vdd}
 C {devices/lab_pin.sym} 1440 360 0 0 {name=lMH8g lab=step8}
 C {devices/lab_pin.sym} 1480 390 0 1 {name=lMH8b lab=seg8}
 C {devices/lab_pin.sym} 1480 360 0 1 {name=lMH8k lab=vdd}
-T {seg9: 16.8 um of the 720 um load} 900 430 0 0 0.2 0.2 {}
+T {seg9: 16.8 um of the 432 um load} 900 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 480 0 0 {name=MP9
 L=0.35
 W=8
@@ -655,7 +655,7 @@ C {devices/lab_pin.sym} 1480 450 0 1 {name=lMH9t lab=vdd}
 C {devices/lab_pin.sym} 1440 480 0 0 {name=lMH9g lab=step9}
 C {devices/lab_pin.sym} 1480 510 0 1 {name=lMH9b lab=seg9}
 C {devices/lab_pin.sym} 1480 480 0 1 {name=lMH9k lab=vdd}
-T {seg10: 20.4 um of the 720 um load} 900 550 0 0 0.2 0.2 {}
+T {seg10: 20.4 um of the 432 um load} 900 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 600 0 0 {name=MP10
 L=0.35
 W=8
@@ -692,7 +692,7 @@ C {devices/lab_pin.sym} 1480 570 0 1 {name=lMH10t lab=vdd}
 C {devices/lab_pin.sym} 1440 600 0 0 {name=lMH10g lab=step10}
 C {devices/lab_pin.sym} 1480 630 0 1 {name=lMH10b lab=seg10}
 C {devices/lab_pin.sym} 1480 600 0 1 {name=lMH10k lab=vdd}
-T {seg11: 26.4 um of the 720 um load} 900 670 0 0 0.2 0.2 {}
+T {seg11: 26.4 um of the 432 um load} 900 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 720 0 0 {name=MP11
 L=0.35
 W=8
@@ -729,7 +729,7 @@ C {devices/lab_pin.sym} 1480 690 0 1 {name=lMH11t lab=vdd}
 C {devices/lab_pin.sym} 1440 720 0 0 {name=lMH11g lab=step11}
 C {devices/lab_pin.sym} 1480 750 0 1 {name=lMH11b lab=seg11}
 C {devices/lab_pin.sym} 1480 720 0 1 {name=lMH11k lab=vdd}
-T {seg12: 36.0 um of the 720 um load} 900 790 0 0 0.2 0.2 {}
+T {seg12: 36.0 um of the 432 um load} 900 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 840 0 0 {name=MP12
 L=0.35
 W=8
@@ -766,7 +766,7 @@ C {devices/lab_pin.sym} 1480 810 0 1 {name=lMH12t lab=vdd}
 C {devices/lab_pin.sym} 1440 840 0 0 {name=lMH12g lab=step12}
 C {devices/lab_pin.sym} 1480 870 0 1 {name=lMH12b lab=seg12}
 C {devices/lab_pin.sym} 1480 840 0 1 {name=lMH12k lab=vdd}
-T {seg13: 4.8 um of the 720 um load} 900 910 0 0 0.2 0.2 {}
+T {seg13: 4.8 um of the 432 um load} 900 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 960 0 0 {name=MP13
 L=0.35
 W=8
@@ -803,7 +803,7 @@ C {devices/lab_pin.sym} 1480 930 0 1 {name=lMH13t lab=vdd}
 C {devices/lab_pin.sym} 1440 960 0 0 {name=lMH13g lab=step13}
 C {devices/lab_pin.sym} 1480 990 0 1 {name=lMH13b lab=seg13}
 C {devices/lab_pin.sym} 1480 960 0 1 {name=lMH13k lab=vdd}
-T {seg14: 39.6 um of the 720 um load} 900 1030 0 0 0.2 0.2 {}
+T {seg14: 39.6 um of the 432 um load} 900 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1080 0 0 {name=MP14
 L=0.35
 W=8
@@ -840,7 +840,7 @@ C {devices/lab_pin.sym} 1480 1050 0 1 {name=lMH14t lab=vdd}
 C {devices/lab_pin.sym} 1440 1080 0 0 {name=lMH14g lab=step14}
 C {devices/lab_pin.sym} 1480 1110 0 1 {name=lMH14b lab=seg14}
 C {devices/lab_pin.sym} 1480 1080 0 1 {name=lMH14k lab=vdd}
-T {seg15: 138.0 um of the 720 um load} 900 1150 0 0 0.2 0.2 {}
+T {seg15: 138.0 um of the 432 um load} 900 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 1200 0 0 {name=MP15
 L=0.35
 W=8

@@ -12,8 +12,11 @@ the drain swing and spreads the voltage across both devices. Series-C,
 shunt-L networks match the driver to the cells and the cells to 50 ohm, and
 an elliptic low-pass section after the output match takes the second and
 third harmonics below -30 dBc. A replica-mirror bias sets the cell current
-from a 50 uA reference, and a small registered control block turns the enable
-and range pins into bias enables. A drain over-voltage protection holds the
+from a 50 uA reference. A ramp DAC (tropa_ramp) switches segments of the
+driver's load and units of the replica's current, so that a burst rises and
+falls over sixteen codes about 2 dB apart, and the control block counts the
+code up after en rises and down after it falls, one code every 4 clk cycles,
+to a ceiling that the pwr pins select (codes 15, 11, 8 and 5). A drain over-voltage protection holds the
 drain peak near 7.0 V at 3.6 V into a mismatched antenna by lowering the
 driver's current, and takes nothing from it into 50 ohm. The output cell array, tropa_core, is drawn
 in Magic and every amplifier figure is simulated on its extraction.
@@ -30,9 +33,11 @@ in Magic and every amplifier figure is simulated on its extraction.
               +--/\/\--+      Li (Q 10)  Cb   Rb         |              C1         C3
                               |          +-- gate_b --[cells 8-15]      vss        vss
                            vbias_a    vbias_b, low-range shunt to vss
- iref ------------------> [ tropa_bias ] --- vcg (on vdd_pa), idrv
- drain peak -------------> [ tropa_ovp  ] --> current into idrv above the threshold
- clk rst_n en range_lo --> [ tropa_ctrl ] --> bias_en, high_en and complements
+ iref ------------------> [ tropa_bias ] --- vcg (on vdd_pa), idrv, vbias_a, vbias_b
+ iref, step1-15 ---------> [ tropa_ramp ] --> driver load segments seg0-15, replica current
+ drain peak -------------> [ tropa_ovp  ] --> current out of idrv above the threshold
+ clk rst_n en range_lo
+ pwr1 pwr0 --------------> [ tropa_ctrl ] --> bias_en, high_en, level lines step1-15, complements
 ```
 
 | Block | Cell | View |
@@ -45,6 +50,7 @@ in Magic and every amplifier figure is simulated on its extraction.
 | Harmonic filter | tropa_hf | xschem/tropa_hf.sch |
 | Bias | tropa_bias | xschem/tropa_bias.sch |
 | Over-voltage protection | tropa_ovp | xschem/tropa_ovp.sch |
+| Ramp DAC | tropa_ramp | xschem/tropa_ramp.sch |
 | Control | tropa_ctrl | rtl/tropa_ctrl.sv, mapped to sky130_fd_sc_hd |
 | RF top | tropa_rf | spice/tropa_rf.spice |
 | Top | tropa | spice/tropa.spice |
@@ -67,6 +73,7 @@ Magic capacitance rules and a floorplan's lengths that it states.
 | rst_n | input | vdd logic | asynchronous reset, active low; the amplifier is off in reset |
 | en | input | vdd logic | amplifier on when high, sampled on the rising edge of clk |
 | range_lo | input | vdd logic | low range when high, sampled on the rising edge of clk |
+| pwr1, pwr0 | input | vdd logic | ramp ceiling, code 15, 11, 8 or 5 for pwr 3, 2, 1 or 0, sampled on the rising edge of clk |
 
 ## Results
 
@@ -180,7 +187,7 @@ starts into the mismatch holds the thick oxide above 5.5 V for 49 to 127 ns
 (up to 6.41 V, ff_cold), and a range change from low to high does much the
 same and lifts the thin oxide of group B's lower devices past 1.95 V for a
 few ns; the datasheet's Ruggedness section gives the figures and their
-runs. The specification's ramp sequencer is the one part not built yet.
+runs.
 
 The datasheet, doc/datasheet.rst, gives every figure at each of the five
 corners, both ranges, the harmonics, the quiescent power, the stress margins,
@@ -204,7 +211,9 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make loadpull` | load-pull of the extracted core at tt and at ss with 3.0 V, outside CI |
 | `make flow` | the control block through the stock OpenROAD flow, with its bench on the routed netlist |
 | `make plots` | the datasheet's drive, S-parameter and Cg sweep plots from fresh runs (the Cg table from `make cgsweep`) |
-| `make model-record` | the model's long record at tt and ss_hot with parameters from the model bench, and its datasheet plot |
+| `make model-record` | the model's long record at tt and ss_hot with parameters from the model bench, its datasheet plot, and the model's ramp envelope at tt (doc/plot_ramp.png) |
+| `make ramp-sweep` | the whole amplifier at all sixteen ramp codes at the P1dB drive, five corners, and one table of its output (build/ramp-sweep/ramp_sweep.csv), outside CI |
+| `make stress-codes` | the stress command's high-range runs at every ramp code, five corners, and one table of their peaks (build/stress-codes/stress_codes.csv), outside CI |
 | `make vswr-sweep` | the vswr bench at all eight phases of the 3:1 load, both ranges, at the five corners, and one table of its peaks and powers (build/vswr-sweep/vswr_sweep.csv), outside CI |
 | `make vswr-change` | a range change from low to high into the 3:1 load at 0 and 45 degrees, at the five corners, with how long and how far the cycles after it pass the stress limits, outside CI |
 
