@@ -441,29 +441,36 @@ saturation.
 Control block
 -------------
 
-The control block (two dfrtp_1 registers with asynchronous reset and the
-range decode, 71 um2 of cells after synthesis) is taken through the stock
-OpenROAD flow on sky130hd by ``make flow`` (flow/config.mk, run
-build/logic/sim_flow), timed at the kit's ss 100 C 1.60 V and ff -40 C
-1.95 V Liberty corners with a 5 % derate on every delay, on a 60 um by
-60 um die. The flow adds five hold buffers at the pins.
+The control block (nineteen dfrtp_1 registers with asynchronous reset: the
+enables, the fifteen level lines of the ramp code as a thermometer and a
+two-bit step timer, 106 cells and 1,052 um2 after synthesis) is taken
+through the stock OpenROAD flow on sky130hd by ``make flow`` (flow/config.mk),
+timed at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty corners with
+a 5 % derate on every delay, on a 90 um by 90 um die. The flow adds 14 hold
+buffers at the pins. Every output is a register or its inverse, so no level
+line glitches while the code steps.
 
 =======================================  ================  ===============
 Figure                                   Value             Limit
 =======================================  ================  ===============
-worst setup slack, 32 MHz (ns)           22.07 (slow)      0 or more
-worst hold slack (ns)                    0.135 (fast)      0 or more
+worst setup slack, 32 MHz (ns)           18.84 (slow)      0 or more
+worst hold slack (ns)                    0.098 (fast)      0 or more
 DRC, routing and antenna violations      0                 0
-failed checks, control bench (RTL)       0 of 413          0
-failed checks, routed netlist            0 of 413          0
-unknown outputs after reset (RTL)        0 of 136          0
-unknown outputs after reset, routed      0 of 136          0
+failed checks, control bench (RTL)       0 of 25,480       0
+failed checks, routed netlist            0 of 25,480       0
+unknown outputs after reset (RTL)        0 of 1,178        0
+unknown outputs after reset, routed      0 of 1,178        0
 =======================================  ================  ===============
 
 The control bench runs the model with its control block in Icarus through
-reset, enable in each range, a range change while on, disable and a reset in
-the middle of a sequence, and checks bias_en, high_en, their complements,
-the output power and the rail currents after each step. The same bench runs
+reset, enable in each range, ramps to each ceiling, pwr changed during and
+after a ramp, en low for one to three cycles during a ramp, a range change
+during the ramp, disable in each range, an enable right after a release and
+a reset in the middle of a sequence. At every clock edge it checks
+bias_en, high_en, the level lines and their complements against the code
+that the sequence expects, that the code is a thermometer and changes at
+most once in four cycles, and, once settled, the output power and the rail
+currents. The same bench runs
 again with the routed gate-level netlist and the kit's cell models in place
 of the RTL, and so does the reset test. Both gate-level runs use the kit's
 functional cell models with a unit delay on every cell and no back-annotated
