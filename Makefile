@@ -115,14 +115,16 @@ model-record: all
 	python3 benches/model_record.py --out build/model/record --corners tt,ss_hot --picture doc/plot_model.png --ramp-corner tt --ramp-picture doc/plot_ramp.png
 
 # outside CI: the model bench with all sixteen ramp codes at the five corners, and one table of the whole amplifier's
-# output against code and corner at each corner's P1dB drive (build/ramp-sweep/ramp_sweep.csv). The table refuses a
-# corner whose log lacks a code, so signoff's verdict on the rows does not stop it. RAMP_JOBS=5 runs the corners side by side
+# output against code and corner at each corner's P1dB drive (build/ramp-sweep/ramp_sweep.csv), with the model's error
+# at every code when it is fitted at CI's codes alone (ramp_model.csv). The tables refuse a corner whose log lacks
+# a code, so signoff's verdict on the rows does not stop them. RAMP_JOBS=5 runs the corners side by side
 RAMP_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 RAMP_JOBS ?= 1
 ramp-sweep: all
 	rm -rf build/ramp-sweep
 	RAMP_CODES=all signoff sim $(CONFIG) model --corner $(RAMP_CORNERS) --samples 0 -j $(RAMP_JOBS) --out build/ramp-sweep || true
-	python3 benches/ramp_table.py build/ramp-sweep --corners $(RAMP_CORNERS) --codes all --out build/ramp-sweep/ramp_sweep.csv
+	python3 benches/ramp_table.py build/ramp-sweep --corners $(RAMP_CORNERS) --codes all --out build/ramp-sweep/ramp_sweep.csv \
+	  --model-out build/ramp-sweep/ramp_model.csv
 
 # outside CI: all eight phases of the 3:1 load in both ranges at the five corners, and one table of their peaks and
 # powers (build/vswr-sweep/vswr_sweep.csv). The bench takes its phases from VSWR_PHASES; each group of two phases

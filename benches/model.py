@@ -47,18 +47,32 @@ BACK_MEASURED = 10
 SINGLE_CYCLES = 60
 SETTLING_LIMIT_DB = 0.05
 
-# ramp codes run on the whole amplifier at the P1dB drive; RAMP_CODES (a comma list or all) overrides them
-RAMP_CODES = (0, 4, 5, 8, 11, 14, 15)
-# 40 cycles leave code 4 moving by 0.25 dB from cycles 11-20 to 21-40 at tt, so the runs take thirds of 60
+# ramp codes run on the whole amplifier at the P1dB drive and fitted by the halves at every corner: both ends, the
+# ceilings of pwr 0 to 2, and codes 1 and 2, without which the model's line from code 0 misses the 20 dB jump to
+# code 1 by up to 17 dB (ss_hot)
+RAMP_CODES = (0, 1, 2, 5, 8, 11, 15)
+
+# each corner also runs the whole amplifier at the neighbouring pair with its largest step within 20 dB of full output
+# in make ramp-sweep (2.25 dB at codes 6 and 7 at ff_hot, the largest of all), where the model is compared but not fitted.
+# RAMP_CODES in the environment (a comma list or all) takes the place of both, and the model is fitted at all its codes
+RAMP_PAIRS = {"tt": (4, 5), "ss_cold": (2, 3), "ss_hot": (14, 15), "ff_hot": (6, 7), "ff_cold": (2, 3)}
+
+# 40 cycles leave code 4 moving by 0.25 dB from cycles 11-20 to 21-40 (tt), and from code 1 up the last 20 of 60 lie
+# within 0.042 dB of the 20 before (codes 10 to 12 at ff_hot), so the runs take thirds of 60
 RAMP_CYCLES = 60
 RAMP_MEASURED = 20
 RAMP_COMPARED = 20
 
 # below full code the driver is starved and compresses, so the model's code runs join the halves at the cut rather
-# than through a small-signal source and load, which were 0.5 to 1.2 dB off at codes 4 to 8 (tt). Their output
-# moves by 0.02 dB or less between cycles 21-30 and 31-40 at tt, so they run 40 cycles with the last 20 measured
+# than through a small-signal source and load, which were 0.5 to 1.2 dB off at codes 4 to 8 (tt). From code 3 up
+# their output moves by 0.043 dB or less between cycles 21-30 and 31-40 (code 3 at ss_hot), so they run 40 cycles
+# with the last 20 measured
 RAMP_HALVES_CYCLES = 40
 RAMP_HALVES_MEASURED = 20
+
+# the lowest codes settle slower, so both runs take longer there. At code 0 the output still rises by 0.04 dB from
+# cycles 61-80 to 81-100, and at codes 1 and 2 the halves move by 0.077 dB from cycles 21-30 to 31-40 (ss_hot)
+SLOW_CODE_CYCLES = {0: 120, 1: 60, 2: 60}
 
 TOP = "tropa_rf"
 DRIVER = "tropa_drv"
@@ -307,6 +321,16 @@ def transient(folder, header, netlist, halves, what, blocks, columns, cycles):
     return read_table(folder / f"{what}.dat", tuple(columns))
 
 
+def whole_cycles(code):
+    """Length of the whole amplifier's run at a ramp code, cycles."""
+    return max(RAMP_CYCLES, SLOW_CODE_CYCLES.get(code, 0))
+
+
+def halves_cycles(code):
+    """Length of the halves' run at a ramp code, cycles."""
+    return max(RAMP_HALVES_CYCLES, SLOW_CODE_CYCLES.get(code, 0))
+
+
 def ramp_halves(folder, header, netlist, halves, code, drive):
     """Output power of the high range's front and back halves at one ramp code and drive, the back on the front's drain.
 
@@ -321,9 +345,10 @@ def ramp_halves(folder, header, netlist, halves, code, drive):
               instance(back, f"xback{b}", nodes(back, b, {"vdd": "vdd", "vdd_pa": "vdd_pa", CUT: CUT})),
               f"rload{b} rf_out{b} 0 50"]
     columns = {"vsrc": "v(src)", "vout": f"v(rf_out{b})", "vdd": "v(vdd)", "vpa": "v(vdd_pa)"}
-    table = transient(folder / "ramp_halves", header, netlist, halves, f"halves_code_{code}", blocks, columns, RAMP_HALVES_CYCLES)
+    cycles = halves_cycles(code)
+    table = transient(folder / "ramp_halves", header, netlist, halves, f"halves_code_{code}", blocks, columns, cycles)
     check_supplies(table, {"vdd": float(os.environ["SIGNOFF_VDD"]), "vpa": float(os.environ["SIGNOFF_VDD_PA"])})
-    windows = step_windows(table, 1, RAMP_HALVES_CYCLES, RAMP_HALVES_MEASURED)
+    windows = step_windows(table, 1, cycles, RAMP_HALVES_MEASURED)
     check_settled(table, windows, "vout", SETTLING_LIMIT_DB)
     found = dbm(windows[0].available_power())
     if abs(found - drive) > 0.02:
@@ -464,16 +489,24 @@ def single(folder, header, netlist, name, drive, code=FULL_CODE, label=None, cyc
 
 
 def ramp_codes(environ=os.environ):
-    """The ramp codes of this run, from RAMP_CODES in the environment if it is set."""
+    """The ramp codes of this run and those of them at which the model is fitted, from RAMP_CODES in the environment
+    if it is set, else from the corner that signoff names."""
     text = environ.get("RAMP_CODES")
-    return parse_codes(",".join(map(str, RAMP_CODES)) if text is None else text)
+    if text is not None:
+        codes = parse_codes(text)
+        return codes, codes
+    corner = environ.get("SIGNOFF_CORNER")
+    if corner not in RAMP_PAIRS:
+        raise MeasurementError(f"no ramp pair is recorded for corner {corner!r}; make ramp-sweep finds it")
+    return parse_codes(",".join(map(str, sorted(set(RAMP_CODES) | set(RAMP_PAIRS[corner]))))), RAMP_CODES
 
 
 def ramp_outputs(folder, header, netlist, codes, drive):
     """Output power of the whole amplifier, high range, at each ramp code and one drive."""
     folder = folder / "ramp"
     folder.mkdir(exist_ok=True)
-    return {code: single(folder, header, netlist, "high", drive, code, f"ramp_code_{code}", RAMP_CYCLES, RAMP_MEASURED, RAMP_COMPARED)["pout_dbm"]
+    return {code: single(folder, header, netlist, "high", drive, code, f"ramp_code_{code}", whole_cycles(code), RAMP_MEASURED,
+                         RAMP_COMPARED)["pout_dbm"]
             for code in codes}
 
 
@@ -481,7 +514,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     halves = split(netlist)
-    codes = ramp_codes()
+    codes, fitted = ramp_codes()
 
     parameters = blocks_at_drive(folder, header, netlist, halves)
     if sorted(parameters) != sorted(model_parameters()):
@@ -573,10 +606,11 @@ def main():
     print(f"ramp_step_db = {figures['step_db']:.4f}")
     print(f"ramp_falls = {len(figures['falls'])}")
 
-    # the model's output at each code below full code, as an offset in dB from the full code's law at this drive
+    # the model's output at each fitted code below full code, as an offset in dB from the full code's law at this drive
+    print(f"the model is fitted at codes {', '.join(map(str, fitted))}")
     full = float(rapp_dbm(drive, parameters["GAIN_HIGH_DB"], parameters["PSAT_HIGH_DBM"], parameters["SMOOTH_HIGH"]))
     offsets = {}
-    for code in codes:
+    for code in fitted:
         if code == FULL_CODE:
             continue
         blocks = ramp_halves(folder, header, netlist, halves, code, drive)
@@ -587,7 +621,7 @@ def main():
     for code, value in offsets.items():
         print(f"ramp_db_{code} = {value:.6g}")
 
-    # the model at every code but 0
+    # the model at every code run but 0
     model = run_model(folder, {**parameters, **ramp}, drive, "ramp", codes)
     errors = {code: error_db(model[f"code_{code}_pout_dbm"], outputs[code]) for code in codes if code != 0}
     for code, value in errors.items():

@@ -370,13 +370,27 @@ def test_step_lines_hold_the_code_as_a_thermometer():
             bench.step_drive("", code)
 
 
-def test_ramp_codes_come_from_the_module_unless_the_environment_names_them():
+def test_ramp_codes_hold_the_corner_pair_unless_the_environment_names_them():
     bench = bench_module()
-    assert bench.ramp_codes({}) == bench.RAMP_CODES == (0, 4, 5, 8, 11, 14, 15)
-    assert bench.ramp_codes({"RAMP_CODES": "all"}) == tuple(range(16))
-    assert bench.ramp_codes({"RAMP_CODES": "0,7,15"}) == (0, 7, 15)
+    assert bench.ramp_codes({"SIGNOFF_CORNER": "ff_hot"}) == ((0, 1, 2, 5, 6, 7, 8, 11, 15), bench.RAMP_CODES)
+    assert bench.ramp_codes({"SIGNOFF_CORNER": "ss_hot"}) == ((0, 1, 2, 5, 8, 11, 14, 15), bench.RAMP_CODES)
+    for corner, pair in bench.RAMP_PAIRS.items():
+        codes, fitted = bench.ramp_codes({"SIGNOFF_CORNER": corner})
+        assert set(fitted) <= set(codes) and pair[1] == pair[0] + 1 and set(pair) <= set(codes)
+    assert bench.ramp_codes({"RAMP_CODES": "all", "SIGNOFF_CORNER": "tt"}) == (tuple(range(16)), tuple(range(16)))
+    assert bench.ramp_codes({"RAMP_CODES": "0,7,15"}) == ((0, 7, 15), (0, 7, 15))
     with pytest.raises(MeasurementError):
         bench.ramp_codes({"RAMP_CODES": "0,7"})
+    for environ in ({}, {"SIGNOFF_CORNER": "tt_rchigh"}):
+        with pytest.raises(MeasurementError, match="make ramp-sweep"):
+            bench.ramp_codes(environ)
+
+
+def test_slow_codes_run_longer_in_both_runs():
+    bench = bench_module()
+    assert bench.whole_cycles(0) == 120 and bench.halves_cycles(0) == 120
+    assert bench.whole_cycles(1) == bench.halves_cycles(1) == 60
+    assert bench.whole_cycles(8) == bench.RAMP_CYCLES and bench.halves_cycles(8) == bench.RAMP_HALVES_CYCLES
 
 
 def test_split_places_the_ramp_in_both_halves():
@@ -428,3 +442,30 @@ def test_model_refuses_a_ramp_without_code_0(tmp_path):
     bench = bench_module()
     with pytest.raises(MeasurementError, match="failed"):
         bench.compile_and_run(tmp_path, "ramp", [], {"RAMP_FITTED": float(1 << 15)})
+
+
+def test_sweep_table_draws_the_model_line_as_the_model_does(tmp_path):
+    import importlib.util
+    from pathlib import Path
+
+    bench = bench_module()
+    path = Path(__file__).resolve().parent.parent / "benches/ramp_table.py"
+    spec = importlib.util.spec_from_file_location("ramp_table", path)
+    table = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(table)
+
+    # a sweep whose transistors follow a curve that no straight line between codes meets
+    offsets = {code: -30.0 + 2.0 * code - 0.05 * code ** 2 for code in range(15)}
+    fitted = (0, 1, 2, 5, 8, 11, 15)
+    parameters = bench.ramp_parameters({code: offsets[code] for code in fitted if code != 15})
+    bench.compile_and_run(tmp_path, "ramp", ["-Pmodel_tb.DRIVE_DBM=-8"], parameters)
+    model = read_printed((tmp_path / "ramp.log").read_text(), [f"code_{code}_pout_dbm" for code in range(16)])
+    full = model["code_15_pout_dbm"]
+    printed = {"pout_model_dbm": full, "ramp_code_15_dbm": full + 0.1}
+    printed.update({f"ramp_code_{code}_dbm": full + value + 0.1 for code, value in offsets.items()})
+    printed.update({f"ramp_db_{code}": value for code, value in offsets.items()})
+
+    errors = table.model_errors(printed, fitted)
+    for code in range(16):
+        assert errors[code] == pytest.approx(model[f"code_{code}_pout_dbm"] - printed[f"ramp_code_{code}_dbm"], abs=1e-5)
+    assert errors[8] == pytest.approx(-0.1, abs=1e-9) and errors[3] == pytest.approx(-0.2, abs=1e-9)
