@@ -48,8 +48,8 @@ SINGLE_CYCLES = 60
 SETTLING_LIMIT_DB = 0.05
 
 # ramp codes run on the whole amplifier at the P1dB drive and fitted by the halves at every corner: both ends, the
-# ceilings of pwr 0 to 2, and codes 1 and 2, without which the model's line from code 0 misses the 20 dB jump to
-# code 1 by up to 17 dB (ss_hot)
+# ceilings of pwr 0 to 2, and codes 1 and 2, because the output jumps by 19 to 24 dB from code 0 to code 1 (5 dB at
+# ff_hot) and a line from code 0 would miss codes 1 to 4 by up to 17 dB (ss_hot)
 RAMP_CODES = (0, 1, 2, 5, 8, 11, 15)
 
 # each corner also runs the whole amplifier at the neighbouring pair with its largest step within 20 dB of full output
