@@ -80,8 +80,8 @@ def plot_ramp(rows, corner, drive, picture, commit):
         axes.grid(True, linewidth=0.4)
         axes.tick_params(labelsize=7)
         axes.legend(fontsize=7, loc="upper right")
-    figure.suptitle(f"The TROPA real-number model's ramp envelope up and down at {corner}, high range, from its parameters fitted by the "
-                    f"model bench (make model-record, {commit})", fontsize=8)
+    figure.suptitle(f"The TROPA real-number model's ramp envelope up and down at {corner}, high range\n"
+                    f"parameters fitted by the model bench (make model-record, {commit})", fontsize=8)
     figure.tight_layout()
     figure.savefig(picture)
 
