@@ -401,10 +401,10 @@ vdd_pa current error, low (%)          1.85     2.21     2.20     1.94     1.24 
 The model's long record (output power, gain, AM-PM and vdd_pa current from
 -30 to +5 dBm of drive in both ranges, at tt and ss_hot, with the parameters
 that the model bench fitted there), made by ``make model-record`` (run
-build/model/record) on the circuits before the harmonic filter and the
-driver change, and not redrawn since. These curves come from the model, not
-from transistors, and above the fitted steps they extrapolate the law into
-saturation.
+build/model/record) on 77e5e37. These curves come from the model, not from
+transistors, and above the fitted steps they extrapolate the law into
+saturation. The model's ramp envelope and the ramp sweep are in Design
+notes, section Ramp sweep.
 
 Control block
 -------------

@@ -1913,3 +1913,114 @@ than 2 mV over its last 10 cycles.
 
 The section above repeats the sweep with the protection in place, and the
 vswr bench's phases now come from it.
+
+Ramp sweep
+----------
+
+The model bench was run with all sixteen ramp codes at the five corners by
+``make ramp-sweep RAMP_JOBS=3`` (run build/ramp-sweep, on the schematic,
+with the bench of 2eeccfd run from the working tree before that commit).
+At each code the whole amplifier runs in the high range at the corner's
+P1dB drive, starting from that code's own operating point, and its output
+is read over the last 20 of 60 cycles (of 120 at code 0).
+
+Output power at each code, dBm:
+
+=========  =======  =======  =======  =======  =======
+Code       tt       ss_cold  ss_hot   ff_hot   ff_cold
+=========  =======  =======  =======  =======  =======
+drive      -8.53    -9.80    -8.61    -6.84    -9.75
+0          -27.88   -30.42   -32.70   -22.72   -24.57
+1          -8.44    -6.47    -10.29   -17.98   -4.65
+2          -7.53    -5.63    -9.46    -16.32   -3.76
+3          -5.61    -3.84    -7.66    -13.28   -1.92
+4          -3.92    -2.26    -6.06    -10.69   -0.33
+5          -2.23    -0.67    -4.43    -8.21    1.23
+6          -0.58    0.86     -2.82    -5.84    2.72
+7          0.99     2.32     -1.26    -3.59    4.13
+8          2.46     3.68     0.22     -1.46    5.42
+9          4.03     5.12     1.80     0.78     6.78
+10         5.56     6.53     3.37     2.97     8.10
+11         7.11     7.94     4.97     5.16     9.43
+12         8.67     9.33     6.59     7.32     10.74
+13         10.18    10.60    8.38     9.40     11.84
+14         11.77    11.94    10.16    11.42    13.07
+15         13.41    13.37    12.00    13.39    14.37
+=========  =======  =======  =======  =======  =======
+
+=========================================  =======  =======  =======  =======  =======  ===========
+Figure                                     tt       ss_cold  ss_hot   ff_hot   ff_cold  Limit
+=========================================  =======  =======  =======  =======  =======  ===========
+span, code 0 to 15 (dB)                    41.29    43.79    44.69    36.11    38.94    25 or more
+largest step within 20 dB of code 15 (dB)  1.69     1.80     1.84     2.25     1.84     3
+codes of that step                         4, 5     2, 3     14, 15   6, 7     2, 3
+falls between neighbouring codes           0        0        0        0        0        0
+=========================================  =======  =======  =======  =======  =======  ===========
+
+The output rises with the code at every corner, and the steepest step near
+full output is at ff_hot, where the span is also the shortest. Code 0 lies
+19 to 24 dB below code 1 at four corners. At ff_hot the gap is 4.7 dB,
+but code 1 there is already 31.4 dB below code 15.
+
+Output at the ceiling of each pwr setting, dBm (the same runs):
+
+=========  =======  =======  =======  =======  =======  =======
+pwr        Ceiling  tt       ss_cold  ss_hot   ff_hot   ff_cold
+=========  =======  =======  =======  =======  =======  =======
+3          15       13.41    13.37    12.00    13.39    14.37
+2          11       7.11     7.94     4.97     5.16     9.43
+1          8        2.46     3.68     0.22     -1.46    5.42
+0          5        -2.23    -0.67    -4.43    -8.21    1.23
+=========  =======  =======  =======  =======  =======  =======
+
+The first five-corner run of the model bench on c880ac1 (run
+build/dev/model5) stopped at code 0 at every corner. Its output rose by
+0.26 to 0.68 dB from cycles 21-40 to 41-60, against the bench's settling
+limit of 0.05 dB. In the sweep it rises by 0.04 dB or less from cycles
+61-80 to 81-100 (ss_hot is the slowest), so code 0 now runs 120 cycles,
+both on the whole amplifier and on the halves that fit the model. The
+halves at codes 1 and 2 moved by up to 0.077 dB between cycles 21-30 and
+31-40 (ss_hot), and they now run 60 cycles.
+
+In CI the model is fitted at codes 0, 1, 2, 5, 8, 11 and 15 at every
+corner. The whole amplifier runs at those codes and at the corner's own
+limiting pair from the sweep (4 and 5 at tt, 2 and 3 at ss_cold and
+ff_cold, 14 and 15 at ss_hot, 6 and 7 at ff_hot), where the model is
+compared but not fitted. The earlier list (0, 4, 5, 8, 11, 14 and 15) held
+the limiting pair at tt and ss_hot only. The model runs linearly in dB
+between its fitted codes, so through that list it missed codes 1 to 3 by
+up to 16.9 dB (code 1 at ss_cold). Fitted at CI's codes alone, the model
+lies within 0.30 dB of the transistors at every code and corner of the
+sweep (code 3 at ff_hot, build/ramp-sweep/ramp_model.csv).
+
+The five-corner run of 2eeccfd (run build/dev/model5c, three corners at a
+time on a shared 8-core machine) met every model and ramp row, and its
+span and largest step equal the sweep's at every corner:
+
+=========================================  =======  =======  =======  =======  =======  ===========
+Figure                                     tt       ss_cold  ss_hot   ff_hot   ff_cold  Limit
+=========================================  =======  =======  =======  =======  =======  ===========
+model_ramp (dB)                            0.089    0.143    0.058    0.126    0.185    0.5
+code of the largest ramp error             4        3        14       7        3
+wall time of the corner (s)                696      714      710      651      612
+of which the ramp codes (s)                371      363      377      328      293
+=========================================  =======  =======  =======  =======  =======  ===========
+
+Each code costs one whole-amplifier run (15 to 37 s at 60 cycles, 34 to
+46 s at code 0) and, where the model is fitted, one run of the halves (15
+to 24 s at 40 cycles, 19 to 30 s at 60 and 36 to 56 s at code 0).
+The rest of the bench, which did not change, took 319 to 351 s a corner
+in that run, against 248 to 268 s in the run of c880ac1, so the machine's
+load moved every figure by about 30 %. The whole amplifier's runs keep 60
+cycles, because from code 1 up their last 20 cycles lie within 0.042 dB of
+the 20 before (codes 10 to 12 at ff_hot), which leaves little of the
+settling limit for shorter runs.
+
+.. image:: plot_ramp.png
+
+The model's ramp envelope at tt at the P1dB drive, up from code 0 to 15
+and back down until bias_en falls, made by ``make model-record`` (run
+build/model/record) on 77e5e37. The curve comes from the model, fitted at
+CI's codes, and not from transistors. The model holds the output at the
+isolation for the bias's settling time (1 us) after bias_en rises, which
+hides codes 0 to 7 of the ramp up.

@@ -204,7 +204,8 @@ off. SIGNOFF OPEN means that everything that failed is on the pending list.
 | `make loadpull` | load-pull of the extracted core at tt and at ss with 3.0 V, outside CI |
 | `make flow` | the control block through the stock OpenROAD flow, with its bench on the routed netlist |
 | `make plots` | the datasheet's drive, S-parameter and Cg sweep plots from fresh runs (the Cg table from `make cgsweep`) |
-| `make model-record` | the model's long record at tt and ss_hot with parameters from the model bench, and its datasheet plot |
+| `make model-record` | the model's long record at tt and ss_hot with parameters from the model bench, its datasheet plot and its ramp envelope at tt (doc/plot_ramp.png) |
+| `make ramp-sweep` | the model bench with all sixteen ramp codes at the five corners, one table of the output at each code and corner (build/ramp-sweep/ramp_sweep.csv) and one of the model's error at each code when it is fitted at CI's codes alone (ramp_model.csv), outside CI; RAMP_JOBS sets how many corners run side by side |
 | `make vswr-sweep` | the vswr bench at all eight phases of the 3:1 load, both ranges, at the five corners, and one table of its peaks and powers (build/vswr-sweep/vswr_sweep.csv), outside CI |
 | `make vswr-change` | a range change from low to high into the 3:1 load at 0 and 45 degrees, at the five corners, with how long and how far the cycles after it pass the stress limits, outside CI |
 
