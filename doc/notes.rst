@@ -1942,8 +1942,8 @@ the way, each with its cause and fix:
   where the driver's inverting gain began to cancel that path. A floor
   segment of 22 fingers (26.4 um, 6 % of the load) is on at code 0 alone.
   Its gm comes near 1/Rf, so the two paths nearly cancel, and code 0 now
-  lies 35.7 dB (ff_hot) to 44.6 dB below code 15 in a 60-cycle sweep of
-  all codes at the five corners.
+  lies 36.1 dB (ff_hot) to 44.7 dB (ss_hot) below code 15 in the ramp
+  sweep below.
 - With no replica feed at code 0, replica_d started from zero and the
   first step took 174 ns. A 2.5 uA floor (an nfet of 2/2.5 um under a
   switch on step1_n) now feeds the replica at code 0 alone, which keeps
