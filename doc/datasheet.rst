@@ -95,12 +95,12 @@ reached, and a range change takes effect on the next edge without
 restarting the ramp. rst_n clears the code, bias_en and high_en at once.
 
 ====  ==================  =====================================
-pwr   Ceiling code        Output at the P1dB drive
+pwr   Ceiling code        Output at the P1dB drive, tt
 ====  ==================  =====================================
 3     15                  full output
-2     11                  see Power steps
-1     8                   see Power steps
-0     5                   see Power steps
+2     11                  6.3 dB below code 15
+1     8                   11.0 dB below code 15
+0     5                   15.6 dB below code 15
 ====  ==================  =====================================
 
 The code is the number of the level lines step1 to step15 that are high.
@@ -224,6 +224,32 @@ from vdd_pa (mW)                  21.36    18.04    17.33    25.61    25.23
 quiescent power (mW)              30.00    25.61    24.69    35.53    34.97    70 or less at tt
 off, in reset (mW)                0.092    0.083    0.083    0.105    0.102
 ================================  =======  =======  =======  =======  =======  ===============
+
+Power steps
+-----------
+
+The pwr pins set the code at which the ramp stops, and so give four output
+powers at a given drive. The table gives the output at each ceiling at the
+corner's high-range P1dB drive, into 50 ohm, from ``make ramp-sweep`` (run
+build/ramp-sweep on 2eeccfd, schematic blocks with the extracted core, 60
+cycles a code with the last 20 measured, 120 at code 0).
+
+========================  =======  =======  =======  =======  =======
+Output (dBm)              tt       ss_hot   ss_cold  ff_hot   ff_cold
+========================  =======  =======  =======  =======  =======
+drive (dBm)               -8.53    -8.61    -9.80    -6.84    -9.75
+pwr 3, code 15            13.41    12.00    13.37    13.39    14.37
+pwr 2, code 11            7.11     4.97     7.94     5.16     9.43
+pwr 1, code 8             2.46     0.22     3.68     -1.46    5.42
+pwr 0, code 5             -2.23    -4.43    -0.67    -8.21    1.23
+code 0                    -27.88   -32.70   -30.42   -22.72   -24.57
+========================  =======  =======  =======  =======  =======
+
+Over all sixteen codes the output rises with every code at every corner,
+spans 36.1 dB (ff_hot) to 44.7 dB (ss_hot) from code 0 to code 15, and no
+two neighbouring codes within 20 dB of full output differ by more than
+2.25 dB (codes 6 and 7, ff_hot). CI runs the ramp rows on codes 0, 1, 2, 5,
+8, 11 and 15 and each corner's largest neighbouring step from that sweep.
 
 Stress margins
 --------------
