@@ -5,7 +5,7 @@ CONFIG := signoff/tropa.toml
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record ramp-sweep vswr-sweep vswr-change signoff-core signoff-crossings signoff-tropa
+.PHONY: all netlists ctrl kit layout picture sim check test signoff clean loadpull cgsweep crossings mismatch plots flow model-record ramp-sweep stress-codes vswr-sweep vswr-change signoff-core signoff-crossings signoff-tropa
 
 all: netlists ctrl kit layout
 
@@ -125,6 +125,18 @@ ramp-sweep: all
 	RAMP_CODES=all signoff sim $(CONFIG) model --corner $(RAMP_CORNERS) --samples 0 -j $(RAMP_JOBS) --out build/ramp-sweep || true
 	python3 benches/ramp_table.py build/ramp-sweep --corners $(RAMP_CORNERS) --codes all --out build/ramp-sweep/ramp_sweep.csv \
 	  --model-out build/ramp-sweep/ramp_model.csv
+
+# outside CI: the stress command's 50 ohm runs at every ramp code at the five corners, 3.6 V, and one table of both
+# peaks against code and corner (build/stress-codes/stress_codes.csv). STRESS_MISMATCH=off leaves out the 3:1 runs,
+# which would take a corner past signoff's 30-minute time-out; without them a corner takes about 18 minutes on one
+# core. The vswr rows then have no figure and fail, so the table refuses a corner whose log lacks a code rather
+# than follow signoff's verdict. STRESS_JOBS=5 runs the corners side by side
+STRESS_CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+STRESS_JOBS ?= 1
+stress-codes: all
+	rm -rf build/stress-codes
+	STRESS_CODES=all STRESS_MISMATCH=off signoff sim $(CONFIG) stress --corner $(STRESS_CORNERS) --at vdd_pa=3.6 --samples 0 -j $(STRESS_JOBS) --out build/stress-codes || true
+	python3 benches/stress_table.py build/stress-codes --corners $(STRESS_CORNERS) --out build/stress-codes/stress_codes.csv
 
 # outside CI: all eight phases of the 3:1 load in both ranges at the five corners, and one table of their peaks and
 # powers (build/vswr-sweep/vswr_sweep.csv). The bench takes its phases from VSWR_PHASES; each group of two phases

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.errors import MeasurementError  # noqa: E402
 from measure.runlog import check_log  # noqa: E402
-from measure.netlist import THICK, THIN, flatten, parameter_sources, read_subcircuits  # noqa: E402
+from measure.netlist import THICK, THIN, flatten, logical_lines, parameter_sources, read_subcircuits  # noqa: E402
 from measure.staircase import COLUMNS, bracket, compression_point, measure_steps  # noqa: E402
 from measure.stress import check_levels_settled, check_settled, check_supplies, device_peaks, fundamental, last_cycles, swing_ratio, worst  # noqa: E402
 from measure.waveform import F0, read_table  # noqa: E402
@@ -20,7 +20,7 @@ LEVELS = ["spice/tropa_core.spice", "spice/tropa_rf.spice"]
 FIXTURE = ROOT / "benches/rf_fixture.spice"
 OVERDRIVE_DB = 3.0
 
-# the ramp code whose high-range peaks CI adds to code 15's, the worst of make stress-codes
+# the ramp code whose high-range peaks CI adds to code 15's: the highest code at the cells' low bias
 STRESS_CODES = (12,)
 
 # the bias settles with about a 16 ns time constant under RF, and the protection's integrator node, which
@@ -133,11 +133,18 @@ def staircase_drive(folder, header, netlist, supplies):
     return p1db_drive
 
 
+def fixture_nodes(text):
+    """The nodes that the fixture gives tropa_rf, from its one xdut line and that line's continuations."""
+    found = [line.split()[1:] for line in logical_lines(text) if line.split()[0].lower() == "xdut"]
+    if len(found) != 1 or not found[0] or found[0][-1].lower() != "tropa_rf":
+        raise MeasurementError(f"{FIXTURE}: no single xdut line that places tropa_rf")
+    return found[0][:-1]
+
+
 def amplifier_devices(netlist):
     """Every MOS of tropa_rf as the fixture places it, from the cells of this run and the levels above them."""
     texts = [Path(netlist).read_text()] + [(ROOT / level).read_text() for level in LEVELS]
-    dut = re.search(r"(?m)^xdut (.*) tropa_rf$", FIXTURE.read_text())[1].split()
-    devices = flatten(read_subcircuits(texts), "xdut", dut, "tropa_rf", THIN + THICK)
+    devices = flatten(read_subcircuits(texts), "xdut", fixture_nodes(FIXTURE.read_text()), "tropa_rf", THIN + THICK)
     for oxide, kinds in (("thin", THIN), ("thick", THICK)):
         counts = [f"{sum(device.model == kind for device in devices)} {kind.removeprefix('sky130_fd_pr__')}" for kind in kinds]
         print(f"{oxide}-oxide devices read: {', '.join(count for count in counts if not count.startswith('0 '))}")
@@ -192,10 +199,20 @@ def stress_codes(environment):
     return codes
 
 
+def mismatch_wanted(environment):
+    """Whether the 3:1 runs follow the 50 ohm runs: STRESS_MISMATCH=off leaves them out (outside CI), so that the
+    vswr rows have no figure and fail."""
+    text = environment.get("STRESS_MISMATCH", "on").strip()
+    if text not in ("on", "off"):
+        raise MeasurementError(f"STRESS_MISMATCH must be on or off, not {text!r}")
+    return text == "on"
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     supplies = expected_supplies()
+    codes, mismatch = stress_codes(os.environ), mismatch_wanted(os.environ)
 
     drive = staircase_drive(folder, header, netlist, supplies) + OVERDRIVE_DB
     print(f"drive_dbm = {drive:.4f}")
@@ -224,12 +241,14 @@ def main():
             ratio = swing_ratio(data, f"v({gate})", "v(xdut.drain)")
             print(f"{label}_coupling_{group} = {ratio:.4f}")
         found = device_peaks(data, devices, *last_cycles(data, 20))
+        print(f"{label}_lv_peak_v = {worst(found, thin=True).volts:.4f}")
+        print(f"{label}_hv_peak_v = {worst(found, thin=False).volts:.4f}")
         for peak in found:
             peak.device = f"{peak.device} ({label} range)"
         peaks += found
 
     # lower ramp codes in the high range: the cells' bias falls to a quarter below code 13 while the driver still swings
-    for code in stress_codes(os.environ):
+    for code in codes:
         data, node, change = driven_run(folder, "stress", f"stress_code{code}", f"high range at code {code}", drive, 1, LOAD,
                                         nodes, CYCLES, supplies, header, netlist, code=code)
         found = device_peaks(data, devices, *last_cycles(data, 20))
@@ -250,6 +269,10 @@ def main():
     print(f"ovp_current_ua = {max(protection):.4f}")
     print(f"lv_peak_v = {thin.volts:.4f}")
     print(f"hv_peak_v = {thick.volts:.4f}")
+
+    if not mismatch:
+        print("3:1 runs left out, from STRESS_MISMATCH")
+        return
 
     # then the same drive into the 3:1 load, at the corner's worst phases in both ranges, as the vswr bench runs
     # them: sharing this staircase saves one a corner, and the stress rows come early in signoff's queue, so these

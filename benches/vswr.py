@@ -34,6 +34,7 @@ PHASES_VARIABLE = "VSWR_PHASES"
 RANGES_VARIABLE = "VSWR_RANGES"
 CYCLES_VARIABLE = "VSWR_CYCLES"
 CHANGE_VARIABLE = "VSWR_CHANGE_AT"
+CODE_VARIABLE = "VSWR_CODE"
 
 # the mismatch is judged at the top of the vdd_pa range, where the drain swings most
 VDD_PA_V = 3.6
@@ -95,6 +96,14 @@ def chosen_change(environment, cycles):
     return change
 
 
+def chosen_code(environment):
+    """The ramp code of the runs, from the environment (outside CI), else 15."""
+    text = environment.get(CODE_VARIABLE, "15").strip()
+    if not text.isdigit() or int(text) > 15:
+        raise ValueError(f"{CODE_VARIABLE} takes a ramp code from 0 to 15, not {text!r}")
+    return int(text)
+
+
 def change_fixture(folder, change):
     """A copy of the fixture whose range moves from low to high at the change, on a falling edge of 100 ps."""
     text = FIXTURE.read_text()
@@ -118,7 +127,8 @@ def describe(phases, source, ranges, cycles):
           f"degrees, from {source}")
 
 
-def mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, header, netlist, fixture=FIXTURE, start=0.0):
+def mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, header, netlist, fixture=FIXTURE, start=0.0,
+                  code=15):
     """Each range at each of its phases into 3:1 at the drive, with its peaks, power, protection current and first
     cycles printed; the runs measured, and a line for each run refused. A refused run does not stop the others,
     so that a sweep shows every phase."""
@@ -128,15 +138,17 @@ def mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, head
     runs, refused = [], []
     for label, high in ranges:
         for phase in phases[label]:
-            name = f"{label}_p{phase}"
+            name = f"{label}_p{phase}" + ("" if code == 15 else f"_code{code}")
             load, node = load_lines(phase)
             nodes = probed_nodes(devices, (node,))
             what = (f"low to high range into 3:1 at {phase} degrees" if label == "change"
                     else f"{label} range into 3:1 at {phase} degrees")
+            at = "" if code == 15 else f" at code {code}"
+            what += at
             begun, spent = time.monotonic(), os.times()
             try:
                 data, moved, level = driven_run(folder, "vswr", f"vswr_{name}", what, drive, high, load, nodes, cycles,
-                                                supplies, header, netlist, fixture)
+                                                supplies, header, netlist, fixture, code)
             except MeasurementError as problem:
                 print(f"{what} refused: {problem}")
                 refused.append(what)
@@ -148,7 +160,7 @@ def mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, head
             run = Run(label, phase, device_peaks(data, devices, *last_cycles(data, PEAK_CYCLES)))
             runs.append(run)
             thin, thick = worst(run.peaks, thin=True), worst(run.peaks, thin=False)
-            print(f"{label} range at {phase} degrees: largest level change over the last 10 cycles {level * 1e3:+.2f} mV at {moved}; "
+            print(f"{label} range at {phase} degrees{at}: largest level change over the last 10 cycles {level * 1e3:+.2f} mV at {moved}; "
                   f"worst thin-oxide device {thin.device}, {thin.what} {thin.volts:.3f} V; "
                   f"worst thick-oxide device {thick.device}, {thick.what} {thick.volts:.3f} V")
             print(f"{name}_level_change_mv = {abs(level) * 1e3:.4f}")
@@ -161,7 +173,7 @@ def mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, head
             event = "range change" if label == "change" else "burst start"
             for oxide, limit in LIMITS_V.items():
                 over, highest = excursion(*cycle_worst(data, devices, oxide == "thin", start), limit)
-                print(f"{label} range at {phase} degrees, from the {event}: {oxide}-oxide peak above {limit} V for "
+                print(f"{label} range at {phase} degrees{at}, from the {event}: {oxide}-oxide peak above {limit} V for "
                       f"{over * 1e9:.1f} ns, highest {highest:.3f} V")
                 print(f"first_{name}_{oxide}_over_ns = {over * 1e9:.2f}")
                 print(f"first_{name}_{oxide}_max_v = {highest:.4f}")
@@ -185,10 +197,13 @@ def main(argv):
     phases, source = chosen_phases(argv, os.environ)
     ranges, cycles = chosen_runs(os.environ)
     change = chosen_change(os.environ, cycles)
+    code = chosen_code(os.environ)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     supplies = expected_supplies()
     describe(phases, source, ranges, cycles)
+    if code != 15:
+        print(f"runs at ramp code {code}, from the environment")
     fixture, start = FIXTURE, 0.0
     if change is not None:
         # one run a phase, from the low range to the high range; the settled peaks are the high range's
@@ -200,7 +215,8 @@ def main(argv):
     drive = staircase_drive(folder, header, netlist, supplies) + OVERDRIVE_DB
     print(f"drive_dbm = {drive:.4f}")
     devices = amplifier_devices(netlist)
-    runs, refused = mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, header, netlist, fixture, start)
+    runs, refused = mismatch_runs(folder, drive, devices, phases, ranges, cycles, supplies, header, netlist, fixture, start,
+                                  code)
     print_worst(runs, refused)
 
 

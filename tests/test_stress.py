@@ -257,3 +257,151 @@ def test_levels_settled_refuses_missing_and_short_input():
     short = np.linspace(0, 15 / F0, 200)
     with pytest.raises(MeasurementError, match="outside the table"):
         check_levels_settled(table({"time": short, "v(a)": np.ones_like(short)}), ["v(a)"], 2e-3)
+
+
+def test_fixture_nodes_join_the_continuation_lines():
+    stress = bench_module()
+    text = "* title\nxdut a b\n+ c d\n* note\n+ e tropa_rf\nvvdd vdd 0 1.8\n"
+    assert stress.fixture_nodes(text) == ["a", "b", "c", "d", "e"]
+    for broken in ("vvdd vdd 0 1.8\n", "xdut a b tropa_rf\nxdut c d tropa_rf\n", "xdut a b tropa_drv\n"):
+        with pytest.raises(MeasurementError, match="no single xdut line"):
+            stress.fixture_nodes(broken)
+
+
+def test_fixture_gives_every_port_of_tropa_rf():
+    from pathlib import Path
+
+    stress = bench_module()
+    ports = read_subcircuits([(Path(stress.ROOT) / "spice/tropa_rf.spice").read_text()])["tropa_rf"].ports
+    nodes = stress.fixture_nodes(stress.FIXTURE.read_text())
+    assert len(nodes) == len(ports) == 40
+    assert nodes[:5] == ["rf_in", "rf_out", "vdd_pa", "vdd", "0"]
+
+
+def test_every_mos_of_tropa_rf_is_read(tmp_path):
+    from collections import Counter
+    from pathlib import Path
+
+    from measure.netlist import THICK, THIN, logical_lines
+
+    stress = bench_module()
+    folder = Path(stress.ROOT) / "build/xschem"
+    blocks = ["tropa_drv", "tropa_ism", "tropa_cell", "tropa_osm", "tropa_hf", "tropa_bias", "tropa_ovp", "tropa_ramp"]
+    missing = [block for block in blocks if not (folder / f"{block}.spice").is_file()]
+    assert not missing, f"make netlists first, {folder} lacks {', '.join(missing)}"
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((folder / f"{block}.spice").read_text() for block in blocks))
+
+    # counted line by line: each block is placed once in tropa_rf, and tropa_core places its cells
+    texts = {block: (folder / f"{block}.spice").read_text() for block in blocks}
+    texts["tropa_core"] = (Path(stress.ROOT) / "spice/tropa_core.spice").read_text()
+    cells = sum(1 for line in logical_lines(texts["tropa_core"]) if line.lower().startswith("x") and line.split()[-1] == "tropa_cell")
+    expected = Counter()
+    for block, text in texts.items():
+        copies = cells if block == "tropa_cell" else 1
+        for line in logical_lines(text):
+            model = next((word for word in line.split() if word.lower() in THIN + THICK), None)
+            if line.lower().startswith("x") and model:
+                expected[model.lower()] += copies
+
+    devices = stress.amplifier_devices(str(netlist))
+    found = Counter(device.model for device in devices)
+    assert found == expected
+    assert len({device.path for device in devices}) == len(devices)
+    for kind in ("sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_g5v0d10v5"):
+        assert found[kind] > 0
+    assert cells == 16
+
+
+PFETS = """
+.subckt load out seg vdd vss
+XML1 out seg vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.6 W=84 nf=70
+XM4 half out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+XM5 hv seg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=16 nf=2
+XM6 half seg vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1
+.ends
+"""
+
+
+def test_pfets_are_judged_against_their_own_oxide():
+    devices = flatten(read_subcircuits([PFETS]), "xdut", ["out", "seg", "vdd", "0"], "load")
+    time = np.linspace(0, 20 / F0, 2001)
+    phase = 2 * np.pi * F0 * time
+    columns = table({
+        "time": time,
+        "v(out)": 1.0 + 0.95 * np.sin(phase),
+        "v(seg)": np.full_like(time, 1.98),
+        "v(vdd)": np.full_like(time, 1.98),
+        "v(xdut.hv)": np.full_like(time, -3.2),
+        "v(xdut.half)": np.full_like(time, 1.0),
+    })
+    peaks = device_peaks(columns, devices, 0, 20 / F0)
+    # the load's gate and source held at vdd over the drain's trough, 1.98 - 0.05 V
+    thin = worst(peaks, thin=True)
+    assert thin.device == "xdut.xml1"
+    assert thin.volts == pytest.approx(1.93, abs=2e-3)
+    thick = worst(peaks, thin=False)
+    assert thick.device == "xdut.xm5" and thick.volts == pytest.approx(5.18, abs=1e-6)
+
+
+def test_mismatch_runs_are_left_out_only_where_asked():
+    stress = bench_module()
+    assert stress.mismatch_wanted({}) is True
+    assert stress.mismatch_wanted({"STRESS_MISMATCH": "on"}) is True
+    assert stress.mismatch_wanted({"STRESS_MISMATCH": "off"}) is False
+    with pytest.raises(MeasurementError, match="on or off"):
+        stress.mismatch_wanted({"STRESS_MISMATCH": "0"})
+
+
+def test_stress_codes_from_the_environment():
+    stress = bench_module()
+    assert stress.stress_codes({}) == stress.STRESS_CODES
+    assert stress.stress_codes({"STRESS_CODES": "all"}) == tuple(range(15))
+    assert stress.stress_codes({"STRESS_CODES": "3, 12"}) == (3, 12)
+    for text in ("15", "a,b", "-1"):
+        with pytest.raises(MeasurementError, match="STRESS_CODES"):
+            stress.stress_codes({"STRESS_CODES": text})
+
+
+def stress_log(folder, corner, skip=()):
+    run = folder / "spec" / "stress" / f"{corner}_vdd_pa_3.6"
+    run.mkdir(parents=True)
+    lines = ["drive_dbm = -3.8432", "high_lv_peak_v = 1.7580", "high_hv_peak_v = 4.6190"]
+    for code in range(15):
+        if code not in skip:
+            lines += [f"code{code}_lv_peak_v = {1.6 + code / 100:.4f}", f"code{code}_hv_peak_v = {3.0 + code / 10:.4f}"]
+    (run / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def run_table(tmp_path, sweeps, corners):
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    script = Path(bench_module().ROOT) / "benches/stress_table.py"
+    out = tmp_path / "table.csv"
+    done = subprocess.run([sys.executable, str(script), *map(str, sweeps), "--corners", corners, "--out", str(out)],
+                          capture_output=True, text=True)
+    return done, out
+
+
+def test_stress_table_has_every_code_of_every_corner(tmp_path):
+    stress_log(tmp_path / "first", "ff_hot")
+    stress_log(tmp_path / "second", "ss_hot")
+    done, out = run_table(tmp_path, [tmp_path / "first", tmp_path / "second"], "ff_hot,ss_hot")
+    assert done.returncode == 0, done.stderr
+    lines = out.read_text().splitlines()
+    assert lines[0] == "code,ff_hot_thin_v,ff_hot_thick_v,ss_hot_thin_v,ss_hot_thick_v"
+    assert lines[13] == "12,1.720,4.200,1.720,4.200"
+    assert lines[16] == "15,1.758,4.619,1.758,4.619"
+    assert len(lines) == 17
+
+
+def test_stress_table_refuses_a_corner_without_a_code(tmp_path):
+    stress_log(tmp_path, "ff_hot", skip=(12,))
+    stress_log(tmp_path, "ff_cold")
+    done, out = run_table(tmp_path, [tmp_path], "ff_hot,ff_cold,tt")
+    assert done.returncode == 1
+    assert "ff_hot: no printed value for code12_lv_peak_v" in done.stderr
+    assert "tt: 0 of the sweep folders hold a stress run at tt" in done.stderr
+    assert out.read_text().splitlines()[13] == "12,,,1.720,4.200,,"

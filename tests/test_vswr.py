@@ -271,3 +271,12 @@ def test_mismatch_runs_refuse_a_supply_other_than_the_top_of_the_range(tmp_path)
     vswr = bench_module()
     with pytest.raises(MeasurementError, match="judged at vdd_pa = 3.6 V"):
         vswr.mismatch_runs(tmp_path, -5.0, [], {"high": [45]}, [("high", 1)], 700, {"vdd": 1.8, "vdd_pa": 3.3}, "h", "n")
+
+
+def test_ramp_code_from_the_environment():
+    vswr = bench_module()
+    assert vswr.chosen_code({}) == 15
+    assert vswr.chosen_code({"VSWR_CODE": "12"}) == 12
+    for text in ("16", "-1", "twelve", ""):
+        with pytest.raises(ValueError, match="VSWR_CODE"):
+            vswr.chosen_code({"VSWR_CODE": text})

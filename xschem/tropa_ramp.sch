@@ -302,9 +302,9 @@ C {devices/lab_pin.sym} 980 -630 0 1 {name=lMP0t lab=idrv}
 C {devices/lab_pin.sym} 940 -600 0 0 {name=lMP0g lab=step1}
 C {devices/lab_pin.sym} 980 -570 0 1 {name=lMP0b lab=seg0}
 C {devices/lab_pin.sym} 980 -600 0 1 {name=lMP0k lab=seg0}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -600 0 0 {name=MH0
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -600 0 0 {name=MH0
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -313,7 +313,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -630 0 1 {name=lMH0t lab=vdd}
@@ -340,9 +340,9 @@ C {devices/lab_pin.sym} 940 -480 0 0 {name=lMP1g lab=step1_n}
 C {devices/lab_pin.sym} 980 -450 0 1 {name=lMP1b lab=seg1}
 C {devices/lab_pin.sym} 980 -480 0 1 {name=lMP1k lab=seg1}
 T {pass, low threshold, its well on the segment: idrv falls to 0.61 V at ss cold, and a well on vdd would raise the threshold until the last 20 mV took 100 ns} 1050 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -480 0 0 {name=MH1
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -480 0 0 {name=MH1
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -351,14 +351,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -510 0 1 {name=lMH1t lab=vdd}
 C {devices/lab_pin.sym} 1440 -480 0 0 {name=lMH1g lab=step1}
 C {devices/lab_pin.sym} 1480 -450 0 1 {name=lMH1b lab=seg1}
 C {devices/lab_pin.sym} 1480 -480 0 1 {name=lMH1k lab=vdd}
-T {hold-off to vdd} 1550 -490 0 0 0.2 0.2 {}
+T {hold-off to vdd, thick: with its gate at vss and its drain on vdd it holds the whole supply, 1.98 V at ff, across its oxide. 5 um at L 0.5 passes the 68 uA of the 1 um thin device it replaces at ss cold} 1550 -490 0 0 0.2 0.2 {}
 T {seg2: 3.6 um of the 432 um load} 900 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -360 0 0 {name=MP2
 L=0.35
@@ -378,9 +378,9 @@ C {devices/lab_pin.sym} 980 -390 0 1 {name=lMP2t lab=idrv}
 C {devices/lab_pin.sym} 940 -360 0 0 {name=lMP2g lab=step2_n}
 C {devices/lab_pin.sym} 980 -330 0 1 {name=lMP2b lab=seg2}
 C {devices/lab_pin.sym} 980 -360 0 1 {name=lMP2k lab=seg2}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -360 0 0 {name=MH2
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -360 0 0 {name=MH2
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -389,7 +389,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -390 0 1 {name=lMH2t lab=vdd}
@@ -415,9 +415,9 @@ C {devices/lab_pin.sym} 980 -270 0 1 {name=lMP3t lab=idrv}
 C {devices/lab_pin.sym} 940 -240 0 0 {name=lMP3g lab=step3_n}
 C {devices/lab_pin.sym} 980 -210 0 1 {name=lMP3b lab=seg3}
 C {devices/lab_pin.sym} 980 -240 0 1 {name=lMP3k lab=seg3}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -240 0 0 {name=MH3
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -240 0 0 {name=MH3
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -426,7 +426,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -270 0 1 {name=lMH3t lab=vdd}
@@ -452,9 +452,9 @@ C {devices/lab_pin.sym} 980 -150 0 1 {name=lMP4t lab=idrv}
 C {devices/lab_pin.sym} 940 -120 0 0 {name=lMP4g lab=step4_n}
 C {devices/lab_pin.sym} 980 -90 0 1 {name=lMP4b lab=seg4}
 C {devices/lab_pin.sym} 980 -120 0 1 {name=lMP4k lab=seg4}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 -120 0 0 {name=MH4
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -120 0 0 {name=MH4
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -463,7 +463,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -150 0 1 {name=lMH4t lab=vdd}
@@ -489,9 +489,9 @@ C {devices/lab_pin.sym} 980 -30 0 1 {name=lMP5t lab=idrv}
 C {devices/lab_pin.sym} 940 0 0 0 {name=lMP5g lab=step5_n}
 C {devices/lab_pin.sym} 980 30 0 1 {name=lMP5b lab=seg5}
 C {devices/lab_pin.sym} 980 0 0 1 {name=lMP5k lab=seg5}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=MH5
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 0 0 0 {name=MH5
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -500,7 +500,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -30 0 1 {name=lMH5t lab=vdd}
@@ -526,9 +526,9 @@ C {devices/lab_pin.sym} 980 90 0 1 {name=lMP6t lab=idrv}
 C {devices/lab_pin.sym} 940 120 0 0 {name=lMP6g lab=step6_n}
 C {devices/lab_pin.sym} 980 150 0 1 {name=lMP6b lab=seg6}
 C {devices/lab_pin.sym} 980 120 0 1 {name=lMP6k lab=seg6}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 120 0 0 {name=MH6
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 120 0 0 {name=MH6
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -537,7 +537,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 90 0 1 {name=lMH6t lab=vdd}
@@ -563,9 +563,9 @@ C {devices/lab_pin.sym} 980 210 0 1 {name=lMP7t lab=idrv}
 C {devices/lab_pin.sym} 940 240 0 0 {name=lMP7g lab=step7_n}
 C {devices/lab_pin.sym} 980 270 0 1 {name=lMP7b lab=seg7}
 C {devices/lab_pin.sym} 980 240 0 1 {name=lMP7k lab=seg7}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 240 0 0 {name=MH7
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 240 0 0 {name=MH7
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -574,7 +574,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 210 0 1 {name=lMH7t lab=vdd}
@@ -600,9 +600,9 @@ C {devices/lab_pin.sym} 980 330 0 1 {name=lMP8t lab=idrv}
 C {devices/lab_pin.sym} 940 360 0 0 {name=lMP8g lab=step8_n}
 C {devices/lab_pin.sym} 980 390 0 1 {name=lMP8b lab=seg8}
 C {devices/lab_pin.sym} 980 360 0 1 {name=lMP8k lab=seg8}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 360 0 0 {name=MH8
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 360 0 0 {name=MH8
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -611,7 +611,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 330 0 1 {name=lMH8t lab=vdd}
@@ -637,9 +637,9 @@ C {devices/lab_pin.sym} 980 450 0 1 {name=lMP9t lab=idrv}
 C {devices/lab_pin.sym} 940 480 0 0 {name=lMP9g lab=step9_n}
 C {devices/lab_pin.sym} 980 510 0 1 {name=lMP9b lab=seg9}
 C {devices/lab_pin.sym} 980 480 0 1 {name=lMP9k lab=seg9}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 480 0 0 {name=MH9
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 480 0 0 {name=MH9
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -648,7 +648,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 450 0 1 {name=lMH9t lab=vdd}
@@ -674,9 +674,9 @@ C {devices/lab_pin.sym} 980 570 0 1 {name=lMP10t lab=idrv}
 C {devices/lab_pin.sym} 940 600 0 0 {name=lMP10g lab=step10_n}
 C {devices/lab_pin.sym} 980 630 0 1 {name=lMP10b lab=seg10}
 C {devices/lab_pin.sym} 980 600 0 1 {name=lMP10k lab=seg10}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 600 0 0 {name=MH10
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 600 0 0 {name=MH10
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -685,7 +685,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 570 0 1 {name=lMH10t lab=vdd}
@@ -711,9 +711,9 @@ C {devices/lab_pin.sym} 980 690 0 1 {name=lMP11t lab=idrv}
 C {devices/lab_pin.sym} 940 720 0 0 {name=lMP11g lab=step11_n}
 C {devices/lab_pin.sym} 980 750 0 1 {name=lMP11b lab=seg11}
 C {devices/lab_pin.sym} 980 720 0 1 {name=lMP11k lab=seg11}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 720 0 0 {name=MH11
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 720 0 0 {name=MH11
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -722,7 +722,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 690 0 1 {name=lMH11t lab=vdd}
@@ -748,9 +748,9 @@ C {devices/lab_pin.sym} 980 810 0 1 {name=lMP12t lab=idrv}
 C {devices/lab_pin.sym} 940 840 0 0 {name=lMP12g lab=step12_n}
 C {devices/lab_pin.sym} 980 870 0 1 {name=lMP12b lab=seg12}
 C {devices/lab_pin.sym} 980 840 0 1 {name=lMP12k lab=seg12}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 840 0 0 {name=MH12
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 840 0 0 {name=MH12
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -759,7 +759,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 810 0 1 {name=lMH12t lab=vdd}
@@ -785,9 +785,9 @@ C {devices/lab_pin.sym} 980 930 0 1 {name=lMP13t lab=idrv}
 C {devices/lab_pin.sym} 940 960 0 0 {name=lMP13g lab=step13_n}
 C {devices/lab_pin.sym} 980 990 0 1 {name=lMP13b lab=seg13}
 C {devices/lab_pin.sym} 980 960 0 1 {name=lMP13k lab=seg13}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 960 0 0 {name=MH13
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 960 0 0 {name=MH13
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -796,7 +796,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 930 0 1 {name=lMH13t lab=vdd}
@@ -822,9 +822,9 @@ C {devices/lab_pin.sym} 980 1050 0 1 {name=lMP14t lab=idrv}
 C {devices/lab_pin.sym} 940 1080 0 0 {name=lMP14g lab=step14_n}
 C {devices/lab_pin.sym} 980 1110 0 1 {name=lMP14b lab=seg14}
 C {devices/lab_pin.sym} 980 1080 0 1 {name=lMP14k lab=seg14}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1080 0 0 {name=MH14
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 1080 0 0 {name=MH14
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -833,7 +833,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 1050 0 1 {name=lMH14t lab=vdd}
@@ -859,9 +859,9 @@ C {devices/lab_pin.sym} 980 1170 0 1 {name=lMP15t lab=idrv}
 C {devices/lab_pin.sym} 940 1200 0 0 {name=lMP15g lab=step15_n}
 C {devices/lab_pin.sym} 980 1230 0 1 {name=lMP15b lab=seg15}
 C {devices/lab_pin.sym} 980 1200 0 1 {name=lMP15k lab=seg15}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1200 0 0 {name=MH15
-L=0.15
-W=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 1200 0 0 {name=MH15
+L=0.5
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -870,7 +870,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_g5v0d10v5
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 1170 0 1 {name=lMH15t lab=vdd}
