@@ -454,7 +454,12 @@ Review of the plan beyond the specification
      - tropa_ovp acts on the driver's current only, through idrv, and its
        limit device caps the injection near 40 uA of the 50 uA reference,
        so the driver keeps at least 0.9 mA, above gm = 1/Rf.
-     - vswr_thin_oxide (at most 1.927 V over the eight-phase sweep)
+     - vswr_thin_oxide (at most 1.927 V over the eight-phase sweep);
+       with the ramp, the stress command's high-range run at code 12,
+       the highest code at the replica's floor, at every corner, and
+       make stress-codes for every code (doc/notes.rst), where both
+       peaks rise with the code at every corner, since the steps that
+       take the replica's units off also take the driver's segments off
 
 Review of the harmonic filter landing
 -------------------------------------
@@ -474,18 +479,27 @@ Review of the harmonic filter landing
      - serious
      - The stress and vswr figures now read every MOS of tropa_rf, thin
        pfets (pfet_01v8, pfet_01v8_lvt, pfet_01v8_hvt) and nfet_01v8_lvt
-       included, and refuse a MOS of any other oxide. tropa_ovp's thin
-       pfets are read the same way.
+       included, and refuse a MOS of any other oxide. tropa_ovp's and
+       tropa_ramp's thin pfets are read the same way. The fixture's
+       instance line is read with its continuations, and a test checks
+       that every MOS line of every block is read once (327 thin and 172
+       thick devices on the extracted core). Reading tropa_ramp found its
+       thin hold-offs holding the whole vdd gate to drain (1.98 V at
+       ff_hot), and they are now pfet_g5v0d10v5.
      - stress_thin_oxide, vswr_thin_oxide; the device counts in the
        stress log
    * - R27
      - The thin-oxide peak rose to 1.8405 V at ff_hot with the new driver
        load.
      - moderate
-     - Open, with the ramp sequencer, which changes the driver's load
-       again. The row reads 1.830 V at ff_hot in the clean-clone CI run
-       of 9289298 (0.12 V of margin), after the protection's clamp,
-       which had held 1.871 V, got a diode under it.
+     - Out of reach within the other rows, after three recorded
+       attempts (doc/notes.rst). The worst device is a lower device of
+       cells 0 to 7, gate to drain, whose mid node at the drain peak
+       stands at 1.785 V at ff_hot. A lower mid-node target (M22 of
+       tropa_bias at 20 um) brings the row to 1.785 V but takes
+       vswr_thick_oxide to 5.56 V at ss_cold, since into 3:1 the
+       cascode gains what the mid node loses. The row reads 1.842 V at
+       ff_hot (0.108 V of margin).
      - stress_thin_oxide
    * - R28
      - h3_dbc is -30.78 dBc at ss_cold, 0.8 dB inside its row.
