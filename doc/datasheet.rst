@@ -461,8 +461,23 @@ The model's long record (output power, gain, AM-PM and vdd_pa current from
 that the model bench fitted there), made by ``make model-record`` (run
 build/model/record) on 77e5e37. These curves come from the model, not from
 transistors, and above the fitted steps they extrapolate the law into
-saturation. The model's ramp envelope and the ramp sweep are in Design
-notes, section Ramp sweep.
+saturation.
+
+The model takes the ramp code from its control block's level lines and adds
+an offset in dB to the full code's law, fitted by the model bench at codes
+0, 1, 2, 5, 8, 11 and 15 from the block runs at each corner and taken in a
+straight line in dB between them. Against the whole amplifier at the codes
+that CI runs it stays within 0.19 dB (model_ramp, ff_cold), and within
+0.30 dB at every code of the ramp sweep.
+
+.. image:: plot_ramp.png
+
+The ramp envelope above is the model's, not the transistors': a burst at
+the tt P1dB drive, up from the edge that samples en and down after en
+falls, made by ``make model-record`` on 77e5e37. The model holds the output
+at the isolation for its 1 us settling time after bias_en rises, so the
+first eight codes of the ramp up do not show in it. The ramp down shows
+every code, and the release one step after code 0.
 
 Control block
 -------------

@@ -2065,3 +2065,216 @@ build/model/record) on 77e5e37. The curve comes from the model, fitted at
 CI's codes, and not from transistors. The model holds the output at the
 isolation for the bias's settling time (1 us) after bias_en rises, which
 hides codes 0 to 7 of the ramp up.
+
+Devices read by the stress figures
+----------------------------------
+
+The stress and vswr figures take their devices from the fixture's xdut line,
+flattened through the cells that signoff gives the run and the levels above
+them. Since the ramp steps were added the fixture continues that line over
+two more lines, and the stress command then stopped with a Python error
+before its first 50 ohm run, at every corner; the rows failed for want of a
+figure. The line is now read with its continuations, and a test of the
+fixture and of the project's own netlists checks that every MOS line of
+every block is read once, with tropa_cell counted for each of the sixteen
+cells.
+
+On the extracted core the stress log reads 327 thin-oxide devices (281
+nfet_01v8, 2 nfet_01v8_lvt, 1 pfet_01v8 and 43 pfet_01v8_lvt) and 172
+thick-oxide devices (150 nfet_g5v0d10v5 and 22 pfet_g5v0d10v5), which is
+every MOS of tropa_rf, each judged against its own oxide's limit. The
+thin pfets are the driver's load and mirror, the ramp DAC's passes and the
+protection's mirrors, valve and clamp. Before the change to the ramp DAC's
+hold-offs below, 16 of the thick pfets were pfet_01v8.
+
+Stress at the ramp codes
+------------------------
+
+Below code 13 the ramp DAC switches the cells' replica units off and leaves
+the replica on its 2.5 uA floor, so the cells' bias falls while the driver
+still carries most of its load segments (design review DR16). The stress
+command therefore runs the high range at lower codes as well as at code 15.
+``make stress-codes`` runs every code from 0 to 14 into 50 ohm at the five
+corners, 3.6 V, 3 dB beyond each corner's high-range P1dB drive, and
+benches/stress_table.py gathers the peaks from the command logs.
+
+The first sweep, on the circuits of c880ac1 at ff_hot, ff_cold and ss_hot
+(build/stress-codes-thin-holders, not kept), read the whole of vdd at every
+code: 1.98 V at the fast corners and 1.62 V at ss_hot, on the ramp DAC's
+thin hold-offs (see the next section). With the hold-offs thick and M22 of
+tropa_bias at 20 um (the second attempt of the next section, not kept),
+``make stress-codes`` with STRESS_JOBS=3 gave the following table
+(build/stress-codes-attempt2/stress_codes.csv, about 18 minutes a corner
+on one core). Code 15 is the high-range run, and lv and hv are the thin- and
+thick-oxide peaks in V:
+
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Code    tt lv       tt hv       ss_cold lv  ss_cold hv  ss_hot lv   ss_hot hv   ff_hot lv   ff_hot hv   ff_cold lv  ff_cold hv
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+0       1.403       3.031       1.263       3.142       1.387       3.020       1.696       2.926       1.526       3.052
+1       1.381       3.029       1.255       3.137       1.362       3.018       1.609       2.926       1.522       3.043
+2       1.385       3.028       1.259       3.135       1.367       3.018       1.612       2.927       1.525       3.040
+3       1.393       3.025       1.267       3.130       1.377       3.016       1.617       2.926       1.533       3.030
+4       1.401       3.020       1.275       3.122       1.387       3.014       1.623       2.926       1.540       3.018
+5       1.410       3.013       1.283       3.110       1.397       3.010       1.629       2.925       1.548       3.000
+6       1.421       3.002       1.291       3.093       1.407       3.003       1.636       2.922       1.557       3.053
+7       1.431       2.986       1.300       3.072       1.417       2.994       1.643       2.916       1.566       3.204
+8       1.444       2.966       1.308       3.127       1.428       2.982       1.651       2.907       1.575       3.373
+9       1.458       3.133       1.319       3.315       1.440       2.962       1.661       2.890       1.587       3.584
+10      1.475       3.339       1.334       3.538       1.454       3.036       1.673       2.979       1.599       3.829
+11      1.494       3.594       1.365       3.812       1.470       3.238       1.687       3.235       1.613       4.116
+12      1.516       3.901       1.401       4.133       1.489       3.490       1.702       3.568       1.629       4.420
+13      1.533       4.119       1.424       4.329       1.502       3.707       1.722       3.862       1.644       4.583
+14      1.557       4.410       1.462       4.615       1.531       4.008       1.742       4.205       1.661       4.815
+15      1.611       4.778       1.514       4.964       1.582       4.373       1.758       4.619       1.680       5.156
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+Both peaks are highest at code 15 at every corner. The thin peak rises with
+the code from code 1 up, and code 0 reads a little above codes 1 and 2,
+since its floor segment (26.4 um) is wider than segment 1's first share.
+Up to code 7 the thick peak stays within 0.16 V of its value at code 0. The low cell bias does
+not meet a full driver swing: the same steps that take the replica units
+off also take the driver's load segments off, so the driver's current and
+swing fall with the code. The kept circuit's M22 of 14 um lifts the thin
+peaks by 0.01 to 0.13 V over this table at codes 12 and 15 (runs of the
+next section).
+
+CI runs code 12 besides code 15 (STRESS_CODES in benches/stress.py). It is
+the highest code at the low cell bias, the one at which a change to the
+replica units or the driver's segments would first show the case of DR16,
+and it costs one 200-cycle run a corner (about 55 s). A second code would
+add nothing that the table shows, so CI keeps one. The low range at lower
+codes is not run. Its driver swing falls with the code in the same way.
+
+The 3:1 runs stay at code 15. The protection acts on the driver's
+reference alike at every code, and into 50 ohm both peaks are lower at every
+code below 15, so no 3:1 run at a lower code is in CI or was kept.
+
+Thin-oxide margin at ff_hot
+---------------------------
+
+The first ``make stress-codes`` sweep, on the circuits of c880ac1
+(build/stress-codes-thin-holders), read 1.982 V on the thin oxide at ff_hot
+and 1.985 V at ff_cold, over the row's 1.95 V. The worst device was
+xdut.xramp.xmh0, a pfet_01v8 hold-off of the ramp DAC. Each hold-off pulls
+its load segment's gate to vdd while its step is off, and its own gate then
+sits at vss, so it holds the whole of vdd (1.98 V at the fast corners) gate
+to drain at rest, whatever the RF. Segment 0's hold-off is on at every code
+above 0, and the others below their own codes. Behind it, at 1.841 V, came
+the lower devices of cells 0 to 7 in the high range, gate to drain, the
+device of the 1.830 V recorded before the ramp DAC. At the drain peak their
+mid node stood at 1.785 V while gate_a fell to -0.055 V. The mid node at the
+drain peak was 1.785 V at ff_hot, 1.716 V at ss_hot and 1.684 V at ff_cold,
+above the architecture's budget of 1.4 to 1.6 V. Third came the driver's
+pfet load XML1, source to drain, 1.798 V in the low range, where drv_out
+falls to 0.182 V.
+
+Three attempts were run, each as signoff sim of the stress command at
+ff_hot, ff_cold and ss_hot (3.6 V, STRESS_MISMATCH=off, code 12 with code
+15) and of pcomp at tt, ss_hot and ss_cold, and then into 3:1 at the
+corners that limit the vswr rows:
+
+1. The sixteen hold-offs as pfet_g5v0d10v5, 5 um at L = 0.5 um, which pass
+   the 68 uA of the 1 um thin device at ss_cold.
+2. The first, with M22 of tropa_bias (the high range's mid-node diode) at
+   20 um in 10 fingers instead of 14 um in 7. The diode alone falls by
+   0.11 V at tt, 0.12 V at ff_hot and 0.13 V at ss_hot at its 300 uA.
+3. The first, with M22 at 18 um in 9 fingers (0.08 to 0.09 V lower at the
+   same corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Attempt 1
+     - Attempt 2
+     - Attempt 3
+   * - Thin oxide, ff_hot
+     - 1.842 V (cells' lower devices)
+     - 1.785 V (XML1, low range)
+     - 1.790 V (XML1, low range)
+   * - Cells' lower devices, ff_hot
+     - 1.842 V
+     - 1.686 V
+     - 1.732 V
+   * - Mid node at the drain peak, ff_hot
+     - 1.785 V
+     - 1.637 V
+     - 1.679 V
+   * - Thin oxide, ss_hot
+     - 1.730 V
+     - 1.715 V
+     - 1.717 V
+   * - Thick oxide, ff_cold
+     - 5.127 V
+     - 5.156 V
+     - 5.151 V
+   * - Thin oxide into 3:1, ff_hot, 270 degrees
+     - 1.938 V
+     - 1.794 V
+     - not run
+   * - Thick oxide into 3:1, ff_cold, 45 degrees
+     - 5.431 V
+     - 5.520 V
+     - not run
+   * - Thick oxide into 3:1, ss_cold, 45 degrees
+     - 5.464 V
+     - 5.563 V
+     - 5.537 V
+   * - P1dB, tt
+     - 13.41 dBm
+     - 13.22 dBm
+     - 13.29 dBm
+   * - PAE at P1dB, tt
+     - 31.09 %
+     - 30.41 %
+     - 30.67 %
+   * - P1dB, ss_hot
+     - 12.00 dBm
+     - 11.85 dBm
+     - 11.91 dBm
+   * - PAE at P1dB, ss_hot
+     - 27.27 %
+     - 26.87 %
+     - 27.06 %
+   * - h3, ss_cold
+     - -32.03 dBc
+     - -32.36 dBc
+     - -32.25 dBc
+   * - 50 ohm stress runs
+     - build/dev/r27_attempt1_stress
+     - build/dev/r27_attempt2_stress
+     - build/dev/r27_attempt3_stress
+   * - 3:1 runs
+     - build/dev/r27_kept_stress_a, build/dev/r27_kept_stress_b
+     - build/dev/r27_attempt2_full_stress
+     - build/dev/r27_attempt3_vswr
+   * - pcomp runs
+     - build/dev/r27_attempt1_pcomp
+     - build/dev/r27_attempt2_pcomp
+     - build/dev/r27_attempt3_pcomp
+
+The first attempt is kept, and the 0.15 V margin is not reached: the row
+reads 1.842 V at ff_hot, 0.108 V inside its limit. The second attempt met
+every 50 ohm row at the five corners (build/dev/r27_attempt2_rows: gain,
+match, stability, drop, quiescent power, bias and ramp settling), but it
+failed vswr_thick_oxide at ss_cold and ff_cold. Into 3:1 at 45 degrees the
+protection holds the drain at its threshold, so whatever the mid node loses
+at the drain peak the cascode gains, and the mid-node target moves the 3:1
+peaks of both oxides at once. On the kept circuit the cells' mid node
+reaches 1.938 V at ff_hot into 3:1 at 270 degrees (thin oxide, 12 mV inside
+the limit), and the cascode holds 5.464 V at ss_cold at 45 degrees (36 mV
+inside), so no target leaves 0.15 V on the thin oxide at ff_hot in 50 ohm
+without failing one of the vswr rows. The target diode itself reads 1.185 V
+at ff_hot and 1.092 V at ff_cold at its 300 uA, and that spread between the
+hot and the cold corner is what separates the two limits.
+
+The hold-offs' change moves the ramp step bench by 0.07 ns at ss_cold
+(67.34 ns against 67.27 ns, build/dev/r27_attempt1_ramp and
+build/dev/r27_before_ramp). The segment gates sit at DC under RF, and the
+stress command's other peaks move by 1 mV or less (4.583 against 4.582 V on
+the thick oxide at ff_hot, 5.127 V at ff_cold either way).
+
+On the kept circuit the stress command reads, at 3.6 V:
+
+KEPT_TABLE
