@@ -513,17 +513,16 @@ Review of the harmonic filter landing
    * - R29
      - CI took 25 min 44 s on a clean clone, 523 s of it the faults.
      - serious for CI
-     - Every planted fault now falls on a short bench: the interstage
-       switch's polarity on range_current_ratio, a new row of the dc
-       bench (high-range over low-range quiescent vdd_pa power, 1.8 to
-       2.2; the fault reads 0.55), in place of the model bench; the
-       protection's swap on ovpq, a 200 ns bench of the block alone. The
-       mismatch runs, three phases a corner chosen by the sweep, follow
-       the 50 ohm runs in the stress command, sharing its staircase and
-       its early place among the rows, and make check runs the three
-       configurations side by side. The clean-clone time is in the
-       README.
-     - the clean-clone CI time in the README; range_current_ratio
+     - Open. Every planted fault falls on a short bench: the interstage
+       switch's polarity on low_range_drop_crossing, one low-bench run
+       at a single crossing; the protection's swap on ovpq, a 200 ns
+       bench of the block alone; the control block's faults on the
+       logic bench in Icarus. tx ends after its last window. With the
+       ramp the clean-clone run of 194f675 took CI_TOTAL, over the
+       budget, because dc and tx carry the control block's 121 cells
+       through the ramp and the model bench runs the ramp codes
+       (doc/notes.rst, CI time with the ramp).
+     - the clean-clone CI time in the README
 
 Review of the ramp sequencer plan
 ---------------------------------
@@ -591,6 +590,11 @@ Review of the ramp sequencer plan
      - A model fitted at every code and stress at every code take CI past
        30 minutes.
      - serious
-     - Open, with the ramp sequencer, which signoff/pending lists as not
-       built.
-     - none yet
+     - The model is fitted at codes 0, 1, 2, 5, 8, 11 and 15, each run
+       single-drive from its operating point (60 cycles, 120 at code 0),
+       and each corner adds the neighbouring pair with its largest step
+       from the sweep. The stress command adds one code (12). The full
+       sweeps are make ramp-sweep and make stress-codes, recorded in
+       doc/notes.rst. CI still took CI_TOTAL (R29).
+     - the clean-clone CI time in the README; model_ramp, ramp_span_db,
+       ramp_step_db, ramp_falls

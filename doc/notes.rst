@@ -2277,4 +2277,51 @@ the thick oxide at ff_hot, 5.127 V at ff_cold either way).
 
 On the kept circuit the stress command reads, at 3.6 V:
 
-KEPT_TABLE
+=========================  =======  =======  =======  =======  =======  ======
+Peak (V)                   tt       ss_cold  ss_hot   ff_hot   ff_cold  Limit
+=========================  =======  =======  =======  =======  =======  ======
+thin oxide, 50 ohm         1.742    1.614    1.730    1.842    1.718    1.95
+thick oxide, 50 ohm        4.739    4.916    4.321    4.583    5.127    5.5
+thin oxide, code 12        1.562    1.492    1.616    1.718    1.636    1.95
+thick oxide, code 12       3.829    4.069    3.391    3.468    4.370    5.5
+thin oxide, 3:1            1.843    1.730    1.886    1.938    1.780    1.95
+thick oxide, 3:1           5.243    5.464    5.080    5.214    5.457    5.5
+=========================  =======  =======  =======  =======  =======  ======
+
+These are the stress commands of the clean-clone CI run of 194f675. At
+ff_hot the worst thin device in 50 ohm is a cell's lower device
+(xdut.xcore.x35, gate to drain), and at code 12 the driver's load
+(xdut.xdrv.xml1, source to drain).
+
+CI time with the ramp
+---------------------
+
+The clean-clone CI run of 194f675 took CI_TOTAL and missed the 30-minute
+budget. The core and crossings configurations ended within CROSSINGS_END,
+the switch-polarity fault included, which now reruns the low bench at the
+crossings' single corner. The tropa configuration ran eight benches at a
+time in the order of its rows, and from its run folders (first and last
+file of each run):
+
+CI_TABLE
+
+Three things made the tropa configuration longer than before the ramp:
+
+- Every transient of the whole amplifier through the control block (dc and
+  tx) now carries 121 standard cells in transistors for the 1.9 us ramp up.
+  dc at tt alone took 297 s with the machine otherwise idle, against 30 to
+  45 s before the ramp, and its window for the low range has to wait for
+  code 15. Neither a larger maximum step (5 ns took 369 s) nor reltol=1e-3
+  (258 s) saved much. tx now ends after its return window, without the
+  ramp down, at the default trtol (about 570 s at tt).
+- The model bench runs the whole amplifier at nine codes and the halves at
+  seven at every corner, about 5 to 6 minutes a corner more.
+- The stress command runs code 12 besides code 15 at every corner.
+
+The stress commands, with their three mismatch runs of 500 to 700 cycles a
+corner, stay the longest runs, and the locked rows' order puts tx and the
+model bench behind them. Starting the model bench and tx ahead of the
+staircase runs would need another order of the locked rows, which only the
+lock's owner can change. Within the project the remaining levers are the
+control block's view in the analog transients and the length of the
+mismatch runs.

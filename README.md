@@ -95,22 +95,22 @@ rows come from Icarus and from the OpenROAD flow. The worst corner is named.
 
 | Row | Limit | Worst figure | Where | Bench |
 |---|---|---|---|---|
-| p1db_high | 9 dBm or more | 12.07 dBm | ss_hot | pcomp |
-| p1db_high_mismatch | 9 dBm or more | 13.22 dBm | tt, 8 fixed-seed samples | pcomp |
-| pae_at_p1db | 20 % or more | 27.7 % | ss_hot | pcomp |
-| pae_at_p1db_stretch | 30 % (stretch) | 31.7 % | tt | pcomp |
-| gain_high | 14 dB or more | 20.59 dB | ff_hot | sp |
-| s11_high | -8 dB or less | -14.4 dB | ff_cold | sp |
-| s11_low | -8 dB or less | -15.2 dB | ff_cold | sp |
-| stability_k | above 1 | 3.50 | ff_cold | sp |
-| stability_delta | below 1 | 0.908 | ff_cold | sp |
-| low_range_drop | 4 to 8 dB | 5.13 to 6.82 dB | ff_cold, ss_hot | low |
-| stress_thin_oxide | 1.95 V or less | 1.830 V | ff_hot at 3.6 V | stress |
-| stress_thick_oxide | 5.5 V or less | 5.066 V | ff_cold at 3.6 V | stress |
-| quiescent_power | 70 mW or less | 30.1 mW | tt | dc |
-| bias_loop_stability | 20 % or less | 0.41 % | ff_hot | bias |
-| bias_startup | 1000 ns or less | 105 ns | ss_hot | bias |
-| main_function_typical | 14 dB or more | 22.8 dB | tt | tx |
+| p1db_high | 9 dBm or more | 12.00 dBm | ss_hot | pcomp |
+| p1db_high_mismatch | 9 dBm or more | 13.10 dBm | tt, 8 fixed-seed samples | pcomp |
+| pae_at_p1db | 20 % or more | 27.3 % | ss_hot | pcomp |
+| pae_at_p1db_stretch | 30 % (stretch) | 31.1 % | tt | pcomp |
+| gain_high | 14 dB or more | 20.90 dB | ff_hot | sp |
+| s11_high | -8 dB or less | -13.5 dB | ff_cold | sp |
+| s11_low | -8 dB or less | -14.2 dB | ff_cold | sp |
+| stability_k | above 1 | 3.54 | ff_cold | sp |
+| stability_delta | below 1 | 0.906 | ff_cold | sp |
+| low_range_drop | 4 to 8 dB | 4.99 to 6.63 dB | ff_cold, ss_hot | low |
+| stress_thin_oxide | 1.95 V or less | 1.842 V | ff_hot at 3.6 V | stress |
+| stress_thick_oxide | 5.5 V or less | 5.127 V | ff_cold at 3.6 V | stress |
+| quiescent_power | 70 mW or less | 30.6 mW | tt | dc |
+| bias_loop_stability | 20 % or less | 0.73 % | ff_cold | bias |
+| bias_startup | 1000 ns or less | 75 ns | ss_hot | bias |
+| main_function_typical | 14 dB or more | 22.9 dB | tt | tx |
 | main_function | 14 dB or more | 21.0 dB | ff_hot | tx |
 | model_agreement | 0.5 dB or less | 0.090 dB | ss_cold | model |
 | logic_bench | no failure | 0 of 413 checks | | logic |
@@ -125,30 +125,30 @@ The project's own rows, also met in that run:
 |---|---|---|---|
 | tropa | driver_gm | 40 mS or more | 44.6 mS (ss_hot) |
 | tropa | driver_current | within 10 % of its target | -5.7 to +4.6 % (ss_cold, ff_hot) |
-| tropa | h2_dbc | -30 dBc or less | -34.4 dBc (ss_hot) |
-| tropa | h3_dbc | -30 dBc or less | -30.9 dBc (ss_cold) |
+| tropa | h2_dbc | -30 dBc or less | -32.5 dBc (ff_hot) |
+| tropa | h3_dbc | -30 dBc or less | -32.0 dBc (ss_cold) |
 | tropa | hf_loss | 0.4 dB or less | 0.378 dB (ss corners, MIM high) |
 | tropa | model_overdrive | 0.5 dB or less | 0.066 dB (ff_cold) |
 | tropa | model_low_range | 0.5 dB or less | 0.020 dB (ss_hot) |
 | tropa | model_vdd_current, model_vdd_pa_current | 5 % or less | 0.48 % (ff_cold), 2.6 % (ss_cold) |
 | tropa | model_vdd_current_low, model_vdd_pa_current_low | 5 % or less | 3.1 % (ff_cold), 2.2 % (ss_hot) |
 | tropa | range_current_ratio | 1.8 to 2.2 | 1.92 to 1.95 (ss_cold, ff_hot) |
-| tropa | ovp_idle_staircase | 1.0 uA or less | 0.49 uA (ff_cold) |
-| tropa | ovp_idle_stress | 0.5 uA or less | 0.29 uA (ff_hot at 3.6 V) |
+| tropa | ovp_idle_staircase | 1.0 uA or less | 0.98 uA (ff_cold) |
+| tropa | ovp_idle_stress | 0.5 uA or less | 0.40 uA (ff_cold at 3.6 V) |
 | tropa | ovp_idle | 0.5 uA or less | 0.076 uA (ff_hot) |
 | tropa | ovp_quiescent | 100 uA or less | 54.6 uA (ff_cold) |
 | tropa | ovp_loop_overshoot | 20 % or less | 18.5 % (ff_cold at 3.6 V) |
 | tropa | ovp_loop_settle | 200 ns or less | 198 ns (ss_hot at 3.6 V) |
-| tropa | vswr_thin_oxide | 1.95 V or less | 1.927 V (ff_hot at 3.6 V, 270 degrees) |
-| tropa | vswr_thick_oxide | 5.5 V or less | 5.416 V (ff_cold at 3.6 V, 45 degrees) |
+| tropa | vswr_thin_oxide | 1.95 V or less | 1.938 V (ff_hot at 3.6 V) |
+| tropa | vswr_thick_oxide | 5.5 V or less | 5.463 V (ss_cold at 3.6 V) |
 | tropa | logic_gate_bench | no failure | 0 of 413 checks, routed netlist |
 | tropa | logic_gate_reset | no unknown output | 0, routed netlist |
-| crossings | p1db_crossing | 9 dBm or more | 11.59 dBm (ss_hot, passives low) |
-| crossings | pae_crossing | 20 % or more | 26.6 % (ss_hot, passives low) |
-| crossings | low_range_drop_crossing | 4 to 8 dB | 7.11 dB (ff_hot, passives high) |
-| crossings | h2_dbc_crossing | -30 dBc or less | -33.7 dBc (ff_cold, passives high) |
-| crossings | h3_dbc_crossing | -30 dBc or less | -31.4 dBc (ss_cold, passives low) |
-| crossings | ovp_idle_staircase_crossing | 1.0 uA or less | 0.51 uA (ff_cold, passives high) |
+| crossings | p1db_crossing | 9 dBm or more | 11.50 dBm (ss_hot, passives low) |
+| crossings | pae_crossing | 20 % or more | 26.4 % (ss_hot, passives low) |
+| crossings | low_range_drop_crossing | 4 to 8 dB | 7.00 dB (ff_hot, passives high) |
+| crossings | h2_dbc_crossing | -30 dBc or less | -32.7 dBc (ss_hot, passives low) |
+| crossings | h3_dbc_crossing | -30 dBc or less | -32.8 dBc (ss_cold, passives low) |
+| crossings | ovp_idle_staircase_crossing | 1.0 uA or less | 0.57 uA (ff_cold, passives high) |
 | core | drain_capacitance | 390 to 475 fF | 421 to 443 fF (extracted) |
 | core | drain_to_gate_a, drain_to_gate_b | 2 fF or less | 1.71 fF (extracted, ss_hot) |
 
