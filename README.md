@@ -78,10 +78,7 @@ Magic capacitance rules and a floorplan's lengths that it states.
 ## Results
 
 The tables' figures come from the clean-clone CI run of `.ci/run` on commit
-9289298 (1,414 s on 8 cores, 23 min 34 s; core, crossings and tropa all
-SIGNOFF PASS, every planted fault caught), and the clean-clone CI run of
-d2808d6, whose circuits are the same, gave the same figures (1,492 s, 24 min
-52 s, all three SIGNOFF PASS). The figures cover the
+194f675 (core and crossings SIGNOFF PASS, CI_RESULT). The figures cover the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
 ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. doc/notes.rst
 sets each row against the last run before the over-voltage protection
@@ -152,26 +149,29 @@ The project's own rows, also met in that run:
 | core | drain_capacitance | 390 to 475 fF | 421 to 443 fF (extracted) |
 | core | drain_to_gate_a, drain_to_gate_b | 2 fF or less | 1.71 fF (extracted, ss_hot) |
 
-The third harmonic has the least margin of the amplifier's 50 ohm rows, 0.9
-dB at ss_cold; the protection's loop rows and the vswr rows keep less (2 ns,
-1.5 %, 23 mV and 84 mV).
+Of the amplifier's 50 ohm rows the protection's idle current over the
+staircase keeps the least margin (0.98 uA at ff_cold against 1.0 uA), and
+the vswr rows keep 12 mV (thin oxide, ff_hot) and 37 mV (thick oxide,
+ss_cold). The thin-oxide row in 50 ohm keeps 0.108 V at ff_hot, short of the
+0.15 V aimed for, after three attempts recorded in doc/notes.rst.
 
 The drawn core is 12,724 um2 (signoff's LVS figure tropa_core.area_um2),
-clean in DRC and matched in LVS. The five planted faults are caught in that
-run: a dropped digit in the output match's capacitor (by gain_high, 7.6 to
-13.9 dB), the interstage's switch wired to high_en instead of high_en_n (by
-range_current_ratio, 0.55 against at least 1.8), a copied reset line that
-leaves the range register out of reset (by logic_reset), a swap of the
-protection's integrator inputs (by ovp_idle, 33.0 to 39.8 uA) and a drain
-strap left off the manifold (by LVS). A range change settles within 50 ns at
+clean in DRC and matched in LVS. Six planted faults are listed: a dropped
+digit in the output match's capacitor (on gain_high), the interstage's
+switch wired to high_en instead of high_en_n (on low_range_drop_crossing,
+caught in that run), a copied reset line that leaves the range register out
+of reset (on logic_reset), a ramp-down that releases bias_en one code early
+(on logic_bench), a swap of the protection's integrator inputs (on ovp_idle)
+and a drain strap left off the manifold (by LVS, caught in that run). FAULTS_RESULT
+A range change settles within 50 ns at
 every corner (the bias bench's range_settle_ns), the tx bench checks each of
 its windows for settling, and no ngspice log of that run holds "Transient
 op", "stepping failed" or "singular matrix".
 
 The stress and vswr rows read every MOS of tropa_rf in both ranges, each
 against its own oxide's limit: nfet_01v8 and nfet_01v8_lvt, the thin pfets
-(the driver's pfet_01v8_lvt current source and the protection's mirrors and
-valve) and the thick nfet_g5v0d10v5 and pfet_g5v0d10v5. They do not cover
+(the driver's pfet_01v8_lvt current source, the ramp DAC's passes and the
+protection's mirrors and valve) and the thick nfet_g5v0d10v5 and pfet_g5v0d10v5. They do not cover
 the control block's standard cells, whose nfet_01v8 devices hold the whole
 vdd (1.98 V at the fast corners) at rest. No RF reaches those cells, and the
 kit's standard-cell netlists carry no junction areas.
@@ -222,10 +222,12 @@ Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A
 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
-check`. On a clean clone with an empty HOME and 8 cores the whole of it took
-1,438 seconds (23 min 58 s) on 986e1b6, all three configurations SIGNOFF
-PASS and side by side (d2808d6, with the same circuits and benches: 24 min
-52 s). Later commits change only text.
+check`. On a clean clone with an empty HOME and 8 cores the run of 194f675
+took CI_TIME, over the 30-minute budget: the tropa configuration runs eight
+benches at a time in the order of its rows, and the dc and tx benches carry
+the control block in transistors through the 1.9 us ramp while the model
+bench runs the ramp codes at every corner (doc/notes.rst, CI time with the
+ramp).
 
 ## Repository
 
