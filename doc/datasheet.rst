@@ -128,8 +128,12 @@ schematics (kit transistors, res_high_po and cap_mim_m3_1, lumped inductors
 with a Q of 10) and the estimated wire loads between them. "Model" means the
 real-number model below. Unless a table says otherwise, the figures come
 from the clean-clone CI run of commit 70bf149 (``.ci/run``, which runs
-``signoff run`` on each configuration), whose circuits are those of this
-release.
+``signoff run`` on each configuration). That run predates the resized
+harmonic filter, the ramp DAC and the thick hold-offs, and the tables that
+name it have not been redrawn since. The README's results table gives every
+row from the clean-clone CI run of 194f675, whose circuits are those of this
+release, and the sections Operation, Power steps, Model and Control block
+come from the runs that they name.
 
 High range
 ----------
