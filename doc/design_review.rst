@@ -518,7 +518,7 @@ Review of the harmonic filter landing
        at a single crossing; the protection's swap on ovpq, a 200 ns
        bench of the block alone; the control block's faults on the
        logic bench in Icarus. tx ends after its last window. With the
-       ramp the clean-clone run of 194f675 took CI_TOTAL, over the
+       ramp the clean-clone run of 194f675 took 3,102 s (51 min 42 s), over the
        budget, because dc and tx carry the control block's 121 cells
        through the ramp and the model bench runs the ramp codes
        (doc/notes.rst, CI time with the ramp).
@@ -595,6 +595,6 @@ Review of the ramp sequencer plan
        and each corner adds the neighbouring pair with its largest step
        from the sweep. The stress command adds one code (12). The full
        sweeps are make ramp-sweep and make stress-codes, recorded in
-       doc/notes.rst. CI still took CI_TOTAL (R29).
+       doc/notes.rst. CI still took 3,102 s (51 min 42 s) (R29).
      - the clean-clone CI time in the README; model_ramp, ramp_span_db,
        ramp_step_db, ramp_falls

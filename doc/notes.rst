@@ -2296,14 +2296,36 @@ ff_hot the worst thin device in 50 ohm is a cell's lower device
 CI time with the ramp
 ---------------------
 
-The clean-clone CI run of 194f675 took CI_TOTAL and missed the 30-minute
-budget. The core and crossings configurations ended within CROSSINGS_END,
+The clean-clone CI run of 194f675 took 3,102 s (51 min 42 s) and missed the 30-minute
+budget. The core and crossings configurations ended within about 17 minutes,
 the switch-polarity fault included, which now reruns the low bench at the
 crossings' single corner. The tropa configuration ran eight benches at a
 time in the order of its rows, and from its run folders (first and last
 file of each run):
 
-CI_TABLE
+=========  =====  ==========  ==========  ================
+Bench      Runs   First (s)   Last (s)    Longest run (s)
+=========  =====  ==========  ==========  ================
+pcomp      13     1           755         501
+low        5      495         984         380
+stress     5      740         2200        1364
+sp         5      881         897         4
+dc         5      898         3071        597
+bias       5      982         1060        27
+tx         5      1035        2787        1044
+model      101    2085        2727        111
+logic      1      2433        2433        0
+flow       4      2434        2504        70
+drv        5      2505        2512        1
+hf         5      2720        2721        0
+ovp        5      2721        3040        175
+ovpq       5      2870        2880        2
+ramp       5      2880        2975        53
+=========  =====  ==========  ==========  ================
+
+The same run missed ovp_loop_settle at ss_hot (208.2 ns against 200 ns,
+198 ns before the ramp DAC). Its cause is not yet found, and the row is on
+signoff/pending. Every other row was met and every planted fault caught.
 
 Three things made the tropa configuration longer than before the ramp:
 

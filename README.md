@@ -78,7 +78,7 @@ Magic capacitance rules and a floorplan's lengths that it states.
 ## Results
 
 The tables' figures come from the clean-clone CI run of `.ci/run` on commit
-194f675 (core and crossings SIGNOFF PASS, CI_RESULT). The figures cover the
+194f675 (core and crossings SIGNOFF PASS, tropa SIGNOFF FAIL on ovp_loop_settle, 208.2 ns at ss_hot against 200 ns, which signoff/pending now lists). The figures cover the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
 ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. doc/notes.rst
 sets each row against the last run before the over-voltage protection
@@ -108,37 +108,42 @@ rows come from Icarus and from the OpenROAD flow. The worst corner is named.
 | bias_loop_stability | 20 % or less | 0.73 % | ff_cold | bias |
 | bias_startup | 1000 ns or less | 75 ns | ss_hot | bias |
 | main_function_typical | 14 dB or more | 22.9 dB | tt | tx |
-| main_function | 14 dB or more | 21.0 dB | ff_hot | tx |
-| model_agreement | 0.5 dB or less | 0.090 dB | ss_cold | model |
-| logic_bench | no failure | 0 of 413 checks | | logic |
+| main_function | 14 dB or more | 21.2 dB | ff_hot | tx |
+| model_agreement | 0.5 dB or less | 0.096 dB | ss_cold | model |
+| logic_bench | no failure | 0 of 25,480 checks | | logic |
 | logic_reset | no unknown output | 0 | | logic |
-| logic_setup_slack | 0 ns or more | 22.07 ns | slow corner, 5 % derate | flow |
-| logic_hold_slack | 0 ns or more | 0.135 ns | fast corner, 5 % derate | flow |
+| logic_setup_slack | 0 ns or more | 18.84 ns | slow corner, 5 % derate | flow |
+| logic_hold_slack | 0 ns or more | 0.098 ns | fast corner, 5 % derate | flow |
 | logic_violations | none | 0 | | flow |
 
-The project's own rows, also met in that run:
+The project's own rows in that run, all met but one:
 
 | Configuration | Row | Limit | Figure |
 |---|---|---|---|
 | tropa | driver_gm | 40 mS or more | 44.6 mS (ss_hot) |
-| tropa | driver_current | within 10 % of its target | -5.7 to +4.6 % (ss_cold, ff_hot) |
+| tropa | driver_current | within 10 % of its target | -7.1 to +7.4 % (ss_cold, ff_hot) |
 | tropa | h2_dbc | -30 dBc or less | -32.5 dBc (ff_hot) |
 | tropa | h3_dbc | -30 dBc or less | -32.0 dBc (ss_cold) |
-| tropa | hf_loss | 0.4 dB or less | 0.378 dB (ss corners, MIM high) |
-| tropa | model_overdrive | 0.5 dB or less | 0.066 dB (ff_cold) |
+| tropa | hf_loss | 0.4 dB or less | 0.395 dB (ss corners, MIM high) |
+| tropa | model_overdrive | 0.5 dB or less | 0.085 dB (ff_cold) |
 | tropa | model_low_range | 0.5 dB or less | 0.020 dB (ss_hot) |
-| tropa | model_vdd_current, model_vdd_pa_current | 5 % or less | 0.48 % (ff_cold), 2.6 % (ss_cold) |
-| tropa | model_vdd_current_low, model_vdd_pa_current_low | 5 % or less | 3.1 % (ff_cold), 2.2 % (ss_hot) |
-| tropa | range_current_ratio | 1.8 to 2.2 | 1.92 to 1.95 (ss_cold, ff_hot) |
+| tropa | model_vdd_current, model_vdd_pa_current | 5 % or less | 0.41 % (ff_cold), 2.5 % (ss_cold) |
+| tropa | model_vdd_current_low, model_vdd_pa_current_low | 5 % or less | 3.0 % (ff_cold), 2.2 % (ss_cold) |
+| tropa | range_current_ratio | 1.8 to 2.2 | 1.86 to 1.93 (ss_cold, ff_hot) |
 | tropa | ovp_idle_staircase | 1.0 uA or less | 0.98 uA (ff_cold) |
 | tropa | ovp_idle_stress | 0.5 uA or less | 0.40 uA (ff_cold at 3.6 V) |
 | tropa | ovp_idle | 0.5 uA or less | 0.076 uA (ff_hot) |
 | tropa | ovp_quiescent | 100 uA or less | 54.6 uA (ff_cold) |
-| tropa | ovp_loop_overshoot | 20 % or less | 18.5 % (ff_cold at 3.6 V) |
-| tropa | ovp_loop_settle | 200 ns or less | 198 ns (ss_hot at 3.6 V) |
+| tropa | ovp_loop_overshoot | 20 % or less | 1.9 % (ff_cold at 3.6 V) |
+| tropa | ovp_loop_settle | 200 ns or less | missed: 208.2 ns (ss_hot at 3.6 V), on signoff/pending |
+| tropa | ramp_settle_ns | 100 ns or less | 67.3 ns (ss_cold) |
+| tropa | ramp_span_db | 25 dB or more | 36.1 dB (ff_hot) |
+| tropa | ramp_step_db | 3 dB or less | 2.26 dB (ff_hot, codes 6 and 7) |
+| tropa | ramp_falls | none | 0 |
+| tropa | model_ramp | 0.5 dB or less | 0.185 dB (ff_cold) |
 | tropa | vswr_thin_oxide | 1.95 V or less | 1.938 V (ff_hot at 3.6 V) |
 | tropa | vswr_thick_oxide | 5.5 V or less | 5.463 V (ss_cold at 3.6 V) |
-| tropa | logic_gate_bench | no failure | 0 of 413 checks, routed netlist |
+| tropa | logic_gate_bench | no failure | 0 of 25,480 checks, routed netlist |
 | tropa | logic_gate_reset | no unknown output | 0, routed netlist |
 | crossings | p1db_crossing | 9 dBm or more | 11.50 dBm (ss_hot, passives low) |
 | crossings | pae_crossing | 20 % or more | 26.4 % (ss_hot, passives low) |
@@ -162,7 +167,7 @@ switch wired to high_en instead of high_en_n (on low_range_drop_crossing,
 caught in that run), a copied reset line that leaves the range register out
 of reset (on logic_reset), a ramp-down that releases bias_en one code early
 (on logic_bench), a swap of the protection's integrator inputs (on ovp_idle)
-and a drain strap left off the manifold (by LVS, caught in that run). FAULTS_RESULT
+and a drain strap left off the manifold (by LVS, caught in that run). All six were caught in that run (four in the tropa configuration, one in crossings, the LVS fault in core).
 A range change settles within 50 ns at
 every corner (the bias bench's range_settle_ns), the tx bench checks each of
 its windows for settling, and no ngspice log of that run holds "Transient
@@ -223,7 +228,7 @@ PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
 check`. On a clean clone with an empty HOME and 8 cores the run of 194f675
-took CI_TIME, over the 30-minute budget: the tropa configuration runs eight
+took 3,102 s (51 min 42 s), over the 30-minute budget: the tropa configuration runs eight
 benches at a time in the order of its rows, and the dc and tx benches carry
 the control block in transistors through the 1.9 us ramp while the model
 bench runs the ramp codes at every corner (doc/notes.rst, CI time with the
