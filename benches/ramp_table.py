@@ -10,7 +10,7 @@ import model as bench  # noqa: E402
 from measure.errors import MeasurementError  # noqa: E402
 from measure.model import read_printed  # noqa: E402
 from measure.ramp_codes import ALL_CODES, TOP_CODE, parse_codes  # noqa: E402
-from runs import PlotError, run_folder  # noqa: E402
+from runs import PlotError, refusals, run_folder, table_main, write_table  # noqa: E402
 
 
 def corner_log(sweep, corner):
@@ -78,8 +78,7 @@ def main():
     for code in codes:
         lines.append(",".join([str(code)] + [cell(corner, lambda name: outputs[name][code]) for corner in corners]))
     table = "\n".join(lines)
-    Path(options.out).write_text(table + "\n")
-    print(table)
+    write_table(options.out, table)
 
     if options.model_out:
         if codes != ALL_CODES:
@@ -100,14 +99,8 @@ def main():
             lines.append(",".join([str(code)] + ["" if corner not in errors else f"{errors[corner][code]:+.3f}" for corner in corners]))
         Path(options.model_out).write_text("\n".join(lines) + "\n")
 
-    for line in refused:
-        print(f"refused: {line}", file=sys.stderr)
-    return 1 if refused else 0
+    return refusals(refused)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as problem:
-        print(f"ramp_table: {problem}", file=sys.stderr)
-        sys.exit(1)
+    table_main(main, "ramp_table", MeasurementError)

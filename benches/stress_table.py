@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "doc/plots"))
 
 from measure.errors import MeasurementError  # noqa: E402
 from measure.model import read_printed  # noqa: E402
-from runs import PlotError, run_folder  # noqa: E402
+from runs import PlotError, refusals, run_folder, table_main, write_table  # noqa: E402
 
 CODES = tuple(range(15))
 
@@ -58,16 +58,9 @@ def main():
     for code in CODES + (15,):
         lines.append(",".join([str(code)] + [cell for corner in corners for cell in cells(corner, code)]))
     table = "\n".join(lines)
-    Path(options.out).write_text(table + "\n")
-    print(table)
-    for line in refused:
-        print(f"refused: {line}", file=sys.stderr)
-    return 1 if refused else 0
+    write_table(options.out, table)
+    return refusals(refused)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as problem:
-        print(f"stress_table: {problem}", file=sys.stderr)
-        sys.exit(1)
+    table_main(main, "stress_table", MeasurementError)

@@ -8,7 +8,7 @@ sys.path.insert(0, str(ROOT / "doc/plots"))
 
 from measure.errors import MeasurementError  # noqa: E402
 from measure.vswr import parse_phases, read_runs  # noqa: E402
-from runs import PlotError, run_folder  # noqa: E402
+from runs import PlotError, refusals, run_folder, table_main, write_table  # noqa: E402
 
 COLUMNS = ("corner", "range", "phase_deg", "drive_dbm", "pout_dbm", "lv_peak_v", "lv_device", "hv_peak_v", "hv_device", "status")
 
@@ -53,16 +53,9 @@ def main():
         refused += [f"{corner}, {line}" for line in problems if not measured]
 
     table = "\n".join([",".join(COLUMNS)] + [",".join(str(row.get(column, "")) for column in COLUMNS) for row in rows])
-    Path(options.out).write_text(table + "\n")
-    print(table)
-    for line in refused:
-        print(f"refused: {line}", file=sys.stderr)
-    return 1 if refused else 0
+    write_table(options.out, table)
+    return refusals(refused)
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except MeasurementError as problem:
-        print(f"vswr_table: {problem}", file=sys.stderr)
-        sys.exit(1)
+    table_main(main, "vswr_table", MeasurementError)

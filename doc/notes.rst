@@ -1955,6 +1955,21 @@ the way, each with its cause and fix:
 The runs named in this section are signoff sim runs of the ramp, bias and
 drv benches and of a code sweep deck in build/dev, which were not kept.
 
+Two planted faults stopped applying once the ramp's ports were added to
+tropa_rf and the output match was resized (rf_switch_polarity and
+osm_co_digit: the patches' context no longer matched), so the fault stage
+would have failed on the patch rather than on its row. Both were made
+again on the present netlists. The switch fault now falls on the crossings'
+single low-range run, which reads a drop of -2.0 dB with it at tt (signoff
+sim of the low bench on a patched copy, not kept).
+
+The tx bench first ran through the ramp down to the release with trtol=1
+(4.95 us), about 30 minutes at tt on a loaded machine. It now ends after its
+return window at the default trtol. Its windows then read 0.10 dB below the
+trtol=1 run at tt (22.91 against 23.02 dB), far inside the 14 dB rows. A
+stop and resume that set trtol=1 only for the bursts did not take the new
+tolerance, and was dropped.
+
 Ramp sweep
 ----------
 

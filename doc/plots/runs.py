@@ -18,6 +18,28 @@ class PlotError(Exception):
     """Input that cannot give a plot."""
 
 
+def write_table(path, table):
+    """One CSV table, written and printed."""
+    Path(path).write_text(table + "\n")
+    print(table)
+
+
+def refusals(refused):
+    """Print each refused part of a table, and the exit status: 1 if any."""
+    for line in refused:
+        print(f"refused: {line}", file=sys.stderr)
+    return 1 if refused else 0
+
+
+def table_main(main, name, errors):
+    """Run a table's main, turning a refusal into a message and exit status 1."""
+    try:
+        sys.exit(main())
+    except errors as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
+        sys.exit(1)
+
+
 def limit(row, side):
     """The min or max of a row of the locked limits."""
     try:
