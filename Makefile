@@ -27,11 +27,18 @@ kit:
 	@mkdir -p build/kit
 	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > build/kit/sky130_fd_sc_hd.spice
 
-ctrl: build/rtl/tropa_ctrl.spice
+ctrl: build/rtl/tropa_ctrl.spice build/rtl/tropa_ctrl_evt.spice
 
 build/rtl/tropa_ctrl.spice: rtl/tropa_ctrl.sv rtl/synth.ys rtl/map_sky130_hd.tcl
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -s rtl/synth.ys
+
+# the same netlist, cell for cell, as XSPICE logic from the kit's Liberty, for the whole-amplifier transients
+HD_LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+HD_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+build/rtl/tropa_ctrl_evt.spice: build/rtl/tropa_ctrl.spice rtl/evt_view.py
+	$(KIT_CHECK)
+	python3 rtl/evt_view.py $< $(HD_LIBERTY) $(HD_SPICE) $@
 
 layout: build/layout/tropa_core.gds build/layout/tropa_core.spice
 

@@ -9,8 +9,7 @@ TROPA quiescent power after power-up, reset and enable
 .include ../build/xschem/tropa_ramp.spice
 .include ../spice/tropa_core.spice
 .include ../spice/tropa_rf.spice
-.include ../build/rtl/tropa_ctrl.spice
-.include ../build/kit/sky130_fd_sc_hd.spice
+.include ../build/rtl/tropa_ctrl_evt.spice
 .include ../spice/tropa.spice
 
 .param vdd=1.8 vdd_pa=3.3

@@ -24,7 +24,7 @@ rload rf_out 0 150
 .save v(rf_out) v(vdd) v(vdd_pa) @m.xdut.xovp.xmv.msky130_fd_pr__pfet_01v8_lvt[id]
 .control
 set num_threads=1
-tran 6.4p 244.9n
+tran 6.4p 400n
 let vout = v(rf_out)
 let vdd = v(vdd)
 let vpa = v(vdd_pa)

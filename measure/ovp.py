@@ -9,7 +9,10 @@ from .waveform import F0, Window, read_table
 
 COLUMNS = ("vout", "vdd", "vpa", "iovp")
 FINAL_CYCLES = 20
-SETTLED_PCT = 2.0
+# the last two groups of 20 cycles may differ by 0.2 % of the final value at most: a first-order tail of
+# 80 ns still moves by 0.5 % a group when 5 % remain, so a looser bound would read a settling time against
+# a final value that the run never reached
+SETTLED_PCT = 0.2
 BAND_PCT = 5.0
 
 # below this the loop has not acted, and a response would be read from noise

@@ -68,6 +68,16 @@ def test_unsettled_response_fails(tmp_path):
         measure(tmp_path, columns(shape=creep))
 
 
+def test_slow_tail_cut_short_fails(tmp_path):
+    # a first-order rise of 80 ns seen for 600 cycles (245 ns): about 5 % remains at the end, and the last
+    # two groups of 20 cycles differ by about 0.5 %, so the run is refused rather than read against that end
+    def slow(time):
+        return FINAL * (1 - np.exp(-time / 80e-9))
+
+    with pytest.raises(MeasurementError, match="still moves"):
+        measure(tmp_path, columns(shape=slow))
+
+
 def test_no_action_fails(tmp_path):
     def idle(time):
         return np.full_like(time, 0.1e-6)
