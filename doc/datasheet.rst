@@ -125,7 +125,11 @@ Every figure below names its source. "Extracted core" means that tropa_core
 is simulated from its capacitance-only Magic extraction, with the driver,
 interstage, output match, harmonic filter, bias and control block from their
 schematics (kit transistors, res_high_po and cap_mim_m3_1, lumped inductors
-with a Q of 10) and the estimated wire loads between them. "Model" means the
+with a Q of 10) and the estimated wire loads between them. In the dc and tx
+benches the control block is its mapped netlist as XSPICE logic, cell for
+cell, with each output switched between vdd and vss through 1 kohm; the
+ctrl bench runs the same sequence on its cells in transistors, and both
+views give the expected level at each of its checkpoints. "Model" means the
 real-number model below. Unless a table says otherwise, the figures come
 from the clean-clone CI run of commit 70bf149 (``.ci/run``, which runs
 ``signoff run`` on each configuration). That run predates the resized
@@ -312,18 +316,34 @@ power out, high, 45 deg (dBm)      12.5     12.3     12.7     12.5     12.7
 power out, high, thin ph. (dBm)    12.5     12.0     13.2     11.8     12.6
 power out, low, 0 deg (dBm)        9.3      8.1      10.5     8.0      10.4
 protection current, 45 deg (uA)    22.9     19.0     24.4     17.1     26.6
-loop settling (ns)                 103      198      129      76       75       200
-loop overshoot (%)                 0.0      0.3      0.1      0.0      18.5     20
 quiescent current (uA)             47.6     38.9     33.3     49.4     54.6     100
 current into idrv at rest (uA)     0.007    0.013    0.008    0.076    0.006    0.5
 =================================  =======  =======  =======  =======  =======  ===============
 
 "thin ph." is the high range's thin-oxide phase: 270 degrees, 315 at ss_hot.
-The output power is that into the 150 ohm behind the line. The loop figures
-are those of the ovp bench: a burst of -3 dBm starts into 150 ohm with the
-bias already up, and the protection's current is read once a cycle; the
-settling at ss_hot keeps 2 ns of margin and the overshoot at ff_cold 1.5 %,
-on a trade between the two that doc/notes.rst records. Without the
+The output power is that into the 150 ohm behind the line.
+
+The loop's step response comes from the ovp bench: a burst of -3 dBm starts
+into 150 ohm at 3.6 V with the bias already up, the protection's current is
+read once a cycle for 400 ns, and the run is refused unless its last two
+groups of 20 cycles agree within 0.2 %. Figures from the clean-clone CI run
+of 4f90bd8:
+
+=================================  =======  =======  =======  =======  =======  ===============
+Loop step, vdd_pa = 3.6 V, 3:1     tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
+=================================  =======  =======  =======  =======  =======  ===============
+final current into idrv (uA)       23.2     17.7     22.2     21.7     27.4
+settling to 5 % (ns)               140      272      159      115      62       200
+overshoot (%)                      0.0      0.1      0.0      0.0      1.9      20
+=================================  =======  =======  =======  =======  =======  ===============
+
+The loop misses its 200 ns at ss_hot, where the plant's gain is about a
+seventh of ff_cold's; ovp_loop_settle is on the pending list. At 500 ns the
+ss_hot current settles 1 % higher and the settling reads 285 ns. Earlier
+releases printed 198 to 208 ns there from a 245 ns run that ended before the
+current had settled. Every faster integrator that was tried lifts ff_cold's
+overshoot or the protection's current on the top step of the ff_cold
+staircase past its row (doc/notes.rst). Without the
 protection the same loads gave 6.03 V (tt) to 6.48 V (ff_cold) on the thick
 oxide at 45 degrees, and 2.01 V on the thin oxide at ff_hot. The whole
 sweep, all eight phases in both ranges at the five corners, is in

@@ -417,8 +417,10 @@ Review of the plan beyond the specification
        idrv while the held peak is below the threshold: at most 0.56 uA
        over the staircase (ff_cold, top step). The threshold sits about
        0.2 V of drain peak above the highest 50 ohm step (ff_cold, -5
-       dBm, 6.82 V). The loop settles within 200 ns of a burst's start
-       with 20 % overshoot or less. It does not limit the peak from the
+       dBm, 6.82 V). The loop's overshoot stays within 20 %, but it
+       settles in 285 ns at ss_hot, not 200 ns, once the ovp bench runs
+       until the current has settled (doc/notes.rst, The protection's
+       settling); ovp_loop_settle is on signoff/pending. It does not limit the peak from the
        first cycle: a burst that starts into the mismatch, and a range
        change from low to high into it, hold the thick oxide above 5.5 V
        until the idrv node has moved, and a range change also lifts the
@@ -519,10 +521,17 @@ Review of the harmonic filter landing
        bench of the block alone; the control block's faults on the
        logic bench in Icarus. tx ends after its last window. With the
        ramp the clean-clone run of 194f675 took 3,102 s (51 min 42 s), over the
-       budget, because dc and tx carry the control block's 121 cells
-       through the ramp and the model bench runs the ramp codes
-       (doc/notes.rst, CI time with the ramp).
-     - the clean-clone CI time in the README
+       budget, because dc and tx carried the control block's 121 cells in
+       transistors through the ramp (doc/notes.rst, CI time with the
+       ramp). dc and tx now include the same netlist as XSPICE logic,
+       cell for cell (rtl/evt_view.py, generated in the build): dc fell
+       from 305 s to 54 s at tt with the same figures but the cells' own
+       0.01 mW. The ctrl bench's sequence runs on both views at tt
+       (ctrl_sequence, ctrl_sequence_evt). The clean-clone run of
+       4f90bd8 took 1,648 s (27 min 28 s), the ovp bench lengthened to
+       400 ns included.
+     - the clean-clone CI time in the README; ctrl_sequence and
+       ctrl_sequence_evt
 
 Review of the ramp sequencer plan
 ---------------------------------

@@ -2362,3 +2362,205 @@ staircase runs would need another order of the locked rows, which only the
 lock's owner can change. Within the project the remaining levers are the
 control block's view in the analog transients and the length of the
 mismatch runs.
+
+The protection's settling, read against a value the run had not reached
+-----------------------------------------------------------------------
+
+The ovp bench ran 600 cycles (244.9 ns) and read the protection's final
+current as the mean of its last 20 cycles, after checking that it moved by
+2 % or less from the 20 cycles before. At ss_hot the current was still
+rising: 16.25 uA at the end of the run, 15.8 uA 20 cycles earlier, with a
+tail of about 80 ns. A run of the same deck to 500 ns (signoff sim at
+ss_hot, ss_cold and ff_cold, build/dev of a copy of the tree, not kept)
+settles at 17.83 uA, and against that value the current enters its 5 %
+band at 285.3 ns, not 208.2 ns; ss_cold settles at 159.6 ns and ff_cold at
+62.4 ns with 1.9 % overshoot. Both CI figures before this one (198 ns at
+ss_hot in the run of 9289298, 208.2 ns in that of 194f675) were read the
+same way, so the loop never met its 200 ns at ss_hot; the ramp DAC did not
+slow it.
+
+Fix of the bench: the ovp bench now runs 400 ns (980 cycles), and the
+measurement refuses a run whose last two groups of 20 cycles differ by more
+than 0.2 % of the final value (a first-order tail of 80 ns with 5 % left
+moves by about 0.5 % a group). tests/test_ovp.py holds that case: an 80 ns
+rise seen for 245 ns is refused.
+
+Three ways to a faster loop were tried, each one signoff sim run of the ovp
+bench (400 ns) at the corners named and of pcomp at ff_cold, on a copy of
+the tree with tropa_ovp's schematic changed (build/dev of each copy, not
+kept). The base is CI 17.75 by 17.75 um (about 0.68 pF), RZ 60 um (56
+kohm), tails W = 8 um, RDG 24 um, droop device MD1 W = 2 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Settling at ss_hot
+     - Overshoot at ff_cold
+     - Staircase idle at ff_cold
+   * - base
+     - 285.3 ns
+     - 1.9 %
+     - 0.982 uA (CI run of 194f675)
+   * - 1a: CI 16 um
+     - 228.2 ns
+     - 11.0 %
+     - 1.098 uA
+   * - 1b: CI 15 um
+     - 200.0 ns
+     - 16.7 %
+     - 1.171 uA
+   * - 1c: CI 12.5 um
+     - 129.4 ns
+     - 30.7 %
+     -
+   * - 1d: CI 10 um
+     - 69.8 ns
+     - 37.3 %
+     -
+   * - 2a: CI 15 um, RZ 45 um
+     - 184.5 ns
+     - 17.3 %
+     - 1.164 uA
+   * - 2b: CI 15 um, RZ 30 um
+     - 166.1 ns
+     - 21.2 %
+     - 1.159 uA
+   * - 2c: CI 15.5 um, RZ 40 um
+     - 192.7 ns
+     - 15.4 %
+     - 1.126 uA
+   * - 2d: CI 14.5 um, RZ 40 um
+     - 164.1 ns
+     - 21.2 %
+     -
+   * - 2e: CI 14 um, RZ 80 um
+     - 189.0 ns
+     - 26.5 %
+     -
+   * - 2f: CI 12.5 um, RZ 90 um
+     - 153.9 ns
+     - 32.8 %, still ringing at 400 ns
+     -
+   * - 3a: CI 15 um, RZ 45 um, tails W = 10 um
+     - 173.1 ns
+     - 18.5 %
+     -
+   * - 3b: tails W = 16 um, RDG 48 um
+     - 321 ns, not settled at 400 ns
+     - 0.0 %
+     - 1.168 uA
+   * - 3c: tails W = 12 um, RDG 36 um
+     - 298 ns, not settled at 400 ns
+     - 0.0 %
+     - 1.070 uA
+   * - 3d: CI 15 um, MD1 W = 4 um (twice the droop)
+     - 338 ns, not settled at 400 ns; the loop holds only 8.3 uA
+     - 1.5 %
+     -
+
+Variant 2a met both loop rows at the five corners (ss_cold 95.9 ns, tt
+72.2 ns, ff_hot 56.3 ns with 1.6 %), but every variant that settles within
+200 ns at ss_hot lifts the protection's current at the top step of the
+ff_cold staircase past its 1.0 uA row (ovp_idle_staircase), and 1b to 2f
+also brought ff_cold's overshoot within 5 points of its 20 % row or past
+it. The cause is one integrator serving three corners: the plant's gain at
+ss_hot is about a seventh of ff_cold's, so the integrator that settles
+ss_hot in 200 ns rings at ff_cold; and at the -5 dBm step of the ff_cold
+staircase the held peak already sits at the threshold, so whatever makes
+the integrator faster also moves it further within that step's 24 ns.
+Larger tails with more degeneration (3b, 3c) slowed ss_hot, since the
+degeneration cost more transconductance than the tails gave, and a faster
+droop (3d) lowered the held peak and the loop's pull. The base stays built,
+and ovp_loop_settle stays on signoff/pending with its figure, unmet: a
+loop that meets it needs a gain that tracks the plant (a threshold
+margin at ff_cold or a second, proportional path for large errors), which
+is a redesign of tropa_ovp, not a sizing.
+
+With variant 2a the high range's mismatch runs of the stress command held
+every node within 0.8 mV at 450 cycles at ss_cold, but the low range's
+idle cells' mid nodes still moved by 2.95 mV (limit 2 mV), so the low
+range needs its 700 cycles whatever the loop; with the base loop the high
+range keeps 700 too.
+
+The control block as XSPICE logic in dc and tx
+----------------------------------------------
+
+dc and tx run the whole amplifier through the control block for the 1.9 us
+ramp before their windows. With the 121 cells of Yosys's netlist in
+transistors, dc took 305 s at tt (signoff sim alone, build/dev, not kept)
+and tx about 570 s. rtl/evt_view.py now writes the same netlist, cell for
+cell and net for net, as XSPICE logic (build/rtl/tropa_ctrl_evt.spice):
+each cell's function and each flop's clock, data and clear come from the
+kit's Liberty, the pins enter through adc_bridge at 0.9 V, and each output
+leaves through two switches of 1 kohm, from vdd and to vss, so that its
+current comes from the block's own supply. dc and tx include that view.
+
+With it dc took 54 s at tt and read the same figures but for the control
+block's own clock power: pdc_mw 30.616 mW against 30.626 mW, pdd_mw 8.808
+against 8.818 mW, range_ratio 1.8867 in both. tx took 210 s at tt with
+three other runs on the machine, high_gain_db 22.996 dB. The 0.01 mW is
+what the cells draw at 32 MHz, which the view leaves out; the quiescent
+power row has 39 mW of margin.
+
+The ctrl bench's sequence (reset, ramp up and down in both ranges, a
+ceiling change, an asynchronous reset) now runs in CI on both views at tt:
+ctrl_sequence on the cells in transistors (about 110 s) and
+ctrl_sequence_evt on the XSPICE view, each counting the outputs off their
+expected level at 71 checks over 13 checkpoints. Both read 0. The control block's timing
+stays the flow's (logic_setup_slack, logic_hold_slack), and its function
+against the RTL the logic bench's.
+
+Other ways to a shorter CI that were tried and not kept
+-------------------------------------------------------
+
+Each is one signoff sim run of pcomp at tt, no mismatch samples, on a copy
+of the tree (build/dev, not kept), against the run of the tree itself
+(p1db 13.407 dBm, PAE 31.09 %, h2 -43.94 dBc, h3 -33.88 dBc, ovp_step7
+0.216 uA):
+
+- A maximum step of 12.8 ps instead of 6.4 ps: 79 s, but h2 read -44.91
+  dBc (1 dB off) and the small-signal gain 0.07 dB lower.
+- Steps of 45 cycles instead of 60 (15 settling, 15 checked, 15 measured):
+  89 s, every RF figure within 0.01 dB, but the protection's current at the
+  top step read 0.192 uA against 0.216 uA, because it still creeps within a
+  step, so shorter steps would understate ovp_idle_staircase.
+- bypass=1 in the simulator's options: 97 s, P1dB 0.024 dB lower.
+
+CI time with the XSPICE view
+----------------------------
+
+The clean-clone CI run of 4f90bd8 (``.ci/run`` with an empty HOME, 8 cores,
+the machine otherwise idle) took 1,648 s (27 min 28 s). The core
+configuration ended within a minute and the crossings configuration at
+about 560 s, its fault included. The tropa configuration's run folders give
+(seconds from its start, first and last file of each bench's runs; the
+model bench counts each of its ngspice runs' folders):
+
+=========  =====  ==========  ==========
+Bench      Runs   First (s)   Last (s)
+=========  =====  ==========  ==========
+pcomp      13     0           354
+low        5      231         575
+stress     5      353         1269
+sp         5      465         481
+dc         5      481         1284
+bias       5      526         606
+tx         5      600         822
+model      106    713         1602
+flow       6      1153        1228
+ctrl       1      1243        1361
+ovp        5      1267        1518
+ramp       5      1372        1521
+faults     20     1603        1613
+=========  =====  ==========  ==========
+
+The longest single runs were a stress command (812 s) and a model bench
+(465 s). That run ended SIGNOFF FAIL on the tropa configuration for two
+reasons, both mended before the next: the pending list's row lacked the
+configuration's name (tropa:spec:ovp_loop_settle), so signoff did not
+count it, and the planted fault ctrl_reset_copy, whose netlist maps an
+unreset flop to an enable flop (sky130_fd_sc_hd__edfxtp_1), stopped the
+XSPICE view's generator, which took only a single-pin next state. The
+generator now puts any next state as a lookup table of its pins and the
+flop's own state ahead of D (tests/test_evt_view.py).

@@ -194,9 +194,10 @@ def write_view(netlist, cells, pins_of):
         if ff:
             # a flop: next_state from one pin, clocked on one pin's rising edge, clear and preset
             # active high after inversion, its outputs the state or its complement
-            for key in ("clocked_on", "next_state"):
-                if not re.fullmatch(r"\w+", ff[key] or ""):
-                    raise SystemExit("evt_view: %s's %s is %r" % (cell, key, ff[key]))
+            if not re.fullmatch(r"\w+", ff["clocked_on"] or ""):
+                raise SystemExit("evt_view: %s's clocked_on is %r" % (cell, ff["clocked_on"]))
+            if not ff["next_state"]:
+                raise SystemExit("evt_view: %s has no next_state" % cell)
             setres = []
             for key in ("preset", "clear"):
                 value = ff[key]
@@ -215,9 +216,23 @@ def write_view(netlist, cells, pins_of):
                     setres.append(pin_net)
             state = "d_%s_iq" % name.lower()
             state_n = "d_%s_iqn" % name.lower()
+            if re.fullmatch(r"\w+", ff["next_state"]):
+                data = net(at[ff["next_state"]])
+            else:
+                # a next state of several pins, an enable flop's say, is a lookup table ahead of D whose
+                # inputs are those pins and the flop's own state
+                names = sorted(set(re.findall(r"[A-Za-z_]\w*", ff["next_state"])))
+                unknown = [n for n in names if n not in info["inputs"] and n != "IQ"]
+                if unknown:
+                    raise SystemExit("evt_view: %s's next_state names %s" % (cell, ", ".join(unknown)))
+                table = lut(ff["next_state"], names)
+                key = "evt_lut_%s" % table
+                models[key] = ".model %s d_lut(table_values=\"%s\" rise_delay=50p fall_delay=50p input_load=1e-15)" % (key, table)
+                data = "d_%s_next" % name.lower()
+                body.append("a%s_next [ %s ] %s %s" % (
+                    name.lower(), " ".join(state if n == "IQ" else net(at[n]) for n in names), data, key))
             body.append("a%s %s %s %s %s %s %s evt_dff" % (
-                name.lower(), net(at[ff["next_state"]]), net(at[ff["clocked_on"]]),
-                setres[0], setres[1], state, state_n))
+                name.lower(), data, net(at[ff["clocked_on"]]), setres[0], setres[1], state, state_n))
             for pin, function in info["outputs"].items():
                 f = re.sub(r"\s+", "", function)
                 if f == "IQ":

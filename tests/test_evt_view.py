@@ -69,3 +69,18 @@ def test_port_neither_read_nor_driven_is_refused():
     netlist = NETLIST.replace(".SUBCKT top clk rst_n a q vdd vss", ".SUBCKT top clk rst_n a q spare vdd vss")
     with pytest.raises(SystemExit, match="spare"):
         evt_view().write_view(netlist, CELLS, PINS)
+
+
+def test_an_enable_flop_takes_its_next_state_through_a_table_with_its_own_state():
+    cells = dict(CELLS)
+    cells["sky130_fd_sc_hd__edfxtp_1"] = {"inputs": ["CLK", "D", "DE"], "outputs": {"Q": "IQ"},
+                                          "ff": {"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)",
+                                                 "clear": None, "preset": None}}
+    pins = dict(PINS)
+    pins["sky130_fd_sc_hd__edfxtp_1"] = ["CLK", "D", "DE", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    netlist = NETLIST.replace("X1 clk n1 rst_n vss vss vdd vdd q sky130_fd_sc_hd__dfrtp_1",
+                              "X1 clk n1 rst_n vss vss vdd vdd q sky130_fd_sc_hd__edfxtp_1")
+    text = evt_view().write_view(netlist, cells, pins)
+    # inputs D, DE and the state IQ as bits 0, 1 and 2: the state holds unless DE, and D loads with it
+    assert "ax1_next [ d_n1 d_rst_n d_x1_iq ] d_x1_next evt_lut_00011101" in text
+    assert "ax1 d_x1_next d_clk NULL NULL d_x1_iq d_x1_iqn evt_dff" in text

@@ -78,7 +78,7 @@ Magic capacitance rules and a floorplan's lengths that it states.
 ## Results
 
 The tables' figures come from the clean-clone CI run of `.ci/run` on commit
-194f675 (core and crossings SIGNOFF PASS, tropa SIGNOFF FAIL on ovp_loop_settle, 208.2 ns at ss_hot against 200 ns, which signoff/pending now lists). The figures cover the
+4f90bd8 (core and crossings SIGNOFF PASS; tropa missed only ovp_loop_settle, 271.8 ns at ss_hot against 200 ns, which signoff/pending lists, and stopped on a fault's build that the next commit mends, doc/notes.rst, CI time with the XSPICE view). The figures cover the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
 ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. doc/notes.rst
 sets each row against the last run before the over-voltage protection
@@ -108,7 +108,7 @@ rows come from Icarus and from the OpenROAD flow. The worst corner is named.
 | bias_loop_stability | 20 % or less | 0.73 % | ff_cold | bias |
 | bias_startup | 1000 ns or less | 75 ns | ss_hot | bias |
 | main_function_typical | 14 dB or more | 22.9 dB | tt | tx |
-| main_function | 14 dB or more | 21.2 dB | ff_hot | tx |
+| main_function | 14 dB or more | 21.3 dB | ff_hot | tx |
 | model_agreement | 0.5 dB or less | 0.096 dB | ss_cold | model |
 | logic_bench | no failure | 0 of 25,480 checks | | logic |
 | logic_reset | no unknown output | 0 | | logic |
@@ -126,7 +126,7 @@ The project's own rows in that run, all met but one:
 | tropa | h3_dbc | -30 dBc or less | -32.0 dBc (ss_cold) |
 | tropa | hf_loss | 0.4 dB or less | 0.395 dB (ss corners, MIM high) |
 | tropa | model_overdrive | 0.5 dB or less | 0.085 dB (ff_cold) |
-| tropa | model_low_range | 0.5 dB or less | 0.020 dB (ss_hot) |
+| tropa | model_low_range | 0.5 dB or less | 0.020 dB (ff_cold) |
 | tropa | model_vdd_current, model_vdd_pa_current | 5 % or less | 0.41 % (ff_cold), 2.5 % (ss_cold) |
 | tropa | model_vdd_current_low, model_vdd_pa_current_low | 5 % or less | 3.0 % (ff_cold), 2.2 % (ss_cold) |
 | tropa | range_current_ratio | 1.8 to 2.2 | 1.86 to 1.93 (ss_cold, ff_hot) |
@@ -135,7 +135,7 @@ The project's own rows in that run, all met but one:
 | tropa | ovp_idle | 0.5 uA or less | 0.076 uA (ff_hot) |
 | tropa | ovp_quiescent | 100 uA or less | 54.6 uA (ff_cold) |
 | tropa | ovp_loop_overshoot | 20 % or less | 1.9 % (ff_cold at 3.6 V) |
-| tropa | ovp_loop_settle | 200 ns or less | missed: 208.2 ns (ss_hot at 3.6 V), on signoff/pending |
+| tropa | ovp_loop_settle | 200 ns or less | missed: 271.8 ns (ss_hot at 3.6 V), on signoff/pending |
 | tropa | ramp_settle_ns | 100 ns or less | 67.3 ns (ss_cold) |
 | tropa | ramp_span_db | 25 dB or more | 36.1 dB (ff_hot) |
 | tropa | ramp_step_db | 3 dB or less | 2.26 dB (ff_hot, codes 6 and 7) |
@@ -145,6 +145,8 @@ The project's own rows in that run, all met but one:
 | tropa | vswr_thick_oxide | 5.5 V or less | 5.463 V (ss_cold at 3.6 V) |
 | tropa | logic_gate_bench | no failure | 0 of 25,480 checks, routed netlist |
 | tropa | logic_gate_reset | no unknown output | 0, routed netlist |
+| tropa | ctrl_sequence | no output off its level | 0 of 71 checks, cells in transistors (tt) |
+| tropa | ctrl_sequence_evt | no output off its level | 0 of 71 checks, XSPICE view (tt) |
 | crossings | p1db_crossing | 9 dBm or more | 11.50 dBm (ss_hot, passives low) |
 | crossings | pae_crossing | 20 % or more | 26.4 % (ss_hot, passives low) |
 | crossings | low_range_drop_crossing | 4 to 8 dB | 7.00 dB (ff_hot, passives high) |
@@ -227,12 +229,11 @@ Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A
 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
-check`. On a clean clone with an empty HOME and 8 cores the run of 194f675
-took 3,102 s (51 min 42 s), over the 30-minute budget: the tropa configuration runs eight
-benches at a time in the order of its rows, and the dc and tx benches carry
-the control block in transistors through the 1.9 us ramp while the model
-bench runs the ramp codes at every corner (doc/notes.rst, CI time with the
-ramp).
+check`. On a clean clone with an empty HOME and 8 cores the run of 4f90bd8
+took 1,648 s (27 min 28 s). The dc and tx benches run the control block's
+mapped netlist as XSPICE logic, cell for cell (rtl/evt_view.py), and the ctrl
+bench checks its sequence on that view and on the cells in transistors
+(doc/notes.rst, The control block as XSPICE logic in dc and tx).
 
 ## Repository
 
@@ -241,7 +242,7 @@ ramp).
 | xschem/ | leaf schematics and symbols |
 | layout/ | the Magic script of tropa_core and the script of its picture |
 | spice/ | tropa_core, tropa_rf and tropa |
-| rtl/ | control logic and its Yosys mapping |
+| rtl/ | control logic, its Yosys mapping and rtl/evt_view.py, which writes the mapped netlist as XSPICE logic for the dc and tx benches (generated in the build) |
 | model/ | the real-number SystemVerilog model |
 | flow/ | the OpenROAD flow set-up of the control block |
 | benches/ | ngspice decks, the stress, vswr, model, logic and flow commands, their SystemVerilog testbenches, the Cg sweep and the load-pull script |
