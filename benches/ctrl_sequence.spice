@@ -210,3 +210,8 @@ Clevel_n14 level_n14 0 50f
 .meas tran bias_release_ns param='bias_release*1e9'
 .meas tran high_release_ns param='high_release*1e9'
 
+
+* the block's own power from vdd: idle after reset with the clock running and en low, and while the ramp steps up
+* (its outputs loaded by the 50 fF above); in the XSPICE view only the outputs' loads draw
+.meas tran ctrl_idle_uw avg par('-v(vdd)*i(vdd)*1e6') from=100n to=180n
+.meas tran ctrl_ramp_uw avg par('-v(vdd)*i(vdd)*1e6') from=250n to=450n

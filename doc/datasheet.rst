@@ -131,13 +131,9 @@ cell, with each output switched between vdd and vss through 1 kohm; the
 ctrl bench runs the same sequence on its cells in transistors, and both
 views give the expected level at each of its checkpoints. "Model" means the
 real-number model below. Unless a table says otherwise, the figures come
-from the clean-clone CI run of commit 70bf149 (``.ci/run``, which runs
-``signoff run`` on each configuration). That run predates the resized
-harmonic filter, the ramp DAC and the thick hold-offs, and the tables that
-name it have not been redrawn since. The README's results table gives every
-row from the clean-clone CI run of 194f675, whose circuits are those of this
-release, and the sections Operation, Power steps, Model and Control block
-come from the runs that they name.
+from the clean-clone CI run of commit 4f90bd8 (``.ci/run``, which runs
+``signoff run`` on each configuration), whose circuits are those of this
+release. Tables that name an earlier run have not been redrawn since it.
 
 High range
 ----------
@@ -148,18 +144,18 @@ tx (the whole IP with its control block, at -15 dBm of drive).
 ================================  =======  =======  =======  =======  =======  ===============
 Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-P1dB (dBm)                        13.59    12.13    13.53    13.50    14.56    9 or more
-drive at P1dB (dBm)               -8.19    -8.41    -9.72    -6.46    -9.40
-PAE at P1dB (%)                   32.1     28.1     35.0     28.8     34.5     20 or more
-DC power at P1dB (mW)             70.9     57.8     64.1     77.0     82.5
-gain, least in band (dB)          22.49    21.26    23.94    20.62    24.67    14 or more
-S11, worst in band (dB)           -17.9    -16.5    -20.1    -16.0    -14.3    -8 or less
-Rollett K, least 0.1-10 GHz       4.70     5.66     4.26     5.47     3.52     above 1
-abs(delta), most 0.1-10 GHz       0.862    0.825    0.845    0.876    0.908    below 1
-gain in tx at -15 dBm (dB)        22.87    21.62    24.50    21.06    25.00    14 or more
+P1dB (dBm)                        13.41    12.00    13.37    13.39    14.36    9 or more
+drive at P1dB (dBm)               -8.53    -8.61    -9.79    -6.84    -9.75
+PAE at P1dB (%)                   31.1     27.3     33.9     28.3     33.5     20 or more
+DC power at P1dB (mW)             70.1     57.6     63.7     76.5     81.2
+gain, least in band (dB)          22.65    21.33    23.85    20.90    24.82    14 or more
+S11, worst in band (dB)           -16.8    -16.0    -17.8    -15.6    -13.5    -8 or less
+Rollett K, least 0.1-10 GHz       4.70     5.66     4.35     5.43     3.54     above 1
+abs(delta), most 0.1-10 GHz       0.858    0.818    0.837    0.874    0.906    below 1
+gain in tx at -15 dBm (dB)        23.00    21.68    24.42    21.30    25.11    14 or more
 ================================  =======  =======  =======  =======  =======  ===============
 
-At tt the PAE at P1dB is 32.1 %, above the specification's stretch goal of
+At tt the PAE at P1dB is 31.1 %, above the specification's stretch goal of
 30 %. Gain and input match are read from a linear sweep of 2.40 to 2.48 GHz
 in 5 MHz steps with both edges, and stability from 0.1 to 10 GHz at 100
 points a decade.
@@ -174,9 +170,9 @@ range's at the high range's P1dB drive.
 ================================  =======  =======  =======  =======  =======  ===============
 Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-drop at high-range P1dB (dB)      6.12     6.84     5.84     6.32     5.17     4 to 8
-S11, worst in band (dB)           -25.7    -16.4    -25.2    -19.9    -15.2    -8 or less
-gain in tx at -15 dBm (dB)        16.96    15.04    17.97    15.95    19.84
+drop at high-range P1dB (dB)      5.90     6.63     5.61     6.15     4.99     4 to 8
+S11, worst in band (dB)           -24.2    -18.2    -32.6    -19.1    -14.2    -8 or less
+gain in tx at -15 dBm (dB)        17.32    15.33    18.12    16.37    20.13
 P1dB (dBm)                        7.1      4.6
 ================================  =======  =======  =======  =======  =======  ===============
 
@@ -191,46 +187,52 @@ The second and third harmonics at rf_out are read against the carrier from
 the same last 20 cycles of each compression step, at the high-range P1dB
 drive, in the high range by the pcomp bench and in the low range by the low
 bench (extracted core, 50 ohm load). The harmonic filter alone (hf bench,
-between 50 ohm ports) loses 0.30 to 0.38 dB at 2.45 GHz.
+between 50 ohm ports) loses 0.31 to 0.40 dB at 2.45 GHz.
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-high range, 2nd (dBc)             -40.7    -34.0    -35.2    -34.6    -35.0    -30 or less
-high range, 3rd (dBc)             -32.4    -33.3    -30.8    -33.8    -32.6    -30 or less
-high range, 2nd (dBm)             -27.1    -21.9    -21.7    -21.1    -20.4
-high range, 3rd (dBm)             -18.8    -21.2    -17.3    -20.3    -18.0
-low range, 2nd (dBc)              -37.9    -31.2    -30.2    -33.7    -32.1
-low range, 3rd (dBc)              -36.3    -38.0    -40.2    -33.6    -35.8
-filter loss at 2.45 GHz (dB)      0.332    0.378    0.378    0.297    0.297    0.4 or less
+high range, 2nd (dBc)             -43.9    -37.8    -39.4    -32.5    -32.8    -30 or less
+high range, 3rd (dBc)             -33.9    -34.5    -32.0    -35.2    -34.2    -30 or less
+high range, 2nd (dBm)             -30.5    -25.9    -26.0    -19.1    -18.4
+high range, 3rd (dBm)             -20.5    -22.5    -18.7    -21.8    -19.8
+low range, 2nd (dBc)              -40.8    -34.9    -34.0    -31.2    -29.5
+low range, 3rd (dBc)              -37.8    -39.2    -41.3    -35.3    -37.7
+filter loss at 2.45 GHz (dB)      0.348    0.395    0.395    0.311    0.311    0.4 or less
 ================================  =======  =======  =======  =======  =======  ===============
 
 The absolute levels are the high-range P1dB plus the level in dBc. Where a
 radiated limit of about -41 dBm applies around 4.9 and 7.35 GHz, an off-chip
-filter must still add the difference: at most 20.6 dB at the second harmonic
-(ff_cold) and 23.7 dB at the third (ss_cold), against about 38 dB at the
-second harmonic without tropa_hf. The crossings of the transistors with the
-MIM edges (signoff/crossings.toml) give at worst -33.3 dBc second (ff_cold,
-passives high) and -31.3 dBc third (ss_cold, passives low), and the third
-harmonic is the row with the least margin. The low range's harmonics are
-printed by the low bench and are not rows.
+filter must still add the difference: at most 22.6 dB at the second harmonic
+(ff_cold) and 22.3 dB at the third (ss_cold). The crossings of the
+transistors with the MIM edges (signoff/crossings.toml) give at worst -32.7
+dBc second (ss_hot, passives low) and -32.8 dBc third (ss_cold, passives
+low). The low range's harmonics are printed by the low bench and are not
+rows; its second harmonic reaches -29.5 dBc at ff_cold at the high range's
+P1dB drive, which drives the low range beyond its own P1dB.
 
 Power
 -----
 
 Quiescent power is read in the high range with no RF, after power-up, reset
-and enable (``signoff sim signoff/tropa.toml dc`` at the five corners on
-commit 70bf149, run build/datasheet/dc, extracted core; CI runs the row at tt
-alone and gave the same 30.0 mW). It includes the 50 uA reference, which the
-bench draws from vdd (90 uW at 1.8 V).
+and enable, once the ramp has reached code 15 (dc bench at the five corners,
+extracted core). It includes the 50 uA reference, which the bench draws from
+vdd (90 uW at 1.8 V). The dc bench runs the control block as XSPICE logic,
+whose outputs draw from vdd only what their loads take; the cells' own
+power, clock included, comes from the ctrl bench in transistors at tt
+(figures ctrl_idle_uw with the clock running and en low, ctrl_ramp_uw while
+the ramp steps): 9.8 uW idle and 16.3 uW while the ramp steps, at 32 MHz
+(signoff sim of the ctrl bench at tt, build/dev, not kept). That is the
+difference between the transistor and XSPICE views of the dc bench at tt:
+30.626 against 30.616 mW enabled, 0.151 against 0.133 mW in reset.
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
 ================================  =======  =======  =======  =======  =======  ===============
-from vdd (mW)                     8.64     7.57     7.36     9.92     9.74
-from vdd_pa (mW)                  21.36    18.04    17.33    25.61    25.23
-quiescent power (mW)              30.00    25.61    24.69    35.53    34.97    70 or less at tt
-off, in reset (mW)                0.092    0.083    0.083    0.105    0.102
+from vdd (mW)                     8.81     7.59     7.29     10.22    10.09
+from vdd_pa (mW)                  21.81    18.11    17.14    26.71    26.26
+quiescent power (mW)              30.62    25.71    24.43    36.94    36.35    70 or less at tt
+off, in reset (mW)                0.133    0.115    0.115    0.171    0.153
 ================================  =======  =======  =======  =======  =======  ===============
 
 Power steps

@@ -528,7 +528,7 @@ Review of the harmonic filter landing
        from 305 s to 54 s at tt with the same figures but the cells' own
        0.01 mW. The ctrl bench's sequence runs on both views at tt
        (ctrl_sequence, ctrl_sequence_evt). The clean-clone run of
-       4f90bd8 took 1,648 s (27 min 28 s), the ovp bench lengthened to
+       6b13eeb took 1,637 s (27 min 17 s), the ovp bench lengthened to
        400 ns included.
      - the clean-clone CI time in the README; ctrl_sequence and
        ctrl_sequence_evt

@@ -2564,3 +2564,10 @@ unreset flop to an enable flop (sky130_fd_sc_hd__edfxtp_1), stopped the
 XSPICE view's generator, which took only a single-pin next state. The
 generator now puts any next state as a lookup table of its pins and the
 flop's own state ahead of D (tests/test_evt_view.py).
+
+The clean-clone CI run of 6b13eeb, with both mended, took 1,637 s (27 min
+17 s) and exited 0: core and crossings SIGNOFF PASS, tropa SIGNOFF OPEN with
+ovp_loop_settle alone open (271.8 ns at ss_hot), every other row met with
+the same figures as the run of 4f90bd8, and all four of the tropa
+configuration's planted faults and the crossings' one caught. No log of it
+holds "Transient op", "stepping failed" or "singular matrix".

@@ -1,16 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+from modules import load
 
 
 def evt_view():
-    spec = importlib.util.spec_from_file_location("evt_view", ROOT / "rtl/evt_view.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("evt_view", "rtl/evt_view.py")
 
 
 def test_liberty_functions_read_as_their_truth_tables():

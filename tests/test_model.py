@@ -295,16 +295,9 @@ def test_fitting_steps_stay_off_the_reference_steps():
 
 
 def bench_module():
-    import importlib.util
-    import sys
-    from pathlib import Path
+    from modules import load
 
-    benches = Path(__file__).resolve().parent.parent / "benches"
-    sys.path.insert(0, str(benches))
-    spec = importlib.util.spec_from_file_location("model_bench", benches / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("model_bench", "benches/model.py")
 
 
 def test_bench_amplitude_and_reference_steps():
@@ -445,14 +438,10 @@ def test_model_refuses_a_ramp_without_code_0(tmp_path):
 
 
 def test_sweep_table_draws_the_model_line_as_the_model_does(tmp_path):
-    import importlib.util
-    from pathlib import Path
+    from modules import load
 
     bench = bench_module()
-    path = Path(__file__).resolve().parent.parent / "benches/ramp_table.py"
-    spec = importlib.util.spec_from_file_location("ramp_table", path)
-    table = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(table)
+    table = load("ramp_table", "benches/ramp_table.py")
 
     # a sweep whose transistors follow a curve that no straight line between codes meets
     offsets = {code: -30.0 + 2.0 * code - 0.05 * code ** 2 for code in range(15)}

@@ -149,14 +149,9 @@ def test_settling_of_a_driven_run():
 
 
 def bench_module():
-    import importlib.util
-    from pathlib import Path
+    from modules import load
 
-    path = Path(__file__).resolve().parent.parent / "benches" / "stress.py"
-    spec = importlib.util.spec_from_file_location("stress_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("stress_bench", "benches/stress.py")
 
 
 def corner_files(tmp_path):

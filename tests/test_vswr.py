@@ -1,5 +1,4 @@
 import cmath
-import importlib.util
 import math
 from pathlib import Path
 
@@ -151,13 +150,9 @@ def test_flatten_refuses_a_mos_of_unknown_oxide():
 
 
 def bench_module():
-    import sys
+    from modules import load
 
-    sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("vswr_bench", ROOT / "benches" / "vswr.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("vswr_bench", "benches/vswr.py")
 
 
 def test_phases_from_option_then_environment_then_the_corner():

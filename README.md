@@ -78,7 +78,9 @@ Magic capacitance rules and a floorplan's lengths that it states.
 ## Results
 
 The tables' figures come from the clean-clone CI run of `.ci/run` on commit
-4f90bd8 (core and crossings SIGNOFF PASS; tropa missed only ovp_loop_settle, 271.8 ns at ss_hot against 200 ns, which signoff/pending lists, and stopped on a fault's build that the next commit mends, doc/notes.rst, CI time with the XSPICE view). The figures cover the
+6b13eeb (core and crossings SIGNOFF PASS, tropa SIGNOFF OPEN: every row met
+but ovp_loop_settle, 271.8 ns at ss_hot against 200 ns, which signoff/pending
+lists with its attempts, and every planted fault caught). The figures cover the
 five locked corners (tt; ss_cold and ss_hot at 1.62 V and 3.0 V; ff_hot and
 ff_cold at 1.98 V and 3.6 V) or at tt where the row says so. doc/notes.rst
 sets each row against the last run before the over-voltage protection
@@ -229,8 +231,8 @@ Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A
 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
-check`. On a clean clone with an empty HOME and 8 cores the run of 4f90bd8
-took 1,648 s (27 min 28 s). The dc and tx benches run the control block's
+check`. On a clean clone with an empty HOME and 8 cores the run of 6b13eeb
+took 1,637 s (27 min 17 s) and exited 0. The dc and tx benches run the control block's
 mapped netlist as XSPICE logic, cell for cell (rtl/evt_view.py), and the ctrl
 bench checks its sequence on that view and on the cells in transistors
 (doc/notes.rst, The control block as XSPICE logic in dc and tx).
