@@ -527,9 +527,9 @@ Review of the harmonic filter landing
        cell for cell (rtl/evt_view.py, generated in the build): dc fell
        from 305 s to 54 s at tt with the same figures but the cells' own
        0.01 mW. The ctrl bench's sequence runs on both views at tt
-       (ctrl_sequence, ctrl_sequence_evt). The clean-clone run of
-       6b13eeb took 1,637 s (27 min 17 s), the ovp bench lengthened to
-       400 ns included.
+       (ctrl_sequence, ctrl_sequence_evt). The clean-clone runs of
+       6b13eeb and df798ad took 1,637 s and 1,744 s (27 min 17 s and 29
+       min 4 s), the ovp bench lengthened to 400 ns included.
      - the clean-clone CI time in the README; ctrl_sequence and
        ctrl_sequence_evt
 

@@ -2571,3 +2571,12 @@ ovp_loop_settle alone open (271.8 ns at ss_hot), every other row met with
 the same figures as the run of 4f90bd8, and all four of the tropa
 configuration's planted faults and the crossings' one caught. No log of it
 holds "Transient op", "stepping failed" or "singular matrix".
+
+The clean-clone CI run of df798ad, which adds the ctrl bench's two power
+figures (ctrl_idle_uw 9.8 uW, ctrl_ramp_uw 16.3 uW at tt), took 1,744 s
+(29 min 4 s) and exited 0, with the same verdicts and every row's figure
+the same as the run of 6b13eeb. Every stage ran about 5 % longer: the
+model bench's last run ended at 1,692 s of the tropa configuration against
+1,592 s, and the ctrl bench took 117 s in both. So the budget holds by one
+to three minutes on this machine. The longest chains are still the stress
+command (up to 873 s a corner) and the model bench (up to 516 s).
