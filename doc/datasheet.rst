@@ -222,9 +222,11 @@ whose outputs draw from vdd only what their loads take; the cells' own
 power, clock included, comes from the ctrl bench in transistors at tt
 (figures ctrl_idle_uw with the clock running and en low, ctrl_ramp_uw while
 the ramp steps): 9.8 uW idle and 16.3 uW while the ramp steps, at 32 MHz
-(signoff sim of the ctrl bench at tt, build/dev, not kept). That is the
-difference between the transistor and XSPICE views of the dc bench at tt:
-30.626 against 30.616 mW enabled, 0.151 against 0.133 mW in reset.
+(clean-clone CI run of df798ad, the kit's standard cells from their SPICE
+netlists, not extracted). It accounts for the difference between the
+transistor and XSPICE views of the dc bench at tt: 30.626 against 30.616 mW
+enabled, 0.151 against 0.133 mW in reset (signoff sim of dc at tt with each
+view, build/dev, not kept).
 
 ================================  =======  =======  =======  =======  =======  ===============
 Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit

@@ -528,8 +528,10 @@ Review of the harmonic filter landing
        from 305 s to 54 s at tt with the same figures but the cells' own
        0.01 mW. The ctrl bench's sequence runs on both views at tt
        (ctrl_sequence, ctrl_sequence_evt). The clean-clone runs of
-       6b13eeb and df798ad took 1,637 s and 1,744 s (27 min 17 s and 29
-       min 4 s), the ovp bench lengthened to 400 ns included.
+       6b13eeb, df798ad and 01d2586 took 1,637 s, 1,744 s and 1,794 s
+       (27 min 17 s to 29 min 54 s) with the same benches, the ovp bench
+       lengthened to 400 ns included: within the budget, with almost no
+       margin left.
      - the clean-clone CI time in the README; ctrl_sequence and
        ctrl_sequence_evt
 

@@ -2580,3 +2580,11 @@ model bench's last run ended at 1,692 s of the tropa configuration against
 1,592 s, and the ctrl bench took 117 s in both. So the budget holds by one
 to three minutes on this machine. The longest chains are still the stress
 command (up to 873 s a corner) and the model bench (up to 516 s).
+
+The clean-clone CI run of 01d2586, whose generated XSPICE view is the same
+as before but for its first comment line, took 1,794 s (29 min 54 s) and
+exited 0, with the same verdicts and figures. Three runs of the same work
+took 1,637 s, 1,744 s and 1,794 s, so the budget holds by seconds to
+minutes. The tropa configuration ends on the model bench, whose last runs
+start behind the stress commands (up to 920 s a corner in that run). The
+next bench added has to come with a cut of at least its own length.

@@ -231,10 +231,11 @@ Verilog, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME, and the sky130A
 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, scikit-rf and pytest
 (matplotlib too for the plots).
 CI runs `.ci/run`, which installs the Python packages and calls `make
-check`. On a clean clone with an empty HOME and 8 cores the run of df798ad
-took 1,744 s (29 min 4 s) and exited 0, and that of 6b13eeb, whose benches
-differ only by two power figures of the ctrl bench, 1,637 s (27 min 17 s):
-the budget of 30 minutes holds with one to three minutes to spare. The dc and tx benches run the control block's
+check`. On a clean clone with an empty HOME and 8 cores the run of 01d2586
+took 1,794 s (29 min 54 s) and exited 0. The runs of df798ad and 6b13eeb,
+with the same benches but for two power figures of the ctrl bench, took
+1,744 s and 1,637 s. The budget of 30 minutes holds, but only just: the same
+work varies by about 3 minutes from run to run on this machine. The dc and tx benches run the control block's
 mapped netlist as XSPICE logic, cell for cell (rtl/evt_view.py), and the ctrl
 bench checks its sequence on that view and on the cells in transistors
 (doc/notes.rst, The control block as XSPICE logic in dc and tx).
