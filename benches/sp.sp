@@ -1,4 +1,4 @@
-TROPA small-signal S-parameters in both ranges
+TROPA small-signal S-parameters in both ranges at the four pwr ceilings
 .include ../build/xschem/tropa_drv.spice
 .include ../build/xschem/tropa_ism.spice
 .include ../build/xschem/tropa_cell.spice
@@ -29,5 +29,22 @@ sp dec 100 0.1e9 10e9
 wrs2p low.s2p
 sp lin 17 2.40e9 2.48e9
 wrs2p low_band.s2p
+
+* the lower pwr ceilings, which are static states as well
+foreach ceiling 11 8 5
+  alterparam code = $ceiling
+  alterparam high = 1
+  reset
+  sp dec 100 0.1e9 10e9
+  wrs2p high_c{$ceiling}.s2p
+  sp lin 17 2.40e9 2.48e9
+  wrs2p high_c{$ceiling}_band.s2p
+  alterparam high = 0
+  reset
+  sp dec 100 0.1e9 10e9
+  wrs2p low_c{$ceiling}.s2p
+  sp lin 17 2.40e9 2.48e9
+  wrs2p low_c{$ceiling}_band.s2p
+end
 .endc
 .end

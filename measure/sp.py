@@ -73,48 +73,82 @@ def db(values):
         return 20 * np.log10(np.abs(values))
 
 
+def sweep_figures(paths):
+    """Gain and input match in band, and Rollett K and abs(delta) over the stability band, of one state's four sweeps."""
+    networks = {key: read_network(path) for key, path in paths.items()}
+    high_band, low_band = networks["high_band"], networks["low_band"]
+    figures = {
+        "gain": band_values(high_band.f, db(high_band.s[:, 1, 0]), BAND_HZ, paths["high_band"]),
+        "s11_high": band_values(high_band.f, db(high_band.s[:, 0, 0]), BAND_HZ, paths["high_band"]),
+        "s11_low": band_values(low_band.f, db(low_band.s[:, 0, 0]), BAND_HZ, paths["low_band"]),
+    }
+    rollett, delta = zip(*(stability(networks[key], paths[key]) for key in ("high", "low")))
+    figures["rollett"] = np.concatenate(rollett)
+    figures["delta"] = np.concatenate(delta)
+    return figures
+
+
+def ceiling_paths(folder, code):
+    """The sweeps that the sp deck writes for a pwr ceiling below full code."""
+    return {key: Path(folder) / f"{key.replace('_band', '')}_c{code}{'_band' if key.endswith('_band') else ''}.s2p"
+            for key in ("high", "low", "high_band", "low_band")}
+
+
+def codes(text):
+    try:
+        values = [int(value) for value in text.split(",") if value.strip()]
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a comma list of ramp codes") from None
+    if any(not 0 <= value < 15 for value in values) or len(set(values)) != len(values):
+        raise argparse.ArgumentTypeError(f"{text!r} must name distinct codes from 0 to 14")
+    return values
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure.sp", description="gain, match and stability from S-parameters")
-    parser.add_argument("high", nargs="?", help="high-range Touchstone file (default $SIGNOFF_DIR/high.s2p)")
-    parser.add_argument("low", nargs="?", help="low-range Touchstone file (default $SIGNOFF_DIR/low.s2p)")
+    parser.add_argument("high", nargs="?", help="high-range Touchstone file at full code (default $SIGNOFF_DIR/high.s2p)")
+    parser.add_argument("low", nargs="?", help="low-range Touchstone file at full code (default $SIGNOFF_DIR/low.s2p)")
     parser.add_argument("high_band", nargs="?", help="high-range linear band sweep (default $SIGNOFF_DIR/high_band.s2p)")
     parser.add_argument("low_band", nargs="?", help="low-range linear band sweep (default $SIGNOFF_DIR/low_band.s2p)")
+    parser.add_argument("--ceilings", type=codes, default=[],
+                        help="ramp ceilings below code 15 whose sweeps (high_cN.s2p, high_cN_band.s2p and the low range's) "
+                             "lie beside the high-range file")
     return parser.parse_args(argv)
 
 
 def measure(argv=None):
     options = arguments(argv)
-    high_path = options.high or run_dir_file("high.s2p")
-    low_path = options.low or run_dir_file("low.s2p")
-    high_band_path = options.high_band or run_dir_file("high_band.s2p")
-    low_band_path = options.low_band or run_dir_file("low_band.s2p")
-    high = read_network(high_path)
-    low = read_network(low_path)
-    high_band = read_network(high_band_path)
-    low_band = read_network(low_band_path)
+    paths = {
+        "high": options.high or run_dir_file("high.s2p"),
+        "low": options.low or run_dir_file("low.s2p"),
+        "high_band": options.high_band or run_dir_file("high_band.s2p"),
+        "low_band": options.low_band or run_dir_file("low_band.s2p"),
+    }
+    full = sweep_figures(paths)
+    states = [full]
+    figures = {
+        "gain_db": float(full["gain"].min()),
+        "s11_high_db": float(full["s11_high"].max()),
+        "s11_low_db": float(full["s11_low"].max()),
+    }
+    for code in options.ceilings:
+        state = sweep_figures(ceiling_paths(Path(paths["high"]).parent, code))
+        states.append(state)
+        figures[f"s11_high_c{code}_db"] = float(state["s11_high"].max())
+        figures[f"s11_low_c{code}_db"] = float(state["s11_low"].max())
+        figures[f"gain_c{code}_db"] = float(state["gain"].min())
 
-    gain = band_values(high_band.f, db(high_band.s[:, 1, 0]), BAND_HZ, high_band_path)
-    s11_high = band_values(high_band.f, db(high_band.s[:, 0, 0]), BAND_HZ, high_band_path)
-    s11_low = band_values(low_band.f, db(low_band.s[:, 0, 0]), BAND_HZ, low_band_path)
-
-    rollett = []
-    delta = []
-    for network, path in ((high, high_path), (low, low_path)):
-        network_rollett, network_delta = stability(network, path)
-        rollett.append(network_rollett)
-        delta.append(network_delta)
-    rollett = np.concatenate(rollett)
-    delta = np.concatenate(delta)
+    rollett = np.concatenate([state["rollett"] for state in states])
+    delta = np.concatenate([state["delta"] for state in states])
     if not np.any(np.isfinite(rollett)):
         raise MeasurementError("S12 S21 is zero at every point, so Rollett K has no value")
 
-    return {
-        "gain_db": float(gain.min()),
-        "s11_high_db": float(s11_high.max()),
-        "s11_low_db": float(s11_low.max()),
-        "k_min": float(rollett.min()),
-        "delta_max": float(delta.max()),
-    }
+    # the ceilings' match and every state's stability
+    figures["s11_high_ceiling_db"] = max(float(state["s11_high"].max()) for state in states)
+    figures["s11_low_ceiling_db"] = max(float(state["s11_low"].max()) for state in states)
+    figures["k_min"] = float(rollett.min())
+    figures["delta_max"] = float(delta.max())
+    return figures
 
 
 def main(argv=None):

@@ -200,4 +200,51 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert sp.main([]) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["gain_db", "s11_high_db", "s11_low_db", "k_min", "delta_max"]
+    assert names == ["gain_db", "s11_high_db", "s11_low_db", "s11_high_ceiling_db", "s11_low_ceiling_db", "k_min", "delta_max"]
+
+
+def ceiling(tmp_path, code, **levels):
+    """The four sweeps of one pwr ceiling below full code, named as the sp deck writes them."""
+    for name in ("high", "low"):
+        write_network(tmp_path / f"{name}_c{code}.s2p", **levels)
+        write_network(tmp_path / f"{name}_c{code}_band.s2p", frequency=BAND, **levels)
+
+
+@pytest.mark.parametrize("worse", ["full", "ceiling"])
+def test_worst_match_over_the_ceilings(tmp_path, worse):
+    full_s11, ceiling_s11 = (-7.0, -11.0) if worse == "full" else (-11.0, -7.0)
+    paths = networks(tmp_path, high_band=write_network(tmp_path / "high_band.s2p", s11_db=full_s11, frequency=BAND))
+    ceiling(tmp_path, 11, s11_db=-13.0)
+    ceiling(tmp_path, 5, s11_db=ceiling_s11)
+    figures = sp.measure(paths + ["--ceilings", "11,5"])
+    assert figures["s11_high_db"] == pytest.approx(full_s11, abs=1e-6)
+    assert figures["s11_high_c11_db"] == pytest.approx(-13.0, abs=1e-6)
+    assert figures["s11_high_c5_db"] == pytest.approx(ceiling_s11, abs=1e-6)
+    assert figures["s11_low_c5_db"] == pytest.approx(ceiling_s11, abs=1e-6)
+    assert figures["s11_high_ceiling_db"] == pytest.approx(-7.0, abs=1e-6)
+    assert figures["s11_low_ceiling_db"] == pytest.approx(max(-12.0, ceiling_s11), abs=1e-6)
+
+
+def test_stability_over_the_ceilings(tmp_path):
+    paths = networks(tmp_path)
+    ceiling(tmp_path, 8, s21_db=20.0, s12_db=-20.0)
+    full = sp.measure(paths)
+    both = sp.measure(paths + ["--ceilings", "8"])
+    assert both["k_min"] < full["k_min"]
+    assert both["delta_max"] > full["delta_max"]
+    assert both["gain_db"] == full["gain_db"]
+    assert both["gain_c8_db"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_missing_ceiling_fails(tmp_path):
+    paths = networks(tmp_path)
+    ceiling(tmp_path, 11)
+    (tmp_path / "low_c11_band.s2p").unlink()
+    with pytest.raises(MeasurementError, match="low_c11_band.s2p: no such file"):
+        sp.measure(paths + ["--ceilings", "11"])
+
+
+@pytest.mark.parametrize("text", ["11,x", "15", "8,8", "-1"])
+def test_garbled_ceilings_fail(tmp_path, text):
+    with pytest.raises(SystemExit):
+        sp.measure(networks(tmp_path) + ["--ceilings", text])
