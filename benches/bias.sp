@@ -33,9 +33,9 @@ xbias iref vdd pa 0 bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv
 
 * the ramp DAC at code 15, its steps moving with bias_en
 xramp iref idrv bias_en
-+ step1 step2 step3 step4 step5 step6 step7 step8 step9 step10 step11 step12 step13 step14 step15
-+ step1_n step2_n step3_n step4_n step5_n step6_n step7_n step8_n step9_n step10_n step11_n step12_n step13_n step14_n step15_n
-+ ireplica seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 vdd 0 tropa_ramp
++ step1 step2 step3 step4 step5 step7 step8 step11 step13 step14 step15
++ step1_n step2_n step3_n step4_n step5_n step7_n step8_n step11_n step13_n step14_n step15_n
++ ireplica seg1 seg2 seg3 seg4 seg5 seg7 seg8 seg11 seg13 seg14 seg15 vdd 0 tropa_ramp
 rst1 en_drive step1 1k
 rstn1 en_n_drive step1_n 1k
 rst2 en_drive step2 1k
@@ -46,19 +46,15 @@ rst4 en_drive step4 1k
 rstn4 en_n_drive step4_n 1k
 rst5 en_drive step5 1k
 rstn5 en_n_drive step5_n 1k
-rst6 en_drive step6 1k
 rstn6 en_n_drive step6_n 1k
 rst7 en_drive step7 1k
 rstn7 en_n_drive step7_n 1k
 rst8 en_drive step8 1k
 rstn8 en_n_drive step8_n 1k
-rst9 en_drive step9 1k
 rstn9 en_n_drive step9_n 1k
-rst10 en_drive step10 1k
 rstn10 en_n_drive step10_n 1k
 rst11 en_drive step11 1k
 rstn11 en_n_drive step11_n 1k
-rst12 en_drive step12 1k
 rstn12 en_n_drive step12_n 1k
 rst13 en_drive step13 1k
 rstn13 en_n_drive step13_n 1k
@@ -69,7 +65,7 @@ rstn15 en_n_drive step15_n 1k
 
 * the bias's loads as in the amplifier: the driver on idrv, the interstage and the sixteen cells
 xdrv rf_in bias_en idrv drv_out drv_supply 0
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 tropa_drv
++ seg1 seg2 seg3 seg4 seg5 seg7 seg8 seg11 seg13 seg14 seg15 step12_n step10_n step9_n step6_n tropa_drv
 rsrc rf_in 0 50
 xism drv_out vbias_a vbias_b high_en_n gate_a gate_b 0 tropa_ism
 xcore gate_a gate_b drain vcg 0 tropa_core

@@ -29,7 +29,7 @@ rhenn henn_drive high_en_n 1k
 vsrc src 0 dc 0 ac 1
 rsrc src rf_in 50
 xdrv rf_in bias_en idrv drv_out drv_supply 0
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 tropa_drv
++ seg1 seg2 seg3 seg4 seg5 seg7 seg8 seg11 seg13 seg14 seg15 step12_n step10_n step9_n step6_n tropa_drv
 
 * its load as in the amplifier
 xism drv_out vbias_a vbias_b high_en_n gate_a gate_b 0 tropa_ism
@@ -41,9 +41,9 @@ xbias iref vdd vdd_pa 0 bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg 
 
 * the ramp DAC at code 15
 xramp iref idrv bias_en
-+ step1 step2 step3 step4 step5 step6 step7 step8 step9 step10 step11 step12 step13 step14 step15
-+ step1_n step2_n step3_n step4_n step5_n step6_n step7_n step8_n step9_n step10_n step11_n step12_n step13_n step14_n step15_n
-+ ireplica seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 vdd 0 tropa_ramp
++ step1 step2 step3 step4 step5 step7 step8 step11 step13 step14 step15
++ step1_n step2_n step3_n step4_n step5_n step7_n step8_n step11_n step13_n step14_n step15_n
++ ireplica seg1 seg2 seg3 seg4 seg5 seg7 seg8 seg11 seg13 seg14 seg15 vdd 0 tropa_ramp
 rst1 ben_drive step1 1k
 rstn1 benn_drive step1_n 1k
 rst2 ben_drive step2 1k
@@ -54,19 +54,15 @@ rst4 ben_drive step4 1k
 rstn4 benn_drive step4_n 1k
 rst5 ben_drive step5 1k
 rstn5 benn_drive step5_n 1k
-rst6 ben_drive step6 1k
 rstn6 benn_drive step6_n 1k
 rst7 ben_drive step7 1k
 rstn7 benn_drive step7_n 1k
 rst8 ben_drive step8 1k
 rstn8 benn_drive step8_n 1k
-rst9 ben_drive step9 1k
 rstn9 benn_drive step9_n 1k
-rst10 ben_drive step10 1k
 rstn10 benn_drive step10_n 1k
 rst11 ben_drive step11 1k
 rstn11 benn_drive step11_n 1k
-rst12 ben_drive step12 1k
 rstn12 benn_drive step12_n 1k
 rst13 ben_drive step13 1k
 rstn13 benn_drive step13_n 1k
@@ -82,8 +78,8 @@ let drain_v = v(drv_out)
 
 * the driver's current against the reference times the bias copy and the source's mirror ratio
 let copy_ratio = (@m.xbias.xm20.msky130_fd_pr__nfet_01v8[w]/@m.xbias.xm20.msky130_fd_pr__nfet_01v8[l])/(@m.xbias.xm1.msky130_fd_pr__nfet_01v8[w]/@m.xbias.xm1.msky130_fd_pr__nfet_01v8[l])
-* the load's fifteen segments, all on at code 15
-let load_w = @m.xdrv.xml1.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml2.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml3.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml4.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml5.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml6.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml7.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml8.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml9.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml10.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml11.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml12.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml13.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml14.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml15.msky130_fd_pr__pfet_01v8_lvt[w]
+* the load's segments, all on at code 15
+let load_w = @m.xdrv.xml0.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml1.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml2.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml3.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml4.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml5.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml7.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml8.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml11.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml13.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml14.msky130_fd_pr__pfet_01v8_lvt[w]+@m.xdrv.xml15.msky130_fd_pr__pfet_01v8_lvt[w]
 let source_ratio = (load_w/@m.xdrv.xml1.msky130_fd_pr__pfet_01v8_lvt[l])/(@m.xdrv.xm2.msky130_fd_pr__pfet_01v8_lvt[w]/@m.xdrv.xm2.msky130_fd_pr__pfet_01v8_lvt[l])
 let current_ma = 1000*@m.xdrv.xm1.msky130_fd_pr__nfet_01v8[id]
 let target_ma = 1000*@iiref[dc]*copy_ratio*source_ratio

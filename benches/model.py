@@ -48,14 +48,15 @@ SINGLE_CYCLES = 60
 SETTLING_LIMIT_DB = 0.05
 
 # ramp codes run on the whole amplifier at the P1dB drive and fitted by the halves at every corner: both ends, the
-# ceilings of pwr 0 to 2, and codes 1 and 2, because the output jumps by 19 to 24 dB from code 0 to code 1 (5 dB at
-# ff_hot) and a line from code 0 would miss codes 1 to 4 by up to 17 dB (ss_hot)
+# ceilings of pwr 0 to 2, and codes 1 and 2, because the output jumps by 17 to 26 dB from code 0 to code 1 and a line
+# from code 0 would miss codes 1 to 4 by up to 20 dB (tt), and at ff_hot the steps narrow from 3.0 to 2.2 dB between
+# codes 1 and 5, so that a line from code 1 would miss code 3 by 0.4 dB
 RAMP_CODES = (0, 1, 2, 5, 8, 11, 15)
 
 # each corner also runs the whole amplifier at the neighbouring pair with its largest step within 20 dB of full output
-# in make ramp-sweep (2.25 dB at codes 6 and 7 at ff_hot, the largest of all), where the model is compared but not fitted.
+# in make ramp-sweep (2.18 dB at codes 7 and 8 at ff_hot, the largest of all), where the model is compared but not fitted.
 # RAMP_CODES in the environment (a comma list or all) takes the place of both, and the model is fitted at all its codes
-RAMP_PAIRS = {"tt": (4, 5), "ss_cold": (2, 3), "ss_hot": (14, 15), "ff_hot": (6, 7), "ff_cold": (2, 3)}
+RAMP_PAIRS = {"tt": (14, 15), "ss_cold": (14, 15), "ss_hot": (14, 15), "ff_hot": (7, 8), "ff_cold": (11, 12)}
 
 # 40 cycles leave code 4 moving by 0.25 dB from cycles 11-20 to 21-40 (tt), and from code 1 up the last 20 of 60 lie
 # within 0.042 dB of the 20 before (codes 10 to 12 at ff_hot), so the runs take thirds of 60

@@ -51,8 +51,6 @@ vst5 st5_drive 0 pwl(0 0 {t0+5*tstep} 0 {t0+5*tstep+edge} {vdd} {t0+26*tstep} {v
 rst5 st5_drive step5 1k
 vstn5 stn5_drive 0 pwl(0 {vdd} {t0+5*tstep} {vdd} {t0+5*tstep+edge} 0 {t0+26*tstep} 0 {t0+26*tstep+edge} {vdd})
 rstn5 stn5_drive step5_n 1k
-vst6 st6_drive 0 pwl(0 0 {t0+6*tstep} 0 {t0+6*tstep+edge} {vdd} {t0+25*tstep} {vdd} {t0+25*tstep+edge} 0)
-rst6 st6_drive step6 1k
 vstn6 stn6_drive 0 pwl(0 {vdd} {t0+6*tstep} {vdd} {t0+6*tstep+edge} 0 {t0+25*tstep} 0 {t0+25*tstep+edge} {vdd})
 rstn6 stn6_drive step6_n 1k
 vst7 st7_drive 0 pwl(0 0 {t0+7*tstep} 0 {t0+7*tstep+edge} {vdd} {t0+24*tstep} {vdd} {t0+24*tstep+edge} 0)
@@ -63,20 +61,14 @@ vst8 st8_drive 0 pwl(0 0 {t0+8*tstep} 0 {t0+8*tstep+edge} {vdd} {t0+23*tstep} {v
 rst8 st8_drive step8 1k
 vstn8 stn8_drive 0 pwl(0 {vdd} {t0+8*tstep} {vdd} {t0+8*tstep+edge} 0 {t0+23*tstep} 0 {t0+23*tstep+edge} {vdd})
 rstn8 stn8_drive step8_n 1k
-vst9 st9_drive 0 pwl(0 0 {t0+9*tstep} 0 {t0+9*tstep+edge} {vdd} {t0+22*tstep} {vdd} {t0+22*tstep+edge} 0)
-rst9 st9_drive step9 1k
 vstn9 stn9_drive 0 pwl(0 {vdd} {t0+9*tstep} {vdd} {t0+9*tstep+edge} 0 {t0+22*tstep} 0 {t0+22*tstep+edge} {vdd})
 rstn9 stn9_drive step9_n 1k
-vst10 st10_drive 0 pwl(0 0 {t0+10*tstep} 0 {t0+10*tstep+edge} {vdd} {t0+21*tstep} {vdd} {t0+21*tstep+edge} 0)
-rst10 st10_drive step10 1k
 vstn10 stn10_drive 0 pwl(0 {vdd} {t0+10*tstep} {vdd} {t0+10*tstep+edge} 0 {t0+21*tstep} 0 {t0+21*tstep+edge} {vdd})
 rstn10 stn10_drive step10_n 1k
 vst11 st11_drive 0 pwl(0 0 {t0+11*tstep} 0 {t0+11*tstep+edge} {vdd} {t0+20*tstep} {vdd} {t0+20*tstep+edge} 0)
 rst11 st11_drive step11 1k
 vstn11 stn11_drive 0 pwl(0 {vdd} {t0+11*tstep} {vdd} {t0+11*tstep+edge} 0 {t0+20*tstep} 0 {t0+20*tstep+edge} {vdd})
 rstn11 stn11_drive step11_n 1k
-vst12 st12_drive 0 pwl(0 0 {t0+12*tstep} 0 {t0+12*tstep+edge} {vdd} {t0+19*tstep} {vdd} {t0+19*tstep+edge} 0)
-rst12 st12_drive step12 1k
 vstn12 stn12_drive 0 pwl(0 {vdd} {t0+12*tstep} {vdd} {t0+12*tstep+edge} 0 {t0+19*tstep} 0 {t0+19*tstep+edge} {vdd})
 rstn12 stn12_drive step12_n 1k
 vst13 st13_drive 0 pwl(0 0 {t0+13*tstep} 0 {t0+13*tstep+edge} {vdd} {t0+18*tstep} {vdd} {t0+18*tstep+edge} 0)
@@ -94,16 +86,16 @@ rstn15 stn15_drive step15_n 1k
 
 xbias iref vdd pa 0 bias_en bias_en_n high_en high_en_n vbias_a vbias_b vcg idrv ireplica tropa_bias
 xramp iref idrv bias_en
-+ step1 step2 step3 step4 step5 step6 step7 step8 step9 step10 step11 step12 step13 step14 step15
-+ step1_n step2_n step3_n step4_n step5_n step6_n step7_n step8_n step9_n step10_n step11_n step12_n step13_n step14_n step15_n
-+ ireplica seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 vdd 0 tropa_ramp
++ step1 step2 step3 step4 step5 step7 step8 step11 step13 step14 step15
++ step1_n step2_n step3_n step4_n step5_n step7_n step8_n step11_n step13_n step14_n step15_n
++ ireplica seg1 seg2 seg3 seg4 seg5 seg7 seg8 seg11 seg13 seg14 seg15 vdd 0 tropa_ramp
 * the wire loads of idrv and ireplica, as in tropa_rf
 cw_idrv idrv 0 18.9f
 cw_ireplica ireplica 0 9.4f
 
 * the bias's loads as in the amplifier: the driver on idrv, the interstage and the sixteen cells
 xdrv rf_in bias_en idrv drv_out drv_supply 0
-+ seg0 seg1 seg2 seg3 seg4 seg5 seg6 seg7 seg8 seg9 seg10 seg11 seg12 seg13 seg14 seg15 tropa_drv
++ seg1 seg2 seg3 seg4 seg5 seg7 seg8 seg11 seg13 seg14 seg15 step12_n step10_n step9_n step6_n tropa_drv
 rsrc rf_in 0 50
 xism drv_out vbias_a vbias_b high_en_n gate_a gate_b 0 tropa_ism
 xcore gate_a gate_b drain vcg 0 tropa_core

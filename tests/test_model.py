@@ -365,7 +365,8 @@ def test_step_lines_hold_the_code_as_a_thermometer():
 
 def test_ramp_codes_hold_the_corner_pair_unless_the_environment_names_them():
     bench = bench_module()
-    assert bench.ramp_codes({"SIGNOFF_CORNER": "ff_hot"}) == ((0, 1, 2, 5, 6, 7, 8, 11, 15), bench.RAMP_CODES)
+    assert bench.ramp_codes({"SIGNOFF_CORNER": "ff_hot"}) == ((0, 1, 2, 5, 7, 8, 11, 15), bench.RAMP_CODES)
+    assert bench.ramp_codes({"SIGNOFF_CORNER": "ff_cold"}) == ((0, 1, 2, 5, 8, 11, 12, 15), bench.RAMP_CODES)
     assert bench.ramp_codes({"SIGNOFF_CORNER": "ss_hot"}) == ((0, 1, 2, 5, 8, 11, 14, 15), bench.RAMP_CODES)
     for corner, pair in bench.RAMP_PAIRS.items():
         codes, fitted = bench.ramp_codes({"SIGNOFF_CORNER": corner})

@@ -13,13 +13,9 @@ C {devices/ipin.sym} -400 -520 0 0 {name=p5 lab=step2}
 C {devices/ipin.sym} -400 -490 0 0 {name=p6 lab=step3}
 C {devices/ipin.sym} -400 -460 0 0 {name=p7 lab=step4}
 C {devices/ipin.sym} -400 -430 0 0 {name=p8 lab=step5}
-C {devices/ipin.sym} -400 -400 0 0 {name=p9 lab=step6}
 C {devices/ipin.sym} -400 -370 0 0 {name=p10 lab=step7}
 C {devices/ipin.sym} -400 -340 0 0 {name=p11 lab=step8}
-C {devices/ipin.sym} -400 -310 0 0 {name=p12 lab=step9}
-C {devices/ipin.sym} -400 -280 0 0 {name=p13 lab=step10}
 C {devices/ipin.sym} -400 -250 0 0 {name=p14 lab=step11}
-C {devices/ipin.sym} -400 -220 0 0 {name=p15 lab=step12}
 C {devices/ipin.sym} -400 -190 0 0 {name=p16 lab=step13}
 C {devices/ipin.sym} -400 -160 0 0 {name=p17 lab=step14}
 C {devices/ipin.sym} -400 -130 0 0 {name=p18 lab=step15}
@@ -28,30 +24,21 @@ C {devices/ipin.sym} -400 -70 0 0 {name=p20 lab=step2_n}
 C {devices/ipin.sym} -400 -40 0 0 {name=p21 lab=step3_n}
 C {devices/ipin.sym} -400 -10 0 0 {name=p22 lab=step4_n}
 C {devices/ipin.sym} -400 20 0 0 {name=p23 lab=step5_n}
-C {devices/ipin.sym} -400 50 0 0 {name=p24 lab=step6_n}
 C {devices/ipin.sym} -400 80 0 0 {name=p25 lab=step7_n}
 C {devices/ipin.sym} -400 110 0 0 {name=p26 lab=step8_n}
-C {devices/ipin.sym} -400 140 0 0 {name=p27 lab=step9_n}
-C {devices/ipin.sym} -400 170 0 0 {name=p28 lab=step10_n}
 C {devices/ipin.sym} -400 200 0 0 {name=p29 lab=step11_n}
-C {devices/ipin.sym} -400 230 0 0 {name=p30 lab=step12_n}
 C {devices/ipin.sym} -400 260 0 0 {name=p31 lab=step13_n}
 C {devices/ipin.sym} -400 290 0 0 {name=p32 lab=step14_n}
 C {devices/ipin.sym} -400 320 0 0 {name=p33 lab=step15_n}
 C {devices/opin.sym} -400 350 0 0 {name=p34 lab=ireplica}
-C {devices/opin.sym} -400 380 0 0 {name=p35 lab=seg0}
 C {devices/opin.sym} -400 410 0 0 {name=p36 lab=seg1}
 C {devices/opin.sym} -400 440 0 0 {name=p37 lab=seg2}
 C {devices/opin.sym} -400 470 0 0 {name=p38 lab=seg3}
 C {devices/opin.sym} -400 500 0 0 {name=p39 lab=seg4}
 C {devices/opin.sym} -400 530 0 0 {name=p40 lab=seg5}
-C {devices/opin.sym} -400 560 0 0 {name=p41 lab=seg6}
 C {devices/opin.sym} -400 590 0 0 {name=p42 lab=seg7}
 C {devices/opin.sym} -400 620 0 0 {name=p43 lab=seg8}
-C {devices/opin.sym} -400 650 0 0 {name=p44 lab=seg9}
-C {devices/opin.sym} -400 680 0 0 {name=p45 lab=seg10}
 C {devices/opin.sym} -400 710 0 0 {name=p46 lab=seg11}
-C {devices/opin.sym} -400 740 0 0 {name=p47 lab=seg12}
 C {devices/opin.sym} -400 770 0 0 {name=p48 lab=seg13}
 C {devices/opin.sym} -400 800 0 0 {name=p49 lab=seg14}
 C {devices/opin.sym} -400 830 0 0 {name=p50 lab=seg15}
@@ -282,45 +269,8 @@ C {devices/lab_pin.sym} 80 370 0 1 {name=lMRD2t lab=vss}
 C {devices/lab_pin.sym} 40 400 0 0 {name=lMRD2g lab=vss}
 C {devices/lab_pin.sym} 80 430 0 1 {name=lMRD2b lab=vss}
 C {devices/lab_pin.sym} 80 400 0 1 {name=lMRD2k lab=vss}
-T {driver load segments: each gate joins idrv when its step is on and is held at vdd when off} 900 -700 0 0 0.25 0.25 {}
-T {seg0: 26.4 um, on at code 0 only} 900 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -600 0 0 {name=MP0
-L=0.35
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 -630 0 1 {name=lMP0t lab=idrv}
-C {devices/lab_pin.sym} 940 -600 0 0 {name=lMP0g lab=step1}
-C {devices/lab_pin.sym} 980 -570 0 1 {name=lMP0b lab=seg0}
-C {devices/lab_pin.sym} 980 -600 0 1 {name=lMP0k lab=seg0}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 -600 0 0 {name=MH0
-L=0.5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 -630 0 1 {name=lMH0t lab=vdd}
-C {devices/lab_pin.sym} 1440 -600 0 0 {name=lMH0g lab=step1_n}
-C {devices/lab_pin.sym} 1480 -570 0 1 {name=lMH0b lab=seg0}
-C {devices/lab_pin.sym} 1480 -600 0 1 {name=lMH0k lab=vdd}
-T {seg1: 84.0 um of the 432 um load} 900 -530 0 0 0.2 0.2 {}
+T {driver load segments: each gate joins idrv when its step is on and is held at vdd when off. Codes 6, 9, 10 and 12 have no segment, since they take a feedback leg out of the driver instead} 900 -700 0 0 0.25 0.25 {}
+T {seg1: 44.4 um of the 432 um load} 900 -530 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -480 0 0 {name=MP1
 L=0.35
 W=8
@@ -359,7 +309,7 @@ C {devices/lab_pin.sym} 1440 -480 0 0 {name=lMH1g lab=step1}
 C {devices/lab_pin.sym} 1480 -450 0 1 {name=lMH1b lab=seg1}
 C {devices/lab_pin.sym} 1480 -480 0 1 {name=lMH1k lab=vdd}
 T {hold-off to vdd, thick: with its gate at vss and its drain on vdd it holds the whole supply, 1.98 V at ff, across its oxide. 5 um at L 0.5 passes the 68 uA of the 1 um thin device it replaces at ss cold} 1550 -490 0 0 0.2 0.2 {}
-T {seg2: 3.6 um of the 432 um load} 900 -410 0 0 0.2 0.2 {}
+T {seg2: 9.6 um of the 432 um load} 900 -410 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -360 0 0 {name=MP2
 L=0.35
 W=8
@@ -396,7 +346,7 @@ C {devices/lab_pin.sym} 1480 -390 0 1 {name=lMH2t lab=vdd}
 C {devices/lab_pin.sym} 1440 -360 0 0 {name=lMH2g lab=step2}
 C {devices/lab_pin.sym} 1480 -330 0 1 {name=lMH2b lab=seg2}
 C {devices/lab_pin.sym} 1480 -360 0 1 {name=lMH2k lab=vdd}
-T {seg3: 8.4 um of the 432 um load} 900 -290 0 0 0.2 0.2 {}
+T {seg3: 10.8 um of the 432 um load} 900 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -240 0 0 {name=MP3
 L=0.35
 W=8
@@ -433,7 +383,7 @@ C {devices/lab_pin.sym} 1480 -270 0 1 {name=lMH3t lab=vdd}
 C {devices/lab_pin.sym} 1440 -240 0 0 {name=lMH3g lab=step3}
 C {devices/lab_pin.sym} 1480 -210 0 1 {name=lMH3b lab=seg3}
 C {devices/lab_pin.sym} 1480 -240 0 1 {name=lMH3k lab=vdd}
-T {seg4: 8.4 um of the 432 um load} 900 -170 0 0 0.2 0.2 {}
+T {seg4: 13.2 um of the 432 um load} 900 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 -120 0 0 {name=MP4
 L=0.35
 W=8
@@ -470,7 +420,7 @@ C {devices/lab_pin.sym} 1480 -150 0 1 {name=lMH4t lab=vdd}
 C {devices/lab_pin.sym} 1440 -120 0 0 {name=lMH4g lab=step4}
 C {devices/lab_pin.sym} 1480 -90 0 1 {name=lMH4b lab=seg4}
 C {devices/lab_pin.sym} 1480 -120 0 1 {name=lMH4k lab=vdd}
-T {seg5: 9.6 um of the 432 um load} 900 -50 0 0 0.2 0.2 {}
+T {seg5: 14.4 um of the 432 um load} 900 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 0 0 0 {name=MP5
 L=0.35
 W=8
@@ -507,44 +457,7 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=lMH5t lab=vdd}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=lMH5g lab=step5}
 C {devices/lab_pin.sym} 1480 30 0 1 {name=lMH5b lab=seg5}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=lMH5k lab=vdd}
-T {seg6: 10.8 um of the 432 um load} 900 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 120 0 0 {name=MP6
-L=0.35
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 90 0 1 {name=lMP6t lab=idrv}
-C {devices/lab_pin.sym} 940 120 0 0 {name=lMP6g lab=step6_n}
-C {devices/lab_pin.sym} 980 150 0 1 {name=lMP6b lab=seg6}
-C {devices/lab_pin.sym} 980 120 0 1 {name=lMP6k lab=seg6}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 120 0 0 {name=MH6
-L=0.5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 90 0 1 {name=lMH6t lab=vdd}
-C {devices/lab_pin.sym} 1440 120 0 0 {name=lMH6g lab=step6}
-C {devices/lab_pin.sym} 1480 150 0 1 {name=lMH6b lab=seg6}
-C {devices/lab_pin.sym} 1480 120 0 1 {name=lMH6k lab=vdd}
-T {seg7: 12.0 um of the 432 um load} 900 190 0 0 0.2 0.2 {}
+T {seg7: 18.0 um of the 432 um load} 900 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 240 0 0 {name=MP7
 L=0.35
 W=8
@@ -581,7 +494,7 @@ C {devices/lab_pin.sym} 1480 210 0 1 {name=lMH7t lab=vdd}
 C {devices/lab_pin.sym} 1440 240 0 0 {name=lMH7g lab=step7}
 C {devices/lab_pin.sym} 1480 270 0 1 {name=lMH7b lab=seg7}
 C {devices/lab_pin.sym} 1480 240 0 1 {name=lMH7k lab=vdd}
-T {seg8: 13.2 um of the 432 um load} 900 310 0 0 0.2 0.2 {}
+T {seg8: 22.8 um of the 432 um load} 900 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 360 0 0 {name=MP8
 L=0.35
 W=8
@@ -618,81 +531,7 @@ C {devices/lab_pin.sym} 1480 330 0 1 {name=lMH8t lab=vdd}
 C {devices/lab_pin.sym} 1440 360 0 0 {name=lMH8g lab=step8}
 C {devices/lab_pin.sym} 1480 390 0 1 {name=lMH8b lab=seg8}
 C {devices/lab_pin.sym} 1480 360 0 1 {name=lMH8k lab=vdd}
-T {seg9: 16.8 um of the 432 um load} 900 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 480 0 0 {name=MP9
-L=0.35
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 450 0 1 {name=lMP9t lab=idrv}
-C {devices/lab_pin.sym} 940 480 0 0 {name=lMP9g lab=step9_n}
-C {devices/lab_pin.sym} 980 510 0 1 {name=lMP9b lab=seg9}
-C {devices/lab_pin.sym} 980 480 0 1 {name=lMP9k lab=seg9}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 480 0 0 {name=MH9
-L=0.5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 450 0 1 {name=lMH9t lab=vdd}
-C {devices/lab_pin.sym} 1440 480 0 0 {name=lMH9g lab=step9}
-C {devices/lab_pin.sym} 1480 510 0 1 {name=lMH9b lab=seg9}
-C {devices/lab_pin.sym} 1480 480 0 1 {name=lMH9k lab=vdd}
-T {seg10: 20.4 um of the 432 um load} 900 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 600 0 0 {name=MP10
-L=0.35
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 570 0 1 {name=lMP10t lab=idrv}
-C {devices/lab_pin.sym} 940 600 0 0 {name=lMP10g lab=step10_n}
-C {devices/lab_pin.sym} 980 630 0 1 {name=lMP10b lab=seg10}
-C {devices/lab_pin.sym} 980 600 0 1 {name=lMP10k lab=seg10}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 600 0 0 {name=MH10
-L=0.5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 570 0 1 {name=lMH10t lab=vdd}
-C {devices/lab_pin.sym} 1440 600 0 0 {name=lMH10g lab=step10}
-C {devices/lab_pin.sym} 1480 630 0 1 {name=lMH10b lab=seg10}
-C {devices/lab_pin.sym} 1480 600 0 1 {name=lMH10k lab=vdd}
-T {seg11: 26.4 um of the 432 um load} 900 670 0 0 0.2 0.2 {}
+T {seg11: 32.4 um of the 432 um load} 900 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 720 0 0 {name=MP11
 L=0.35
 W=8
@@ -729,43 +568,6 @@ C {devices/lab_pin.sym} 1480 690 0 1 {name=lMH11t lab=vdd}
 C {devices/lab_pin.sym} 1440 720 0 0 {name=lMH11g lab=step11}
 C {devices/lab_pin.sym} 1480 750 0 1 {name=lMH11b lab=seg11}
 C {devices/lab_pin.sym} 1480 720 0 1 {name=lMH11k lab=vdd}
-T {seg12: 36.0 um of the 432 um load} 900 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 840 0 0 {name=MP12
-L=0.35
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 980 810 0 1 {name=lMP12t lab=idrv}
-C {devices/lab_pin.sym} 940 840 0 0 {name=lMP12g lab=step12_n}
-C {devices/lab_pin.sym} 980 870 0 1 {name=lMP12b lab=seg12}
-C {devices/lab_pin.sym} 980 840 0 1 {name=lMP12k lab=seg12}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1460 840 0 0 {name=MH12
-L=0.5
-W=5
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_g5v0d10v5
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1480 810 0 1 {name=lMH12t lab=vdd}
-C {devices/lab_pin.sym} 1440 840 0 0 {name=lMH12g lab=step12}
-C {devices/lab_pin.sym} 1480 870 0 1 {name=lMH12b lab=seg12}
-C {devices/lab_pin.sym} 1480 840 0 1 {name=lMH12k lab=vdd}
 T {seg13: 4.8 um of the 432 um load} 900 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 960 0 0 {name=MP13
 L=0.35
