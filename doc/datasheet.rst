@@ -12,9 +12,11 @@ shunt-L interstage, and a series-C, shunt-L output match presents the cells'
 optimum load to an elliptic low-pass section that takes the second and third
 harmonics below -30 dBc ahead of the 50 ohm antenna port. A replica-mirror
 bias sets every current from a 50 uA reference. A burst rises and falls over
-sixteen ramp codes, about 2 dB apart, that a current DAC (tropa_ramp) applies
-to the driver's load and to the replica's current, and a registered control
-block counts the code and turns the enable and range pins into bias enables.
+sixteen ramp codes, about 1.5 dB apart, that a current DAC (tropa_ramp)
+applies to the driver's load and to the replica's current, and four feedback
+legs in the driver lower its feedback resistance as its current falls, so
+that the input match holds at every power step. A registered control block
+counts the code and turns the enable and range pins into bias enables.
 
 .. image:: tropa_core.png
    :width: 60 %
@@ -98,17 +100,24 @@ restarting the ramp. rst_n clears the code, bias_en and high_en at once.
 pwr   Ceiling code        Output at the P1dB drive, tt
 ====  ==================  =====================================
 3     15                  full output
-2     11                  6.3 dB below code 15
+2     11                  6.7 dB below code 15
 1     8                   11.0 dB below code 15
-0     5                   15.6 dB below code 15
+0     5                   15.4 dB below code 15
 ====  ==================  =====================================
 
 The code is the number of the level lines step1 to step15 that are high.
-tropa_ramp switches one of fifteen segments of the driver's pfet load onto
-the load's bias for each step, with a floor segment that is on at code 0
-alone, and adds the replica's current units at codes 13 to 15 above a
-2.5 uA floor, so the output's steps are spaced in dB rather than in current.
-The idrv reference keeps its full current at every code, so the
+The driver's pfet load has an 84 um segment that is always on and eleven
+segments that tropa_ramp switches onto the load's bias at codes 1 to 5, 7,
+8, 11 and 13 to 15. At codes 6, 9, 10 and 12 the step instead takes a
+feedback leg out of the driver: below those codes a res_high_po and a
+low-threshold switch join the 240 ohm feedback resistor, driven by the
+level lines' complements, so the feedback falls to about 199, 157 and
+142 ohm at codes 11, 8 and 5 (tt) as the driver's current and its
+transconductance fall. The input resistance of the resistive-feedback
+stage, about (Rf + RL) / (1 + gm RL), then holds near 50 ohm at every
+ceiling. tropa_ramp also adds the replica's current units at codes 13 to
+15 above a 2.5 uA floor, so the output's steps are spaced in dB rather than
+in current. The idrv reference keeps its full current at every code, so the
 over-voltage protection acts on the same reference whatever the code.
 
 After bias_en rises, the bias settles within 106 ns at every corner (the
@@ -173,11 +182,11 @@ Figure                            tt       ss_hot   ss_cold  ff_hot   ff_cold  L
 drop at high-range P1dB (dB)      5.90     6.63     5.61     6.15     4.99     4 to 8
 S11, worst in band (dB)           -24.2    -18.2    -32.6    -19.1    -14.2    -8 or less
 gain in tx at -15 dBm (dB)        17.32    15.33    18.12    16.37    20.13
-P1dB (dBm)                        7.1      4.6
+P1dB (dBm)                        6.9      4.4
 ================================  =======  =======  =======  =======  =======  ===============
 
 The low range's own P1dB is read from the same benches at tt and ss_hot
-(``make plots``, run build/plots/drive on commit 70bf149) and is not a row of
+(``make plots``, run build/plots/drive on the circuits of c280dbd) and is not a row of
 the specification.
 
 Harmonics
@@ -243,25 +252,52 @@ Power steps
 The pwr pins set the code at which the ramp stops, and so give four output
 powers at a given drive. The table gives the output at each ceiling at the
 corner's high-range P1dB drive, into 50 ohm, from ``make ramp-sweep`` (run
-build/ramp-sweep on 2eeccfd, schematic blocks with the extracted core, 60
-cycles a code with the last 20 measured, 120 at code 0).
+build/ramp-sweep on the circuits of c280dbd, schematic blocks with the
+extracted core, 60 cycles a code with the last 20 measured, 120 at code 0).
 
 ========================  =======  =======  =======  =======  =======
 Output (dBm)              tt       ss_hot   ss_cold  ff_hot   ff_cold
 ========================  =======  =======  =======  =======  =======
-drive (dBm)               -8.53    -8.61    -9.80    -6.84    -9.75
-pwr 3, code 15            13.41    12.00    13.37    13.39    14.37
-pwr 2, code 11            7.11     4.97     7.94     5.16     9.43
-pwr 1, code 8             2.46     0.22     3.68     -1.46    5.42
-pwr 0, code 5             -2.23    -4.43    -0.67    -8.21    1.23
-code 0                    -27.88   -32.70   -30.42   -22.72   -24.57
+drive (dBm)               -8.48    -8.54    -9.74    -6.81    -9.74
+pwr 3, code 15            13.35    11.89    13.29    13.36    14.32
+pwr 2, code 11            6.69     4.75     7.79     5.29     8.88
+pwr 1, code 8             2.38     0.79     4.36     -0.07    4.90
+pwr 0, code 5             -2.07    -3.48    0.54     -6.14    0.90
+code 0                    -34.53   -34.25   -27.50   -33.13   -28.53
 ========================  =======  =======  =======  =======  =======
 
 Over all sixteen codes the output rises with every code at every corner,
-spans 36.1 dB (ff_hot) to 44.7 dB (ss_hot) from code 0 to code 15, and no
-two neighbouring codes within 20 dB of full output differ by more than
-2.25 dB (codes 6 and 7, ff_hot). CI runs the ramp rows on codes 0, 1, 2, 5,
-8, 11 and 15 and each corner's largest neighbouring step from that sweep.
+spans 40.8 dB (ss_cold) to 47.9 dB (tt) from code 0 to code 15, and no two
+neighbouring codes within 20 dB of full output differ by more than 2.18 dB
+(codes 7 and 8, ff_hot). CI runs the ramp rows on codes 0, 1, 2, 5, 8, 11
+and 15 and each corner's largest neighbouring step from that sweep.
+
+The input match holds at every ceiling in both ranges. Worst S11 over 2.40
+to 2.48 GHz from the sp bench (extracted core, signoff sim at the five
+corners on c280dbd, build/dev/sp_h4):
+
+========================  =======  =======  =======  =======  =======  ===============
+S11, worst in band (dB)   tt       ss_hot   ss_cold  ff_hot   ff_cold  Limit
+========================  =======  =======  =======  =======  =======  ===============
+high range, code 15       -16.4    -15.1    -17.6    -15.2    -13.8    -8 or less
+high range, code 11       -11.7    -10.1    -12.0    -11.4    -14.7    -8 or less
+high range, code 8        -12.5    -11.0    -12.6    -12.3    -14.0    -8 or less
+high range, code 5        -11.9    -10.6    -12.1    -11.6    -13.9    -8 or less
+low range, code 15        -22.5    -16.2    -25.7    -18.4    -14.7    -8 or less
+low range, code 11        -16.2    -12.6    -16.5    -14.4    -16.9    -8 or less
+low range, code 8         -16.7    -14.0    -17.9    -14.7    -15.0    -8 or less
+low range, code 5         -15.1    -12.9    -16.3    -13.5    -15.2    -8 or less
+gain, high, code 11 (dB)  10.77    8.52     12.38    8.89     14.87
+gain, high, code 8 (dB)   8.32     6.33     10.46    6.16     12.40
+gain, high, code 5 (dB)   6.26     4.39     8.63     3.65     10.46
+========================  =======  =======  =======  =======  =======  ===============
+
+The small-signal gain at a ceiling is lower than the step between the
+ceilings' outputs at the P1dB drive suggests, because below code 13 the
+cells' bias stands at its floor, where they gain more at the P1dB drive than
+in small signal. Rollett
+K and abs(delta) are read over all four ceilings in both ranges; the least
+K and the largest abs(delta) are those of code 15.
 
 Stress margins
 --------------
@@ -400,14 +436,16 @@ Curves
 
 Output power, gain and PAE against drive in both ranges at tt and ss_hot,
 made by ``make plots`` (doc/plots/drive.py on run build/plots/drive, which
-runs the pcomp and low benches on the extracted core at commit 70bf149).
+runs the pcomp and low benches on the extracted core, on the circuits of
+c280dbd).
 
 .. image:: plot_sparameters.png
 
 S21, S11, Rollett K and abs(delta) from 0.1 to 10 GHz in both ranges at tt and
 ff_cold, made by ``make plots`` (doc/plots/sparameters.py on run
-build/plots/sparameters, the sp bench on the extracted core at commit
-70bf149).
+build/plots/sparameters, the sp bench on the extracted core, on the
+circuits of c280dbd), at code 15. The lower ceilings' match is in Power
+steps.
 
 .. image:: plot_cgsweep.png
 
@@ -487,7 +525,7 @@ vdd_pa current error, low (%)          1.85     2.21     2.20     1.94     1.24 
 The model's long record (output power, gain, AM-PM and vdd_pa current from
 -30 to +5 dBm of drive in both ranges, at tt and ss_hot, with the parameters
 that the model bench fitted there), made by ``make model-record`` (run
-build/model/record) on 77e5e37. These curves come from the model, not from
+build/model/record) on c280dbd. These curves come from the model, not from
 transistors, and above the fitted steps they extrapolate the law into
 saturation.
 
@@ -495,14 +533,16 @@ The model takes the ramp code from its control block's level lines and adds
 an offset in dB to the full code's law, fitted by the model bench at codes
 0, 1, 2, 5, 8, 11 and 15 from the block runs at each corner and taken in a
 straight line in dB between them. Against the whole amplifier at the codes
-that CI runs it stays within 0.19 dB (model_ramp, ff_cold), and within
-0.30 dB at every code of the ramp sweep.
+that CI runs it stays within 0.37 dB (model_ramp, ff_cold, code 12), and
+within the same 0.37 dB at every code of the ramp sweep. Its largest errors
+lie next to the codes whose step is a feedback leg's (12 at ff_cold, 10 at
+ff_hot), where the ramp's steps are least even.
 
 .. image:: plot_ramp.png
 
 The ramp envelope above is the model's, not the transistors': a burst at
 the tt P1dB drive, up from the edge that samples en and down after en
-falls, made by ``make model-record`` on 77e5e37. The model holds the output
+falls, made by ``make model-record`` on c280dbd. The model holds the output
 at the isolation for its 1 us settling time after bias_en rises, so the
 first eight codes of the ramp up do not show in it. The ramp down shows
 every code, and the release one step after code 0.

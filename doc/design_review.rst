@@ -6,8 +6,9 @@ specification, the architecture and the locked limits, and a second reading
 of the plan added one case (DR11). The first circuit was then reviewed at
 its landing by reading its netlists and rerunning its benches (R1 to R13),
 and so was the signed-off amplifier (R14 to R25) and the harmonic filter
-landing (R26 to R29). The plan beyond the specification had reviews of its
-own (DR12 to DR16, DR17 to DR21).
+landing (R26 to R29), and the ramp sequencer's power steps (R30). The plan
+beyond the specification had reviews of its own (DR12 to DR16, DR17 to
+DR21).
 Each finding below names the bench, row or run that now covers it. Rows of
 signoff/tropa.toml run at the five locked corners on the extracted core;
 rows of signoff/crossings.toml run at the crossings of the passives with the
@@ -460,8 +461,8 @@ Review of the plan beyond the specification
        with the ramp, the stress command's high-range run at code 12,
        the highest code at the replica's floor, at every corner, and
        make stress-codes for every code (doc/notes.rst), where both
-       peaks rise with the code at every corner, since the steps that
-       take the replica's units off also take the driver's segments off
+       peaks are highest at code 15 at every corner, since the steps
+       that take the replica's units off also lower the driver's swing
 
 Review of the harmonic filter landing
 -------------------------------------
@@ -568,20 +569,22 @@ Review of the ramp sequencer plan
      - A DAC linear in current gives 3.2 to 4.1 dB between neighbouring
        codes.
      - serious
-     - The driver's load is split into segments whose cumulative widths
-       were sized from a code sweep at tt for about 2 dB of output a
-       code, and the replica's feed adds its units at codes 13 to 15.
+     - The driver's load is split into segments, and at codes 6, 9, 10
+       and 12 a feedback leg is taken out of the driver instead; both
+       were sized from code sweeps for about 1.5 dB of output a code,
+       and the replica's feed adds its units at codes 13 to 15.
      - ramp_span_db, ramp_step_db and ramp_falls at every corner (model
-       bench, whole amplifier at codes 0, 4, 5, 8, 11, 14 and 15);
-       make ramp-sweep for all sixteen codes, recorded in doc/notes.rst
+       bench, whole amplifier at codes 0, 1, 2, 5, 8, 11 and 15 and each
+       corner's largest step); make ramp-sweep for all sixteen codes,
+       recorded in doc/notes.rst
    * - DR19
      - At low codes the bias starts late and lags, and a bench of
        tropa_bias alone does not see idrv.
      - serious
      - The idrv diode keeps its full current and the driver steps by
-       switching segments of its pfet load onto idrv. A floor segment is
-       on at code 0 alone, and a 2.5 uA floor feeds the replica at code
-       0, so the first step starts from a biased state. The load has L =
+       switching segments of its pfet load onto idrv. An 84 um segment
+       of the load is always on, and a 2.5 uA floor feeds the replica at
+       code 0, so the first step starts from a biased state. The load has L =
        0.6 um, so that a segment's gate settles quickly.
      - ramp_settle_ns at every corner (ramp bench: tropa_bias and
        tropa_ramp with tropa_drv on idrv, the interstage and the core as
@@ -609,3 +612,23 @@ Review of the ramp sequencer plan
        doc/notes.rst. CI still took 3,102 s (51 min 42 s) (R29).
      - the clean-clone CI time in the README; model_ramp, ramp_span_db,
        ramp_step_db, ramp_falls
+
+Review of the power steps
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - R30
+     - S11 misses -8 dB at the pwr ceilings 5 and 8 (-6.33 dB, ss_hot,
+       code 5).
+     - serious
+     - Feedback legs on the level lines lower Rf as the ramp lowers gm.
+     - s11_high_ceilings, s11_low_ceilings (sp bench at codes 15, 11, 8
+       and 5)

@@ -1920,10 +1920,12 @@ Ramp sequencer
 The idrv diode keeps its full current at every code, and the driver's
 current steps by switching segments of its pfet load. Each segment's gate
 joins idrv through a pass pfet when its step line is high and is held at
-vdd by a hold-off pfet when it is low. The cumulative widths (70, 73, 80,
-87, 95, 104, 114, 125, 139, 156, 178, 208, 212, 245 and 360 fingers of
-1.2 um at codes 1 to 15) were sized from a code sweep at tt for about 2 dB
-of output a code. Below code 13 the replica's feed is one 12.5 uA unit, and
+vdd by a hold-off pfet when it is low. The cumulative widths were first sized
+from a code sweep at tt for about 2 dB of output a code (70, 73, 80, 87,
+95, 104, 114, 125, 139, 156, 178, 208, 212, 245 and 360 fingers of 1.2 um
+at codes 1 to 15, with a floor of 22 fingers at code 0 alone); the widths
+of this release and the feedback legs that share the steps are in Input
+match at the lower pwr ceilings, below. Below code 13 the replica's feed is one 12.5 uA unit, and
 units at codes 13, 14 and 15 bring it to 50 uA, so the cells' bias carries
 the last three codes and the driver's current the rest. The faults met on
 the way, each with its cause and fix:
@@ -1973,9 +1975,12 @@ tolerance, and was dropped.
 Ramp sweep
 ----------
 
-The model bench was run with all sixteen ramp codes at the five corners by
-``make ramp-sweep RAMP_JOBS=3`` (run build/ramp-sweep, on the schematic,
-with the bench of 2eeccfd run from the working tree before that commit).
+This section records the first ramp, before the driver's feedback legs;
+the sweep of this release is in Input match at the lower pwr ceilings,
+below. The model bench was run with all sixteen ramp codes at the five
+corners by ``make ramp-sweep RAMP_JOBS=3`` (run build/ramp-sweep, on the
+schematic, with the bench of 2eeccfd run from the working tree before that
+commit).
 At each code the whole amplifier runs in the high range at the corner's
 P1dB drive, starting from that code's own operating point, and its output
 is read over the last 20 of 60 cycles (of 120 at code 0).
@@ -2040,9 +2045,9 @@ halves at codes 1 and 2 moved by up to 0.077 dB between cycles 21-30 and
 
 In CI the model is fitted at codes 0, 1, 2, 5, 8, 11 and 15 at every
 corner. The whole amplifier runs at those codes and at the corner's own
-limiting pair from the sweep (4 and 5 at tt, 2 and 3 at ss_cold and
-ff_cold, 14 and 15 at ss_hot, 6 and 7 at ff_hot), where the model is
-compared but not fitted. The earlier list (0, 4, 5, 8, 11, 14 and 15) held
+limiting pair from the sweep, which for that ramp were 4 and 5 at tt, 2
+and 3 at ss_cold and ff_cold, 14 and 15 at ss_hot and 6 and 7 at ff_hot,
+where the model is compared but not fitted. The earlier list (0, 4, 5, 8, 11, 14 and 15) held
 the limiting pair at tt and ss_hot only. The model runs linearly in dB
 between its fitted codes, so through that list it missed codes 1 to 3 by
 up to 16.9 dB (code 1 at ss_cold). Fitted at CI's codes alone, the model
@@ -2076,7 +2081,7 @@ settling limit for shorter runs.
 
 The model's ramp envelope at tt at the P1dB drive, up from code 0 to 15
 and back down until bias_en falls, made by ``make model-record`` (run
-build/model/record) on 77e5e37. The curve comes from the model, fitted at
+build/model/record) on c280dbd, with the feedback legs. The curve comes from the model, fitted at
 CI's codes, and not from transistors. The model holds the output at the
 isolation for the bias's settling time (1 us) after bias_en rises, which
 hides codes 0 to 7 of the ramp up.
@@ -2588,3 +2593,195 @@ took 1,637 s, 1,744 s and 1,794 s, so the budget holds by seconds to
 minutes. The tropa configuration ends on the model bench, whose last runs
 start behind the stress commands (up to 920 s a corner in that run). The
 next bench added has to come with a cut of at least its own length.
+
+Input match at the lower pwr ceilings
+-------------------------------------
+
+The pwr pins hold the amplifier at code 11, 8 or 5 as static states, but
+the sp bench ran at code 15 alone, so no run read the match there. Run at
+the four ceilings in both ranges (sp bench, signoff sim at the five corners
+on 759c240, build/dev/sp_before, not kept), the worst S11 in band was:
+
+=========  ==========  =======  =======  =======  =======  =======
+Range      Code        tt       ss_hot   ss_cold  ff_hot   ff_cold
+=========  ==========  =======  =======  =======  =======  =======
+high       15          -16.76   -15.97   -17.75   -15.62   -13.51
+high       11          -9.90    -8.64    -10.60   -9.43    -13.63
+high       8           -8.30    -7.27    -8.86    -7.79    -11.51
+high       5           -7.21    -6.33    -7.64    -6.69    -9.84
+low        5           -8.66    -7.05    -8.65    -7.83    -12.65
+=========  ==========  =======  =======  =======  =======  =======
+
+Cause: the ramp set the output by switching segments of the driver's pfet
+load, so the driver's current and its gm fell with the code (1.2 mA at code
+5 against 4.5 mA at code 15), and the input resistance of the
+resistive-feedback stage, about (Rf + RL) / (1 + gm RL), rose with it: 57 -
+j13 ohm at code 15 and 99 - j55 ohm at code 5 at ss_hot, 2.44 GHz. Its
+susceptance rose too, because at code 15 the load's phase in the loop gain
+cancels most of the gate's capacitance, and less of it at a lower gm.
+
+Fix: Rf falls with gm. Feedback legs, each a res_high_po in series with an
+nfet switch on the gate side, join Rf below the codes at which they are
+taken out, driven by the level lines' complements (step12_n, step10_n,
+step9_n and step6_n). At those codes the step comes from the leg alone and
+the load has no segment, so the ramp DAC lost four of its selectors. The
+constant-match trade holds the output of a code with more current and less
+feedback, so the load's widths at the ceilings rose: 176 um at code 5
+against 114 um before, 217 um at code 8 against 150 um. The runs that chose
+the sizes are decks in build/dev/explore (not kept): an ideal resistor
+across Rf swept with the code in small signal and at each corner's P1dB
+drive, then the whole amplifier with kit devices at all sixteen codes and
+the four ceilings at the five corners.
+
+Faults met on the way, each with its cause and fix:
+
+- An nfet_01v8 switch left the legs nearly open at ss_cold, where a code
+  step through a leg moved the output 0.8 dB against 1.9 dB at tt. The
+  switch's source sits at the gate's DC level, 0.66 V (ff_hot) to 0.80 V
+  (ss_cold), so vdd leaves it 0.82 V of drive at ss_cold, where 20 um of
+  nfet_01v8 measures 4.3 kohm. The switches are nfet_01v8_lvt, 20 um:
+  40 ohm (ff) to 550 ohm (ss_cold).
+- With 40 um switches the legs cost code 15 0.35 dB of output at the P1dB
+  drive at ss_hot (11.67 against 12.01 dBm) and 1.3 dB of S11. Neither the
+  resistors alone nor the switches alone cost anything: the loss is the
+  switch's capacitance behind the leg's resistance, so it scales with the
+  switch's width. At 20 um a switch costs about 0.04 dB; narrower resistors
+  (2.85 um, then 1.41 um) did not change it.
+- With the legs in at code 0 the feedback is 142 ohm, and the floor segment
+  of 26.4 um no longer cancelled the drive that reaches drv_out through it.
+  A sweep of the floor from 26 to 120 um with 140 ohm of feedback put the
+  null between 72 and 96 um at tt, ss and ff_cold and near 110 um at
+  ff_hot, so the floor is 84 um, and the ramp sweep below reads code 0 at
+  40.8 dB (ss_cold) to 47.9 dB (tt) below code 15. As a separate segment held off
+  at code 15 it added its drain to drv_out, so it is now part of the load,
+  always on with its gate on idrv, and the segments above it shrank by as
+  much.
+- Three equal legs of 1.0 kohm at codes 12, 10 and 8 met the match (-10.41
+  dB at ss_hot, code 11) but stepped the output by 2.76 dB at ff_hot
+  between codes 7 and 8, and, since a leg's step was twice a segment's,
+  the model, linear in the code between its fitted codes, missed code 7 by
+  0.36 to 0.42 dB (tt, ff_cold). Weaker legs with segments rebalanced for
+  equal steps fix both, at some cost in match.
+
+Candidates, each a run of the whole amplifier at the sixteen codes at each
+corner's P1dB drive and of the sp bench's four ceilings (build/dev/explore,
+not kept); the output at code 15 is at ss_hot at a fixed drive of -8.61 dBm,
+12.01 dBm without legs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Legs (codes, kohm)
+     - Worst S11 at a ceiling
+     - Largest step
+     - Code 15 at ss_hot
+   * - 12, 10, 8: 1.0 each, 40 um switches
+     - -10.29 dB (ss_hot, 11)
+     - 2.74 dB (ff_hot)
+     - 11.67 dBm
+   * - 12, 10, 8: 1.2 each
+     - -10.24 dB (ss_hot, 11)
+     - 2.44 dB (ff_hot)
+     - 11.89 dBm
+   * - 12, 10, 8: 1.5 each, equal steps
+     - -9.49 dB (ss_hot, 5)
+     - 2.24 dB (ff_hot)
+     - 11.88 dBm
+   * - 12, 10, 8, 6: 1.5 each, equal steps
+     - -9.58 dB (ss_hot, 8)
+     - 2.15 dB (ff_hot)
+     - 11.83 dBm
+   * - 12, 10, 9, 6: 1.5 each, equal steps
+     - -9.88 dB (ss_hot, 11)
+     - 2.37 dB (ff_hot)
+     - 11.82 dBm
+   * - 12 at 1.2, 10, 9, 6 at 1.5, equal steps (kept)
+     - -10.12 dB (ss_hot, 11)
+     - 2.30 dB (ff_hot)
+     - 11.83 dBm
+
+The leg at code 12 alone sets the match at code 11, since the load is at
+its full width below code 13 there, so it is the strongest. The legs of this
+release are RL12 1.08 kohm and RL10, RL9 and RL6 1.40 kohm, each with a 20
+um switch. The load's cumulative widths are 70 fingers at code 0 and 107,
+115, 124, 135, 147, 147, 162, 181, 181, 181, 208, 208, 212, 245 and 360 at
+codes 1 to 15. In the sp bench at the five corners on c280dbd (signoff sim,
+build/dev/sp_h4, not kept) the worst S11 over the ceilings is -10.13 dB in
+the high range and -12.60 dB in the low range (ss_hot, code 11); code 15
+keeps -13.76 dB (ff_cold). The cost at code 15 is 0.04 to 0.12 dB of
+P1dB (signoff sim of pcomp at the five corners, build/dev/quick2, not kept:
+11.88 dBm at ss_hot against 12.00 dBm) and 0.2 to 0.5 points of PAE
+(30.8 % at tt against 31.1 %).
+
+The feedback legs carry the RF between drv_out and the gate, and their
+switches are thin devices that the stress figures read. ``make
+stress-codes STRESS_JOBS=3`` on the circuits of c280dbd (build/stress-codes,
+3.6 V, 3 dB beyond each corner's high-range P1dB drive, into 50 ohm) gives
+the peaks of every code; lv and hv are the thin- and thick-oxide peaks in V:
+
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+Code    tt lv       tt hv       ss_cold lv  ss_cold hv  ss_hot lv   ss_hot hv   ff_hot lv   ff_hot hv   ff_cold lv  ff_cold hv
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+0       1.469       3.031       1.328       3.143       1.490       3.020       1.770       2.927       1.559       3.053
+1       1.411       3.029       1.347       3.133       1.487       3.018       1.717       2.927       1.507       3.041
+2       1.409       3.026       1.355       3.127       1.497       3.017       1.703       2.927       1.497       3.034
+3       1.420       3.023       1.362       3.118       1.507       3.014       1.688       2.926       1.486       3.024
+4       1.431       3.016       1.370       3.105       1.518       3.010       1.671       2.925       1.478       3.010
+5       1.442       3.007       1.378       3.087       1.529       3.004       1.653       2.922       1.483       2.992
+6       1.451       2.996       1.385       3.073       1.537       2.998       1.662       2.919       1.503       3.001
+7       1.463       2.978       1.394       3.046       1.548       2.985       1.641       2.910       1.509       3.154
+8       1.476       2.951       1.405       3.229       1.561       2.966       1.615       2.893       1.516       3.342
+9       1.486       3.075       1.412       3.347       1.570       2.951       1.626       2.877       1.542       3.519
+10      1.497       3.234       1.425       3.481       1.580       2.934       1.656       2.905       1.572       3.729
+11      1.521       3.499       1.457       3.765       1.597       3.141       1.669       3.184       1.584       4.014
+12      1.554       3.772       1.482       3.982       1.612       3.318       1.716       3.460       1.633       4.335
+13      1.583       3.988       1.506       4.176       1.626       3.529       1.736       3.746       1.647       4.497
+14      1.632       4.312       1.550       4.496       1.657       3.863       1.757       4.124       1.666       4.746
+15      1.726       4.720       1.611       4.889       1.720       4.293       1.837       4.576       1.687       5.112
+======  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========  ==========
+
+Both peaks are highest at code 15 at every corner, so the rows' runs at
+codes 15 and 12 hold the worst. At ff_hot the thin-oxide peak below code 9
+is a leg's switch, gate to drain (XMS10 of tropa_drv, 1.770 V at code 0,
+where its gate stands at vdd and its drain follows drv_out through the
+leg), and it falls from code 0 to code 8 as the driver's current rises; from
+code 9 up it is the load's ML1, and at code 15 a cell's lower device. At
+tt and ff_cold the switch is the worst thin device at code 0 alone (1.469
+and 1.559 V).
+
+``make ramp-sweep RAMP_JOBS=5`` on the circuits of c280dbd (run
+build/ramp-sweep, schematic blocks with the extracted core) gives the
+output at each code at the corner's P1dB drive, dBm:
+
+=========  =======  =======  =======  =======  =======
+Code       tt       ss_cold  ss_hot   ff_hot   ff_cold
+=========  =======  =======  =======  =======  =======
+drive      -8.45    -9.70    -8.51    -6.80    -9.74
+0          -34.53   -27.50   -34.25   -33.13   -28.53
+1          -8.08    -4.96    -9.29    -16.40   -4.56
+2          -6.57    -3.59    -7.86    -13.42   -3.17
+3          -5.09    -2.23    -6.43    -10.84   -1.82
+4          -3.53    -0.79    -4.91    -8.36    -0.40
+5          -2.07    0.54     -3.48    -6.14    0.90
+6          -0.62    1.62     -2.23    -4.39    2.30
+7          0.86     2.97     -0.76    -2.25    3.59
+8          2.38     4.36     0.79     -0.07    4.90
+9          3.75     5.37     1.97     1.54     6.23
+10         5.16     6.39     3.16     3.18     7.59
+11         6.69     7.79     4.75     5.29     8.88
+12         8.43     9.03     6.22     7.27     10.59
+13         9.95     10.32    8.03     9.32     11.69
+14         11.60    11.74    9.89     11.35    12.96
+15         13.35    13.29    11.89    13.36    14.32
+=========  =======  =======  =======  =======  =======
+
+The output rises with every code at every corner. It spans 40.8 dB
+(ss_cold) to 47.9 dB (tt) from code 0 to code 15, and the largest step
+within 20 dB of full output is 2.18 dB (codes 7 and 8, ff_hot). The
+limiting pairs that CI adds to the model bench's codes are now 14 and 15 at
+tt, ss_cold and ss_hot, 7 and 8 at ff_hot and 11 and 12 at ff_cold. Fitted
+at CI's codes alone, the model lies within 0.37 dB of the transistors at
+every code and corner (code 12 at ff_cold, build/ramp-sweep/ramp_model.csv).
+The model bench at the five corners with those pairs (signoff sim,
+build/dev/model5, not kept) met every model and ramp row, model_ramp at
+0.369 dB (ff_cold, code 12).

@@ -14,7 +14,9 @@ an elliptic low-pass section after the output match takes the second and
 third harmonics below -30 dBc. A replica-mirror bias sets the cell current
 from a 50 uA reference. A ramp DAC (tropa_ramp) switches segments of the
 driver's load and units of the replica's current, so that a burst rises and
-falls over sixteen codes about 2 dB apart, and the control block counts the
+falls over sixteen codes about 1.5 dB apart, and four feedback legs in the
+driver lower its feedback resistance as its current falls, so that the input
+match holds at every power step. The control block counts the
 code up after en rises and down after it falls, one code every 4 clk cycles,
 to a ceiling that the pwr pins select (codes 15, 11, 8 and 5). A drain over-voltage protection holds the
 drain peak near 7.0 V at 3.6 V into a mismatched antenna by lowering the
@@ -29,12 +31,13 @@ in Magic and every amplifier figure is simulated on its extraction.
         current source and load (pfet)                    Lo (Q 10)
                   |                                        |
  rf_in --Cin--+--[M1]--+--Cs--+-- gate_a --[cells 0-7 ]--+-- drain --Co--+--Lt||Ct--+-- rf_out
-              |   Rf   |      |                          |               |          |
+              |Rf, legs|      |                          |               |          |
               +--/\/\--+      Li (Q 10)  Cb   Rb         |              C1         C3
                               |          +-- gate_b --[cells 8-15]      vss        vss
                            vbias_a    vbias_b, low-range shunt to vss
  iref ------------------> [ tropa_bias ] --- vcg (on vdd_pa), idrv, vbias_a, vbias_b
- iref, step1-15 ---------> [ tropa_ramp ] --> driver load segments seg0-15, replica current
+ iref, step1-15 ---------> [ tropa_ramp ] --> driver load segments, replica current
+ step6_n, 9_n, 10_n, 12_n ---------------------> driver feedback legs
  drain peak -------------> [ tropa_ovp  ] --> current out of idrv above the threshold
  clk rst_n en range_lo
  pwr1 pwr0 --------------> [ tropa_ctrl ] --> bias_en, high_en, level lines step1-15, complements
