@@ -10,7 +10,8 @@ power. A resistive-feedback driver on the 1.8 V rail, loaded by its own
 current source, feeds the cells on the 3.3 V rail through a series-C,
 shunt-L interstage, and a series-C, shunt-L output match presents the cells'
 optimum load to an elliptic low-pass section that takes the second and third
-harmonics below -30 dBc ahead of the 50 ohm antenna port. A replica-mirror
+harmonics below -30 dBc in the high range at its P1dB drive, ahead of the 50
+ohm antenna port. A replica-mirror
 bias sets every current from a 50 uA reference. A burst rises and falls over
 sixteen ramp codes, about 1.5 dB apart, that a current DAC (tropa_ramp)
 applies to the driver's load and to the replica's current, and four feedback
@@ -40,7 +41,7 @@ rf_out     RF         output      DC-blocked          output into 50 ohm
 vdd_pa     supply     input       3.0 to 3.6 V        output cells through Lo, cascode-gate reference
 vdd        supply     input       1.62 to 1.98 V      driver, bias and control block
 vss        ground                 0 V                 common ground and substrate
-iref       analog     input       near vdd            reference current, 50 uA into the pin
+iref       analog     input       nfet diode's Vgs    reference current, 50 uA into the pin, which is the gate and drain of an nfet diode to vss (XM1 of tropa_bias), so it sits at that diode's gate voltage above vss, well below vdd
 clk        digital    input       0 to vdd            control clock, 32 MHz
 rst_n      digital    input       0 to vdd            asynchronous reset, active low
 en         digital    input       0 to vdd            amplifier on when high, sampled on clk
@@ -320,6 +321,15 @@ device) and 7.9 % on the thick oxide (ff_cold). Each run lasts 200 cycles,
 and the level of every node read moves by at most 1.39 mV over its last 10
 cycles. The same command then runs the 3:1 load of the next section.
 
+These are steady-state figures on tropa_rf, and the thin-oxide row is
+missed in two cases that they do not read. The control block's standard
+cells hold the whole vdd across their off nfet_01v8 devices at rest, 1.98 V
+at ff_hot and ff_cold. A change from the low to the high range into 50 ohm,
+at 3.6 V and 3 dB beyond the P1dB drive, lifts group B's lower devices past
+1.95 V gate to drain for a fraction of a cycle, because gate_b takes its RF
+swing through Cb before vbias_b has risen (the mechanism that Ruggedness
+describes for the 3:1 load). Both cases stand on the pending list as unmet.
+
 Ruggedness
 ----------
 
@@ -416,9 +426,13 @@ passes 1.95 V for up to 2.9 ns and reaches 2.043 V (tt, 0 degrees), on
 group B's lower devices, gate to drain, while gate_b takes its RF swing
 before its bias has risen.
 
-Not checked: loads above 3:1, mismatch at vdd_pa below 3.6 V, a range
-change into 50 ohm, and a burst or range change at drives other than 3 dB
-beyond P1dB.
+A change from the low to the high range into 50 ohm, at 3.6 V and 3 dB
+beyond the P1dB drive, also lifts group B's lower devices past 1.95 V gate
+to drain for a fraction of a cycle, by the same mechanism, so the
+thin-oxide row is missed there (see Stress margins).
+
+Not checked: loads above 3:1, mismatch at vdd_pa below 3.6 V, and a burst
+or range change at drives other than 3 dB beyond P1dB.
 
 Area
 ----
@@ -598,10 +612,13 @@ Limits of what was checked
   at 0 and 45 degrees, at tt, ff_hot and ff_cold once settled (see
   Ruggedness). The slow corners, the first cycles of a burst, a range change
   into the mismatch, other supplies and loads above 3:1 are not covered.
-* The stress rows cover every MOS of tropa_rf, thin pfets included. They do
-  not cover the control block's standard cells, whose nfet_01v8 devices hold
-  the whole vdd (1.98 V at the fast corners, above 1.95 V) at rest. No RF
-  reaches those cells.
+* The stress rows read every MOS of tropa_rf, thin pfets included, in
+  steady state. The thin-oxide row is missed in two cases that they do not
+  read: the control block's standard cells, whose off nfet_01v8 devices
+  hold the whole vdd at rest (1.98 V at the fast corners, above 1.95 V), and
+  the first fraction of a cycle after a change from the low to the high
+  range into 50 ohm, when group B's lower devices pass 1.95 V gate to drain.
+  No RF reaches the standard cells.
 * ngspice gives no noise in a transient, and no noise figure or output noise
   is given here.
 * The model holds at the supplies, temperature and 50 uA reference at which

@@ -6,7 +6,7 @@ specification, the architecture and the locked limits, and a second reading
 of the plan added one case (DR11). The first circuit was then reviewed at
 its landing by reading its netlists and rerunning its benches (R1 to R13),
 and so was the signed-off amplifier (R14 to R25) and the harmonic filter
-landing (R26 to R29), and the ramp sequencer's power steps (R30). The plan
+landing (R26 to R29), and the ramp sequencer's power steps (R30, R31). The plan
 beyond the specification had reviews of its own (DR12 to DR16, DR17 to
 DR21).
 Each finding below names the bench, row or run that now covers it. Rows of
@@ -632,3 +632,11 @@ Review of the power steps
      - Feedback legs on the level lines lower Rf as the ramp lowers gm.
      - s11_high_ceilings, s11_low_ceilings (sp bench at codes 15, 11, 8
        and 5)
+   * - R31
+     - Thin-oxide row called met, though the control cells and a range
+       change into 50 ohm pass 1.95 V; harmonic claim unconditioned; iref
+       "near vdd".
+     - moderate
+     - Stated, and listed on signoff/pending; claim narrowed; pin
+       corrected.
+     - README, datasheet, signoff/pending

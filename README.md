@@ -11,7 +11,8 @@ on a 0.15 pF capacitor to ground, so the cascode gate follows about 13 % of
 the drain swing and spreads the voltage across both devices. Series-C,
 shunt-L networks match the driver to the cells and the cells to 50 ohm, and
 an elliptic low-pass section after the output match takes the second and
-third harmonics below -30 dBc. A replica-mirror bias sets the cell current
+third harmonics below -30 dBc in the high range at its P1dB drive. A
+replica-mirror bias sets the cell current
 from a 50 uA reference. A ramp DAC (tropa_ramp) switches segments of the
 driver's load and units of the replica's current, so that a burst rises and
 falls over sixteen codes about 1.5 dB apart, and four feedback legs in the
@@ -107,7 +108,7 @@ rows come from Icarus and from the OpenROAD flow. The worst corner is named.
 | stability_k | above 1 | 3.54 | ff_cold | sp |
 | stability_delta | below 1 | 0.906 | ff_cold | sp |
 | low_range_drop | 4 to 8 dB | 4.99 to 6.63 dB | ff_cold, ss_hot | low |
-| stress_thin_oxide | 1.95 V or less | 1.842 V | ff_hot at 3.6 V | stress |
+| stress_thin_oxide | 1.95 V or less | 1.842 V in steady state into 50 ohm; missed by the control block's standard cells at rest and for a fraction of a cycle after a change from the low to the high range, both on signoff/pending | ff_hot at 3.6 V | stress |
 | stress_thick_oxide | 5.5 V or less | 5.127 V | ff_cold at 3.6 V | stress |
 | quiescent_power | 70 mW or less | 30.6 mW | tt | dc |
 | bias_loop_stability | 20 % or less | 0.73 % | ff_cold | bias |
@@ -183,10 +184,15 @@ op", "stepping failed" or "singular matrix".
 The stress and vswr rows read every MOS of tropa_rf in both ranges, each
 against its own oxide's limit: nfet_01v8 and nfet_01v8_lvt, the thin pfets
 (the driver's pfet_01v8_lvt current source, the ramp DAC's passes and the
-protection's mirrors and valve) and the thick nfet_g5v0d10v5 and pfet_g5v0d10v5. They do not cover
-the control block's standard cells, whose nfet_01v8 devices hold the whole
-vdd (1.98 V at the fast corners) at rest. No RF reaches those cells, and the
-kit's standard-cell netlists carry no junction areas.
+protection's mirrors and valve) and the thick nfet_g5v0d10v5 and pfet_g5v0d10v5. They do not read
+the control block's standard cells, and the thin-oxide row is missed there:
+the cells' off nfet_01v8 devices hold the whole vdd at rest, 1.98 V at the
+fast corners against 1.95 V. No RF reaches those cells, and the kit's
+standard-cell netlists carry no junction areas. The row is also missed just
+after a change from the low to the high range into 50 ohm at 3.6 V and 3 dB
+beyond the P1dB drive: gate_b takes its RF swing through Cb before vbias_b
+has risen, and group B's lower devices pass 1.95 V gate to drain for a
+fraction of a cycle. Both cases stand on signoff/pending.
 
 Into a 3:1 load at 3.6 V, 3 dB beyond the P1dB drive, the protection holds
 the thick oxide at or below 5.42 V (ff_cold) at every phase, both ranges and
