@@ -5,10 +5,10 @@ The plan was reviewed before design work by readers who had only the
 specification, the architecture and the locked limits, and a second reading
 of the plan added one case (DR11). The first circuit was then reviewed at
 its landing by reading its netlists and rerunning its benches (R1 to R13),
-and so was the signed-off amplifier (R14 to R25) and the harmonic filter
-landing (R26 to R29), and the ramp sequencer's power steps (R30, R31). The plan
-beyond the specification had reviews of its own (DR12 to DR16, DR17 to
-DR21).
+and so were the signed-off amplifier (R14 to R25), the harmonic filter
+landing (R26 to R29), and the ramp sequencer's power steps and the stress
+documents (R30, R31). The plan beyond the specification had reviews of its
+own (DR12 to DR16, DR17 to DR21).
 Each finding below names the bench, row or run that now covers it. Rows of
 signoff/tropa.toml run at the five locked corners on the extracted core;
 rows of signoff/crossings.toml run at the crossings of the passives with the
@@ -613,8 +613,8 @@ Review of the ramp sequencer plan
      - the clean-clone CI time in the README; model_ramp, ramp_span_db,
        ramp_step_db, ramp_falls
 
-Review of the power steps
--------------------------
+Review of the power steps and the stress documents
+--------------------------------------------------
 
 .. list-table::
    :header-rows: 1
